@@ -2,11 +2,13 @@
 # Makefile  Kohlinkclock tables, benches, loop and tests
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+SYSTEM_PYTHON ?= python3
+VENV     = build/venv
+PYTHON   = $(VENV)/bin/python
 CORNER  ?= tt
 RUN      = PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DEPS     = build/.deps
+DEPS     = $(VENV)/.deps
 
 .PHONY: all deps tables lock test unit signoff pending plots \
         ring bias regulator pfd pump divider buffer loop-dev clean
@@ -19,9 +21,11 @@ all: lock
 
 deps: $(DEPS)
 
+# A Debian python3 refuses system-wide installs, so every Python run goes through this environment
 $(DEPS): requirements.txt
+	test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@mkdir -p build && touch $@
+	@touch $@
 
 tables: $(DEPS)
 	$(RUN) -m kohlinkclock.devtables --corner $(CORNER) --out tables

@@ -14,17 +14,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from kohlinkclock import measure, spice  # noqa: E402
+from kohlinkclock import calibration, measure, ringsim, spice  # noqa: E402
 
 ROOT = spice.ROOT
 F_REF = 50e6
 T_REF = 1 / F_REF
-
-# Loop targets (Kohlinkclock architecture, section 4)
-CROSSOVER_HZ = 2.35e6
-FILTER_R = 20e3
-ICP_UNIT = 0.75e-6
-ICP_OFFSET = 12
 
 BLOCKS = ("bias", "regulator", "pfd", "pump", "filter", "ring", "prescaler", "counter", "buffer")
 MODULUS_CODES = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
@@ -40,12 +34,6 @@ WINDOW_CYCLES = 10
 # ------------------------------------------------------------------------------
 # Codes
 # ------------------------------------------------------------------------------
-
-def trim_code(n, gain_hz_per_v):
-    """Pump trim for the crossover target from N and the measured ring gain."""
-    icp = n * 2 * math.pi * CROSSOVER_HZ / (gain_hz_per_v * FILTER_R)
-    return int(min(31, max(0, round(icp / ICP_UNIT - ICP_OFFSET))))
-
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
@@ -216,11 +204,11 @@ def run_loop(corner, rundir, n=16, band=None, trim=None, vmid=None, gain=None, r
     loop_text = loop_netlist(behavioural)
 
     if band is None:
-        import ring
-        found = ring.find_band(corner, n, rundir / "band")
+        found = ringsim.find_band(corner, n, rundir / "band")
         band, vmid, gain = found["band"], found["vmid"], found["gain_hz_per_v"]
+        trim = found["trim"] if trim is None else trim
     if trim is None:
-        trim = trim_code(n, gain)
+        trim = calibration.trim_from_gain(n, gain)
     ring_hz = ring_hz or n * F_REF
 
     edges, lock_offset = preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ring_hz,

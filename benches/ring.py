@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kohlinkclock import spice
+from kohlinkclock.ringsim import find_band, measure_vmid, run_points
 
 ROOT = spice.ROOT
 OFFSETS = (-0.25, -0.15, 0.0, 0.15, 0.25)
@@ -22,193 +23,7 @@ WINDOW = 0.25
 GAIN_STEP = 0.15
 TARGETS_MHZ = (600.0, 700.0, 800.0)
 BANDS = tuple(range(32))
-STAND_IN_LOAD = "8f"
 RAIL_STEP = 0.05
-SETTLE = 4e-9
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def regulator_present():
-    return (ROOT / "cells" / "kc_regulator.sp").exists()
-
-
-def buffer_present():
-    return (ROOT / "cells" / "kc_buffer.sp").exists()
-
-
-def prescaler_present():
-    return (ROOT / "cells" / "kc_prescaler.sp").exists()
-
-
-def cell_names():
-    names = ["kc_bias", "kc_ring"]
-    if prescaler_present():
-        names.append("kc_prescaler")
-    if buffer_present():
-        names.append("kc_buffer")
-    if regulator_present():
-        names.append("kc_regulator")
-    return names
-
-
-def supply_lines(vdd, ideal_vreg=None):
-    """Bias, supply and rail of the ring; an ideal vreg when asked or when no regulator exists."""
-    lines = [
-        f"vvdd      vdd    0      {vdd}",
-        f"ven       en     0      {vdd}",
-        "vpsel0    psel0  0      0",
-        "vpsel1    psel1  0      0",
-        "Xbias     vdd 0 en vref icp_ref ib_reg ib_pfd ib_buf psel0 psel1 vpreset kc_bias",
-        "* Consumer diodes",
-        "Xdicp     icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "Xdpfd     ib_pfd  ib_pfd  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    ]
-    if not buffer_present():
-        lines.append("Xdbuf     ib_buf  ib_buf  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
-    if ideal_vreg is None and regulator_present():
-        lines.append("Xreg      vdd 0 en vref ib_reg en en vreg kc_regulator")
-    else:
-        value = vdd * 5 / 6 if ideal_vreg is None else ideal_vreg
-        lines += [
-            "Xdreg     ib_reg  ib_reg  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"vvreg     vreg   0      {value:.6g}",
-        ]
-    return lines
-
-
-def ring_lines():
-    """Ring with its loads; the meter source carries the ring's own rail current."""
-    lines = [
-        "vmeter    vreg   vring_supply 0",
-        "vctrl     vctrl  0      0.8",
-    ]
-    lines += [f"vband{k}    band{k}  0      0" for k in range(5)]
-    lines.append("Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn kc_ring")
-    if prescaler_present():
-        lines += ["Xpre      vreg 0 outp outn prescaled kc_prescaler",
-                  "Cpre      prescaled 0 25f"]
-    else:
-        lines += ["* Prescaler input, a stand-in until its cell exists",
-                  f"Cpre_p    outp   0      {STAND_IN_LOAD}",
-                  f"Cpre_n    outn   0      {STAND_IN_LOAD}"]
-    if buffer_present():
-        lines += ["Xbuf      vreg vdd 0 ib_buf outp outn clk_out kc_buffer",
-                  "Cclk      clk_out 0 200f"]
-    else:
-        lines += ["* Output buffer input, a stand-in until its cell exists",
-                  f"Cbuf_p    outp   0      {STAND_IN_LOAD}",
-                  f"Cbuf_n    outn   0      {STAND_IN_LOAD}"]
-    lines += [
-        "* Start from a kick",
-        ".ic v(Xring.p1)=0 v(Xring.n1)=1",
-        ".option method=trap",
-    ]
-    return lines
-
-
-def band_frequency_guess(band):
-    """Upper estimate of a band's frequency in MHz, for the time step only."""
-    return 1500.0 / (1 + 0.075 * band)
-
-
-def tran_line(band):
-    """About 50 steps a cycle at the band's top, and 4 ns of settling plus 8 cycles at its bottom."""
-    high = band_frequency_guess(band) * 1e6
-    step = 1 / (50 * high)
-    stop = SETTLE + 8 / (0.7 * high)
-    return f"tran {step:.3e} {stop:.3e} 0 {step:.3e}"
-
-
-def sweep_deck(header, cells, vdd, points, ideal_vreg=None):
-    """One deck running every (band, vctrl) point as its own transient."""
-    lines = ["* ring bench sweep", f".include {header}", f".include {cells}"]
-    lines += supply_lines(vdd, ideal_vreg)
-    lines += ring_lines()
-    lines += [".control"]
-    for index, (band, vctrl) in enumerate(points):
-        for k in range(5):
-            lines.append(f"alter vband{k} dc={vdd if band >> k & 1 else 0}")
-        lines.append(f"alter vctrl dc={vctrl:.5f}")
-        lines.append(tran_line(band))
-        lines.append(f"wrdata wave{index}.txt v(outp) v(outn) i(vmeter)")
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-# ------------------------------------------------------------------------------
-# Measurement
-# ------------------------------------------------------------------------------
-
-def oscillation(path, vdd):
-    """Frequency, swing, common mode and ring current after the settling time."""
-    data = spice.read_wrdata(path, ["outp", "outn", "current"])
-    time = data["time"]
-    keep = time > SETTLE
-    t = time[keep]
-    diff = data["outp"][keep] - data["outn"][keep]
-    rising = np.where((diff[:-1] < 0) & (diff[1:] >= 0))[0]
-    if len(rising) < 4:
-        raise spice.SimulationError(f"{path}: ring did not oscillate ({len(rising)} edges)")
-    crossings = t[rising] - diff[rising] * (t[rising + 1] - t[rising]) / (diff[rising + 1] - diff[rising])
-    periods = np.diff(crossings)
-    if periods.max() > 1.05 * periods.min():
-        raise spice.SimulationError(f"{path}: period not settled ({periods.min():.3e} to {periods.max():.3e} s)")
-    window = (t >= crossings[0]) & (t <= crossings[-1])
-    outp = data["outp"][keep][window]
-    outn = data["outn"][keep][window]
-    current = data["current"][keep][window]
-    return {
-        "f_mhz": (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e6,
-        "high_v": float(outp.max()),
-        "low_v": float(outp.min()),
-        "cm_v": float(np.mean((outp + outn) / 2)),
-        "current_ma": float(np.mean(current)) * 1e3,
-    }
-
-
-def run_points(corner, rundir, points, name, vdd, ideal_vreg=None, temp=None):
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    header = spice.corner_header(rundir, corner, temp=temp)
-    cells = spice.cells_netlist(rundir, cell_names())
-    spice.run(sweep_deck(header, cells, vdd, points, ideal_vreg), rundir, name)
-    results = []
-    for index in range(len(points)):
-        path = rundir / f"wave{index}.txt"
-        results.append(oscillation(path, vdd))
-        path.unlink()
-    return results
-
-
-def measure_vmid(corner, rundir, vdd, temp=None):
-    """vpreset for the three psel codes, and the rail, from kc_bias."""
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    header = spice.corner_header(rundir, corner, temp=temp)
-    cells = spice.cells_netlist(rundir, cell_names())
-    lines = ["* ring bench vmid", f".include {header}", f".include {cells}"]
-    lines += supply_lines(vdd)
-    lines += [
-        ".control",
-        "op", "let vmid = v(vpreset)", "let vsupply = v(vreg)", "print vmid vsupply",
-        f"alter vpsel0 dc={vdd}", "op", "let vlow = v(vpreset)", "print vlow",
-        "alter vpsel0 dc=0", f"alter vpsel1 dc={vdd}", "op", "let vhigh = v(vpreset)", "print vhigh",
-        ".endc",
-        ".end",
-    ]
-    log = spice.run("\n".join(lines) + "\n", rundir, "vmid")
-    values = {}
-    for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[1] == "=" and parts[0] in ("vmid", "vlow", "vhigh", "vsupply"):
-            values[parts[0]] = float(parts[2])
-    if len(values) != 4:
-        raise spice.SimulationError(f"vmid run gave only {sorted(values)}")
-    return values
 
 
 # ------------------------------------------------------------------------------
@@ -294,39 +109,6 @@ def plot(path, table, vmid, corner):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     plt.close(figure)
-
-
-# ------------------------------------------------------------------------------
-# Band search of the sequencer
-# ------------------------------------------------------------------------------
-
-def find_band(corner, n, rundir, temp=None):
-    """Five-step binary search at vmid for n*50 MHz, then the gain from vmid -+ 0.15 V."""
-    rundir = Path(rundir)
-    vdd = spice.corner_vdd(corner)
-    vmid = measure_vmid(corner, rundir / "vmid", vdd, temp)["vmid"]
-    target = n * 50.0
-    measured = {}
-
-    def frequency(band):
-        if band not in measured:
-            result = run_points(corner, rundir / "search", [(band, vmid)], f"band{band}", vdd, temp=temp)
-            measured[band] = result[0]["f_mhz"]
-        return measured[band]
-
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        trial = code | bit
-        if frequency(trial) >= target:
-            code = trial
-    frequency(code)
-    band = min(measured, key=lambda b: abs(measured[b] - target))
-    low, high = run_points(corner, rundir / "gain", [(band, vmid - GAIN_STEP), (band, vmid + GAIN_STEP)],
-                           "gain", vdd, temp=temp)
-    gain = (high["f_mhz"] - low["f_mhz"]) / (2 * GAIN_STEP)
-    return {"band": band, "vmid": vmid, "gain_mhz_per_v": gain, "gain_hz_per_v": gain * 1e6,
-            "f_vmid_mhz": measured[band],
-            "target_mhz": target, "searched": dict(sorted(measured.items()))}
 
 
 # ------------------------------------------------------------------------------
@@ -421,10 +203,7 @@ def main():
     args = parser.parse_args()
     rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "ring" / args.corner)
     rundir.mkdir(parents=True, exist_ok=True)
-    supply = "kc_regulator" if regulator_present() else "ideal vreg at 5/6 vdd"
-    loads = " and ".join(name if present else f"8 fF for {name}" for name, present in
-                         (("kc_prescaler", prescaler_present()), ("kc_buffer", buffer_present())))
-    print(f"# ring bench at {args.corner}, rail from {supply}, loads {loads}")
+    print(f"# ring bench at {args.corner}, rail from kc_regulator, loads kc_prescaler and kc_buffer")
 
     try:
         if args.bands_only is not None:

@@ -16,6 +16,8 @@ CORNERS = {
     "tt":   ("tt", 1.80,  27, "typical", "typical"),
     "slow": ("ss", 1.71, 125, "high",    "high"),
     "fast": ("ff", 1.89, -40, "low",     "low"),
+    "slow_cold": ("ss", 1.71, -40, "high", "high"),
+    "fast_hot":  ("ff", 1.71, 125, "low",  "low"),
 }
 
 # hsa keeps the kit's nf and w meaning; one thread a run
