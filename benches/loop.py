@@ -12,12 +12,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from kohlinkclock import calibration, measure, ringsim, spice  # noqa: E402
 
 ROOT = spice.ROOT
-F_REF = 50e6
+F_REF = calibration.REF_HZ
 T_REF = 1 / F_REF
 
 BLOCKS = ("bias", "regulator", "pfd", "pump", "filter", "ring", "prescaler", "counter", "buffer")
@@ -25,15 +24,16 @@ MODULUS_CODES = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 
 # Run length and steps
 RELEASE = 100e-9
-CYCLES = 150
+SETTLE_CYCLES = 40
+WINDOW_CYCLES = 10
+STEP_CYCLES = 25
 STEPS_PER_RING_CYCLE = 50
 PHASE_ERROR = 1e-9
-WINDOW_CYCLES = 10
+REFERENCE_STEP = 0.5e-9
+EDGE = 80e-12
 
+WAVES = ["ref", "div", "up", "rst", "vctrl", "isupply", "vreg", "clk_out"]
 
-# ------------------------------------------------------------------------------
-# Codes
-# ------------------------------------------------------------------------------
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
@@ -53,8 +53,27 @@ def loop_netlist(behavioural=()):
     return text
 
 
-def deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ref_delay, stop,
-         ring_hz, behavioural=(), extra_ic=""):
+def reference_edges(first, stop, step_at=None, step=0.0):
+    """Rising edges of the reference, each one delayed by step from cycle step_at on."""
+    count = int(math.ceil((stop - first) / T_REF)) + 1
+    edges = first + T_REF * np.arange(count)
+    if step_at is not None:
+        edges[step_at:] += step
+    return edges
+
+
+def reference_source(edges, vdd):
+    """PWL text of a 50 % clock with EDGE-long ramps at the given rising edges."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return f"Vref ref_src 0 pwl({body})"
+
+
+def deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, edges, stop,
+         ring_hz, behavioural=(), extra_ic="", steps=STEPS_PER_RING_CYCLE):
     modulus = n // 2
     nsel0, nsel1 = MODULUS_CODES[modulus]
     logic = {"en": 1, "ss0": 1, "ss1": 1, "psel0": 0, "psel1": 0, "nsel0": nsel0, "nsel1": nsel1}
@@ -62,7 +81,7 @@ def deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ref_delay, s
         logic[f"band{k}"] = b
     for k, b in enumerate(bits(trim, 5)):
         logic[f"trim{k}"] = b
-    step = 1 / (ring_hz * STEPS_PER_RING_CYCLE)
+    step = 1 / (ring_hz * steps)
 
     lines = [".title Kohlinkclock closed loop", f".include {header}", f".include {cells}"]
     if behavioural:
@@ -86,7 +105,7 @@ def deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ref_delay, s
         "Rpump_en pump_en_src pump_en 1k",
         "",
         "* Reference through its source impedance",
-        f"Vref ref_src 0 pulse(0 {corner_vdd} {ref_delay} 80p 80p {T_REF / 2 - 80e-12} {T_REF})",
+        reference_source(edges, corner_vdd),
         "Rref ref_src ref 200",
         "",
         "Cload clk_out 0 200f",
@@ -94,53 +113,64 @@ def deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ref_delay, s
         "+ trim0 trim1 trim2 trim3 trim4 nsel0 nsel1 clk_out div_vdd kc_loop",
         "",
         f".ic v(xloop.vctrl)={vmid} v(xloop.xfilter.zero)={vmid} v(xloop.xpump.cs)={vmid} v(xloop.xpump.dummy)={vmid} {extra_ic}",
-        ".option method=trap",
-        ".save v(ref) v(xloop.div) v(xloop.up) v(xloop.rst) v(xloop.vctrl) i(vsupply) v(xloop.vreg)",
+        # KLU solves this matrix faster than the default; the run has no .noise
+        ".option method=trap klu",
+        ".save v(ref) v(xloop.div) v(xloop.up) v(xloop.rst) v(xloop.vctrl) i(vsupply) v(xloop.vreg) v(clk_out)",
         ".control",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        "wrdata loop.txt v(ref) v(xloop.div) v(xloop.up) v(xloop.rst) v(xloop.vctrl) i(vsupply) v(xloop.vreg)",
+        "wrdata loop.txt v(ref) v(xloop.div) v(xloop.up) v(xloop.rst) v(xloop.vctrl) i(vsupply) v(xloop.vreg) v(clk_out)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-WAVES = ["ref", "div", "up", "rst", "vctrl", "isupply", "vreg"]
-
-
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(wave, corner_vdd, start):
-    """Wander, pulse ratio and power over the last ten reference cycles."""
+def figures(wave, corner_vdd, n, window_start, step_time, window_low, window_high):
+    """Lock figures over the window of reference cycles before the step."""
     time = wave["time"]
-    vreg = float(np.median(wave["vreg"][time > start]))
+    vreg = float(np.median(wave["vreg"][time > RELEASE]))
     ref_edges = measure.crossings(time, wave["ref"], corner_vdd / 2, "rise")
     div_edges = measure.crossings(time, wave["div"], vreg / 2, "rise")
-    ref_edges = ref_edges[ref_edges > start]
-    div_edges = div_edges[div_edges > start]
-    edge_times, offsets = measure.edge_offsets(ref_edges, div_edges)
-    window = measure.last_cycles(edge_times, offsets, WINDOW_CYCLES, T_REF)
+    out_edges = measure.crossings(time, wave["clk_out"], corner_vdd / 2, "rise")
+    edge_times, offsets = measure.edge_offsets(ref_edges[ref_edges > RELEASE], div_edges[div_edges > RELEASE])
 
-    stop = time[-1]
-    window_start = stop - WINDOW_CYCLES * T_REF
+    in_window = (edge_times > window_start) & (edge_times < step_time)
+    window = offsets[in_window]
+    if window.size < WINDOW_CYCLES - 1:
+        raise measure.MeasurementError(f"only {window.size} divider edges in the lock window")
+    window_refs = ref_edges[(ref_edges > window_start - T_REF) & (ref_edges < step_time)]
+    counts = measure.cycle_counts(window_refs, out_edges)
+
     up_starts, up_widths = measure.pulses(time, wave["up"], vreg / 2)
     rst_starts, rst_widths = measure.pulses(time, wave["rst"], vreg / 2)
-    up_widths = up_widths[up_starts > window_start]
-    rst_widths = rst_widths[rst_starts > window_start]
-
-    power = measure.mean_power(time, -wave["isupply"], corner_vdd, window_start, stop)
-    final = float(np.mean(window))
-    settled = edge_times[np.abs(offsets - final) > 20e-12]
-    return {
+    pick = lambda starts: (starts > window_start) & (starts < step_time)
+    power = measure.mean_power(time, -wave["isupply"], corner_vdd, window_start, step_time)
+    keep = (time > window_start) & (time < step_time)
+    vctrl = float(np.mean(wave["vctrl"][keep]))
+    out_in_window = out_edges[(out_edges > window_start) & (out_edges < step_time)]
+    lock = float(np.mean(window))
+    before = edge_times[edge_times < step_time]
+    unsettled = before[np.abs(offsets[edge_times < step_time] - lock) > 20e-12]
+    values = {
         "phase_wander_ps": measure.peak_to_peak(window) * 1e12,
-        "up_reset_ratio": measure.pulse_ratio(up_widths, rst_widths),
+        "count_error": measure.count_error(counts, n),
+        "up_reset_ratio": measure.pulse_ratio(up_widths[pick(up_starts)], rst_widths[pick(rst_starts)]),
         "power_mw": power * 1e3,
-        "lock_offset_ps": final * 1e12,
-        "settle_us": (float(settled[-1]) - start) * 1e6 if settled.size else 0.0,
-        "vctrl_v": float(np.mean(wave["vctrl"][time > window_start])),
-    }, (edge_times, offsets)
+        "f_out_mhz": (out_in_window.size - 1) / (out_in_window[-1] - out_in_window[0]) / 1e6,
+        "vctrl_v": vctrl,
+        "vctrl_window_low_v": window_low,
+        "vctrl_window_high_v": window_high,
+        "vctrl_margin_mv": min(vctrl - window_low, window_high - vctrl) * 1e3,
+        "lock_offset_ps": lock * 1e12,
+        "settle_us": (float(unsettled[-1]) - RELEASE) * 1e6 if unsettled.size else 0.0,
+    }
+    after = edge_times > step_time
+    response = offsets[after][:STEP_CYCLES] - lock
+    return values, (edge_times, offsets), response
 
 
 def plot(wave, edges, path, title):
@@ -159,6 +189,40 @@ def plot(wave, edges, path, title):
         axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def plot_step(measured, predicted, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(6.4, 3.2))
+    cycles = np.arange(measured.size)
+    axis.plot(cycles, measured * 1e12, "o-", markersize=3, linewidth=0.8, label="transistors (schematic)")
+    if predicted is not None:
+        axis.plot(cycles, predicted * 1e12, "s--", markersize=3, linewidth=0.8, label="model")
+    axis.set_xlabel("reference cycles after the step")
+    axis.set_ylabel("offset change (ps)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------
+# Model of the step
+# ------------------------------------------------------------------------------
+
+def model_step(corner, rundir, band, trim, n):
+    """The model's offset change after the reference step, from block runs at this corner."""
+    from kohlinkclock import model, params
+
+    loop_params = params.loop_params(corner, rundir, n=n, band=band, trim=trim, noise=False)
+    lock = float(np.asarray(model.step_response(loop_params, 0.0, 1))[0])
+    return np.asarray(model.step_response(loop_params, REFERENCE_STEP, STEP_CYCLES)) - lock
 
 
 # ------------------------------------------------------------------------------
@@ -166,14 +230,15 @@ def plot(wave, edges, path, title):
 # ------------------------------------------------------------------------------
 
 def preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ring_hz,
-               rundir, behavioural, extra_ic):
+               rundir, behavioural, extra_ic, steps):
     """Pump off and vctrl preset: divider edges, and the lock offset the detector will settle to.
 
     In lock the UP pulse is ten reset widths long, and it ends one reset delay after the
     divider edge, so the reference leads by ten reset widths less that delay.
     """
-    text = deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, 5e-9, RELEASE,
-                ring_hz, behavioural, extra_ic)
+    edges = reference_edges(5e-9, RELEASE)
+    text = deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, edges, RELEASE,
+                ring_hz, behavioural, extra_ic, steps)
     spice.run(text, rundir, "prerun")
     wave = spice.read_wrdata(Path(rundir) / "loop.txt", WAVES)
     time = wave["time"]
@@ -194,7 +259,8 @@ def preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ring_h
 
 
 def run_loop(corner, rundir, n=16, band=None, trim=None, vmid=None, gain=None, ring_hz=None,
-             behavioural=(), extra_ic="", plot_path=None):
+             behavioural=(), extra_ic="", plot_path=None, step_plot_path=None,
+             steps=STEPS_PER_RING_CYCLE, compare=True):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     header = spice.corner_header(rundir, corner)
@@ -203,30 +269,51 @@ def run_loop(corner, rundir, n=16, band=None, trim=None, vmid=None, gain=None, r
     corner_vdd = spice.corner_vdd(corner)
     loop_text = loop_netlist(behavioural)
 
+    window_low = window_high = float("nan")
     if band is None:
         found = ringsim.find_band(corner, n, rundir / "band")
-        band, vmid, gain = found["band"], found["vmid"], found["gain_hz_per_v"]
-        trim = found["trim"] if trim is None else trim
+        if found["calibration"].failed:
+            raise calibration.CalibrationError(found["calibration"].reason)
+        band, vmid, trim = found["band"], found["vmid"], found["trim"] if trim is None else trim
     if trim is None:
         trim = calibration.trim_from_gain(n, gain)
+    window_low, window_high = vmid - 0.25, vmid + 0.25
     ring_hz = ring_hz or n * F_REF
 
-    edges, lock_offset = preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ring_hz,
-                                    rundir, behavioural, extra_ic)
-    # Put a reference edge 1 ns later than lock would place it before the first divider edge after release
-    next_edge = edges[-1] + float(np.median(np.diff(edges[-4:])))
+    div_edges, lock_offset = preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid,
+                                        ring_hz, rundir, behavioural, extra_ic, steps)
+
+    # First reference edge after release placed PHASE_ERROR later than lock would put it
+    next_edge = div_edges[-1] + float(np.median(np.diff(div_edges[-4:])))
     target = next_edge - lock_offset + PHASE_ERROR
-    ref_delay = target - T_REF * math.floor(target / T_REF)
-    stop = RELEASE + CYCLES * T_REF
-    text = deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ref_delay, stop,
-                ring_hz, behavioural, extra_ic)
+    first = target - T_REF * math.floor(target / T_REF)
+    release_cycle = int(math.ceil((RELEASE - first) / T_REF))
+    step_cycle = release_cycle + SETTLE_CYCLES + WINDOW_CYCLES
+    edges = reference_edges(first, RELEASE + (SETTLE_CYCLES + WINDOW_CYCLES + STEP_CYCLES + 1) * T_REF,
+                            step_cycle, REFERENCE_STEP)
+    step_time = first + step_cycle * T_REF - T_REF / 2
+    window_start = step_time - WINDOW_CYCLES * T_REF
+    stop = first + (step_cycle + STEP_CYCLES) * T_REF + REFERENCE_STEP + T_REF / 2
+
+    text = deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, edges, stop,
+                ring_hz, behavioural, extra_ic, steps)
     spice.run(text, rundir, "loop")
     wave = spice.read_wrdata(rundir / "loop.txt", WAVES)
-    values, edges = figures(wave, corner_vdd, RELEASE)
+    values, edge_record, response = figures(wave, corner_vdd, n, window_start, step_time,
+                                            window_low, window_high)
     values.update({"band": band, "trim": trim, "vmid_v": vmid,
-                   "start_error_ps": edges[1][0] * 1e12 - values["lock_offset_ps"]})
+                   "start_error_ps": edge_record[1][0] * 1e12 - values["lock_offset_ps"]})
+
+    predicted = None
+    if compare:
+        predicted = model_step(corner, rundir / "model", band, trim, n)[:response.size]
+        values["step_error_pct"] = measure.step_error(response, predicted, REFERENCE_STEP) * 100
     if plot_path:
-        plot(wave, edges, plot_path, f"Closed transistor loop, {corner}, N = {n}, band {band}, trim {trim} (schematic)")
+        plot(wave, edge_record, plot_path,
+             f"Closed transistor loop, {corner}, N = {n}, band {band}, trim {trim} (schematic)")
+    if step_plot_path:
+        plot_step(response, predicted, step_plot_path,
+                  f"0.5 ns reference step, {corner}, N = {n}: schematic and model")
     return values
 
 
@@ -235,12 +322,22 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--rundir")
     parser.add_argument("--plot")
+    parser.add_argument("--step-plot")
+    parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE,
+                        help="time steps per ring cycle (the sign-off run uses the default)")
+    parser.add_argument("--no-model", action="store_true", help="skip the model's step response")
     args = parser.parse_args()
     rundir = args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "loop" / args.corner
-    values = run_loop(args.corner, rundir, plot_path=args.plot)
+    try:
+        values = run_loop(args.corner, rundir, plot_path=args.plot, step_plot_path=args.step_plot,
+                          steps=args.steps, compare=not args.no_model)
+    except (spice.SimulationError, measure.MeasurementError, calibration.CalibrationError) as error:
+        print(f"# failed: {error}", file=sys.stderr)
+        return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

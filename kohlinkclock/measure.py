@@ -89,6 +89,39 @@ def peak_to_peak(values):
     return float(values.max() - values.min())
 
 
+def cycle_counts(ref_edges, out_edges):
+    """Output edges in each whole reference cycle, from one reference edge to the next."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise MeasurementError("fewer than two reference edges")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(out_edges) <= 0):
+        raise MeasurementError("edges are not in time order")
+    below = np.searchsorted(out_edges, ref_edges, side="left")
+    return np.diff(below)
+
+
+def count_error(counts, n):
+    """Largest difference between a cycle's count and N."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise MeasurementError("no cycles to count")
+    return int(np.max(np.abs(counts - n)))
+
+
+def step_error(measured, predicted, step):
+    """Largest difference of two step responses, as a share of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.size == 0 or measured.size != predicted.size:
+        raise MeasurementError(f"responses of {measured.size} and {predicted.size} cycles")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasurementError("response holds NaN or infinite values")
+    if step == 0:
+        raise MeasurementError("step of zero")
+    return float(np.max(np.abs(measured - predicted)) / abs(step))
+
+
 # ------------------------------------------------------------------------------
 # Pulses
 # ------------------------------------------------------------------------------

@@ -139,3 +139,53 @@ def test_mean_power_window_must_lie_in_the_record():
         measure.mean_power(time, np.ones(11), 1.8, 5e-9, 20e-9)
     with pytest.raises(measure.MeasurementError):
         measure.mean_power(time, np.ones(11), 1.8, 5e-9, 5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Cycle counts and step responses
+# ------------------------------------------------------------------------------
+
+def test_cycle_counts_count_edges_between_reference_edges():
+    ref = np.arange(5) * PERIOD
+    out = np.arange(0.1e-9, 4 * PERIOD, PERIOD / 16)
+    counts = measure.cycle_counts(ref, out)
+    assert list(counts) == [16, 16, 16, 16]
+    assert measure.count_error(counts, 16) == 0
+    assert measure.count_error(counts, 8) == 8
+
+
+def test_a_divide_by_seven_counter_is_caught():
+    ref = np.arange(5) * PERIOD
+    out = np.arange(0.1e-9, 4 * PERIOD, PERIOD / 14)
+    assert measure.count_error(measure.cycle_counts(ref, out), 16) == 2
+
+
+def test_count_error_picks_the_worst_cycle_in_either_order():
+    assert measure.count_error([16, 17, 14], 16) == 2
+    assert measure.count_error([14, 17, 16], 16) == 2
+
+
+def test_cycle_counts_reject_bad_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_counts([0.0], [1e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_counts([0.0, 20e-9, 10e-9], [1e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.count_error([], 16)
+
+
+def test_step_error_is_a_share_of_the_step():
+    measured = np.array([-0.5e-9, -0.3e-9, -0.1e-9])
+    predicted = np.array([-0.5e-9, -0.25e-9, -0.1e-9])
+    assert measure.step_error(measured, predicted, 0.5e-9) == pytest.approx(0.1)
+    assert measure.step_error(predicted, measured, -0.5e-9) == pytest.approx(0.1)
+    assert measure.step_error(measured, 2 * measured, 0.5e-9) == pytest.approx(1.0)
+
+
+def test_step_error_rejects_mismatched_or_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error([1.0, 2.0], [1.0], 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error([1.0, np.nan], [1.0, 1.0], 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error([1.0], [1.0], 0.0)

@@ -29,7 +29,7 @@ def main():
     rundir = loop.ROOT / "build" / "runs" / "loop_dev" / args.name
     values = loop.run_loop(args.corner, rundir, band=args.band, trim=args.trim, vmid=args.vmid,
                            gain=args.gain, behavioural=behavioural, extra_ic=args.ic,
-                           plot_path=args.plot)
+                           plot_path=args.plot, compare=False)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
