@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS     = $(VENV)/.deps
 
 .PHONY: all deps tables lock test unit signoff pending plots \
-        ring bias regulator pfd pump divider buffer loop-dev clean
+        ring bias regulator pfd pump divider buffer logic loop-dev clean
 
 all: lock
 
@@ -43,6 +43,9 @@ lock: $(DEPS)
 
 ring bias regulator pfd pump divider buffer: $(DEPS)
 	$(RUN) benches/$@.py --corner $(CORNER)
+
+logic: $(DEPS)
+	$(RUN) benches/logic.py
 
 plots: $(DEPS)
 	$(RUN) benches/ring.py --corner tt --plot
