@@ -28,6 +28,8 @@ Xss1_p   ss1_b  ss1    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 * so vreg steps through 1.125, 1.25, 1.375 and 1.5 V at 1.8 V. The taps come
 * from vdd rather than vref because a divider on vref would load its RC filter.
 * The lowest tap keeps the input pair above 0.6 V at the slow corner.
+* The gates are lvt because regular devices are nearly off at mid-rail at
+* slow and cold, which left refin floating on their gate coupling from vdd.
 
 Xtap_top   vdd    tap11  vss  sky130_fd_pr__res_high_po w=0.35 l=533   $ 13 units, 41 kOhm each
 Xtap_11    tap11  tap10  vss  sky130_fd_pr__res_high_po w=0.35 l=41    $ one unit
@@ -35,18 +37,18 @@ Xtap_10    tap10  tap9   vss  sky130_fd_pr__res_high_po w=0.35 l=41    $ one uni
 Xtap_bot   tap9   tapoff vss  sky130_fd_pr__res_high_po w=0.35 l=369   $ 9 units, 1 MOhm in all
 Xtap_off   tapoff en     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 1.8 uA, disabled when off
 
-Xmux_a0n   tap9   ss0_b  muxa  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_a0p   tap9   ss0    muxa  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_a1n   tap10  ss0    muxa  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_a1p   tap10  ss0_b  muxa  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_b0n   tap11  ss0_b  muxb  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_b0p   tap11  ss0    muxb  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_b1n   vref   ss0    muxb  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_b1p   vref   ss0_b  muxb  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_0n    muxa   ss1_b  refin vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_0p    muxa   ss1    refin vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_1n    muxb   ss1    refin vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
-Xmux_1p    muxb   ss1_b  refin vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load only
+Xmux_a0n   tap9   ss0_b  muxa  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, on at mid-rail
+Xmux_a0p   tap9   ss0    muxa  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, minimum length
+Xmux_a1n   tap10  ss0    muxa  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, on at mid-rail
+Xmux_a1p   tap10  ss0_b  muxa  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, minimum length
+Xmux_b0n   tap11  ss0_b  muxb  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, on at mid-rail
+Xmux_b0p   tap11  ss0    muxb  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, minimum length
+Xmux_b1n   vref   ss0    muxb  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, on at mid-rail
+Xmux_b1p   vref   ss0_b  muxb  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, minimum length
+Xmux_0n    muxa   ss1_b  refin vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, on at mid-rail
+Xmux_0p    muxa   ss1    refin vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, minimum length
+Xmux_1n    muxb   ss1    refin vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, on at mid-rail
+Xmux_1p    muxb   ss1_b  refin vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, minimum length
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -54,38 +56,39 @@ Xmux_1p    muxb   ss1_b  refin vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 
 Xdiode     ib_reg ib_reg vss    vss  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74  $ 10 uA, five units of 2/1
 Xbias_off  ib_reg en_b   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-Xtail      tail   ib_reg vss    vss  sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38  $ 40 uA, twenty units of 2/1
-Xpair_fb   mirror fb     tail   vss  sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ gm/ID 19 at 20 uA, table nfet_01v8 L=1
+Xtail      tail   ib_reg vss    vss  sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 20 uA, ten units of 2/1
+Xpair_fb   mirror fb     tail   vss  sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ gm/ID about 22 at 10 uA, table nfet_01v8 L=1
 Xpair_ref  gate   refin  tail   vss  sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ matches Xpair_fb
-Xload_d    mirror mirror vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 20 uA, balanced output near the pass gate
-Xload_o    gate   mirror vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ matches Xload_d
+Xload_d    mirror mirror vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 10 uA, balanced output near the pass gate
+Xload_o    gate   mirror vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ matches Xload_d
 
 * ------------------------------------------------------------------------------
 * Pass device and compensation
 * ------------------------------------------------------------------------------
 
 * The loop has two integrators, the output capacitor and Ccomp. Rcomp puts the
-* zero near 2 MHz, and the pass gate's own capacitance against Rcomp sets the
-* next pole near 20 MHz. Ccomp returns to vdd so that the gate follows supply
+* zero near 1.1 MHz, and the pass gate's own capacitance against Rcomp sets the
+* next pole near 18 MHz. The pass device is short (0.25 um) to keep that pole
+* high with the 20 uA tail. Ccomp returns to vdd so that the gate follows supply
 * ripple. comp settles slowly after a load change; preset it with the gate.
 
-Xpass      vreg   gate   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1200 l=0.35 nf=24 ad=174 as=188.5 pd=1206.96 ps=1307.54  $ 65 mV above vdsat at 4 mA and slow, cgg 2.2 pF
+Xpass      vreg   gate   vdd    vdd  sky130_fd_pr__pfet_01v8 w=860 l=0.25 nf=20 ad=124.7 as=137.17 pd=865.8 ps=952.38  $ 62 mV above vdsat at 4 mA and slow, cgg 1.2 pF
 Xpass_off  gate   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass off when disabled
-Xrcomp     gate   comp   vss  sky130_fd_pr__res_high_po w=1 l=10    $ 3.6 kOhm
-Xccomp     vdd    comp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=700 l=4 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.88  $ 21 pF, about ten times the pass gate
+Xrcomp     gate   comp   vss  sky130_fd_pr__res_high_po w=1 l=20    $ 7.2 kOhm
+Xccomp     vdd    comp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=700 l=4 nf=70 ad=101.5 as=104.4 pd=720.3 ps=740.88  $ 21 pF, about 17 times the pass gate
 
 * ------------------------------------------------------------------------------
 * Feedback divider
 * ------------------------------------------------------------------------------
 
 * Cff bypasses the upper units. Without it the pair's gate capacitance and the
-* 73 kOhm divider make a pole near 10 MHz that costs about 15 deg at 4 mA.
+* divider make a pole near the crossover at 4 mA.
 
-Xfb_t1     vreg   fbt    vss  sky130_fd_pr__res_high_po w=0.35 l=60   $ 61 kOhm unit, 5 uA
-Xfb_t2     fbt    fb     vss  sky130_fd_pr__res_high_po w=0.35 l=60   $ two units above fb
-Xfb_b1     fb     fbb1   vss  sky130_fd_pr__res_high_po w=0.35 l=60   $ three units below fb
-Xfb_b2     fbb1   fbb2   vss  sky130_fd_pr__res_high_po w=0.35 l=60   $ unit
-Xfb_b3     fbb2   vss    vss  sky130_fd_pr__res_high_po w=0.35 l=60   $ unit
+Xfb_t1     vreg   fbt    vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ 150 kOhm unit, 2 uA
+Xfb_t2     fbt    fb     vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ two units above fb
+Xfb_b1     fb     fbb1   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ three units below fb
+Xfb_b2     fbb1   fbb2   vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ unit
+Xfb_b3     fbb2   vss    vss  sky130_fd_pr__res_high_po w=0.35 l=150  $ unit
 Xcff       vreg   fb     sky130_fd_pr__cap_mim_m3_1 w=22 l=22    $ 1 pF
 
 * ------------------------------------------------------------------------------
