@@ -25,8 +25,11 @@ MODULUS_CODES = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 # Run length and steps
 RELEASE = 100e-9
 SETTLE_CYCLES = 40
+SETTLE_LIMITS = (30, 70)
+SETTLE_MARGIN = 0
+SETTLED_WITHIN = 5e-12
 WINDOW_CYCLES = 10
-STEP_CYCLES = 25
+STEP_CYCLES = 20
 STEPS_PER_RING_CYCLE = 50
 PHASE_ERROR = 1e-9
 REFERENCE_STEP = 0.5e-9
@@ -216,11 +219,41 @@ def plot_step(measured, predicted, path, title):
 # Model of the step
 # ------------------------------------------------------------------------------
 
-def model_step(corner, rundir, band, trim, n):
-    """The model's offset change after the reference step, from block runs at this corner."""
-    from kohlinkclock import model, params
+def model_params(corner, rundir, n):
+    """The model's loop at this corner, calibrated by the sequencer's rule on block runs."""
+    from kohlinkclock import params
 
-    loop_params = params.loop_params(corner, rundir, n=n, band=band, trim=trim, noise=False)
+    return params.loop_params(corner, rundir, n=n, noise=False)
+
+
+def model_start(loop_params, phase_error=PHASE_ERROR, cycles=200):
+    """Sign of the start error and settling cycles, from the model's acquisition at preset.
+
+    The loop is released at vmid, so it starts with the band's frequency error as well as
+    the phase error. One sign of phase error works against the frequency error and settles
+    sooner; the run starts with that one, and lasts as long as the model needs to settle.
+    """
+    from kohlinkclock import model
+
+    lock = loop_params.lock_offset_s
+    best = None
+    for sign in (1, -1):
+        loop = model.SampledLoop(loop_params, vctrl=loop_params.vmid_v, offset_s=lock + sign * phase_error)
+        offsets = np.empty(cycles)
+        for k in range(cycles):
+            loop.step()
+            offsets[k] = loop.offset_s
+        away = np.nonzero(np.abs(offsets - lock) > SETTLED_WITHIN)[0]
+        settle = int(away[-1]) + 1 if away.size else 0
+        if best is None or settle < best[1]:
+            best = (sign, settle)
+    return best
+
+
+def model_step(loop_params):
+    """The model's offset change, cycle by cycle, after the reference step."""
+    from kohlinkclock import model
+
     lock = float(np.asarray(model.step_response(loop_params, 0.0, 1))[0])
     return np.asarray(model.step_response(loop_params, REFERENCE_STEP, STEP_CYCLES)) - lock
 
@@ -269,8 +302,16 @@ def run_loop(corner, rundir, n=16, band=None, trim=None, vmid=None, gain=None, r
     corner_vdd = spice.corner_vdd(corner)
     loop_text = loop_netlist(behavioural)
 
-    window_low = window_high = float("nan")
-    if band is None:
+    loop_model = None
+    sign, model_settle, settle_cycles = -1, None, SETTLE_CYCLES
+    if band is None and compare:
+        loop_model = model_params(corner, rundir / "model", n)
+        if loop_model.calibration.failed:
+            raise calibration.CalibrationError(loop_model.calibration.reason)
+        band, trim, vmid = loop_model.band, loop_model.trim, loop_model.vmid_v
+        sign, model_settle = model_start(loop_model)
+        settle_cycles = min(SETTLE_LIMITS[1], max(SETTLE_LIMITS[0], model_settle + SETTLE_MARGIN))
+    elif band is None:
         found = ringsim.find_band(corner, n, rundir / "band")
         if found["calibration"].failed:
             raise calibration.CalibrationError(found["calibration"].reason)
@@ -283,13 +324,13 @@ def run_loop(corner, rundir, n=16, band=None, trim=None, vmid=None, gain=None, r
     div_edges, lock_offset = preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid,
                                         ring_hz, rundir, behavioural, extra_ic, steps)
 
-    # First reference edge after release placed PHASE_ERROR later than lock would put it
+    # First reference edge after release placed PHASE_ERROR off the lock offset
     next_edge = div_edges[-1] + float(np.median(np.diff(div_edges[-4:])))
-    target = next_edge - lock_offset + PHASE_ERROR
+    target = next_edge - lock_offset - sign * PHASE_ERROR
     first = target - T_REF * math.floor(target / T_REF)
     release_cycle = int(math.ceil((RELEASE - first) / T_REF))
-    step_cycle = release_cycle + SETTLE_CYCLES + WINDOW_CYCLES
-    edges = reference_edges(first, RELEASE + (SETTLE_CYCLES + WINDOW_CYCLES + STEP_CYCLES + 1) * T_REF,
+    step_cycle = release_cycle + settle_cycles + WINDOW_CYCLES
+    edges = reference_edges(first, RELEASE + (settle_cycles + WINDOW_CYCLES + STEP_CYCLES + 1) * T_REF,
                             step_cycle, REFERENCE_STEP)
     step_time = first + step_cycle * T_REF - T_REF / 2
     window_start = step_time - WINDOW_CYCLES * T_REF
@@ -301,12 +342,19 @@ def run_loop(corner, rundir, n=16, band=None, trim=None, vmid=None, gain=None, r
     wave = spice.read_wrdata(rundir / "loop.txt", WAVES)
     values, edge_record, response = figures(wave, corner_vdd, n, window_start, step_time,
                                             window_low, window_high)
-    values.update({"band": band, "trim": trim, "vmid_v": vmid,
-                   "start_error_ps": edge_record[1][0] * 1e12 - values["lock_offset_ps"]})
+    values.update({"band": band, "trim": trim, "vmid_v": vmid, "settle_cycles": settle_cycles,
+                   "start_error_ps": edge_record[1][0] * 1e12 - values["lock_offset_ps"],
+                   "estimated_lock_offset_ps": lock_offset * 1e12})
+    if model_settle is not None:
+        values["model_settle_cycles"] = model_settle
+        values["model_lock_offset_ps"] = loop_model.lock_offset_s * 1e12
 
     predicted = None
     if compare:
-        predicted = model_step(corner, rundir / "model", band, trim, n)[:response.size]
+        if loop_model is None:
+            from kohlinkclock import params
+            loop_model = params.loop_params(corner, rundir / "model", n=n, band=band, trim=trim, noise=False)
+        predicted = model_step(loop_model)[:response.size]
         values["step_error_pct"] = measure.step_error(response, predicted, REFERENCE_STEP) * 100
     if plot_path:
         plot(wave, edge_record, plot_path,

@@ -1,0 +1,269 @@
+model: phase-domain loop model
+==============================
+
+1 Design
+--------
+
+The model steps the loop once per reference cycle and treats the sample-hold as sampled data, as the
+Kohlinkclock architecture, section 5, asks. It has two forms that share their equations. The event
+form in ``kohlinkclock/model.py`` (``SampledLoop``) follows every edge and pulse in the large-signal
+range and gives the step and relock responses. The small-signal form (``linear_map``) is the same cycle
+linearised about lock, and gives the jitter transfer, the open loop and the noise. A unit test holds
+the two to within 1e-16 s of each other on a 1 ps step.
+
+Times within a cycle are taken from the reference edge. The offset o is the divider edge less the
+reference edge, positive while the reference leads, as in ``kohlinkclock.measure.edge_offsets``. The
+equations of one cycle are listed below with their sources.
+
+====  ==============================================================  ==========================================
+No.   Equation                                                        Source
+====  ==============================================================  ==========================================
+1     UP runs from the reference edge to d after the later edge, so   Kohlinkclock architecture, section 2
+      t_up = max(o, 0) + d, and RST lasts t_rst before UP ends
+2     Q = Icp·t_up − Irst·t_rst, once a cycle, so lock is at          A PLL with a Unipolar Charge Pump and a
+      o_lock = Irst·t_rst/Icp − d, and with the divider leading the   Loop Filter Consisting of a Sample-Hold
+      charge saturates at −(Irst·t_rst − Icp·d), near −9·Icp·t_rst    Capacitor and a Second-Order RC Filter,
+                                                                      sections III.1 and III.3
+3     The switch opens at the reference edge and closes a guard       same, section III.1 (Fig. 3.3 and 3.4)
+      after the later pulse; Q lands on Cs, and Cs then joins C1
+      through the switch resistance R_sw
+4     Between events the node equations of C1, R_sw with Cs, and R    exact solution from the eigenvectors of
+      with C2 are solved exactly; with the switch open Cs holds       each switch state
+5     A divider edge comes when the integral of f(band, vctrl) over   Gardner, Charge-Pump Phase-Lock Loops,
+      time reaches N cycles; small-signal, the divider period         its discrete-time analysis
+      shrinks by Kvco/f0 times the integral of vctrl over it
+6     H(z) = C (zI − A)⁻¹ B from reference delay to divider delay,    same
+      z = exp(j2πf/f_ref); the loop has unity feedback, so the open
+      loop is G = H/(1 − H)
+7     S_out = |1 − H|²·S_ring + |H|²·S_input, each in s²/Hz of edge   Hajimiri and Lee, A General Theory of
+      timing; ring sources through the impulse sensitivity function   Phase Noise in Electrical Oscillators,
+      Γ: white ones by the cycle mean of Γ²·i², 1/f ones by           sections on the impulse sensitivity
+      (cycle mean of Γ·i)²                                            function and cyclostationary sources
+====  ==============================================================  ==========================================
+
+Figures are read as follows. ``bw_mhz`` is the −3 dB frequency of |H| past its peak, ``crossover_mhz``
+and ``pm_deg`` the unity gain of |G| and 180° plus its phase there, ``relock_us`` the time after a
+1 % reference frequency step, of either sign, until the offset stays within 20 ps of o_lock, and
+``jitter_rms_ps`` the integral of S_out from 10 kHz to 25 MHz. The relock run lasts 600 cycles (12 us)
+and reads as infinite when the offset is still outside 20 ps in its last 20 cycles.
+
+The calibration is ``kohlinkclock.calibration.calibrate`` unchanged: the five-step band search at vmid
+and the trim from the counts at vmid ∓ 0.15 V, run on the ring's own curves for each N.
+
+2 Parameters from block runs
+----------------------------
+
+``kohlinkclock/params.py`` makes every parameter from a block run at the corner, each time the bench
+runs, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a signoff run. Noise runs use the default
+solver. The table lists the runs.
+
+=========================  ===================================================================  ==========
+Parameter                  Run                                                                  Analysis
+=========================  ===================================================================  ==========
+vmid, vreg                 kc_bias and kc_regulator (``ringsim.measure_vmid``)                  op
+Band search                one ring run per search step, every N's trial band in one deck       tran
+Tuning curve, Kvco         chosen bands at vmid, vmid ∓ 0.05 and vmid ∓ 0.15 V, PCHIP between   tran
+Icp, Irst                  kc_pump at each trim code, UP or RST held on, Cs held at vmid        op
+t_rst, d, guard            kc_pfd driving kc_pump and kc_filter, reference through 200 Ω,       tran
+                           divider 2 ns late; d is UP's width at zero offset
+C1, R_sw, Cs, R, C2        whole vctrl node (filter, pump with the switch closed, ring input),  ac
+                           five-element fit from 10 kHz to 300 MHz, at most 5 % off
+Ring Γ                     20 kicks of 2 fC into p1, 3.05 cycles apart, beside a quiet twin     tran
+                           ring on the same ideal rail, 80 steps a cycle
+Ring node noise            every ring node and the rail held at the quiet ring's voltages at    noise
+                           each kick's phase, current into p1
+Ring current noise         ring nodes held at the rail voltage, so the ring's PMOS are off,     noise
+                           current into the rail
+Ring rail sensitivity      ideal rail at vreg ∓ 20 mV                                           tran
+Pump noise                 UP on, RST on, both on; Cs held at vmid                              noise
+Filter noise               vctrl node as for its impedance                                      noise
+Regulator noise, PSRR      kc_bias and kc_regulator loaded by the ring's current                noise, ac
+=========================  ===================================================================  ==========
+
+Three choices in these runs are worth knowing. The twin ring removes the time grid's error from the
+kick response, because both rings share one grid, so 80 steps a cycle suffice (a hand run at tt gave
+the same rms of Γ within 0.1 % and the same mean within 1 % at 80 and 100 steps). The pump's slow noise
+is taken as the charge t_up·i_up − t_rst·i_rst of one cycle, with the cross density of the two currents
+from the run with both on, so the noise that source and sink share through the trim mirror cancels in
+lock as it does in the circuit. The other N reuse the phase noise of the largest N's band and
+frequency, so their ring jitter scales with the period.
+
+The detector's and the divider's edge jitter have no noise run yet, so they are left out of the sum,
+and the bench prints which sources it included.
+
+3 Figures
+---------
+
+The table gives the figures of ``signoff sim build/cfg/model.toml model --corner C`` for each corner
+(model, parameters from schematic block runs, with the ring fed from kc_bias), with the N that has
+the least margin in brackets.
+
+===========  ============  ==============  ===========  ===========  ==============  =======
+Corner       bw_mhz        crossover_mhz   pm_deg       relock_us    jitter_rms_ps   minutes
+===========  ============  ==============  ===========  ===========  ==============  =======
+tt           3.57 (14)     2.22 (16)       63.4 (14)    1.09 (12)    16.6 (12)       5.0
+slow         3.43 (14)     2.12 (16)       63.3 (14)    1.47 (12)    18.2 (12)       4.4
+fast         3.94 (14)     2.47 (16)       63.2 (16)    0.79 (12)    14.7 (12)       5.7
+slow_cold    3.29 (12)     1.96 (16)       59.2 (12)    1.33 (12)    23.3 (12)       4.0
+fast_hot     3.70 (16)     2.32 (14)       63.6 (16)    0.87 (12)    12.6 (12)       3.7
+Limit        2 to 4        2 to 4          at least 50  at most 5    at most 15      about 5
+===========  ============  ==============  ===========  ===========  ==============  =======
+
+Minutes are wall time on one core with two other model runs and the other designers' benches beside
+it (load average 6 to 8 on eight cores). The first runs, on a quieter machine, took about 3 minutes a
+corner. The calibration passed at every corner with the bands and trim codes below.
+
+===========  ===========  ===========  ===========
+Corner       N = 12       N = 14       N = 16
+===========  ===========  ===========  ===========
+tt           10, 15       6, 15        4, 15
+slow         5, 18        2, 18        0, 18
+fast         17, 13       13, 14       9, 13
+slow_cold    4, 10        2, 10        1, 11
+fast_hot     15, 21       10, 20       7, 22
+===========  ===========  ===========  ===========
+
+The same runs read the block figures that the model takes. They are listed here because several
+differ from the architecture's budgets.
+
+===========  ========  ========  ========  ================  ===============  ==========  ==========
+Corner       t_rst     d         guard     Icp at trim       R_sw, Cs         R, C2       rail
+===========  ========  ========  ========  ================  ===============  ==========  ==========
+tt           219 ps    614 ps    713 ps    20.2 uA (15)      2.5 k, 521 fF    20.1 k,     33 MHz/V
+                                                                              17.1 pF
+slow         251 ps    746 ps    942 ps    18.5 uA (18)      1.7 k, 586 fF    23.5 k,     32 MHz/V
+                                                                              19.2 pF
+fast         201 ps    502 ps    552 ps    23.8 uA (13)      1.3 k, 462 fF    17.3 k,     34 MHz/V
+                                                                              15.2 pF
+slow_cold    324 ps    962 ps    1297 ps   14.5 uA (11)      13.0 k, 575 fF   21.5 k,     47 MHz/V
+                                                                              19.2 pF
+fast_hot     130 ps    498 ps    716 ps    27.7 uA (22)      0.8 k, 467 fF    18.8 k,     35 MHz/V
+                                                                              15.2 pF
+===========  ========  ========  ========  ================  ===============  ==========  ==========
+
+4 Noise
+-------
+
+The ring dominates the jitter at every corner, and within the ring the noise of the current that feeds
+its rail. At tt the ring's open-loop phase noise at 1 MHz reads −85.3 dBc/Hz against the ring budget
+of −97 dBc/Hz, of which its six nodes through Γ give −104.6 dBc/Hz and its current −85.4 dBc/Hz. A
+per-device listing of the rail current's noise at 1 MHz (tt, hand run of the same deck, 127 pA/√Hz in
+all) put the thermal noise of the ring's bias filter resistor xrf first (79 pA/√Hz), then the diode
+xrd that takes ib_ring, the cascode bias device xcbn, the fixed-share device xfix and kc_bias's output
+mirror. The pump's slow noise comes mostly from the sink's replica XMnd, whose flicker noise the 10x
+sink copies, while the share of the trim mirror and kc_bias cancels in lock.
+
+The table gives the jitter by source at the slow corner for N = 12 (model, schematic blocks).
+
+==============  ==========  =========================================
+Source          Jitter, ps  Budget at slow (architecture, section 4)
+==============  ==========  =========================================
+ring nodes      2.7         4.8 for the ring
+ring current    16.9
+pump            5.8         3 with the filter
+filter          2.1
+regulator       0.4         2 with the bias
+total           18.2        15 (row jitter), 6.1 planned
+==============  ==========  =========================================
+
+The plot ``doc/plots/phase_noise_slow.png`` shows the output phase noise by source at slow for N = 12,
+from ``benches/model.py --corner slow --plot`` (model, schematic blocks, 18.2 ps in that run).
+
+.. image:: ../plots/phase_noise_slow.png
+
+5 Checks
+--------
+
+The unit tests hold the model to known answers. As the reference period shrinks 64 times, with every
+detector time shrunk alike, the sampled crossover, phase margin and −3 dB bandwidth come within 1 %
+(0.5° for the margin) of the continuous-time loop Icp·Kvco·Z(s)/(N·s), whose margin is 67° for a zero
+at fc/5 and a pole near 5·fc. At the real 50 MHz reference the same loop reads 65.6° against the
+continuous loop's 67.6°, and its −3 dB bandwidth is 1.51 times its crossover against 1.43. Half the
+pump current halves the crossover, the event form matches the small-signal map with and without
+switch resistance,
+the divider-lead charge saturates at 9·Icp·t_rst, and the noise integral returns a/f1 − a/f2 for a/f².
+The tests in ``tests/test_params.py`` recover known filter elements, pulse widths, impulse sensitivity
+and noise splits from made-up waveforms, and fail on missing or garbled input.
+
+The comparison with the transistor loop on a 0.5 ns step (row model_agreement) is made by the loop
+bench with ``params.loop_params(corner, rundir, n=16, noise=False, band=..., trim=...)`` and
+``model.step_response(params, 0.5e-9, cycles)``; it was not run here. A disturbance at the ring, such
+as supply ripple, reaches the output through 1 − H, which ``model.jitter_transfer(params, freqs)``
+gives.
+
+6 Rows not met
+--------------
+
+6.1 Jitter and the ring's current noise
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Row jitter (15 ps) is missed at tt (16.6 ps), slow (18.2 ps) and slow_cold (23.3 ps), and met at fast
+(14.7 ps) and fast_hot (12.6 ps). The stretch row (12 ps) is missed at every corner. The table lists
+the runs at slow, each with what changed, all against the same limit.
+
+=====  ===================================================================  ==============
+Run    Change                                                               slow, N = 12
+=====  ===================================================================  ==============
+1      first noise sources, pump source and sink taken as independent,     43.2 ps
+       t_rst 420 ps, ring current from the ring's own beta multiplier
+2      pump noise as the net charge of one cycle, with the shared mirror,   42.9 ps
+       detector under repair (t_rst 353 ps)
+3      repaired detector (t_rst 275 ps), ring noise split into its nodes    42.5 ps
+       and its current
+4      ring current from kc_bias through the ring's RC filter               19.2 ps
+5      three tuning points a chosen band instead of five                    19.2 ps
+6      later ring and bias cells, 80 steps a cycle in the Γ run             18.2 ps
+=====  ===================================================================  ==============
+
+In runs 1 to 3 the ring's own beta multiplier (xbn1, xbp1, xbp2, xbn2 and xbr) set −77.5 dBc/Hz at
+1 MHz, through the fixed-share device and the 14.3x mirror. Since run 4 the ring's current comes from
+kc_bias, and the rail current's noise is led by the thermal noise of the ring's filter resistor xrf
+(section 4). That noise lies near the loop's bandwidth, where the loop removes little of it, and a
+wider loop cannot help because the bandwidth row stops at 4 MHz. The fix lies in kc_ring: a filter
+corner well below 1 MHz on the mirror input, or a lower transconductance from the filter node to the
+rail. Without the ring's current noise the other sources sum to 6.7 ps at slow. The pump, at 4.2 to
+9.2 ps over the corners, is then the largest, and a longer XMnd and XMrst would cut its flicker noise.
+
+6.2 Bandwidth near its upper limit
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+loop_bandwidth is met, but reads 3.94 MHz at fast against 4 MHz, and read 4.22 MHz there with the
+first-cut ring. The sampled loop's −3 dB bandwidth is 1.55 to 1.65 times its crossover at every
+corner, where the architecture assumed 1.45 (the continuous-time loop gives 1.43, sampling at 50 MHz
+alone 1.51). With the crossover target of 2.35 MHz in the calibration rule, a loop gain a few percent
+above the target passes 4 MHz. Hand runs of the model with tt's parameters of the first runs: C2 1.3
+times larger gives a ratio of 1.57, C1 0.6 times 1.57, and no switch resistance or detector delays 1.57, so
+the filter values and the parasitics are not the cause. A crossover target near 2.2 MHz would centre
+both rows (bandwidth about 3.5 MHz at tt).
+
+6.3 Crossover at slow_cold
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+loop_crossover reads 1.96, 1.98 and 1.99 MHz at slow_cold for N = 16, 14 and 12, against at least
+2 MHz, with the calibration passing. The pump gives 14.1 uA at code 10 and 14.5 uA at code 11, where
+the trim rule expects 16.5 and 17.3 uA, and R is 21.5 kOhm against 20 kOhm, so Icp·R is 8 to 10 % under
+the rule's. In the first runs, with the first-cut ring, the trim saturated at slow and fast_hot
+(crossover 1.76 and 0.91 MHz, review finding RV-08), and no band reached 800 MHz at slow_cold; the ring
+fed from kc_bias removed both.
+
+7 Design failures met
+---------------------
+
+A Newton step for the divider edge reused the phase of a previous guess after a bisection, so the
+first runs placed an edge 0.9 ns early. The step now checks the phase of the guess it returns.
+
+The eigenvectors of the closed switch state with Cs merged into C1 are degenerate (two zero rates),
+which made the lock drift. Each switch state now solves only the nodes that move, with Cs held or
+following vctrl.
+
+The first impedance fit took C1, R and C2 alone and missed by 29 %, because Cs sits behind the sample
+switch's resistance (15 kOhm in the first-cut pump, 0.8 to 13 kOhm in the final runs). The fit now
+has five elements, starts from 36 points and fails beyond 5 %. Its two series branches are
+interchangeable, and one slow run took Cs as 19 pF behind 23 kOhm; the fit now names the smaller
+capacitor Cs.
+
+A .noise run placed after an .ac run in the same deck did not converge at its operating point, so
+every noise run goes first in its deck.
+
+An intermediate kc_pfd gave no reset pulse in the detector run at tt (RST peaked at 56 mV while UP
+still ended). The bench stopped with that message rather than read a reset width.
