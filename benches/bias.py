@@ -20,6 +20,7 @@ LOADS = (
     ("ib_reg", "w=10 l=1", 2.9, 20.58),
     ("ib_pfd", "w=1 l=0.5", 0.29, 2.58),
     ("ib_buf", "w=2 l=0.5", 0.58, 4.58),
+    ("ib_ring", "w=2 l=4", 0.58, 4.58),
 )
 CURRENTS = ("icp_ref", "ib_reg", "ib_pfd", "ib_buf")
 
@@ -33,7 +34,7 @@ def netlist(header, cells, supply, enable, psel0, psel1):
         f"ven       en      0  {enable}",
         f"vpsel0    psel0   0  {psel0}",
         f"vpsel1    psel1   0  {psel1}",
-        "Xbias     vdd 0 en vref node_icp_ref node_ib_reg node_ib_pfd node_ib_buf psel0 psel1 vpreset kc_bias",
+        "Xbias     vdd 0 en vref node_icp_ref node_ib_reg node_ib_pfd node_ib_buf psel0 psel1 vpreset node_ib_ring kc_bias",
         "Cpreset   vpreset 0  50f",
     ]
     for name, size, area, perimeter in LOADS:

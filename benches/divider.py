@@ -98,7 +98,10 @@ def standin_source(freq, swing):
 
 def ring_source(band, vctrl, vdd, buffer_supply=True):
     lines = ["* Ring with bench control voltage and band code",
-             "Xring vring_in vss vctrl band0 band1 band2 band3 band4 inp inn kc_ring",
+             "Xring vring_in vss vctrl band0 band1 band2 band3 band4 inp inn ib_ring kc_ring",
+             "* Reference current of the ring's fixed share, as kc_bias gives it at tt",
+             "Iib_ring vdd_ring ib_ring 3.5u",
+             f"Vdd_ring vdd_ring 0 {vdd}",
              "Vring_link vreg_node vring_in dc 0",
              f"Vctrl vctrl 0 {vctrl}"]
     for k in range(5):

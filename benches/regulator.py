@@ -30,6 +30,7 @@ BIAS_LOADS = (
     ("icp", "w=8 l=2", 2.32, 16.58),
     ("pfd", "w=1 l=0.5", 0.29, 2.58),
     ("buf", "w=2 l=0.5", 0.58, 4.58),
+    ("ring", "w=2 l=4", 0.58, 4.58),
 )
 
 
@@ -173,7 +174,7 @@ def supply(tag, vdd, ac=0, enable=True, ss1="vdd", ss0="vdd"):
              f"Vmr_{tag}  vdd_{tag}  vddr_{tag}  0",
              f"Renb_{tag} vdd_{tag}  enb_{tag}  1k",
              f"Xb_{tag}   vddb_{tag} 0 enb_{tag} vref_{tag} icp_{tag} ib_{tag} pfd_{tag} buf_{tag} 0 0 "
-             f"vpre_{tag} kc_bias",
+             f"vpre_{tag} ring_{tag} kc_bias",
              f"Cpre_{tag} vpre_{tag} 0  50f",
              f"Ren_{tag}  {en}  en_{tag}  1k"]
     for name, size, area, perimeter in BIAS_LOADS:

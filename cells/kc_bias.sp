@@ -2,7 +2,11 @@
 * kc_bias.sp  Beta multiplier, vdd-ratio references and VCR replica
 * ------------------------------------------------------------------------------
 
-.subckt kc_bias vdd vss en vref icp_ref ib_reg ib_pfd ib_buf psel0 psel1 vpreset
+* Port ib_ring is appended after the architecture's ports. It sources the reference
+* for the ring's fixed share from vdd, because a reference on vreg inside kc_ring made
+* the ring frequency follow the rail and carry the beta multiplier's temperature slope.
+
+.subckt kc_bias vdd vss en vref icp_ref ib_reg ib_pfd ib_buf psel0 psel1 vpreset ib_ring
 
 * ------------------------------------------------------------------------------
 * Logic inverters
@@ -44,6 +48,7 @@ xdis4     start    en_b     vss      vss  sky130_fd_pr__nfet_01v8     w=0.42  l=
 xoreg     ib_reg   pref     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8.44  l=4    ad=2.448 as=2.448 pd=17.46 ps=17.46            $ 10 uA
 xopfd     ib_pfd   pref     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=8.44  l=4    ad=2.448 as=2.448 pd=17.46 ps=17.46            $ 10 uA
 xobuf     ib_buf   pref     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=16.88 l=4    ad=4.895 as=4.895 pd=34.34 ps=34.34            $ 20 uA
+xoring    ib_ring  pref     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ 0.5 uA, rising with temperature
 
 * ------------------------------------------------------------------------------
 * vdd-ratio divider
@@ -59,13 +64,20 @@ xdv5      dv4      dsixth   vss      sky130_fd_pr__res_high_po w=1 l=200
 xdv6      dsixth   vss      vss      sky130_fd_pr__res_high_po w=1 l=200
 
 * Filters
-xrf1      dhalf    rf1      vss      sky130_fd_pr__res_high_po w=1 l=200       $ 240 kOhm into 2 pF, 0.5 us
+* Two sections of 240 kOhm into 2 pF. The second section takes a 5 MHz tone on vdd
+* 23 to 27 dB further down than one section did, at the cost of about 6 us more settling.
+xrf1      dhalf    rf1      vss      sky130_fd_pr__res_high_po w=1 l=200       $ first section
 xrf2      rf1      rf2      vss      sky130_fd_pr__res_high_po w=1 l=200
 xrf3      rf2      rf3      vss      sky130_fd_pr__res_high_po w=1 l=200
-xrf4      rf3      vref     vss      sky130_fd_pr__res_high_po w=1 l=200
-xcf1      vref     vss      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xrf4      rf3      vrefa    vss      sky130_fd_pr__res_high_po w=1 l=200
+xcf1      vrefa    vss      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xrf6      vrefa    rf6      vss      sky130_fd_pr__res_high_po w=1 l=200       $ second section
+xrf7      rf6      rf7      vss      sky130_fd_pr__res_high_po w=1 l=200
+xrf8      rf7      rf8      vss      sky130_fd_pr__res_high_po w=1 l=200
+xrf9      rf8      vref     vss      sky130_fd_pr__res_high_po w=1 l=200
+xcf3      vref     vss      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xrf5      dsixth   vratio   vss      sky130_fd_pr__res_high_po w=1 l=200
-xcf2      vratio   vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcf2      vratio   vss      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5      $ 2 pF, corner near 1.3 MHz for the pump and ring references
 
 * ------------------------------------------------------------------------------
 * Pump reference, vdd/6 over a replica of R
@@ -92,17 +104,29 @@ xicp2     icp_ref  vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=
 xicp3     icp_ref  vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xicp4     icp_ref  vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Ring reference, two pump-reference units and about a sixth as much from the multiplier.
+* The mix sets the ring's temperature slope at a fixed band and vctrl (ib_ring 3.5 uA at tt).
+xring1    ib_ring  vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xring2    ib_ring  vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ------------------------------------------------------------------------------
 * VCR replica and preset steps
 * ------------------------------------------------------------------------------
 
-* One of the four VCR units over four of the ring's resistors at its own current
-xorep     gmid     pref     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=7.95  l=4    ad=2.305 as=2.305 pd=16.48 ps=16.48            $ 9.4 uA, one VCR unit at vmid
+* One of the seven VCR units over seven of the ring's resistors, at its current at
+* vmid, from the same mix of references as ib_ring (5.5 uA)
+xorep     gmid     pref     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=0.63  l=4    ad=0.1827 as=0.1827 pd=1.84 ps=1.84            $ 0.75 uA, rising with temperature
+xrepv1    gmid     vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepv2    gmid     vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepv3    gmid     vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep      gmid     gmid     srep     vss  sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1    ad=0.406 as=0.406 pd=3.38 ps=3.38              $ one VCR unit
-xrv1      srep     rv1      vss      sky130_fd_pr__res_high_po w=1 l=6         $ ring degeneration unit
-xrv2      rv1      rv2      vss      sky130_fd_pr__res_high_po w=1 l=6
-xrv3      rv2      rv3      vss      sky130_fd_pr__res_high_po w=1 l=6
-xrv4      rv3      vss      vss      sky130_fd_pr__res_high_po w=1 l=6
+xrv1      srep     rv1      vss      sky130_fd_pr__res_high_po w=1 l=7.8         $ the ring's degeneration resistor
+xrv2      rv1      rv2      vss      sky130_fd_pr__res_high_po w=1 l=7.8
+xrv3      rv2      rv3      vss      sky130_fd_pr__res_high_po w=1 l=7.8
+xrv4      rv3      rv4      vss      sky130_fd_pr__res_high_po w=1 l=7.8
+xrv5      rv4      rv5      vss      sky130_fd_pr__res_high_po w=1 l=7.8
+xrv6      rv5      rv6      vss      sky130_fd_pr__res_high_po w=1 l=7.8
+xrv7      rv6      vss      vss      sky130_fd_pr__res_high_po w=1 l=7.8
 
 * Step of 1.6 uA through 93 kOhm, the same units as the pump reference
 xsrc      ssrc     vidrn    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58                $ one unit, 1.6 uA
@@ -134,6 +158,8 @@ Cw_sref     sref     vss  2f   $ wire estimate
 Cw_start    start    vss  1f   $ wire estimate
 Cw_dtop     dtop     vss  2f   $ wire estimate
 Cw_dhalf    dhalf    vss  3f   $ wire estimate
+Cw_vrefa    vrefa    vss  2f   $ wire estimate
+Cw_ib_ring  ib_ring  vss  3f   $ wire estimate
 Cw_dsixth   dsixth   vss  3f   $ wire estimate
 Cw_vratio   vratio   vss  2f   $ wire estimate
 Cw_otail    otail    vss  2f   $ wire estimate

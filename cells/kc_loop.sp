@@ -10,7 +10,7 @@
 * Bias and supply
 * ------------------------------------------------------------------------------
 
-Xbias      vdd vss en vref icp_ref ib_reg ib_pfd ib_buf psel0 psel1 vpreset kc_bias
+Xbias      vdd vss en vref icp_ref ib_reg ib_pfd ib_buf psel0 psel1 vpreset ib_ring kc_bias
 Xregulator vdd vss en vref ib_reg ss0 ss1 vreg kc_regulator
 
 * ------------------------------------------------------------------------------
@@ -25,7 +25,7 @@ Xfilter    vctrl vss kc_filter
 * Oscillator, dividers and output
 * ------------------------------------------------------------------------------
 
-Xring      vreg vss vctrl band0 band1 band2 band3 band4 outp outn kc_ring
+Xring      vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring
 Xprescaler vreg vss outp outn prescaled kc_prescaler
 Xcounter   vreg vdd vss prescaled nsel0 nsel1 div div_vdd kc_counter
 Xbuffer    vreg vdd vss ib_buf outp outn clk_out kc_buffer

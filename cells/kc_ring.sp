@@ -2,46 +2,47 @@
 * kc_ring.sp  Current-fed differential ring with VCR and bands
 * ------------------------------------------------------------------------------
 
-.subckt kc_ring vreg vss vctrl band0 band1 band2 band3 band4 outp outn
+* Port ib_ring is appended after the architecture's ports. It carries a reference
+* current from kc_bias on vdd for the fixed share of the ring current, because a
+* reference inside the cell on vreg made the frequency follow the rail and gave it
+* the beta multiplier's temperature slope.
+
+.subckt kc_ring vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring
 
 * ------------------------------------------------------------------------------
-* Reference for the fixed share of the ring current
+* Fixed share and cascode bias
 * ------------------------------------------------------------------------------
 
-* Two thirds of the mirror input at vmid is fixed. The VCR alone would run near its
-* threshold and give about three times the gain the loop is designed for.
-
-* Beta multiplier
-xbn1      nref   nref   vss    vss   sky130_fd_pr__nfet_01v8     w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58                $ unit device
-xbn2      pref   nref   sref   vss   sky130_fd_pr__nfet_01v8     w=32    l=4     ad=9.28 as=9.28 pd=64.58 ps=64.58                $ 4x unit
-xbr       sref   vss    vss   sky130_fd_pr__res_high_po w=1 l=20                                       $ sets the reference current
-xbp1      pref   pref   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=16    l=4     ad=4.64 as=4.64 pd=32.58 ps=32.58                $ long, low output conductance
-xbp2      nref   pref   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=16    l=4     ad=4.64 as=4.64 pd=32.58 ps=32.58                $ matches xbp1
-
-* Start-up
-xsu1      start  vss    vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=0.42  l=8     ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ weak pull-up, below 1 uA
-xsu2      start  nref   vss    vss   sky130_fd_pr__nfet_01v8     w=2     l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ overpowers xsu1 once running
-xsu3      pref   start  nref   vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ kicks the multiplier from zero
-
-* Fixed current and cascode bias
-xfix      sum    nref   vss    vss   sky130_fd_pr__nfet_01v8     w=40    l=4     ad=11.6 as=11.6 pd=80.58 ps=80.58                $ 5x reference, two thirds of the input at vmid
-xcbn      pcas   nref   vss    vss   sky130_fd_pr__nfet_01v8     w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58                $ 1x reference for the cascode bias
-xcbp      pcas   pcas   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=8     l=1     ad=2.32 as=2.32 pd=16.58 ps=16.58                $ sets xmout near 0.25 V of drop
+xrd       ib_ring ib_ring vss  vss   sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ unit diode, ib_ring about 3.5 uA at tt
+xrf       ib_ring nref   vss   sky130_fd_pr__res_high_po w=0.35 l=200                                   $ about 220 kOhm, filters bias noise and ripple
+xcf       vss    nref   vss    vss   sky130_fd_pr__nfet_01v8     w=10    l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ MOS capacitor, 2 pF with the gates, corner near 350 kHz
+xfix      sum    nref   vss    vss   sky130_fd_pr__nfet_01v8     w=44    l=4     ad=12.76 as=12.76 pd=88.58 ps=88.58              $ 22 units, about 60 % of the mirror input at vmid
+xcbn      pcas   nref   vss    vss   sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ one unit for the cascode bias
+xcbp      pcas   pcas   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=1.2   l=1     ad=0.348 as=0.348 pd=2.98 ps=2.98                $ narrow, puts 0.11 to 0.17 V across xmout
+xcbc      vreg   pcas   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=10    l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ MOS capacitor, holds pcas to vreg
 
 * ------------------------------------------------------------------------------
 * Voltage-controlled resistor and mirror
 * ------------------------------------------------------------------------------
 
-xvcr1     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38                $ four units, kc_bias holds a replica of one
+* Seven units share one degeneration resistor, and kc_bias holds one unit over seven
+* resistors as the replica for vmid. The degeneration is light on purpose, because the
+* VCR's convex current cancels the ring's concave frequency against current. The gate
+* area is kept near 10 um2 because the ring's input is part of the filter's C1.
+xvcr1     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38                  $ about 5 uA a unit at vmid
 xvcr2     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38
 xvcr3     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38
 xvcr4     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38
-xrvcr     svcr   vss    vss   sky130_fd_pr__res_high_po w=1 l=6                                       $ degeneration, sets the gain
-* Multi-finger devices carry shared-diffusion junctions: an even nf of width Wf has
-* nf/2 drain and nf/2+1 source regions, each of Wf*0.29 area and 2*(Wf+0.29) perimeter.
-xmin      sum    sum    vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=70    l=0.35  nf=4 ad=10.15 as=15.22 pd=71.16 ps=106.7         $ mirror input, 90 uA
-xmout     pdrn   sum    vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=1000  l=0.35  nf=50 ad=145 as=150.8 pd=1014 ps=1055            $ 14.3x input, wide for a low vdsat
-xmcas     vring  pcas   pdrn   vreg  sky130_fd_pr__pfet_01v8_lvt w=1000  l=0.35  nf=50 ad=145 as=150.8 pd=1014 ps=1055            $ output cascode
+xvcr5     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38
+xvcr6     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38
+xvcr7     sum    vctrl  svcr   vss   sky130_fd_pr__nfet_01v8_lvt w=1.4   l=1     ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrvcr     svcr   vss    vss   sky130_fd_pr__res_high_po w=1 l=7.8                                      $ about 2.9 kOhm, light degeneration
+
+* Multi-finger devices carry shared-diffusion junctions. An even nf of width Wf has
+* nf/2 drain and nf/2+1 source regions, each Wf*0.29 in area and 2*(Wf+0.29) in perimeter.
+xmin      sum    sum    vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=240   l=0.8   nf=8  ad=34.8 as=43.5 pd=242.32 ps=302.9         $ mirror input, 30 um fingers
+xmout     pdrn   sum    vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=1800  l=0.8   nf=60 ad=261 as=269.7 pd=1817.4 ps=1877.98       $ 7.5x input, wide for a low vdsat
+xmcas     vring  pcas   pdrn   vreg  sky130_fd_pr__pfet_01v8_lvt w=1800  l=1.2   nf=60 ad=261 as=269.7 pd=1817.4 ps=1877.98       $ long for output resistance
 
 * Ring rail decoupling
 xdec1     vss    vring  vss    vss   sky130_fd_pr__nfet_01v8     w=20    l=6     ad=5.8 as=5.8 pd=40.58 ps=40.58                  $ MOS capacitor, about 1 pF
@@ -52,34 +53,34 @@ xdec2     vss    vring  vss    vss   sky130_fd_pr__nfet_01v8     w=20    l=6    
 * ------------------------------------------------------------------------------
 
 * Stage 1
-xi1pn     p1     outp   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.3   ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ twice minimum length, flicker noise
+xi1pn     p1     outp   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.22  ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ 1.5x minimum length, flicker against speed
 xi1pp     p1     outp   vring  vring sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35  ad=5.8 as=5.8 pd=40.58 ps=40.58                  $ lvt minimum length, keeps vring low
-xi1nn     n1     outn   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.3   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xi1nn     n1     outn   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.22  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xi1np     n1     outn   vring  vring sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35  ad=5.8 as=5.8 pd=40.58 ps=40.58
-xl1an     n1     p1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.3   ad=0.725 as=0.725 pd=5.58 ps=5.58                $ quarter strength, holds outputs apart
-xl1ap     n1     p1     vring  vring sky130_fd_pr__pfet_01v8_lvt w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xl1bn     p1     n1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.3   ad=0.725 as=0.725 pd=5.58 ps=5.58
-xl1bp     p1     n1     vring  vring sky130_fd_pr__pfet_01v8_lvt w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl1an     n1     p1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58                $ 0.15 strength, holds outputs apart
+xl1ap     n1     p1     vring  vring sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl1bn     p1     n1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl1bp     p1     n1     vring  vring sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Stage 2
-xi2pn     p2     p1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.3   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xi2pn     p2     p1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.22  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xi2pp     p2     p1     vring  vring sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35  ad=5.8 as=5.8 pd=40.58 ps=40.58
-xi2nn     n2     n1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.3   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xi2nn     n2     n1     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.22  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xi2np     n2     n1     vring  vring sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35  ad=5.8 as=5.8 pd=40.58 ps=40.58
-xl2an     n2     p2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.3   ad=0.725 as=0.725 pd=5.58 ps=5.58
-xl2ap     n2     p2     vring  vring sky130_fd_pr__pfet_01v8_lvt w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xl2bn     p2     n2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.3   ad=0.725 as=0.725 pd=5.58 ps=5.58
-xl2bp     p2     n2     vring  vring sky130_fd_pr__pfet_01v8_lvt w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl2an     n2     p2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl2ap     n2     p2     vring  vring sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl2bn     p2     n2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl2bp     p2     n2     vring  vring sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Stage 3
-xi3pn     outp   p2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.3   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xi3pn     outp   p2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.22  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xi3pp     outp   p2     vring  vring sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35  ad=5.8 as=5.8 pd=40.58 ps=40.58
-xi3nn     outn   n2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.3   ad=2.9 as=2.9 pd=20.58 ps=20.58
+xi3nn     outn   n2     vss    vss   sky130_fd_pr__nfet_01v8_lvt w=10    l=0.22  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xi3np     outn   n2     vring  vring sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35  ad=5.8 as=5.8 pd=40.58 ps=40.58
-xl3an     outn   outp   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.3   ad=0.725 as=0.725 pd=5.58 ps=5.58
-xl3ap     outn   outp   vring  vring sky130_fd_pr__pfet_01v8_lvt w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
-xl3bn     outp   outn   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.3   ad=0.725 as=0.725 pd=5.58 ps=5.58
-xl3bp     outp   outn   vring  vring sky130_fd_pr__pfet_01v8_lvt w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl3an     outn   outp   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl3ap     outn   outp   vring  vring sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl3bn     outp   outn   vss    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5   l=0.3   ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl3bp     outp   outn   vring  vring sky130_fd_pr__pfet_01v8_lvt w=3     l=0.35  ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ------------------------------------------------------------------------------
 * Band capacitors
@@ -206,8 +207,6 @@ Cw_pdrn       pdrn   vss  3f   $ wire estimate
 Cw_pcas       pcas   vss  3f   $ wire estimate
 Cw_svcr       svcr   vss  2f   $ wire estimate
 Cw_nref       nref   vss  3f   $ wire estimate
-Cw_pref       pref   vss  3f   $ wire estimate
-Cw_sref       sref   vss  2f   $ wire estimate
-Cw_start      start  vss  1f   $ wire estimate
+Cw_ib_ring    ib_ring vss 10f   $ wire estimate, route from kc_bias
 
 .ends kc_ring

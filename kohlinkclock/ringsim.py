@@ -23,7 +23,7 @@ def supply_lines(vdd, ideal_vreg=None):
         f"ven       en     0      {vdd}",
         "vpsel0    psel0  0      0",
         "vpsel1    psel1  0      0",
-        "Xbias     vdd 0 en vref icp_ref ib_reg ib_pfd ib_buf psel0 psel1 vpreset kc_bias",
+        "Xbias     vdd 0 en vref icp_ref ib_reg ib_pfd ib_buf psel0 psel1 vpreset ib_ring kc_bias",
         "* Consumer diodes",
         "Xdicp     icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "Xdpfd     ib_pfd  ib_pfd  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -46,7 +46,7 @@ def ring_lines():
     ]
     lines += [f"vband{k}    band{k}  0      0" for k in range(5)]
     lines += [
-        "Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn kc_ring",
+        "Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring",
         "Xpre      vreg 0 outp outn prescaled kc_prescaler",
         "Cpre      prescaled 0 25f",
         "Xbuf      vreg vdd 0 ib_buf outp outn clk_out kc_buffer",
@@ -63,15 +63,24 @@ def band_frequency_guess(band):
     return 1500.0 / (1 + 0.075 * band)
 
 
-def tran_line(band):
-    """About 50 steps a cycle at the band's top, and 4 ns of settling plus 8 cycles at its bottom."""
-    high = band_frequency_guess(band) * 1e6
+def tran_line(band, guess_mhz=None):
+    """About 50 steps a cycle at the top of the expected range, and 4.5 cycles after settling at its bottom.
+
+    Without a guess the range is the band's over every corner and the window, about three to one.
+    A guess from an earlier run of the same corner narrows it to 1.15 either way.
+    """
+    if guess_mhz is None:
+        high = band_frequency_guess(band) * 1e6
+        low = high / 3.2
+    else:
+        high = 1.15 * guess_mhz * 1e6
+        low = guess_mhz * 1e6 / 1.15
     step = 1 / (50 * high)
-    stop = SETTLE + 8 / (0.7 * high)
+    stop = SETTLE + 4.5 / low
     return f"tran {step:.3e} {stop:.3e} 0 {step:.3e}"
 
 
-def sweep_deck(header, cells, vdd, points, ideal_vreg=None):
+def sweep_deck(header, cells, vdd, points, ideal_vreg=None, guesses=None):
     """One deck running every (band, vctrl) point as its own transient."""
     lines = ["* ring sweep", f".include {header}", f".include {cells}"]
     lines += supply_lines(vdd, ideal_vreg)
@@ -81,7 +90,7 @@ def sweep_deck(header, cells, vdd, points, ideal_vreg=None):
         for k in range(5):
             lines.append(f"alter vband{k} dc={vdd if band >> k & 1 else 0}")
         lines.append(f"alter vctrl dc={vctrl:.5f}")
-        lines.append(tran_line(band))
+        lines.append(tran_line(band, None if guesses is None else guesses[index]))
         lines.append(f"wrdata wave{index}.txt v(outp) v(outn) i(vmeter)")
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -119,13 +128,13 @@ def oscillation(path):
     }
 
 
-def run_points(corner, rundir, points, name, vdd, ideal_vreg=None, temp=None):
+def run_points(corner, rundir, points, name, vdd, ideal_vreg=None, temp=None, guesses=None):
     """Oscillation figures at each (band, vctrl) point, in one ngspice run."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     header = spice.corner_header(rundir, corner, temp=temp)
     cells = spice.cells_netlist(rundir, CELLS)
-    spice.run(sweep_deck(header, cells, vdd, points, ideal_vreg), rundir, name)
+    spice.run(sweep_deck(header, cells, vdd, points, ideal_vreg, guesses), rundir, name)
     results = []
     for index in range(len(points)):
         path = rundir / f"wave{index}.txt"
@@ -186,3 +195,178 @@ def find_band(corner, n, rundir, temp=None):
             "gain_hz_per_v": result.gain_hz_per_v, "gain_mhz_per_v": result.gain_hz_per_v / 1e6,
             "f_vmid_mhz": frequency(result.band, vmid) / 1e6, "target_mhz": n * 50.0,
             "searched": {b: f / 1e6 for (b, v), f in sorted(measured.items()) if v == round(vmid, 6)}}
+
+
+# ------------------------------------------------------------------------------
+# Points kept per corner and temperature
+# ------------------------------------------------------------------------------
+
+# Relative gain used only to guess a time step, never as a figure
+GUESS_GAIN_PER_V = 0.7
+
+
+class PointCache:
+    """Ring runs of one corner at one temperature, kept by band and offset from vmid.
+
+    Missing points are simulated in one deck per request. Once two bands are known, the
+    time step of later points comes from a fit of 1/f against the band code.
+    """
+
+    def __init__(self, corner, rundir, vdd, vmid, temp=None):
+        self.corner = corner
+        self.rundir = Path(rundir)
+        self.vdd = vdd
+        self.vmid = vmid
+        self.temp = temp
+        self.results = {}
+        self.batches = 0
+
+    @staticmethod
+    def key(band, offset):
+        return (int(band), round(float(offset), 4))
+
+    def guess(self, band, offset):
+        known = {}
+        for (b, o), item in self.results.items():
+            known.setdefault(b, []).append(item["f_mhz"] / (1 + GUESS_GAIN_PER_V * o))
+        if band in known:
+            centre = float(np.mean(known[band]))
+        elif len(known) >= 2:
+            bands = np.array(sorted(known), dtype=float)
+            inverse = np.array([1 / np.mean(known[b]) for b in sorted(known)])
+            slope, intercept = np.polyfit(bands, inverse, 1)
+            if intercept + slope * band <= 0:
+                return None
+            centre = 1 / (intercept + slope * band)
+        else:
+            return None
+        return centre * (1 + GUESS_GAIN_PER_V * offset)
+
+    def ensure(self, wanted, name):
+        missing = []
+        for band, offset in wanted:
+            key = self.key(band, offset)
+            if key not in self.results and key not in missing:
+                missing.append(key)
+        if not missing:
+            return
+        guesses = [self.guess(b, o) for b, o in missing]
+        points = [(b, self.vmid + o) for b, o in missing]
+        self.batches += 1
+        results = run_points(self.corner, self.rundir / f"{name}{self.batches}", points, name, self.vdd,
+                             temp=self.temp, guesses=guesses)
+        for key, item in zip(missing, results):
+            self.results[key] = item
+
+    def item(self, band, offset):
+        return self.results[self.key(band, offset)]
+
+    def f(self, band, offset):
+        return self.item(band, offset)["f_mhz"]
+
+    def curve(self, band, offsets):
+        return [self.f(band, o) for o in offsets]
+
+
+class _Missing(Exception):
+    pass
+
+
+def search_bands(cache, moduli, rounds=8):
+    """The sequencer's band search for each N at vmid, run side by side on one cache.
+
+    Each round runs every band that some search still needs in one deck, so three searches
+    cost about six decks. Returns {n: (band, counts seen, band within the count window)}.
+    """
+    from kohlinkclock import calibration
+
+    found = {}
+    for _ in range(rounds):
+        needed = []
+        for n in moduli:
+            if n in found:
+                continue
+
+            def count_at(band):
+                key = cache.key(band, 0.0)
+                if key not in cache.results:
+                    raise _Missing(band)
+                return calibration.divider_count(cache.results[key]["f_mhz"] * 1e6, n,
+                                                 calibration.SEARCH_CYCLES)
+            try:
+                band, seen = calibration.band_search(count_at)
+                found[n] = (band, seen, calibration.band_ok(seen[band]))
+            except _Missing as missing:
+                needed.append((missing.args[0], 0.0))
+        if not needed:
+            return found
+        cache.ensure(needed, "search")
+    raise spice.SimulationError(f"band search did not finish in {rounds} rounds")
+
+
+# ------------------------------------------------------------------------------
+# Tuning figures
+# ------------------------------------------------------------------------------
+
+def crossing_voltage(vctrl, freq, target):
+    """Control voltage where a rising tuning curve meets target, extrapolated past its ends."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if len(vctrl) < 2 or len(vctrl) != len(freq) or not np.all(np.isfinite(freq)):
+        raise ValueError("tuning curve needs at least two finite points of equal length")
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("tuning curve is not monotonic")
+    if target <= freq[0]:
+        slope = (freq[1] - freq[0]) / (vctrl[1] - vctrl[0])
+        return float(vctrl[0] + (target - freq[0]) / slope)
+    if target >= freq[-1]:
+        slope = (freq[-1] - freq[-2]) / (vctrl[-1] - vctrl[-2])
+        return float(vctrl[-1] + (target - freq[-1]) / slope)
+    return float(np.interp(target, freq, vctrl))
+
+
+def window_margin(vctrl, freq, target, vmid, window):
+    """Distance in V of the voltage for target from the nearer edge of vmid +- window."""
+    return window - abs(crossing_voltage(vctrl, freq, target) - vmid)
+
+
+def best_band(curves, offsets, target, window):
+    """Band whose curve meets target farthest inside the window: (band, margin in V, offset in V)."""
+    if not curves:
+        raise ValueError("no tuning curves")
+    best = None
+    for band in sorted(curves):
+        offset = crossing_voltage(offsets, curves[band], target)
+        margin = window - abs(offset)
+        if best is None or margin > best[1]:
+            best = (band, margin, offset)
+    return best
+
+
+def smallest_overlap(low, high):
+    """Least overlap of adjacent bands, from each band's frequency at the window's bottom and top.
+
+    Band b + 1 is slower than band b, so the pair overlaps by high[b + 1] - low[b].
+    """
+    bands = sorted(low)
+    if sorted(high) != bands or len(bands) < 2 or bands != list(range(bands[0], bands[-1] + 1)):
+        raise ValueError("overlap needs both ends of a run of adjacent bands")
+    return min(high[b + 1] - low[b] for b in bands[:-1])
+
+
+def gain_figures(offsets, curve, step):
+    """Gain over vmid -+ step, and the largest departure of the local gain from it in percent.
+
+    The local gain is the slope of a quadratic fitted to every point, because differences of
+    short transients carry a few percent of measurement noise.
+    """
+    points = dict(zip([round(o, 4) for o in offsets], curve))
+    if len(points) < 3 or round(step, 4) not in points or round(-step, 4) not in points:
+        raise ValueError("gain needs points at both ends of the step and one between")
+    gain = (points[round(step, 4)] - points[round(-step, 4)]) / (2 * step)
+    if not gain > 0:
+        raise ValueError(f"gain is not positive ({gain})")
+    quadratic, linear, _ = np.polyfit(offsets, curve, 2)
+    local = [linear + 2 * quadratic * v for v in (-step, step)]
+    spread = max(abs(g - gain) for g in local) / gain * 100
+    return gain, spread

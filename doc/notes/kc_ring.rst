@@ -4,146 +4,223 @@ kc_ring
 1 Design
 --------
 
-kc_ring is a three-stage pseudo-differential ring on vreg. Each stage is a pair of lvt inverters, with
-NMOS at twice the minimum length for flicker noise, and a cross-coupled pair of quarter strength that
-holds the two halves in antiphase. The stages run from a virtual rail, vring, that is decoupled by
-2 pF of MOS capacitance and fed by a current. The ring is therefore current-controlled, and its
-outputs swing from vss to vring.
+kc_ring is a three-stage pseudo-differential ring on vreg. Each stage is a pair of lvt inverters and a
+cross-coupled pair of 0.15 strength that holds the two halves in antiphase. The inverter NMOS are
+0.22 um long, 1.5 times the minimum, as a compromise between flicker noise and the speed that the slow
+corner needs from the available headroom. The stages run from a virtual rail, vring, that is decoupled
+by 2 pF of MOS capacitance and fed by a current, so the ring is current-controlled and its outputs swing
+from vss to vring.
 
-The current comes from a pfet_01v8_lvt mirror of ratio 14.3 with an output cascode. The mirror input
-carries two currents. The first is the VCR, four lvt NMOS units of 1.4/1 over one 2.2 kOhm res_high_po,
-driven by vctrl. The second is a fixed current of about 75 uA from a beta multiplier inside the cell.
-The VCR alone would run close to its threshold inside the control window and give about three times
-the gain the loop is designed for. With the fixed share the gain is near 0.7 of the frequency per volt,
-and the degeneration was chosen so that the concave frequency against current of the ring and the convex
-current of the VCR cancel over vmid ± 0.15 V at tt. kc_bias holds a replica of one VCR unit over four of
-the same resistors, so vmid tracks the VCR's threshold.
+The current comes from a pfet_01v8_lvt mirror of ratio 7.5 with an output cascode. Both output devices
+are 1800 um wide, the mirror at L = 0.8 um and the cascode at L = 1.2 um, so that the pair stays in
+saturation with the 0.42 V that a 1.43 V rail leaves above vring at the slow corners. The cascode gate
+comes from a narrow lvt diode on vreg, decoupled to vreg.
+
+The mirror input carries two currents. The fixed share, about 60 % at vmid, is an NMOS copy (22 units of
+2/4) of ib_ring, a reference current that kc_bias sources from vdd into an NMOS diode in this cell. The
+diode's gate reaches the copies through about 220 kOhm and 2 pF, which keeps bias noise and supply ripple
+above 350 kHz out of the ring current. The other share is the VCR, seven lvt NMOS units of 1.4/1 over
+one 2.9 kOhm res_high_po, driven by vctrl. Its degeneration is light on purpose. The convex current of a
+lightly degenerated VCR cancels the concave frequency against current of the ring, and a strongly
+degenerated VCR gave 6 to 7 % of gain spread (section 7). kc_bias holds one VCR unit over seven of the
+same resistors at the unit's current at vmid, so vmid tracks the VCR over PVT.
+
+ib_ring and the replica current are one mix of references: two units of the pump reference (vdd/6 over
+res_high_po) and about a sixth as much from the beta multiplier. The mix sets the temperature slope of the
+ring current, which must make up for the ring itself running about 12 % slower when hot at a fixed
+current.
 
 Each of the six ring nodes carries a five-bit binary bank of MIM capacitors (10 fF unit) switched to vss
 by nfet_01v8 switches of 0.5 um per unit, with the gates driven directly by the 1.8 V band bits. A higher
-code adds capacitance. Every internal net carries a wire estimate, 6 fF on each ring node and 1 fF on
-each capacitor bottom plate.
+code adds capacitance. Every internal net carries a wire estimate, 6 fF on each ring node, 1 fF on each
+capacitor bottom plate and 10 fF on the ib_ring route.
 
-The ports are listed below.
+2 Ports
+-------
+
+The ports are listed below. ib_ring is appended after the ports of the Kohlinkclock architecture,
+section 3.
 
 ============= ========= ==========================================================================
 Port          Direction Level or load
 ============= ========= ==========================================================================
-vreg, vss     supply    1.5 V, 1.36 mA at vmid at tt (2.45 mW counted at vdd)
-vctrl         in        vmid ± 0.25 V, gates of four lvt NMOS 1.4/1, about 40 fF (estimate)
+vreg, vss     supply    1.5 V, 0.87 mA at vmid at tt (1.57 mW counted at vdd)
+vctrl         in        vmid ± 0.25 V, gates of seven lvt NMOS 1.4/1, about 60 fF (estimate)
 band4..band0  in        1.8 V logic, band0 the LSB, a higher code lowers the frequency
-outp, outn    out       vss to vring (1.07 to 1.20 V over the corners), common mode 0.52 to 0.59 V
+outp, outn    out       vss to vring (0.95 to 1.01 V at vmid over the corners), common mode 0.47 to 0.49 V
+ib_ring       in        2.9 to 4.4 uA sourced by kc_bias, into an NMOS diode of 2/4
 ============= ========= ==========================================================================
 
-2 Bench
+The mirror's gate node carries about 6.7 pF and the input diode's transconductance is about 1.4 mS at
+tt, so vctrl reaches the ring current through a pole near 30 MHz (an estimate from the sizes, not a run).
+
+3 Bench
 -------
 
-``PYTHONPATH=. python3 benches/ring.py --corner C`` measures every band at vmid - 0.25, - 0.15, 0,
-+ 0.15 and + 0.25 V, with vmid taken from kc_bias at psel 00. The ring runs from kc_regulator (enabled,
-ss 11, biased by kc_bias), and its outputs drive kc_prescaler and kc_buffer, whose output carries
-200 fF. Each point is a transient that starts from a kick and measures over at least three cycles after
-4 ns of settling, with trap integration and about 50 steps a cycle. The gain and its linearity come from
-seven points at 50 mV spacing over vmid ± 0.15 V in the band that reaches 800 MHz nearest vmid. The
-local gain is the slope of a quadratic fitted to the seven points, because 50 mV differences of short
-transients carry a few percent of noise. The rail sensitivity is the frequency change for ± 50 mV on an
-ideal rail at 5/6 of vdd, in the same band at vmid. A corner takes about 4.5 min of CPU.
+``benches/ring.py`` (bench ring) runs at one corner. The ring runs from kc_regulator (enabled, ss 11,
+biased by kc_bias), and its outputs drive kc_prescaler and kc_buffer, whose output carries 200 fF. vmid
+comes from kc_bias at psel 00. Every point is a transient that starts from a kick and measures at least
+three periods after 4 ns of settling, with trap integration and about 50 steps a cycle. Points are run in
+batches, one ngspice deck each, and after the first batch each point's time step and length come from a
+fit of 1/f against the band code, within 1.15 either way.
 
-``--bands-only N`` runs the sequencer's rule, and ``find_band(corner, n, rundir)`` returns it as a dict.
-The search is five binary steps at vmid for N·50 MHz, and the band chosen is the searched band nearest
-the target. The gain comes from vmid ± 0.15 V in that band. ``--temp-drift`` runs section 5.
+The bench runs the steps below.
 
-3 Measured figures
+1. vmid and the preset steps from kc_bias (operating point).
+2. Every band at vmid ± 0.25 V, for fmin, fmax and the smallest overlap of adjacent bands.
+3. For each of 600, 700 and 800 MHz, the bands whose window spans it at vmid as well, and the reach
+   margin from the best of them, interpolated through vmid - 0.25, vmid and vmid + 0.25 V.
+4. The gain over vmid ± 0.15 V in the band for 800 MHz, and its linearity, the largest departure of the
+   local gain of a quadratic fit through five points from the mean gain.
+5. The rail sensitivity, the frequency change for ± 50 mV on an ideal rail at 5/6 of vdd, in the same
+   band at vmid.
+6. Band hold. At -40 and 125 °C, with the corner's process and supply, the sequencer's band search of
+   kohlinkclock.calibration finds the band for each N at that temperature's vmid. Each band is then held
+   at the other temperature, and drift_margin_mv is the least distance of the needed vctrl from the edge
+   of vmid ± 0.25 V there, over both directions and the three targets. A search that ends outside its
+   count window has found no band, and its case counts as no margin. The three searches run side by
+   side, one deck per search step, and a corner whose own temperature is one of the two ends reuses its
+   tuning runs.
+
+``--bands-only N`` runs ``find_band``, the sequencer's whole calibration for one N, as the loop bench
+uses it. A corner takes 96 to 118 points and 5.5 to 10.1 minutes on one core, with three ring corners
+and other benches running on the 8 cores (section 4). That is more than a third of the bench's
+20 minutes at tt, slow, fast and fast_hot.
+
+4 Measured figures
 ------------------
 
-The figures below are schematic, from the ring bench at each corner, against the ring budget of the
-Kohlinkclock architecture, section 4. Figures that miss their budget are marked.
+The table holds the schematic figures of the ring bench at each corner, from ``signoff sim
+build/cfg/ring.toml ring --corner C`` (the same bench and configuration as sign-off), against the ring
+budget of the Kohlinkclock architecture, section 4. Figures that miss their budget are marked.
 
-=============================== ======== ========= ========= =============================
-Figure                          tt       slow      fast      Budget
-=============================== ======== ========= ========= =============================
-fmin (MHz)                      336.9    300.2     386.8     at most 540 at fast
-fmax (MHz)                      1418.8   1139.1    1667.8    about 1350 at tt, 880 at slow
-smallest band overlap (MHz)     129.5    51.4      207.3     at least 5
-reach margin (mV)               226      193       236       at least 150
-band for 800 MHz                8        5         12
-gain at vmid (MHz/V)            564      277 miss  754 miss  400 to 700
-gain linearity (%)              1.1      19.0 miss 10.4 miss within ± 3
-rail sensitivity (MHz/V)        194 miss 482 miss  143 miss  at most 40
-ring power at vdd (mW)          2.45     2.35      2.52      about 3.1
-vmid (V)                        0.815    0.855     0.787     0.7 to 0.9
-swing, high and low (V)         1.14, 0  1.20, 0   1.07, 0
-common mode (V)                 0.55     0.59      0.52
-=============================== ======== ========= ========= =============================
+=============================== =========== =========== =========== =========== =========== ==========================
+Figure                          tt          slow        fast        slow_cold   fast_hot    Budget
+=============================== =========== =========== =========== =========== =========== ==========================
+fmin (MHz)                      263.0       199.5       355.6       171.9       349.8       at most 570 (540 at fast)
+fmax (MHz)                      1239.2      977.9       1554.5      1072.0      1260.6      at least 840 (880 at slow)
+smallest band overlap (MHz)     102.3       69.5        146.8       83.4        109.6       at least 5
+reach margin (mV)               216         205         229         212         223         at least 50 (150 planned)
+drift margin (mV)               128         104         141         104         178         at least 50
+band for 800 MHz                4           1           10          1           7
+gain at vmid (MHz/V)            571         497         594         680         474         400 to 700
+gain linearity (%)              1.8         0.8         1.5         6.3 m       2.8         within ± 3
+rail sensitivity (MHz/V)        34.0        36.4        34.4        47.7 m      37.6        at most 40
+ring current at vmid (mA)       0.870       0.739       1.042       0.667       1.044
+ring power at vdd (mW)          1.57        1.26        1.97        1.14        1.78        3.1 at tt
+vmid (V)                        0.777       0.751       0.797       0.803       0.738       0.7 to 0.9
+vmid at -40 / 125 °C (V)        0.798/0.751 0.803/0.751 0.797/0.759 0.803/0.751 0.777/0.738
+vreg (V)                        1.505       1.432       1.578       1.428       1.434
+vring at vmid (V)               0.996       1.001       0.983       1.009       0.954
+points                          118         96          108         96          104
+minutes (three corners at once) 10.1        6.9         9.7         5.5         7.4         6.7 (a third of 20)
+=============================== =========== =========== =========== =========== =========== ==========================
 
-The frequencies at vmid for each band at tt are given below, in MHz.
+A figure marked m misses its budget. Every search of section 5 ended inside its count window.
 
-====== ====== ====== ====== ====== ====== ====== ====== ======
-Bands  +0     +1     +2     +3     +4     +5     +6     +7
-====== ====== ====== ====== ====== ====== ====== ====== ======
-0      1229.7 1158.1 1091.0 1033.3 977.1  930.2  885.8  847.0
-8      807.6  774.9  743.7  715.8  688.3  664.3  641.2  620.3
-16     598.2  580.1  562.4  546.2  530.1  515.6  501.6  488.6
-24     475.3  463.7  452.3  441.7  431.2  421.5  412.1  403.3
-====== ====== ====== ====== ====== ====== ====== ====== ======
+The per-band tables are in ``build/runs/ring/C/tuning.csv`` after a run, and the tuning plots are
+``doc/plots/ring_tuning_C.png`` (``benches/ring.py --corner C --plot``, the same circuit).
 
-The sequencer's search at tt for N = 16 visited bands 16, 8, 12, 10 and 9 and chose band 8
-(807.6 MHz at vmid = 0.815 V), with a gain of 564 MHz/V from vmid ± 0.15 V.
+5 Band hold over temperature
+----------------------------
 
-4 Budgets missed
+The band found by the sequencer's search at one end of the temperature range holds every target at the
+other end with at least 104 mV to the window's edge at every process and supply. The table gives the
+margin of each case in mV, from the runs of section 4, with the band that the search chose in
+parentheses. slow and slow_cold share their process and supply, so their cases are the same runs in
+substance.
+
+============================= =========== =========== =========== =========== ===========
+Case                          tt          slow        fast        slow_cold   fast_hot
+============================= =========== =========== =========== =========== ===========
+-40 °C, then 125 °C, 600 MHz  196 (9)     147 (4)     224 (17)    147 (4)     223 (15)
+-40 °C, then 125 °C, 700 MHz  224 (6)     180 (2)     224 (13)    180 (2)     233 (11)
+-40 °C, then 125 °C, 800 MHz  219 (4)     221 (1)     232 (9)     221 (1)     233 (7)
+125 °C, then -40 °C, 600 MHz  204 (9)     184 (4)     210 (17)    184 (4)     221 (15)
+125 °C, then -40 °C, 700 MHz  200 (6)     179 (2)     179 (12)    179 (2)     182 (10)
+125 °C, then -40 °C, 800 MHz  128 (3)     104 (0)     141 (8)     104 (0)     178 (7)
+============================= =========== =========== =========== =========== ===========
+
+At a fixed current the first cut's ring ran 9 % (band 20) to 18 % (band 0) slower at 125 °C than at
+-40 °C (tt, an exploration run with an ideal current), because the bands with more MIM capacitance
+depend less on the devices. The mixed reference raises the ring current with temperature by about as
+much as the middle bands need, so the slow bands end a few percent fast and the fast bands a few percent
+slow when hot. The least margin is always the 800 MHz band found hot and held cold. vmid moves by 40 to
+55 mV over the range, and the window moves with it.
+
+6 Budgets missed
 ----------------
 
-The rail sensitivity misses its budget at every corner. The ring needs vring of 1.05 to 1.2 V, which
-leaves 0.25 to 0.45 V across the mirror output and its cascode on a 1.5 V rail, and 0.23 V at slow
-(vreg 1.427 V). The cascode then runs near the edge of saturation and the output current follows vreg.
-The fixed share adds about 8 %/V of its own from the beta multiplier's channel-length modulation.
-At slow the same lack of headroom compresses the mirror at the top of the window, which lowers the gain
-to 277 MHz/V and bends the curve. At fast the VCR's larger transconductance raises the gain to 754 MHz/V.
+Two budgets are missed at the slow-cold crossing alone: the rail sensitivity (47.7 MHz/V against 40)
+and the gain linearity (6.3 % against ± 3 %). Both come from the headroom left to the mirror there.
+The ss PMOS are at their highest threshold at -40 °C, and the narrow diode that biases the cascode then
+leaves only about 0.11 V across the mirror output, which sits at the edge of triode. A wider drop for the
+mirror output takes it from the cascode, which at the fast-hot crossing already sits at 39 MHz/V. The
+attempts are recorded in section 8.
 
-A trial with 40 % wider ring devices lowered vring by 0.09 V and gave 158 MHz/V of rail sensitivity at
-tt, 297 MHz/V at slow and a slow gain of 364 MHz/V, but it raised the fast gain to about 930 MHz/V and
-left 6 % of gain linearity at tt, so it was not kept. A fixed share that does not depend on the rail
-needs either more headroom than 1.5 V leaves for a cascoded reference, or a reference current from
-kc_bias on vdd, which the cell's ports do not carry.
+The linearity at slow_cold is convex, because the VCR runs near its threshold at vmid - 0.15 V in ss at
+-40 °C, and the compressed mirror output adds to it. The gain there is 681 MHz/V, inside the 400 to 700 MHz/V that the trim table covers, so the
+calibration still finds a code, but the trim rule sees a gain that is a few percent off the local gain at
+lock.
 
-5 Temperature drift with a fixed band
--------------------------------------
+Phase noise was not estimated here. The ring current fell from 1.36 to 0.87 mA at tt and the inverter
+NMOS from 0.3 to 0.22 um, and both raise the ring's phase noise, so the model's L(1 MHz) at 600 MHz and
+the slow corner must be held against its -97 dBc/Hz.
 
-At the tt process and vdd = 1.8 V, the band nearest 800 MHz at vmid was found at one end of the
-temperature range and held at the other, and the control voltage for 800 MHz was searched over
-vmid ± 0.45 V in 50 mV steps, with vmid from kc_bias at the holding temperature
-(``benches/ring.py --corner tt --temp-drift``).
-
-=================== ====== =========== ============ ================= ==============================
-Case                Band   f at vmid   vmid at      vctrl for         Inside vmid ± 0.25 V
-                           (MHz)       hold (V)     800 MHz (V)
-=================== ====== =========== ============ ================= ==============================
--40 °C, then 125 °C 4      801.5       0.861        not reached       no, 933 MHz at vmid - 0.45 V
-125 °C, then -40 °C 11     791.3       0.788        1.126             no, 88 mV above the window
-=================== ====== =========== ============ ================= ==============================
-
-The ring runs faster when hot. Band 4 gives 801.5 MHz at vmid at -40 °C and 1050.7 MHz at vmid at
-125 °C, and it stays above 800 MHz down to vmid - 0.45 V (933 MHz), so it cannot be pulled down to
-800 MHz at all. In the reverse case band 11 gives 791.3 MHz at 125 °C and 571.7 MHz at -40 °C, and needs
-vctrl = 1.126 V, 88 mV above the window. The cause is the fixed share, whose beta multiplier current rises steeply with
-temperature as the mobility falls. A band found at one temperature extreme therefore does not hold the
-loop at the other. The sequencer must search again after a large temperature change, or the fixed share
-needs a flatter temperature coefficient.
-
-6 Design failures met
+7 Design failures met
 ---------------------
 
 The first reference used pfet_01v8 mirror devices. Their threshold near 1 V left the multiplier at a
 stable state of 0.15 uA. pfet_01v8_lvt devices fixed it.
 
 The VCR alone gave the right range but about three times the gain, because vmid sits only a few tenths
-of a volt above its threshold. The fixed share from the reference brought the gain to the budget at tt.
+of a volt above its threshold. A fixed share of the mirror input brought the gain to the budget.
 
-With a lightly degenerated VCR the tuning curve was convex (19 % gain spread over vmid ± 0.15 V), and with
-the mirror compressing it was concave. A 2.2 kOhm degeneration with wider VCR units brought the spread to
-1.1 % at tt.
+A first mirror of 240/0.5 with a cascode biased from a narrow diode left the output at 0.14 V of drop, in
+triode, and gave 380 MHz/V of rail sensitivity. The first cut then used 1000/0.35 devices and a fixed
+share from a beta multiplier inside the cell on vreg, and still gave 194, 482 and 143 MHz/V at tt, slow
+and fast, with 1.1 to 1.2 V of vring leaving 0.23 to 0.45 V of headroom. That reference also rose by
+about 54 % over temperature, so a band found at -40 °C did not reach 800 MHz at 125 °C, and one found at
+125 °C needed vctrl 88 mV above the window at -40 °C (tt). The fix was the ib_ring port with a mixed
+reference from kc_bias, a weaker latch and shorter inverter NMOS (1.5x instead of 2x minimum), which
+lower vring by about 0.1 V for the same frequency, and a ring current of about 0.87 mA instead of 1.36 mA
+at tt.
 
-A first mirror of 240/0.5 and a cascode bias from a narrow diode left the output at 0.14 V of drop, in
-triode, and gave 380 MHz/V of rail sensitivity. Output devices of 1000/0.35 in 50 fingers and a wider
-bias diode halved it. The remainder is described in section 4.
+A strongly degenerated VCR (3/0.5 units over 5 kOhm) made the gain nearly independent of temperature
+but left the ring's own concave curve uncorrected: 5.7 to 7.3 % of gain spread at tt, slow and
+fast_hot. The lightly degenerated 1.4/1 units over 2.9 kOhm brought it to 0.8 to 2.7 % at four corners.
+
+During the trials one replica netlist kept three of its four resistors at the old length, so vmid did
+not belong to the VCR it was meant to copy, and the temperature figures of those trials were wrong. The
+replica's resistor chain is now written from the same unit as the ring's resistor.
+
+With the ring slowed to about 170 MHz in band 31 at slow_cold, the bench's fixed time window held fewer
+than four periods and the point failed as not oscillating. The window is now five periods of the lowest
+frequency that the band can reach over the corners, or 4.5 periods of a guess from earlier points.
 
 The kit's MIM model takes its value from w and l only, so the bank is sized by geometry, not by mult.
+
+8 Rail sensitivity attempts
+---------------------------
+
+The rail sensitivity budget of 40 MHz/V is met at tt, slow, fast and fast_hot and missed at slow_cold.
+Each attempt below was a trial netlist of this cell, run at the corners named with the bench's own
+± 50 mV step on an ideal rail, in bands 0 to 8 near vmid (exploration runs in ``build/runs/ring/trial``,
+schematic). The last row is the design of section 4, from the ring bench.
+
+=== ======================================================================== ==============================
+No. Change                                                                   Rail sensitivity (MHz/V)
+=== ======================================================================== ==============================
+1   ib_ring from kc_bias, mirror 1320/0.8 with cascode, ring current 0.85 mA  36 to 43 (tt), 41 to 50 (slow)
+2   Narrower cascode bias diode (1.2, 1.0 and 0.9 um) for more mirror drop    42 to 56 (slow), 125 to 154 at 0.9 um
+3   Weaker latch, 0.22 um inverter NMOS, 1920/0.8 devices, cascode L = 1.2    26 to 30 (slow), 45 to 54 (fast_hot)
+4   Mirror L = 1.0, cascode L = 1.6                                           24 to 29 (slow), 34 to 42 (fast, fast_hot)
+5   Cascode biased by a replica of itself with 48 kOhm and 81 kOhm of drop    42 to 50 (slow_cold), 39 to 46 (fast_hot)
+6   Design of section 4 (1800/0.8 and 1800/1.2, 1.2/1 bias diode)             34.0 to 37.6, 47.7 at slow_cold
+=== ======================================================================== ==============================
+
+The remaining share is the output resistance of the cascoded PMOS source at the 0.42 V that the slow
+and fast-hot corners leave above vring. Attempts 2 and 5 show the trade: a larger drop across the mirror
+output helps slow_cold and hurts fast_hot by about as much. Meeting 40 MHz/V at both crossings needs
+either about 0.1 V more headroom (a lower vring at the same frequency) or a regulated cascode whose gate
+is driven by an amplifier.
