@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS     = $(VENV)/.deps
 
 .PHONY: all deps tables lock test unit signoff pending plots \
-        ring bias regulator pfd pump divider buffer logic loop-dev clean
+        ring bias regulator pfd pump model divider buffer logic loop-dev clean
 
 all: lock
 
@@ -41,8 +41,11 @@ lock: $(DEPS)
 # Block benches, one corner
 # ------------------------------------------------------------------------------
 
-ring bias regulator pfd pump divider buffer: $(DEPS)
+ring bias regulator divider buffer: $(DEPS)
 	$(RUN) benches/$@.py --corner $(CORNER)
+
+pump pfd model loop-signoff: $(DEPS)
+	signoff sim signoff/kohlinkclock.toml $(patsubst %-signoff,%,$@) --corner $(CORNER)
 
 logic: $(DEPS)
 	$(RUN) benches/logic.py

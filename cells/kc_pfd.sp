@@ -58,35 +58,37 @@ XMd_n6 d_n2 d_x   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 * NOR reset and starved ramp
 * ------------------------------------------------------------------------------
 
-XMnor_p1 nor_m u_y vreg  vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15   ad=1.16 as=1.16 pd=8.58 ps=8.58    $ series pair
-XMnor_p2 both  d_y nor_m vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15   ad=1.16 as=1.16 pd=8.58 ps=8.58    $ series pair
-XMnor_n1 both  u_y vss   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pulse end edge
-XMnor_n2 both  d_y vss   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pulse end edge
+XMnor_p1 nor_m u_y vreg  vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ series pair, wide for a fast both edge
+XMnor_p2 both  d_y nor_m vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ series pair, wide for a fast both edge
+XMnor_n1 both  u_y vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ pulse end edge
+XMnor_n2 both  d_y vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ pulse end edge
 
-* The ramp runs down from vreg at a current copied from ib_pfd, so most of the
-* pulse is set by the bias and the trip point, not by gate delays on vreg
+* The ramp runs down from vreg at 28 times ib_pfd into a MIM capacitor and
+* trips an inverter near 0.6 V, so the ramp time grows with vreg. The weak
+* pull-up of that inverter adds a delay that falls with vreg and cancels it
 XMramp_pre ramp   both   vreg   vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ precharge between pulses
-XMramp_src ramp   ib_pfd ramp_m vss  sky130_fd_pr__nfet_01v8 w=12 l=0.5    ad=3.48 as=3.48 pd=24.58 ps=24.58    $ starved sink
-XMramp_sw  ramp_m both   vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ switch at the rail
-XMtrip_n   trip   ramp   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ trip point sets the vreg slope
-XMtrip_p   trip   ramp   vreg   vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ trip point sets the vreg slope
-XMtrip2_n  trip_b trip   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ edge restore
-XMtrip2_p  trip_b trip   vreg   vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ edge restore
-XMres_n    reset  trip_b vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ drives four reset gates
-XMres_p    reset  trip_b vreg   vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15    ad=1.74 as=1.74 pd=12.58 ps=12.58    $ drives four reset gates
+XMramp_sw  ramp   both   ramp_m vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ starts the ramp
+XMramp_src ramp_m ib_pfd vss    vss  sky130_fd_pr__nfet_01v8 w=28 l=0.5   ad=4.06 as=8.12 pd=0.58 ps=29.16     $ 28 times ib_pfd, two fingers
+XCramp     ramp   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                 $ ramp capacitor, 35 fF
+XMtrip_n   trip   ramp   vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ trip near 0.6 V
+XMtrip_p   trip   ramp   vreg   vreg sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ weak pull-up, sets the vreg slope
+XMres_n    trip_b trip   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ reset buffer
+XMres_p    trip_b trip   vreg   vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ reset buffer
+XMres2_n   reset  trip_b vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ drives four reset gates
+XMres2_p   reset  trip_b vreg   vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15    ad=1.74 as=1.74 pd=12.58 ps=12.58    $ drives four reset gates
 
 * ------------------------------------------------------------------------------
 * Reset output
 * ------------------------------------------------------------------------------
 
-* The pulse ends on the ramp trip, not on the flip-flop reset, so the
-* reset propagation through the flip-flops stays out of t_rst
-XMrst_na rst_b both   rst_m vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND of both and trip_b
-XMrst_nb rst_m trip_b vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND of both and trip_b
-XMrst_pa rst_b both   vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND of both and trip_b
-XMrst_pb rst_b trip_b vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND of both and trip_b
-XMrst_n2 rst   rst_b  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the pump gating
-XMrst_p2 rst   rst_b  vreg  vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the pump gating
+* The pulse ends on the ramp trip through one NOR, not on the flip-flop reset,
+* so the reset propagation through the flip-flops stays out of t_rst
+XMbb_n   both_b both   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ both inverse
+XMbb_p   both_b both   vreg  vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ both inverse
+XMrst_pa rst_m  both_b vreg  vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NOR of both_b and trip
+XMrst_pb rst    trip   rst_m vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NOR of both_b and trip
+XMrst_na rst    both_b vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip
+XMrst_nb rst    trip   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip, pulse end
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -106,7 +108,7 @@ Cw_ramp_m  ramp_m vss  1f $ wire estimate
 Cw_trip    trip   vss  1f $ wire estimate
 Cw_trip_b  trip_b vss  1f $ wire estimate
 Cw_reset   reset  vss  3f $ wire estimate
-Cw_rst_b   rst_b  vss  1f $ wire estimate
+Cw_both_b  both_b vss  1f $ wire estimate
 Cw_rst_m   rst_m  vss  1f $ wire estimate
 Cw_up      up     vss  5f $ wire estimate, route to the pump
 Cw_rst     rst    vss  5f $ wire estimate, route to the pump

@@ -8,176 +8,219 @@
 * Trim mirror
 * ------------------------------------------------------------------------------
 
-XMref  icp_ref icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=8 l=2       ad=2.32 as=2.32 pd=16.58 ps=16.58    $ diode for icp_ref, eight units of 0.75 uA
-XMbase tb      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=12 l=2      ad=3.48 as=3.48 pd=24.58 ps=24.58    $ twelve units always on
-XMt0   t0      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2       ad=0.29 as=0.29 pd=2.58 ps=2.58      $ one unit
-XMt1   t1      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58      $ two units
-XMt2   t2      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2       ad=1.16 as=1.16 pd=8.58 ps=8.58      $ four units
-XMt3   t3      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=8 l=2       ad=2.32 as=2.32 pd=16.58 ps=16.58    $ eight units
-XMt4   t4      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=16 l=2      ad=4.64 as=4.64 pd=32.58 ps=32.58    $ sixteen units
-XMs0   tsum    trim0   t0   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ trim switch
-XMs1   tsum    trim1   t1   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ trim switch
-XMs2   tsum    trim2   t2   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ trim switch
-XMs3   tsum    trim3   t3   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ trim switch
-XMs4   tsum    trim4   t4   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ trim switch
-XMsb   tsum    vdd     tb   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ matches the trim switches
-XMen   vbp     pump_en tsum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pump enable
-XMoff  vbp     pump_en vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds every source off when disabled
+XMref  icp_ref icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=8 l=2       ad=2.32 as=2.32 pd=16.58 ps=16.58   $ diode for icp_ref, eight units of 0.75 uA
+XMbase tb      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=12 l=2      ad=3.48 as=3.48 pd=24.58 ps=24.58  $ twelve units always on
+XMt0   t0      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2       ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one unit
+XMt1   t1      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2       ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two units
+XMt2   t2      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2       ad=1.16 as=1.16 pd=8.58 ps=8.58   $ four units
+XMt3   t3      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=8 l=2       ad=2.32 as=2.32 pd=16.58 ps=16.58   $ eight units
+XMt4   t4      icp_ref vss  vss sky130_fd_pr__nfet_01v8 w=16 l=2      ad=4.64 as=4.64 pd=32.58 ps=32.58  $ sixteen units
+XMs0   tsum    trim0   t0   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58   $ trim switch
+XMs1   tsum    trim1   t1   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58   $ trim switch
+XMs2   tsum    trim2   t2   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58   $ trim switch
+XMs3   tsum    trim3   t3   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ trim switch
+XMs4   tsum    trim4   t4   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ trim switch
+XMsb   tsum    vdd     tb   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches the trim switches
+XMen   vbp     pump_en tsum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pump enable
+XMoff  vbp     pump_en vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds every source off when disabled
 
 * ------------------------------------------------------------------------------
 * Cascode biases
 * ------------------------------------------------------------------------------
 
-* Fixed 6 uA legs, so the cascode gates do not depend on the trimmed current
-XMcb_n  vbpc icp_ref vss vss sky130_fd_pr__nfet_01v8     w=8 l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 6 uA copy of icp_ref
-XMcb_p  vbpc vbpc    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1  ad=0.145 as=0.145 pd=1.58 ps=1.58    $ weak diode, gives the mirrors about 0.5 V
-XMcb_pm vbnc vbpc    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1  ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 6 uA into the NMOS bias diode
-XMcb_nd vbnc vbnc    vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak diode, gives the sink about 0.3 V
+* Fixed 6 uA legs. vbpc sits about 0.72 V below vdd, which leaves the UP source
+* about 0.15 V and keeps its cascode saturated up to about vdd - 0.3 V. vbnc
+* does the same for the sink, down to about 0.3 V
+XMcb_n  vbpc icp_ref vss vss sky130_fd_pr__nfet_01v8     w=8 l=2    ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 6 uA copy of icp_ref
+XMcb_p  vbpc vbpc    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ diode, Vsg of the cascode plus 0.2 V
+XMcb_pm vbnc vbpc    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 6 uA into the NMOS bias diode
+XMcb_nd vbnc vbnc    vss vss sky130_fd_pr__nfet_01v8     w=3 l=1    ad=0.87 as=0.87 pd=6.58 ps=6.58   $ diode, Vgs of the sink cascode plus 0.12 V
 
 * ------------------------------------------------------------------------------
 * UP source and reset sink
 * ------------------------------------------------------------------------------
 
-XMpd   vbp    vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58    $ Icp diode, 1 uA/um at code 31 for a low Vdsat, table pfet_01v8_lvt L=1
-XMup   up_m   vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58    $ UP source, 1x
-XMupc  source vbpc up_m  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58    $ UP cascode
-XMrep  rep_m  vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58    $ Icp copy for the sink
-XMrepc vbn    vbpc rep_m vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58    $ copy cascode
-XMnd   vbn    vbn  vss   vss sky130_fd_pr__nfet_01v8     w=8 l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58    $ sink diode at Icp
-XMrst  rst_m  vbn  vss   vss sky130_fd_pr__nfet_01v8     w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6    $ reset sink, 10x the diode
-XMrstc sink   vbnc rst_m vss sky130_fd_pr__nfet_01v8     w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6    $ reset cascode
-XMcomp dummy  vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1  ad=74.24 as=74.24 pd=512.6 ps=512.6  $ 8x, the buffer sources the last Icp so it never has to sink
+* Wide-swing mirrors: each replica leg repeats its output leg, so the ratio holds
+* at every trim code although the cascode gates are fixed
+XMpd   pd_m   vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1   ad=6.96 as=9.28 pd=1.74 ps=18.32  $ Icp replica, main
+XMpdc  vbp    vbpc pd_m  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1   ad=13.92 as=16.24 pd=3.48 ps=20.06  $ Icp replica, cascode
+XMup   up_m   vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1   ad=6.96 as=9.28 pd=1.74 ps=18.32  $ UP source, 1x, about 0.15 V Vdsat at 32 uA
+XMupc  source vbpc up_m  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1   ad=13.92 as=16.24 pd=3.48 ps=20.06  $ UP cascode, long for 2 % up to 1.3 V at 1.71 V
+XMrep  rep_m  vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1   ad=6.96 as=9.28 pd=1.74 ps=18.32  $ Icp copy for the sink
+XMrepc vbn_d  vbpc rep_m vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1   ad=13.92 as=16.24 pd=3.48 ps=20.06  $ copy cascode
+XMndc  vbn_d  vbnc nd_m  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sink replica, cascode
+XMnd   nd_m   vbn_d vss  vss sky130_fd_pr__nfet_01v8     w=8 l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sink replica, main
+XMrst  rst_m  vbn_d vss  vss sky130_fd_pr__nfet_01v8     w=80 l=0.5 ad=11.6 as=13.92 pd=2.9 ps=19.48  $ reset sink, 10x the replica
+XMrstc sink   vbnc rst_m vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=11.6 as=13.92 pd=2.9 ps=19.48  $ reset cascode, low Vt for the window bottom
 
 * ------------------------------------------------------------------------------
 * Steering pairs
 * ------------------------------------------------------------------------------
 
-* UP and RST are vreg-level; the PMOS steering sources sit near vctrl, well below
-* vreg, so a vreg-high gate is an off gate without a level shifter
-XMsu_cs cs    up_cs  source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ UP onto Cs
-XMsu_dm dummy up_dm  source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ UP into the dummy node
-XMsr_cs cs    rst_cs sink   vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ reset sink from Cs
-XMsr_dm dummy rst_dm sink   vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ reset sink from the dummy node
+XMsu_cs cs    g_ucs  source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ UP onto Cs, on from 0 V down to Cs = 0.3 V
+XMsu_dm dummy g_udm  source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ UP into the dummy node
+XMsr_cs cs    g_rcs  sink   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ reset sink from Cs, 400 uA at 1.5 V gate
+XMsr_dm dummy g_rdm  sink   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ reset sink from the dummy node
 
 * ------------------------------------------------------------------------------
 * Steering drive
 * ------------------------------------------------------------------------------
 
-* Guard delay ahead of the steering, so the switch opens first. The reset path
-* carries no delay load, so a 0.15 ns pulse is not swallowed
-XMud1_n up_d1 up    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ guard delay
-XMud1_p up_d1 up    vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ guard delay
-XMud1_c vss   up_d1 vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ delay load
-XMud2_n up_s  up_d1 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ guard delay
-XMud2_p up_s  up_d1 vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ guard delay
-XMud2_c vss   up_s  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ delay load
-XMug_n  up_sb up_s  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ steering phase split
-XMug_p  up_sb up_s  vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ steering phase split
-XMugd_n up_dm up_sb vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ dummy gate, inverter
-XMugd_p up_dm up_sb vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ dummy gate, inverter
-XMugc_n up_cs vreg  up_sb vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ Cs gate, pass gate matched to the inverter
-XMugc_p up_cs vss   up_sb vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ Cs gate, pass gate matched to the inverter
+* Guard pair: the sample switch opens one gate after the raw inputs, so the
+* three gates to the steering are its guard. More gates lose a 0.2 ns pulse at
+* the slow corner
+XMua_n up_1    up      vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ guard
+XMua_p up_1    up      vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ guard
+XMub_n up_s    up_1    vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ guard, drives the split
+XMub_p up_s    up_1    vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ guard, drives the split
 
-XMrd1_n rst_d1 rst    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ guard delay
-XMrd1_p rst_d1 rst    vreg   vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ guard delay
-XMrd2_n rst_s  rst_d1 vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ guard delay
-XMrd2_p rst_s  rst_d1 vreg   vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ guard delay
-XMrg_n  rst_sb rst_s  vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ steering phase split
-XMrg_p  rst_sb rst_s  vreg   vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ steering phase split
-XMrgc_n rst_cs rst_sb vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ Cs gate, inverter
-XMrgc_p rst_cs rst_sb vreg   vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ Cs gate, inverter
-XMrgd_n rst_dm vreg   rst_sb vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ dummy gate, pass gate matched to the inverter
-XMrgd_p rst_dm vss    rst_sb vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ dummy gate, pass gate matched to the inverter
+* Phase split: an inverter against an always-on pass gate of the same delay
+XMus_n up_n    up_s    vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverted phase
+XMus_p up_n    up_s    vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted phase
+XMut_n up_p    vreg    up_s    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true phase
+XMut_p up_p    vss     up_s    vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true phase
+
+* Skewed drivers: fast falls and slow rises, so the PMOS gates cross near 0.3 V
+* and both PMOS conduct through every edge (make-before-break)
+XMgu1_n g_ucs   up_p    vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Cs gate, skewed low
+XMgu1_p g_ucs   up_p    vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs gate, skewed low
+XMgu2_n g_udm   up_n    vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy gate, skewed low
+XMgu2_p g_udm   up_n    vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy gate, skewed low
+
+XMra_n rst_1   rst     vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ guard
+XMra_p rst_1   rst     vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ guard
+XMrb_n rst_s   rst_1   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ guard, drives the split
+XMrb_p rst_s   rst_1   vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ guard, drives the split
+
+XMrs_n rst_n   rst_s   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverted phase
+XMrs_p rst_n   rst_s   vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted phase
+XMrt_n rst_p   vreg    rst_s   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true phase
+XMrt_p rst_p   vss     rst_s   vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true phase
+
+* Skewed drivers: fast rises and slower falls, so the NMOS gates cross near 1 V
+* and both NMOS conduct through every edge (make-before-break)
+XMgr1_n g_rcs   rst_n   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Cs gate, skewed high
+XMgr1_p g_rcs   rst_n   vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Cs gate, skewed high
+XMgr2_n g_rdm   rst_p   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy gate, skewed high
+XMgr2_p g_rdm   rst_p   vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy gate, skewed high
 
 * ------------------------------------------------------------------------------
 * Switch gating
 * ------------------------------------------------------------------------------
 
-* Late copies hold the switch open until the steering has settled back
-XMul1_n up_l1  up_s   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ close guard delay
-XMul1_p up_l1  up_s   vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ close guard delay
-XMul1_c vss    up_l1  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ delay load
-XMul2_n up_l   up_l1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ close guard delay
-XMul2_p up_l   up_l1  vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ close guard delay
-XMrl1_n rst_l1 rst_s  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ close guard delay
-XMrl1_p rst_l1 rst_s  vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ close guard delay
-XMrl1_c vss    rst_l1 vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ delay load
-XMrl2_n rst_l  rst_l1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ close guard delay
-XMrl2_p rst_l  rst_l1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ close guard delay
+* The switch opens one gate after either input rises. It stays open while the
+* guard pair still carries a pulse and closes only after both Cs steering gates
+* are off and a further two-gate delay has passed
+XMuo_n  ucs_on  g_ucs   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Cs PMOS on
+XMuo_p  ucs_on  g_ucs   vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Cs PMOS on
 
-XMnu_p1 nu_1     up       vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ NOR of the UP copies
-XMnu_p2 nu_2     up_s     nu_1 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ NOR of the UP copies
-XMnu_p3 up_or_b  up_l     nu_2 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ NOR of the UP copies
-XMnu_n1 up_or_b  up       vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ fast opening edge
-XMnu_n2 up_or_b  up_s     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR of the UP copies
-XMnu_n3 up_or_b  up_l     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR of the UP copies
-XMnr_p1 nr_1     rst      vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ NOR of the RST copies
-XMnr_p2 nr_2     rst_s    nr_1 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ NOR of the RST copies
-XMnr_p3 rst_or_b rst_l    nr_2 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ NOR of the RST copies
-XMnr_n1 rst_or_b rst      vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ fast opening edge
-XMnr_n2 rst_or_b rst_s    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR of the RST copies
-XMnr_n3 rst_or_b rst_l    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR of the RST copies
-XMsw_na sw_open  up_or_b  sw_m vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ NAND, high opens the switch
-XMsw_nb sw_m     rst_or_b vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ NAND, high opens the switch
-XMsw_pa sw_open  up_or_b  vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ NAND, high opens the switch
-XMsw_pb sw_open  rst_or_b vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ NAND, high opens the switch
-XMsw_in sw_close sw_open  vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NMOS gate drive
-XMsw_ip sw_close sw_open  vreg vreg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ NMOS gate drive
+XMqb_p1 qb_m    up_s    vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the late taps
+XMqb_p2 quiet_b rst_s   qb_m  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the late taps
+XMqb_n1 quiet_b up_s    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the late taps
+XMqb_n2 quiet_b rst_s   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the late taps
+XMqc_p1 qc_m    ucs_on  vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the steering states
+XMqc_p2 quiet_c g_rcs   qc_m  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the steering states
+XMqc_n1 quiet_c ucs_on  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the steering states
+XMqc_n2 quiet_c g_rcs   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the steering states
+XMqd1_n qd1     quiet_c vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ close guard delay
+XMqd1_p qd1     quiet_c vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ close guard delay
+XMqd2_n quiet_d qd1     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ close guard delay
+XMqd2_p quiet_d qd1     vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ close guard delay
+
+XMnb_p1 sw_nbd  quiet_b vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
+XMnb_p2 sw_nbd  quiet_d vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
+XMnb_n1 sw_nbd  quiet_b nb_m  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
+XMnb_n2 nb_m    quiet_d vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
+XMsc_p1 sc_m1   up      vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
+XMsc_p2 sc_m2   rst     sc_m1 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
+XMsc_p3 sw_close sw_nbd sc_m2 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
+XMsc_n1 sw_close up     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR3, opens the switch at once
+XMsc_n2 sw_close rst    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR3, opens the switch at once
+XMsc_n3 sw_close sw_nbd vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR3
+XMso_n  sw_open sw_close vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ PMOS gate drive
+XMso_p  sw_open sw_close vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ PMOS gate drive
 
 * ------------------------------------------------------------------------------
 * Sample capacitor and switch
 * ------------------------------------------------------------------------------
 
 XCs        cs      vss     sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ Cs, about 0.5 pF
-XMtg_n vctrl sw_close cs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sample switch, low side
-XMtg_p vctrl sw_open  cs vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sample switch, high side
+XMtg_n vctrl sw_close cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sample switch, low side, settles Cs in 17 ns
+XMtg_p vctrl sw_open  cs vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sample switch, high side
+
+* ------------------------------------------------------------------------------
+* Dummy node
+* ------------------------------------------------------------------------------
+
+* Nine Icp units feed the dummy node, which is what it loses between pulses, so
+* the buffer carries only its own fixed 24 uA there
+XMcomp  comp_m vbp   vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=432 l=1   ad=62.64 as=64.96 pd=15.66 ps=32.24 $ 9 Icp, nine UP units
+XMcompc dummy  vbpc  comp_m vdd sky130_fd_pr__pfet_01v8_lvt w=432 l=0.5 ad=62.64 as=64.96 pd=15.66 ps=32.24 $ 9 Icp cascode
+XMfix   dummy  vbpc  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58  $ fixed 24 uA for the shunt
+
+* Ten 2 pF units hold the dummy node through the pulses: a 0.2 ns reset moves
+* 400 uA, which the buffer cannot follow
+XCdm0      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 1 of 10
+XCdm1      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 2 of 10
+XCdm2      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 3 of 10
+XCdm3      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 4 of 10
+XCdm4      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 5 of 10
+XCdm5      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 6 of 10
+XCdm6      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 7 of 10
+XCdm7      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 8 of 10
+XCdm8      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 9 of 10
+XCdm9      dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dummy hold, 10 of 10
 
 * ------------------------------------------------------------------------------
 * Dummy-node and preset buffer
 * ------------------------------------------------------------------------------
 
-XCdm       dummy   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds the dummy node through the steering steps
+XMpre_inv_n preset_b preset   vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ preset inverse
+XMpre_inv_p preset_b preset   vdd     vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ preset inverse
+XMmx_cn     buf_in   preset_b vctrl   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ buffer input from vctrl
+XMmx_cp     buf_in   preset   vctrl   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ buffer input from vctrl
+XMmx_pn     buf_in   preset   vpreset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ buffer input from vpreset
+XMmx_pp     buf_in   preset_b vpreset vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ buffer input from vpreset
+XMps_n      vctrl    preset   dummy   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ preset switch
+XMps_p      vctrl    preset_b dummy   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35    ad=1.16 as=1.16 pd=8.58 ps=8.58    $ preset switch
 
-XMpre_inv_n preset_b preset   vss     vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ preset inverse
-XMpre_inv_p preset_b preset   vdd     vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ preset inverse
-XMmx_cn     buf_in   preset_b vctrl   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ buffer input from vctrl
-XMmx_cp     buf_in   preset   vctrl   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ buffer input from vctrl
-XMmx_pn     buf_in   preset   vpreset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ buffer input from vpreset
-XMmx_pp     buf_in   preset_b vpreset vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ buffer input from vpreset
-XMps_n      vctrl    preset   dummy   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ preset switch
-XMps_p      vctrl    preset_b dummy   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ preset switch
-
-* Two five-transistor stages share the output, so one pair always conducts over the window
-XMbn_tail bn_t  icp_ref vss  vss sky130_fd_pr__nfet_01v8     w=32 l=2  ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 24 uA tail
-XMbn_1    bn_d  buf_in  bn_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ NMOS pair, follower input
-XMbn_2    dummy dummy   bn_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ NMOS pair, feedback
-XMbn_m1   bn_d  bn_d    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PMOS mirror load
-XMbn_m2   dummy bn_d    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PMOS mirror load
-XMbp_tail bp_t  vbpc    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 24 uA tail
-XMbp_1    bp_d  buf_in  bp_t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PMOS pair, follower input
-XMbp_2    dummy dummy   bp_t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PMOS pair, feedback
-XMbp_m1   bp_d  bp_d    vss  vss sky130_fd_pr__nfet_01v8     w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58    $ NMOS mirror load
-XMbp_m2   dummy bp_d    vss  vss sky130_fd_pr__nfet_01v8     w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58    $ NMOS mirror load
+* Two transconductors share the shunt gate, so one pair conducts anywhere in
+* the window. The shunt gate is an integrator on Cc with Rc as its zero
+XMbn_tail bn_t  icp_ref vss  vss sky130_fd_pr__nfet_01v8     w=16 l=2  ad=2.32 as=4.64 pd=0.58 ps=17.16 $ 12 uA tail
+XMbn_1    bn_d  dummy   bn_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS pair, feedback
+XMbn_2    sh_g  buf_in  bn_t vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS pair, reference
+XMbn_m1   bn_d  bn_d    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS mirror load, long for a low offset
+XMbn_m2   sh_g  bn_d    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS mirror load, long for a low offset
+XMbp_tail bp_t  vbpc    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1   ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 uA tail
+XMbp_1    bp_d  dummy   bp_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS pair, feedback
+XMbp_2    sh_g  buf_in  bp_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS pair, reference
+XMbp_m1   bp_d  bp_d    vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS mirror load, long for a low offset
+XMbp_m2   sh_g  bp_d    vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS mirror load, long for a low offset
+XRc       sh_g  sh_z    vss      sky130_fd_pr__res_high_po w=0.35 l=3.5    $ Rc, about 20 kOhm
+XCc       sh_z  vss         sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ Cc, about 1 pF
+XMsh      dummy sh_g    vss  vss sky130_fd_pr__nfet_01v8     w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shunt, sinks the fixed 24 uA
 
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
 
-Cw_vbp     vbp     vss  5f $ wire estimate, long bias line
-Cw_vbpc    vbpc    vss  3f $ wire estimate
-Cw_vbnc    vbnc    vss  3f $ wire estimate
-Cw_vbn     vbn     vss  3f $ wire estimate
-Cw_tsum    tsum    vss  3f $ wire estimate
-Cw_source  source  vss  2f $ wire estimate
-Cw_sink    sink    vss  3f $ wire estimate
-Cw_cs      cs      vss  3f $ wire estimate
-Cw_dummy   dummy   vss  5f $ wire estimate
-Cw_up_cs   up_cs   vss  1f $ wire estimate
-Cw_up_dm   up_dm   vss  1f $ wire estimate
-Cw_rst_cs  rst_cs  vss  1f $ wire estimate
-Cw_rst_dm  rst_dm  vss  1f $ wire estimate
-Cw_sw_open sw_open vss  2f $ wire estimate
+Cw_vbp     vbp      vss  8f $ wire estimate, long bias line to the comp source
+Cw_vbpc    vbpc     vss  8f $ wire estimate
+Cw_vbnc    vbnc     vss  3f $ wire estimate
+Cw_vbn     vbn_d    vss  3f $ wire estimate
+Cw_tsum    tsum     vss  3f $ wire estimate
+Cw_source  source   vss  2f $ wire estimate
+Cw_sink    sink     vss  3f $ wire estimate
+Cw_cs      cs       vss  3f $ wire estimate
+Cw_dummy   dummy    vss  5f $ wire estimate
+Cw_g_ucs   g_ucs    vss  1f $ wire estimate
+Cw_g_udm   g_udm    vss  1f $ wire estimate
+Cw_g_rcs   g_rcs    vss  1f $ wire estimate
+Cw_g_rdm   g_rdm    vss  1f $ wire estimate
+Cw_sw_open sw_open  vss  2f $ wire estimate
+Cw_sw_nbd  sw_nbd   vss  1f $ wire estimate
 Cw_sw_close sw_close vss 2f $ wire estimate
-Cw_buf_in  buf_in  vss  2f $ wire estimate
+Cw_buf_in  buf_in   vss  2f $ wire estimate
+Cw_sh_g    sh_g     vss  2f $ wire estimate
 
 .ends kc_pump

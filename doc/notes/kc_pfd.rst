@@ -7,16 +7,21 @@ kc_pfd: phase-frequency detector
 The detector is two TSPC flip-flops of six transistors each, with a NOR of their inverted outputs as
 the reset condition, after the detector of "A PLL with a Unipolar Charge Pump and a Loop Filter
 Consisting of a Sample-Hold Capacitor and a Second-Order RC Filter", section III.2. It runs on vreg.
-The reference enters through an inverter pair on vreg: a 1.8 V high level only holds the input PMOS
-further off, so no level shifter is needed. The divider input has a matching inverter pair.
+The reference enters through an inverter pair on vreg, because a 1.8 V high level only holds the input
+PMOS further off, so no level shifter is needed. The divider input has a matching inverter pair.
 
-When both flip-flops are set, the NOR output (node both) rises. It opens a switch under a ramp node
-precharged to vreg, and an NMOS copy of ib_pfd (1:12 from the in-cell diode, about 120 uA only while
-the ramp runs) discharges it. A skewed inverter trips on the ramp and, through two more inverters,
-resets both flip-flops. The output rst is the AND of both and the inverted trip, so the pulse starts on
-the later flip-flop edge and ends on the ramp trip, and the reset propagation back through the
-flip-flops stays out of t_rst. The ib_pfd node carries a MOS decoupling capacitor, because without it
-the ramp edges coupled into the high-impedance bias node and stretched the ramp.
+When both flip-flops are set, the NOR output (node both) rises. It releases a ramp node precharged to
+vreg and connects it to an NMOS that copies ib_pfd 28 times, so about 280 uA discharges 35 fF of MIM
+capacitance and the node's own load. An inverter with a strong NMOS and a weak PMOS trips on the ramp,
+and its output both resets the flip-flops through two buffers and ends the reset pulse. The output rst
+is the NOR of the inverted both and the trip, so the pulse starts on the later flip-flop edge and ends
+on the trip, and the reset propagation back through the flip-flops stays out of t_rst.
+
+The ramp time grows with vreg, because the ramp starts at vreg and trips near a fixed 0.6 V. The gate
+delays inside the pulse fall with vreg. The weak pull-up of the trip inverter sets how much gate delay
+the pulse holds, and it was sized so that the two cancel at the typical corner (section 5). The
+ib_pfd node carries a MOS decoupling capacitor, because the ramp edges otherwise couple into the
+high-impedance bias node and stretch the ramp.
 
 2 Ports
 -------
@@ -30,63 +35,79 @@ vreg       supply  1.5 V (vdd·5/6)
 vss        supply  ground
 ref        in      1.8 V clock, rising edge active, about 4 fF of gate (two inverter gates)
 div        in      vreg-level clock, rising edge active, about 4 fF of gate
-ib_pfd     in      10 uA sunk by an in-cell NMOS diode (about 0.75 V)
+ib_pfd     in      10 uA sunk by an in-cell NMOS diode of 1/0.5 um (about 0.75 V)
 up         out     vreg level, high from the ref edge to the reset
 rst        out     vreg level, high for t_rst from the later of the two edges
 =========  ======  ==========================================================================
 
-3 Measured figures
+3 Bench
+-------
+
+``benches/pfd.sp`` is a plain deck that signoff runs at each corner (bench pfd). Five copies of the
+detector run in one transient, at nominal supplies, at vreg ± 20 mV and at vdd ± 20 mV. Each copy has
+its own kc_bias, which supplies ib_pfd and icp_ref, and its own kc_pump as the load of up and rst,
+with vctrl held at 0.8 V. The reference swings to that copy's vdd and the divider to its vreg, each
+through 1 kOhm with 80 ps edges, and the reference leads by 2 ns, about the lock offset. The second
+reference cycle is measured. t_rst is the width of rst at half of its own vreg, which is where the
+pump's input stage switches. The slopes are the width differences over the 40 mV steps. The reset
+delay runs from the divider's rising edge to the end of up. Power is the vreg current of the detector
+and the ib_pfd current, both counted at vdd. A corner takes about 5 min of CPU.
+
+4 Measured figures
 ------------------
 
-The table compares the schematic with the budget of the Kohlinkclock architecture, section 4. Every
-figure comes from ``benches/pfd.py`` (schematic), with up and rst loaded by the real kc_pump, the
-reference and divider fed through 1 kOhm with 80 ps edges, and ib_pfd fed by a PMOS mirror from vdd
-standing in for kc_bias.
+The table gives the figures of the detector bench at the five corners, from ``signoff sim`` of bench
+pfd at each corner on the schematic, against the PFD budget of the Kohlinkclock architecture,
+section 4.
 
-==============================  ================  ===========  =========================
-Figure                          Budget            tt           Status
-==============================  ================  ===========  =========================
-t_rst                           0.15 to 0.25 ns   436 ps       missed
-t_rst slope to vreg             0.05 ps/mV        -0.32 ps/mV  missed
-t_rst slope to vdd              0.05 ps/mV        -0.012 ps/mV met (bias stand-in only)
-reset delay, div edge to up end                   809 ps
-up width, ref leading by 2 ns                     2583 ps
-up width at zero offset                           599 ps       full swing, no dead zone
-up width, div leading by 1 ns                     606 ps
-power, current from vdd at 1.8 V about 0.1 mW     0.070 mW     met
-==============================  ================  ===========  =========================
+=========================  =============  ==========  ==========  ==========  ==========  ==========
+Figure                     Budget         tt          slow        fast        slow_cold   fast_hot
+=========================  =============  ==========  ==========  ==========  ==========  ==========
+t_rst (ps)                 150 to 250     199         247         173         319         132
+slope to vreg (ps/mV)      at most 0.05   -0.017      -0.159      +0.032      -0.051      -0.090
+slope to vdd (ps/mV)       at most 0.05   -0.012      -0.010      -0.013      -0.021      -0.009
+reset delay (ps)                          856         1068        678         1335        732
+up width, 2 ns lead (ps)                  2616        2764        2489        2995        2509
+power (mW)                 0.1 at tt      0.053       0.052       0.056       0.042       0.061
+=========================  =============  ==========  ==========  ==========  ==========  ==========
 
-The slow and fast corners are listed in section 5 where they were run.
+t_rst and both slopes meet their budgets at tt and fast. At slow the width holds (247 ps) but the
+slope to vreg is -0.16 ps/mV. At slow_cold the pulse is 319 ps with -0.051 ps/mV, and at fast_hot it
+is 132 ps with -0.090 ps/mV, so both crossings miss the width and fast_hot also the slope. The slope
+to vdd, which reaches t_rst through kc_bias's ib_pfd, is within budget at every corner. The reset
+delay, from the divider edge to the end of up, is t_rst plus the flip-flop reset and the up driver,
+0.68 to 1.34 ns.
 
-4 Design failures met
+5 Design failures met
 ---------------------
 
-A first cut charged a node from a starved PMOS and tripped an inverter on it, with the pulse taken
-from the flip-flop reset loop. Its pulse was 0.5 ns and its slope -0.5 ps/mV, because five gate delays
-on vreg sat inside the pulse. An inverted polarity in the reset driver also held the flip-flops in
-reset at first. The ramp now runs down from vreg with an NMOS copy of ib_pfd and the pulse ends on
-the trip, which brought the pulse to 436 ps and the slope to -0.32 ps/mV. A larger ramp current did
-not shorten the pulse further: the remaining time is in the edges of node both and of the trip
-inverters, so the detector still behaves as a gate-delay loop. Meeting 0.15 to 0.25 ns and 0.05 ps/mV
-needs a faster both edge (smaller loads on it) and a trip point that tracks vreg, and this has not
-been done.
+The first cut ended the pulse on the flip-flop reset, with five gate delays on vreg inside it, and
+gave 0.5 ns and -0.5 ps/mV. Its successor ended the pulse on a ramp trip and gave 436 ps and
+-0.32 ps/mV at tt. Three causes stood behind the remaining width and slope. Node both rose in about
+150 ps, because its series PMOS were small. The output NAND and inverter took another 100 ps after the
+trip. The ramp's switch sat between the ramp and the starved NMOS, so the switch's internal node was
+discharged between pulses and pulled the ramp down by a share of vreg when the pulse started.
 
-5 Corners
----------
+The attempts on width and slope are recorded below (tt unless stated, detector loaded by the pump,
+ideal 10 uA for ib_pfd in the hand runs under build/runs/pfd).
 
-The slow and fast corners were each run once with the same bench (schematic). The table gives the
-results.
+1. Ramp charged upward from a PMOS copy of ib_pfd through two series switches gated by the flip-flop
+   outputs, tripping near 0.6 V. The switches limited the current, so the ramp became an RC curve
+   towards vreg: 1.04 ns and +0.53 ps/mV. With wider switches the charge stored on the source node at
+   vreg made a step proportional to vreg: 147 to 237 ps and -0.20 to -0.32 ps/mV.
+2. Ramp discharged by the NMOS copy, pulse ended by a NOR on the trip, trip inverter balanced. Slopes
+   from +0.36 to -0.25 ps/mV depending on the number of gates after the trip. A pair of inverters after
+   the trip moved the slope by about -0.35 ps/mV, too coarse to tune.
+3. The same with a NOR of both_b and the trip, a strong NMOS in the trip inverter and a weak PMOS
+   pull-up as the fine adjustment. A pull-up of 0.6 to 0.7 um gave a slope near zero when measured at a
+   fixed 0.75 V threshold, but the rst pulse then did not reach the rail and its width at half of
+   vreg moved by -0.2 ps/mV. With the threshold at half of vreg, as the pump sees it, and the final
+   pump as load, the hand runs gave: 1.0 um pull-up and 24x ramp copy, 211 ps and +0.061 ps/mV;
+   0.85 um and 24x, 236 ps and +0.013 ps/mV; 0.85 um and 32x, 172 ps and -0.044 ps/mV; 0.85 um and
+   28x, 198 ps and -0.017 ps/mV. The last is the cell as it stands.
 
-==============================  ===========  ===========  ===========
-Figure                          fast         tt           slow
-==============================  ===========  ===========  ===========
-t_rst                           387 ps       436 ps       503 ps
-t_rst slope to vreg             -0.24 ps/mV  -0.32 ps/mV  -0.39 ps/mV
-t_rst slope to vdd              -0.012 ps/mV -0.012 ps/mV -0.014 ps/mV
-reset delay                     660 ps       809 ps       997 ps
-up width at zero offset         493 ps       599 ps       734 ps
-power                           0.070 mW     0.070 mW     0.062 mW
-==============================  ===========  ===========  ===========
-
-The vdd slope covers only the reference input and the bias stand-in, because kc_bias did not exist
-when the bench was run.
+The slope is a balance of a ramp term that grows with vreg against gate delays that fall with it. It
+holds at the typical corner, but gate delays grow faster than the ramp towards the slow corner, so the
+slope turns negative there and the width moves outside 0.15 to 0.25 ns at the ends of the process
+range. A reset width set by a supply-independent ramp alone would need gate delays in the pulse of
+under about 40 ps, which four gates on vreg at 1.5 V do not reach in this process.

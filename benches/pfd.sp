@@ -1,0 +1,143 @@
+* Kohlinkclock detector bench
+* ------------------------------------------------------------------------------
+* pfd.sp  Reset width, reset delay and supply slopes
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Levels
+* ------------------------------------------------------------------------------
+
+.param vregv = {vdd*5/6}
+.param step  = 20m
+.param edge  = 80p
+.param lead  = 2n
+.param per   = 20n
+.param high  = {per/2 - edge}
+
+* ------------------------------------------------------------------------------
+* One detector per supply point
+* ------------------------------------------------------------------------------
+
+* Each detector has its own bias cell and its own pump as load. The reference
+* swings to that detector's vdd and the divider to its vreg, both through 1 kOhm
+
+Vdd_nom    vdd_nom   0 {vdd}
+Vregp_nom  vregp_nom 0 {vregv}
+Vregq_nom  vregq_nom 0 {vregv}
+Vref_nom   refs_nom  0 PULSE(0 {vdd} 5n {edge} {edge} {high} {per})
+Vdiv_nom   divs_nom  0 PULSE(0 {vregv} {5n+lead} {edge} {edge} {high} {per})
+Rref_nom   refs_nom  ref_nom 1k
+Rdiv_nom   divs_nom  div_nom 1k
+Xbias_nom  vdd_nom 0 vdd_nom vref_nom icp_nom ibr_nom ibp_nom ibb_nom 0 0 vpre_nom ibg_nom kc_bias
+Vib_nom    ibp_nom   ibq_nom 0
+Xpfd_nom   vregp_nom 0 ref_nom div_nom ibq_nom up_nom rst_nom kc_pfd
+Xpump_nom  vdd_nom vregq_nom 0 up_nom rst_nom icp_nom vdd_nom 0 0 0 0 vdd_nom 0 vpre_nom vctrl_nom kc_pump
+Vctrl_nom  vctrl_nom 0 0.8
+XMreg_nom  ibr_nom ibr_nom 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_nom  ibb_nom ibb_nom 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_nom ibg_nom ibg_nom 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Vdd_rh    vdd_rh   0 {vdd}
+Vregp_rh  vregp_rh 0 {vregv+step}
+Vregq_rh  vregq_rh 0 {vregv+step}
+Vref_rh   refs_rh  0 PULSE(0 {vdd} 5n {edge} {edge} {high} {per})
+Vdiv_rh   divs_rh  0 PULSE(0 {vregv+step} {5n+lead} {edge} {edge} {high} {per})
+Rref_rh   refs_rh  ref_rh 1k
+Rdiv_rh   divs_rh  div_rh 1k
+Xbias_rh  vdd_rh 0 vdd_rh vref_rh icp_rh ibr_rh ibp_rh ibb_rh 0 0 vpre_rh ibg_rh kc_bias
+Vib_rh    ibp_rh   ibq_rh 0
+Xpfd_rh   vregp_rh 0 ref_rh div_rh ibq_rh up_rh rst_rh kc_pfd
+Xpump_rh  vdd_rh vregq_rh 0 up_rh rst_rh icp_rh vdd_rh 0 0 0 0 vdd_rh 0 vpre_rh vctrl_rh kc_pump
+Vctrl_rh  vctrl_rh 0 0.8
+XMreg_rh  ibr_rh ibr_rh 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_rh  ibb_rh ibb_rh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_rh ibg_rh ibg_rh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Vdd_rl    vdd_rl   0 {vdd}
+Vregp_rl  vregp_rl 0 {vregv-step}
+Vregq_rl  vregq_rl 0 {vregv-step}
+Vref_rl   refs_rl  0 PULSE(0 {vdd} 5n {edge} {edge} {high} {per})
+Vdiv_rl   divs_rl  0 PULSE(0 {vregv-step} {5n+lead} {edge} {edge} {high} {per})
+Rref_rl   refs_rl  ref_rl 1k
+Rdiv_rl   divs_rl  div_rl 1k
+Xbias_rl  vdd_rl 0 vdd_rl vref_rl icp_rl ibr_rl ibp_rl ibb_rl 0 0 vpre_rl ibg_rl kc_bias
+Vib_rl    ibp_rl   ibq_rl 0
+Xpfd_rl   vregp_rl 0 ref_rl div_rl ibq_rl up_rl rst_rl kc_pfd
+Xpump_rl  vdd_rl vregq_rl 0 up_rl rst_rl icp_rl vdd_rl 0 0 0 0 vdd_rl 0 vpre_rl vctrl_rl kc_pump
+Vctrl_rl  vctrl_rl 0 0.8
+XMreg_rl  ibr_rl ibr_rl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_rl  ibb_rl ibb_rl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_rl ibg_rl ibg_rl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Vdd_dh    vdd_dh   0 {vdd+step}
+Vregp_dh  vregp_dh 0 {vregv}
+Vregq_dh  vregq_dh 0 {vregv}
+Vref_dh   refs_dh  0 PULSE(0 {vdd+step} 5n {edge} {edge} {high} {per})
+Vdiv_dh   divs_dh  0 PULSE(0 {vregv} {5n+lead} {edge} {edge} {high} {per})
+Rref_dh   refs_dh  ref_dh 1k
+Rdiv_dh   divs_dh  div_dh 1k
+Xbias_dh  vdd_dh 0 vdd_dh vref_dh icp_dh ibr_dh ibp_dh ibb_dh 0 0 vpre_dh ibg_dh kc_bias
+Vib_dh    ibp_dh   ibq_dh 0
+Xpfd_dh   vregp_dh 0 ref_dh div_dh ibq_dh up_dh rst_dh kc_pfd
+Xpump_dh  vdd_dh vregq_dh 0 up_dh rst_dh icp_dh vdd_dh 0 0 0 0 vdd_dh 0 vpre_dh vctrl_dh kc_pump
+Vctrl_dh  vctrl_dh 0 0.8
+XMreg_dh  ibr_dh ibr_dh 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_dh  ibb_dh ibb_dh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_dh ibg_dh ibg_dh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Vdd_dl    vdd_dl   0 {vdd-step}
+Vregp_dl  vregp_dl 0 {vregv}
+Vregq_dl  vregq_dl 0 {vregv}
+Vref_dl   refs_dl  0 PULSE(0 {vdd-step} 5n {edge} {edge} {high} {per})
+Vdiv_dl   divs_dl  0 PULSE(0 {vregv} {5n+lead} {edge} {edge} {high} {per})
+Rref_dl   refs_dl  ref_dl 1k
+Rdiv_dl   divs_dl  div_dl 1k
+Xbias_dl  vdd_dl 0 vdd_dl vref_dl icp_dl ibr_dl ibp_dl ibb_dl 0 0 vpre_dl ibg_dl kc_bias
+Vib_dl    ibp_dl   ibq_dl 0
+Xpfd_dl   vregp_dl 0 ref_dl div_dl ibq_dl up_dl rst_dl kc_pfd
+Xpump_dl  vdd_dl vregq_dl 0 up_dl rst_dl icp_dl vdd_dl 0 0 0 0 vdd_dl 0 vpre_dl vctrl_dl kc_pump
+Vctrl_dl  vctrl_dl 0 0.8
+XMreg_dl  ibr_dl ibr_dl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_dl  ibb_dl ibb_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_dl ibg_dl ibg_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.option method=trap reltol=1e-4
+
+.control
+set num_threads=1
+tran 2p 45n 0 5p
+
+* ------------------------------------------------------------------------------
+* Reset width at each supply point
+* ------------------------------------------------------------------------------
+
+let hnom = @vregp_nom[dc]/2
+let hrh  = @vregp_rh[dc]/2
+let hrl  = @vregp_rl[dc]/2
+let hdh  = @vregp_dh[dc]/2
+let hdl  = @vregp_dl[dc]/2
+meas tran w_nom trig v(rst_nom) val=hnom rise=2 targ v(rst_nom) val=hnom fall=2
+meas tran w_rh  trig v(rst_rh)  val=hrh  rise=2 targ v(rst_rh)  val=hrh  fall=2
+meas tran w_rl  trig v(rst_rl)  val=hrl  rise=2 targ v(rst_rl)  val=hrl  fall=2
+meas tran w_dh  trig v(rst_dh)  val=hdh  rise=2 targ v(rst_dh)  val=hdh  fall=2
+meas tran w_dl  trig v(rst_dl)  val=hdl  rise=2 targ v(rst_dl)  val=hdl  fall=2
+meas tran d_nom trig v(div_nom) val=hnom rise=2 targ v(up_nom)  val=hnom fall=2
+meas tran u_nom trig v(up_nom)  val=hnom rise=2 targ v(up_nom)  val=hnom fall=2
+
+* ------------------------------------------------------------------------------
+* Power from vdd at the detector's own share
+* ------------------------------------------------------------------------------
+
+meas tran i_reg avg i(vregp_nom) from=25n to=45n
+meas tran i_bias avg i(vib_nom) from=25n to=45n
+
+let t_rst_ps = 1e12*w_nom
+let trst_sens_vreg_ps_per_mv = 1e12*(w_rh - w_rl)/(1e3*(@vregp_rh[dc] - @vregp_rl[dc]))
+let trst_sens_vdd_ps_per_mv = 1e12*(w_dh - w_dl)/(1e3*(@vdd_dh[dc] - @vdd_dl[dc]))
+let reset_delay_ps = 1e12*d_nom
+let t_up_lead_ps = 1e12*u_nom
+let power_mw = 1e3*@vdd_nom[dc]*(-i_reg + i_bias)
+print t_rst_ps trst_sens_vreg_ps_per_mv trst_sens_vdd_ps_per_mv reset_delay_ps t_up_lead_ps power_mw
+.endc
+
+.end

@@ -1,0 +1,283 @@
+* Kohlinkclock pump bench
+* ------------------------------------------------------------------------------
+* pump.sp  Pump charge per pulse, dummy node and compliance
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus levels
+* ------------------------------------------------------------------------------
+
+.param vregv = {vdd*5/6}
+.param edge  = 60p
+.param t_up  = 2n
+.param t_rst = 0.2n
+.param t_long = 2.5n
+.param v_lo  = 0.45
+.param v_mid = 0.8
+.param v_hi  = 1.15
+
+Vdd      vdd     0 {vdd}
+Vreg     vreg    0 {vregv}
+Vdd_mid  vdd_mid 0 {vdd}
+Vreg_mid vreg_mid 0 {vregv}
+Vtrim    trim    0 0
+Ven      en      0 {vdd}
+Vpreset  preset  0 0
+Vvpreset vpreset 0 0.8
+
+* Pulse train, 20 ns a window: idle, UP alone, reset alone, UP with the reset at
+* its end as in lock, long UP for the excursion
+Vup_src  up_src  0 PWL(0 0 26n 0 {26n+edge} {vregv} {26n+t_up} {vregv} {26n+t_up+edge} 0
++                        66n 0 {66n+edge} {vregv} {66n+t_up+t_rst} {vregv} {66n+t_up+t_rst+edge} 0
++                        86n 0 {86n+edge} {vregv} {86n+t_long} {vregv} {86n+t_long+edge} 0)
+Vrst_src rst_src 0 PWL(0 0 46n 0 {46n+edge} {vregv} {46n+t_rst} {vregv} {46n+t_rst+edge} 0
++                        {66n+t_up} 0 {66n+t_up+edge} {vregv} {66n+t_up+t_rst} {vregv} {66n+t_up+t_rst+edge} 0)
+
+* ------------------------------------------------------------------------------
+* Pumps at the bottom, middle and top of the control window
+* ------------------------------------------------------------------------------
+
+* Each input sees the source through 1 kOhm, so its edges are shaped by the
+* pump's own gate load
+Rup_lo   up_src  up_lo   1k
+Rrst_lo  rst_src rst_lo  1k
+Iicp_lo  vdd     icp_lo  6u
+Xp_lo    vdd vreg 0 up_lo rst_lo icp_lo trim trim trim trim trim en preset vpreset vc_lo kc_pump
+Vc_lo    vc_lo   0 {v_lo}
+
+Rup_mid  up_src  up_mid  1k
+Rrst_mid rst_src rst_mid 1k
+Iicp_mid vdd_mid icp_mid 6u
+Xp_mid   vdd_mid vreg_mid 0 up_mid rst_mid icp_mid trim trim trim trim trim en preset vpreset vc_mid kc_pump
+Vc_mid   vc_mid  0 {v_mid}
+
+Rup_hi   up_src  up_hi   1k
+Rrst_hi  rst_src rst_hi  1k
+Iicp_hi  vdd     icp_hi  6u
+Xp_hi    vdd vreg 0 up_hi rst_hi icp_hi trim trim trim trim trim en preset vpreset vc_hi kc_pump
+Vc_hi    vc_hi   0 {v_hi}
+
+* ------------------------------------------------------------------------------
+* DC currents with Cs forced
+* ------------------------------------------------------------------------------
+
+Vup_dc   up_dc   0 0
+Vrst_dc  rst_dc  0 0
+Iicp_dc  vdd     icp_dc  6u
+Xp_dc    vdd vreg 0 up_dc rst_dc icp_dc trim trim trim trim trim en preset vpreset vc_dc kc_pump
+Vc_dc    vc_dc   0 {v_mid}
+Vcs_dc   xp_dc.cs 0 {v_mid}
+
+.option method=trap reltol=1e-4
+
+.control
+set num_threads=1
+let vr = @vreg[dc]
+let vddv = @vdd[dc]
+let half = vr/2
+let vmid = 0.8
+let vhi = 1.15
+
+* ------------------------------------------------------------------------------
+* Code 0
+* ------------------------------------------------------------------------------
+
+alter vtrim dc=0
+tran 2p 105n 0 5p
+let dlo  = abs(v(xp_lo.dummy) - v(vc_lo))
+let dmid = abs(v(xp_mid.dummy) - v(vc_mid))
+let dhi  = abs(v(xp_hi.dummy) - v(vc_hi))
+meas tran m_dlo  max dlo  from=5n to=105n
+meas tran m_dmid max dmid from=5n to=105n
+meas tran m_dhi  max dhi  from=5n to=105n
+meas tran m_tup  trig v(up_mid)  val=half rise=1 targ v(up_mid)  val=half fall=1
+meas tran m_trst trig v(rst_mid) val=half rise=1 targ v(rst_mid) val=half fall=1
+meas tran m_q0lo  integ i(vc_lo)  from=5n  to=25n
+meas tran m_q0mid integ i(vc_mid) from=5n  to=25n
+meas tran m_q0hi  integ i(vc_hi)  from=5n  to=25n
+meas tran m_qulo  integ i(vc_lo)  from=25n to=45n
+meas tran m_qumid integ i(vc_mid) from=25n to=45n
+meas tran m_quhi  integ i(vc_hi)  from=25n to=45n
+meas tran m_qrlo  integ i(vc_lo)  from=45n to=65n
+meas tran m_qrmid integ i(vc_mid) from=45n to=65n
+meas tran m_qrhi  integ i(vc_hi)  from=45n to=65n
+meas tran m_csmax max v(xp_mid.cs) from=85n to=105n
+meas tran m_ivdd  avg i(vdd_mid)  from=65n to=85n
+meas tran m_ivreg avg i(vreg_mid) from=65n to=85n
+meas tran m_uopen  when v(xp_mid.sw_close)=half fall=1 td=25n
+meas tran m_uon    when v(xp_mid.g_ucs)=half    fall=1 td=25n
+meas tran m_uoff   when v(xp_mid.g_ucs)=half    rise=1 td=25n
+meas tran m_uclose when v(xp_mid.sw_close)=half rise=1 td=25n
+meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=45n
+meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=45n
+meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=45n
+meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=45n
+let x = 1e3*max(m_dlo, max(m_dmid, m_dhi))
+set dummy0 = "$&x"
+let x = -1e3*(m_ivdd + m_ivreg)*vddv
+set power0 = "$&x"
+let x = m_csmax - vmid
+set excursion0 = "$&x"
+let x = min(m_uon - m_uopen, m_ron - m_ropen)
+set gopen0 = "$&x"
+let x = min(m_uclose - m_uoff, m_rclose - m_roff)
+set gclose0 = "$&x"
+let x = m_qulo - m_q0lo
+set qulo0 = "$&x"
+let x = m_qumid - m_q0mid
+set qumid0 = "$&x"
+let x = m_quhi - m_q0hi
+set quhi0 = "$&x"
+let x = m_qrlo - m_q0lo
+set qrlo0 = "$&x"
+let x = m_qrmid - m_q0mid
+set qrmid0 = "$&x"
+let x = m_qrhi - m_q0hi
+set qrhi0 = "$&x"
+set tup0 = "$&m_tup"
+set trst0 = "$&m_trst"
+
+alter vcs_dc dc=0.8
+alter vup_dc dc=$&vr
+alter vrst_dc dc=0
+op
+let x = i(vcs_dc)
+set icp0 = "$&x"
+alter vup_dc dc=0
+alter vrst_dc dc=$&vr
+op
+let x = -i(vcs_dc)
+set irst0 = "$&x"
+let top = vhi + $excursion0
+alter vcs_dc dc=$&top
+alter vup_dc dc=$&vr
+alter vrst_dc dc=0
+op
+let x = i(vcs_dc)
+set itop0 = "$&x"
+alter vrst_dc dc=0
+alter vup_dc dc=0
+
+* ------------------------------------------------------------------------------
+* Code 31
+* ------------------------------------------------------------------------------
+
+alter vtrim dc=$&vddv
+tran 2p 105n 0 5p
+let dlo  = abs(v(xp_lo.dummy) - v(vc_lo))
+let dmid = abs(v(xp_mid.dummy) - v(vc_mid))
+let dhi  = abs(v(xp_hi.dummy) - v(vc_hi))
+meas tran m_dlo  max dlo  from=5n to=105n
+meas tran m_dmid max dmid from=5n to=105n
+meas tran m_dhi  max dhi  from=5n to=105n
+meas tran m_tup  trig v(up_mid)  val=half rise=1 targ v(up_mid)  val=half fall=1
+meas tran m_trst trig v(rst_mid) val=half rise=1 targ v(rst_mid) val=half fall=1
+meas tran m_q0lo  integ i(vc_lo)  from=5n  to=25n
+meas tran m_q0mid integ i(vc_mid) from=5n  to=25n
+meas tran m_q0hi  integ i(vc_hi)  from=5n  to=25n
+meas tran m_qulo  integ i(vc_lo)  from=25n to=45n
+meas tran m_qumid integ i(vc_mid) from=25n to=45n
+meas tran m_quhi  integ i(vc_hi)  from=25n to=45n
+meas tran m_qrlo  integ i(vc_lo)  from=45n to=65n
+meas tran m_qrmid integ i(vc_mid) from=45n to=65n
+meas tran m_qrhi  integ i(vc_hi)  from=45n to=65n
+meas tran m_csmax max v(xp_mid.cs) from=85n to=105n
+meas tran m_ivdd  avg i(vdd_mid)  from=65n to=85n
+meas tran m_ivreg avg i(vreg_mid) from=65n to=85n
+meas tran m_uopen  when v(xp_mid.sw_close)=half fall=1 td=25n
+meas tran m_uon    when v(xp_mid.g_ucs)=half    fall=1 td=25n
+meas tran m_uoff   when v(xp_mid.g_ucs)=half    rise=1 td=25n
+meas tran m_uclose when v(xp_mid.sw_close)=half rise=1 td=25n
+meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=45n
+meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=45n
+meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=45n
+meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=45n
+let x = 1e3*max(m_dlo, max(m_dmid, m_dhi))
+set dummy31 = "$&x"
+let x = -1e3*(m_ivdd + m_ivreg)*vddv
+set power31 = "$&x"
+let x = m_csmax - vmid
+set excursion31 = "$&x"
+let x = min(m_uon - m_uopen, m_ron - m_ropen)
+set gopen31 = "$&x"
+let x = min(m_uclose - m_uoff, m_rclose - m_roff)
+set gclose31 = "$&x"
+let x = m_qulo - m_q0lo
+set qulo31 = "$&x"
+let x = m_qumid - m_q0mid
+set qumid31 = "$&x"
+let x = m_quhi - m_q0hi
+set quhi31 = "$&x"
+let x = m_qrlo - m_q0lo
+set qrlo31 = "$&x"
+let x = m_qrmid - m_q0mid
+set qrmid31 = "$&x"
+let x = m_qrhi - m_q0hi
+set qrhi31 = "$&x"
+set tup31 = "$&m_tup"
+set trst31 = "$&m_trst"
+
+alter vcs_dc dc=0.8
+alter vup_dc dc=$&vr
+alter vrst_dc dc=0
+op
+let x = i(vcs_dc)
+set icp31 = "$&x"
+alter vup_dc dc=0
+alter vrst_dc dc=$&vr
+op
+let x = -i(vcs_dc)
+set irst31 = "$&x"
+let top = vhi + $excursion31
+alter vcs_dc dc=$&top
+alter vup_dc dc=$&vr
+alter vrst_dc dc=0
+op
+let x = i(vcs_dc)
+set itop31 = "$&x"
+alter vrst_dc dc=0
+alter vup_dc dc=0
+
+* ------------------------------------------------------------------------------
+* Figures: each charge against its current times its width at the pump input
+* ------------------------------------------------------------------------------
+
+let q_up0  = $icp0*$tup0
+let q_rst0 = $irst0*$trst0
+let q_up31  = $icp31*$tup31
+let q_rst31 = $irst31*$trst31
+let e_up0   = 100*max(abs($qulo0 - q_up0), max(abs($qumid0 - q_up0), abs($quhi0 - q_up0)))/q_up0
+let e_rst0  = 100*max(abs($qrlo0 + q_rst0), max(abs($qrmid0 + q_rst0), abs($qrhi0 + q_rst0)))/q_rst0
+let e_up31  = 100*max(abs($qulo31 - q_up31), max(abs($qumid31 - q_up31), abs($quhi31 - q_up31)))/q_up31
+let e_rst31 = 100*max(abs($qrlo31 + q_rst31), max(abs($qrmid31 + q_rst31), abs($qrhi31 + q_rst31)))/q_rst31
+
+let charge_error_pct = max(max(e_up0, e_rst0), max(e_up31, e_rst31))
+let dummy_error_mv = max($dummy0, $dummy31)
+let source_current_top_ua = 1e6*$itop31
+let source_current_top_pct = 100*$itop31/$icp31
+let charge_error_up_pct_code0 = e_up0
+let charge_error_rst_pct_code0 = e_rst0
+let charge_error_up_pct_code31 = e_up31
+let charge_error_rst_pct_code31 = e_rst31
+let charge_rst_lo_pct_code0 = 100*(abs($qrlo0)/q_rst0 - 1)
+let charge_rst_lo_pct_code31 = 100*(abs($qrlo31)/q_rst31 - 1)
+let icp_ua_code0 = 1e6*$icp0
+let irst_ua_code0 = 1e6*$irst0
+let icp_ua_code31 = 1e6*$icp31
+let irst_ua_code31 = 1e6*$irst31
+let ratio_code0 = $irst0/$icp0
+let ratio_code31 = $irst31/$icp31
+let cs_excursion_mv = 1e3*$excursion31
+let source_top_v = vhi + $excursion31
+let guard_open_ps = 1e12*min($gopen0, $gopen31)
+let guard_close_ps = 1e12*min($gclose0, $gclose31)
+let power_mw_code0 = $power0
+let power_mw_code31 = $power31
+print charge_error_pct dummy_error_mv source_current_top_ua source_current_top_pct
+print charge_error_up_pct_code0 charge_error_rst_pct_code0 charge_error_up_pct_code31 charge_error_rst_pct_code31
+print charge_rst_lo_pct_code0 charge_rst_lo_pct_code31
+print icp_ua_code0 irst_ua_code0 icp_ua_code31 irst_ua_code31 ratio_code0 ratio_code31
+print cs_excursion_mv source_top_v guard_open_ps guard_close_ps power_mw_code0 power_mw_code31
+.endc
+
+.end
