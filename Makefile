@@ -35,7 +35,7 @@ tables: $(DEPS)
 # ------------------------------------------------------------------------------
 
 lock: $(DEPS)
-	$(RUN) benches/loop.py --corner tt --plot doc/plots/lock_transient_tt.png
+	$(RUN) benches/loop.py --corner tt --plot doc/plots/lock_transient_tt.png --step-plot doc/plots/step_response_tt.png
 
 # ------------------------------------------------------------------------------
 # Block benches, one corner
@@ -44,8 +44,8 @@ lock: $(DEPS)
 ring bias regulator divider buffer: $(DEPS)
 	$(RUN) benches/$@.py --corner $(CORNER)
 
-pump pfd model loop-signoff: $(DEPS)
-	signoff sim signoff/kohlinkclock.toml $(patsubst %-signoff,%,$@) --corner $(CORNER)
+pump pfd model: $(DEPS)
+	signoff sim signoff/kohlinkclock.toml $@ --corner $(CORNER)
 
 logic: $(DEPS)
 	$(RUN) benches/logic.py

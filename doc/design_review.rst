@@ -23,65 +23,66 @@ bench that made it. "Pending" rows stand in signoff/pending with their reason.
        near 546 to 593 MHz at fast.
      - serious
      - 32 bands, about 400 MHz to 1.35 GHz at tt, each target within vmid ± 0.1 V at every corner.
-     - ``benches/ring.py`` at tt, slow and fast. Measured: fmin 337, 300, 387 MHz, fmax 1419, 1139,
-       1668 MHz, least overlap 130, 51, 207 MHz, reach margin 226, 193, 236 mV. Met at the three
-       corners. Crossings not run (pending).
+     - ``benches/ring.py`` at the five corners. fmin 263, 200, 356, 172, 350 MHz, fmax 1239, 978,
+       1555, 1072, 1261 MHz, least overlap 69.5 MHz (slow), reach margin at least 205 mV (tt, slow,
+       fast, slow_cold, fast_hot). Met.
    * - DR-02
      - The lock offset is nine reset widths, so supply ripple on t_rst reaches the output nine times
        over.
      - serious
      - PFD on vreg, t_rst from a delay starved by the beta multiplier, at most 0.05 ps/mV of either
        supply.
-     - ``benches/pfd.py``. Measured t_rst slope to vreg -0.32 ps/mV (tt), -0.39 (slow), -0.24 (fast),
-       to vdd -0.012 ps/mV. Missed on vreg, pending. t_rst itself is 436 ps against 0.15 to 0.25 ns.
+     - ``benches/pfd.sp`` at the five corners, see RV-03. Slope to vdd at most 0.021 ps/mV, met. Slope
+       to vreg met at tt, fast and slow_cold, open at slow and fast_hot (rv-03). The ripple bench is not
+       built.
    * - DR-03
      - A five-transistor amplifier cannot give both stability at 0.5 mA and loop gain at 5 MHz.
      - serious
      - Passive rejection from at least 400 pF with the pass gate tracking vdd, ring current-fed.
-     - ``benches/regulator.py`` at tt, slow and fast. Measured worst PSRR 22.0, 17.4, 26.3 dB at
-       5 MHz and 40.0, 39.4, 39.3 dB at 100 MHz, worst phase margin 50.0, 50.4, 54.7° with
-       current-sink loads. Met. The ring's rail sensitivity is 194 MHz/V against 40 (ring bench),
-       so the ripple rows are at risk. Ripple bench pending.
+     - ``benches/regulator.py`` with kc_bias at the five corners (RV-07): worst rejection 22.9 dB at
+       5 MHz and 35.8 dB at 100 MHz, worst phase margin 51.2°. Met. The ripple bench is not built.
    * - DR-04
      - A 3 MHz crossover gives a -3 dB bandwidth of 4.6 to 5.7 MHz.
      - serious
      - Crossover 2.35 MHz, zero at fc/5, pole at 5·fc, gain spread within ±10 % after trim.
-     - Model bench and its analytic unit test. Pending, the model is not built.
+     - ``benches/model.py`` at the five corners and its unit test against an analytic loop. -3 dB
+       bandwidth 3.29 to 3.94 MHz, met. Crossover 1.96 MHz at slow_cold, open.
    * - DR-05
      - A switched 10x sink recharges its own node each pulse and inflates the pulse ratio.
      - serious
      - Both currents flow at all times, steered to Cs or to a dummy node held at vctrl.
-     - ``benches/pump.py`` at fast with codes 0 and 31: worst charge error 42.7 % (fast) and 69.6 %
-       (tt) of Irst·t_rst with a 0.2 ns test pulse, against 10 %. Missed, pending. The closed loop
+     - ``benches/pump.sp`` at the five corners with codes 0 and 31, see RV-01 (open). The closed loop
        row lock_pulse_ratio is measured by the loop bench.
    * - DR-06
      - A fixed-ratio vmid leaves no overdrive on the VCR at ss, cold and low supply.
      - serious
      - vmid from a replica of the degenerated VCR at its nominal current.
      - Built in kc_bias. ``benches/ring.py`` gives vmid 0.815, 0.855, 0.787 V at tt, slow and fast.
-       The slow-cold crossing is not run yet (pending).
+       The ring and model benches run at slow_cold, where every N calibrates.
    * - DR-07
      - When the reference stops, the reference-clocked logic stops with it and keeps locked set.
      - serious
      - A divider-clocked counter cleared by the synchronised reference sets reference lost.
-     - Logic bench cases that stop the reference and the divider. Pending, the logic is not built.
+     - ``benches/logic.py`` cases that stop the reference high and low after lock and that stop the
+       divider. Met.
    * - DR-08
      - vpreset charging C2 through R reads the gain low during calibration.
      - moderate
      - The pump's buffer drives the preset, and 64 reference cycles pass before counting.
-     - Preset step bench at slow and the model's calibration. Pending.
+     - The logic waits 64 reference cycles after each psel or band change (logic bench). No preset
+       step bench has been run.
    * - DR-09
      - The ring's phase noise share was under-budgeted.
      - moderate
      - L(1 MHz) at most -97 dBc/Hz at 600 MHz at slow, ring share 4.8 ps.
-     - Model bench at slow with N = 12. Pending.
+     - ``benches/model.py`` at slow: jitter 18.2 ps against 15, led by the ring's fixed-share current.
+       Open (row jitter).
    * - DR-10
      - The sample capacitor swings past 250 mV at the top of the window.
      - moderate
      - Icp at most 32 uA and t_rst at most 0.25 ns.
-     - ``benches/pump.py`` at fast with code 31 and a 2.5 ns UP pulse: 214 mV. The slow run stopped on
-       a bench fault. With t_rst at 436 ps the UP pulse in lock is about 4.4 ns, which would exceed
-       250 mV at code 31. Pending.
+     - ``benches/pump.sp`` at code 31 and the longest UP pulse: 132 to 179 mV at the five corners.
+       Met. The spur bench is not built.
    * - DR-11
      - The power budget counted vreg blocks at 1.5 V.
      - moderate
@@ -99,8 +100,9 @@ bench that made it. "Pending" rows stand in signoff/pending with their reason.
      - Trim step and pump reference drifting apart leaves ±20 % bandwidth error.
      - moderate
      - Both from one vdd-ratio voltage over matched res_high_po.
-     - ``benches/bias.py``: the preset steps are 0.083 of vdd at every corner. The model's
-       calibration at 1.71 and 1.89 V is pending.
+     - ``benches/bias.py``: the preset steps are 0.083 of vdd at every corner. The
+       model bench calibrates at 1.71 and 1.89 V (slow, fast, the crossings); crossover stays within
+       2.12 to 2.47 MHz except slow_cold (1.96 MHz).
 
 2 Cases from the second review
 ------------------------------
@@ -123,13 +125,108 @@ A second reading of the plan raised two cases. Both held for the plan.
      - serious
      - Divide the reference by four in its own domain, synchronise that to the divider clock, and
        clear the counter on both of its edges.
-     - Logic bench cases that stop the reference high and low. Not built yet, the rule is in the
-       pending list with the logic.
+     - ``benches/logic.py`` cases that stop the reference high and low after lock. Met.
    * - R2-02
      - A band chosen at one temperature end is held while the die moves to the other end.
      - serious
      - Budget the fixed-band drift inside the window, and check every process by calibrating at one
        end and holding to the other.
-     - ``benches/ring.py --temp-drift`` at tt. Calibrated at -40 °C (band 4), the ring at 125 °C
-       never reaches 800 MHz in the window. Calibrated at 125 °C (band 11), -40 °C needs 1.126 V,
-       88 mV above the window. Still open, listed as band-drift.
+     - ``benches/ring.py`` row band_hold at every corner's process and supply, both ways, for 600,
+       700 and 800 MHz: at least 104 mV from the window's edge. Met (RV-06).
+
+3 Review of the first transistor loop
+-------------------------------------
+
+The first loop, with every block as first-cut transistors, locked at tt, slow and fast on the
+schematic. Its netlists, benches, figures and pending list were then reviewed, and the findings below
+were repaired or are open. Figures are from the schematic and name the bench that made them. Open
+items stand in signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 22 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - RV-01
+     - The steering pairs are regular-threshold devices whose complementary drive crosses near 0.7 V,
+       so both sides are off at every edge and the cascode nodes collapse (69.6 % charge error).
+     - serious
+     - Low-threshold steering pairs driven by skewed inverters, make-before-break at every edge,
+       wide-swing cascodes.
+     - ``benches/pump.sp`` (charge_error_pct, codes 0 and 31, five corners): 11.8 % (tt), 23.3 %
+       (slow), 13.7 % (fast), 23.3 % (slow_cold), 13.9 % (fast_hot) against 10 %. Open, listed as
+       rv-01. Four attempts are in the pump note, section 6.1.
+   * - RV-02
+     - The dummy-node buffer leaves its range over the window and cannot both source and sink.
+     - serious
+     - A shunt across the dummy node driven by NMOS- and PMOS-input transconductors, with a fixed
+       standing current and 19 pF of MIM.
+     - ``benches/pump.sp`` (dummy_error_mv): 74 mV before, now 9.7 mV (tt) and 5.8 to 20.2 mV over
+       the corners against 5 mV. Open, listed as rv-02. Attempts in the pump note, section 6.2.
+   * - RV-03
+     - t_rst of 436 ps moving -0.32 ps/mV with vreg, and window top plus Cs excursion above the
+       source's compliance.
+     - serious
+     - Reset from a ramp discharged by a multiple of ib_pfd onto a MIM unit, with a trip inverter
+       whose weak pull-up sets the vreg slope. Wide-swing UP cascode.
+     - ``benches/pfd.sp``: t_rst 199, 247, 173, 319, 132 ps at tt, slow, fast, slow_cold, fast_hot;
+       vreg slope -0.017, -0.159, +0.032, -0.051, -0.090 ps/mV; vdd slope -0.009 to -0.021 ps/mV.
+       Met at tt and fast, open at the others (rv-03). ``benches/pump.sp``: the source keeps 95.7 to
+       98.3 % of its current at 1.28 to 1.33 V with code 31, and the Cs excursion is 132 to 179 mV.
+       Compliance met.
+   * - RV-04
+     - The loop bench judged lock by phase wander alone, and its fast-corner figure moved with the
+       time grid.
+     - serious
+     - The loop bench counts clk_out cycles in each reference cycle of the window and prints f_out
+       and vctrl with the window.
+     - ``benches/loop.py`` (row lock_count, loop.count_error) at every corner. A half-step run at
+       fast is recorded in the loop note, section 3.
+   * - RV-05
+     - Ring rail sensitivity 194 to 482 MHz/V, from a fixed share referenced to vreg and a current
+       source with no headroom.
+     - serious
+     - Fixed share from kc_bias on vdd (port ib_ring), longer mirror with a cascode held 0.14 to
+       0.18 V above it.
+     - ``benches/ring.py``: 34.0, 36.4, 34.4, 47.7, 37.6 MHz/V at tt, slow, fast, slow_cold, fast_hot
+       against 40; gain 474 to 680 MHz/V; linearity 0.8 to 2.8 % and 6.3 % at slow_cold. Open at
+       slow_cold (ring-rail-slow-cold). The ripple bench is not built.
+   * - RV-06
+     - A band found at one temperature end is not held at the other.
+     - serious
+     - ib_ring mixes two units of the vdd-ratio pump reference with a small share of the beta
+       multiplier, which sets the ring's temperature slope.
+     - ``benches/ring.py`` row band_hold (drift_margin_mv): 128, 104, 141, 104, 178 mV at tt, slow,
+       fast, slow_cold, fast_hot against 50. Met.
+   * - RV-07
+     - The regulator bench fed vref and ib_reg from ideal sources, and its loop probe broke the loop.
+     - serious
+     - kc_bias in the bench, vref filter corner lowered (5 MHz on vdd reaches vref 23 to 27 dB
+       lower), loop gain by double injection.
+     - ``benches/regulator.py`` at five corners and 0.5, 2.4 and 4 mA: rejection at 5 MHz at least
+       22.9 dB, at 100 MHz at least 35.8 dB, phase margin at least 51.2°. Met.
+   * - RV-08
+     - Ring gain at slow asked for more pump current than the trim gives; regulator and bias drew
+       0.25 mW.
+     - moderate
+     - Ring gain held within 400 to 700 MHz/V; regulator tail, divider and pass device cut; bias
+       currents trimmed.
+     - ``benches/model.py`` calibrates every corner with trim codes 10 to 22, none saturated.
+       ``benches/regulator.py`` bias_regulator_uw 190 uW at tt against 200. Met.
+   * - RV-09
+     - On a Debian python3 that refuses system-wide installs, set-up stopped at the first pip call.
+     - moderate
+     - Every Python run goes through a virtual environment in build/venv that the Makefile makes,
+       and signoff's commands call it.
+     - .ci/run on a fresh clone. Met.
+   * - RV-10
+     - The loop bench ran out of its 40 minutes when CI shared the cores.
+     - serious
+     - One pass on KLU, the band and trim from the model's block runs, a run length set by the
+       model's settling from preset, and 90 minutes allowed so that a third is 30.
+     - ``benches/loop.py``: 22.6 minutes at tt beside other runs. The plan's 20 minutes a corner is
+       missed (loop-bench-time); the whole CI time is in the README.

@@ -16,99 +16,120 @@ ref 50 MHz ──► kc_pfd ──up,rst──► kc_pump ──vctrl──► k
                  │                                           kc_ring ──outp,outn──► kc_buffer ──► clk_out (200 fF)
                  │                                     (vreg, 32 bands)    │
                  └──── div ◄── kc_counter ÷6/7/8 ◄── kc_prescaler ÷2 ◄───┘
-                               └── div_vdd ──► control logic (not built yet)
+                               └── div_vdd ──► kc_control (logic, reference clock)
 
-kc_bias (vdd): beta multiplier, vref, icp_ref, block currents, vpreset from a VCR replica
+kc_bias (vdd): beta multiplier, vref, icp_ref, block currents, ib_ring, vpreset from a VCR replica
 kc_regulator (vdd): vreg = 5/6·vdd for ring, dividers and detector
 ```
 
 Each block is one hand-written SPICE subcircuit in `cells/`, with the port order of the architecture.
-`cells/kc_loop.sp` connects them. The design notes of each block, with their measured figures and the
-design failures met on the way, are in `doc/notes/`. The review of the plan and the run that covers each
-finding is `doc/design_review.rst`.
+`cells/kc_loop.sp` connects them. The table lists the ports that were appended to the architecture's
+port lists, with their reason.
+
+| Cell | Appended port | Reason |
+|---|---|---|
+| kc_bias | ib_ring (output, 2.9 to 4.4 uA from vdd) | reference for the ring's fixed share, referenced to vdd, whose mix sets the ring's temperature slope |
+| kc_ring | ib_ring (input) | a reference on vreg inside the ring made the frequency follow the rail (194 to 482 MHz/V) |
+
+The calibration logic `rtl/kc_control.sv` holds the sequencer, band search, gain measurement, trim,
+lock and loss-of-lock detection, the reference-lost detector and the registers. Its register map and
+timing are in `doc/notes/kc_control.rst`. The band search and trim rule are written once, in counts, in
+`kohlinkclock/calibration.py`, which the model, the loop bench and the logic bench's reference share.
+The phase-domain model is `kohlinkclock/model.py`, with its parameters from block runs at the corner in
+`kohlinkclock/params.py` (design note `doc/notes/model.rst`).
+
+The design notes of each block, with their measured figures and the design failures met on the way,
+are in `doc/notes/`. The reviews of the plan and of the first loop, with the run that covers each
+finding, are in `doc/design_review.rst`.
 
 ## 2 Results
 
 The table holds one row for each row of the specification. "Schematic" figures come from transistor
-netlists with estimated wire loads. Nothing has been drawn or extracted yet. Rows that are not met, and
-every part not built yet, are listed in `signoff/pending`, which CI prints.
+netlists with estimated wire loads, and "model" figures from the phase-domain model with parameters
+from schematic block runs at the same corner. Nothing has been drawn or extracted yet. Rows that are
+not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures below are from `signoff run signoff/kohlinkclock.toml` on the schematic, with the worst of the
-typical, slow and fast corners where the row holds at every corner.
+The figures are from `signoff sim signoff/kohlinkclock.toml BENCH --corner C`, one bench at one corner,
+on the five corners tt, slow, fast, slow_cold and fast_hot. The loop figures are from `benches/loop.py`
+runs named in the loop note.
 
 | Row | Limit | Figure | Source, run | Status |
 |---|---|---|---|---|
-| ring_fmin | at most 570 MHz | 387 MHz (fast) | schematic, ring bench | met |
-| ring_fmax | at least 840 MHz | 1140 MHz (slow) | schematic, ring bench | met |
-| ring_overlap | at least 5 MHz | 51.5 MHz (slow) | schematic, ring bench | met |
-| ring_reach | at least 50 mV | 195 mV (slow) | schematic, ring bench | met |
-| loop_bandwidth | 2 to 4 MHz | not built yet | model | pending |
-| loop_crossover | 2 to 4 MHz | not built yet | model | pending |
-| phase_margin | at least 50° | not built yet | model | pending |
-| relock_time | at most 5 us | not built yet | model | pending |
-| jitter | at most 15 ps rms | not built yet | model | pending |
-| jitter_stretch | at most 12 ps rms | not built yet | model | stretch |
+| ring_fmin | at most 570 MHz | 356 MHz (fast) | schematic, ring bench | met |
+| ring_fmax | at least 840 MHz | 978 MHz (slow) | schematic, ring bench | met |
+| ring_overlap | at least 5 MHz | 69.5 MHz (slow) | schematic, ring bench | met |
+| ring_reach | at least 50 mV | 205 mV (slow) | schematic, ring bench | met |
+| band_hold | at least 50 mV | 104 mV (slow, slow_cold) | schematic, ring bench | met |
+| loop_bandwidth | 2 to 4 MHz | 3.29 (slow_cold) to 3.94 MHz (fast) | model bench | met |
+| loop_crossover | 2 to 4 MHz | 1.96 (slow_cold) to 2.47 MHz (fast) | model bench | missed at slow_cold |
+| phase_margin | at least 50° | 59.2° (slow_cold) | model bench | met |
+| relock_time | at most 5 us | 1.47 us (slow) | model bench | met |
+| jitter | at most 15 ps rms | 14.7 (fast) to 23.3 ps (slow_cold), 18.2 ps at slow | model bench | missed |
+| jitter_stretch | at most 12 ps rms | 12.6 ps (fast_hot) at best | model bench | stretch, missed |
 | reference_spur | at most -35 dBc | not built yet | schematic, spur bench | pending |
 | ripple_5mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
 | ripple_100mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
-| power | at most 14 mW at tt | 4.65 mW | schematic, loop bench at tt | met |
-| duty | 45 to 55 % | not signed off yet (48.2 to 51.3 % in the block bench, see the buffer note) | schematic, buffer bench | pending |
-| duty_mismatch | 45 to 55 %, 30 samples | not signed off yet (47.5 to 53.0 % in the block bench) | schematic, buffer bench | pending |
-| lock_typical | at most 20 ps | 0.14 ps | schematic, loop bench at tt | met |
-| lock_every_corner | at most 20 ps | 19.0 ps (fast) | schematic, loop bench | met, thin margin at fast |
-| lock_pulse_ratio | 8 to 12 | 9.81 (fast) to 10.79 (slow) | schematic, loop bench | met |
-| model_agreement | at most 20 % | not built yet | model and schematic | pending |
-| logic_failures | 0 | not built yet | logic bench | pending |
-| logic_unknowns | 0 | not built yet | logic bench | pending |
-| logic_calibration_failure | at least 1 | not built yet | logic bench | pending |
+| power | at most 14 mW at tt | 3.79 mW | schematic, loop bench at tt | met |
+| duty | 45 to 55 % | not signed off yet | schematic, buffer bench | pending |
+| duty_mismatch | 45 to 55 %, 30 samples | not signed off yet | schematic, buffer bench | pending |
+| lock_typical | at most 20 ps | 2.4 ps | schematic, loop bench at tt | met |
+| lock_every_corner | at most 20 ps | see the loop note | schematic, loop bench | see CI |
+| lock_count | 0 | 0 at tt | schematic, loop bench | met at tt |
+| lock_pulse_ratio | 8 to 12 | 9.94 at tt | schematic, loop bench | met at tt |
+| model_agreement | at most 20 % | 13.9 % at tt | model and schematic, loop bench | met at tt |
+| logic_failures | 0 | 0 | RTL in Icarus, logic bench | met |
+| logic_unknowns | 0 | 0 | RTL in Icarus, logic bench | met |
+| logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic bench | met |
 | flow_violations | 0 | not built yet | flow | pending |
 | flow_setup_slack | at least 0 ns | not built yet | flow | pending |
 | flow_hold_slack | at least 0 ns | not built yet | flow | pending |
-| regulator_psrr_5mhz | printed | 17.4 dB (slow) to 26.3 dB (fast) | schematic, regulator bench | measured |
-| regulator_psrr_100mhz | printed | 39.3 to 40.0 dB | schematic, regulator bench | measured |
-| regulator_load_step | printed | 159 to 209 mV for 0.5 to 4 mA | schematic, regulator bench | measured |
+| regulator_psrr_5mhz | printed | 22.9 dB (slow) to 29.0 dB (fast) | schematic, regulator bench with kc_bias | measured |
+| regulator_psrr_100mhz | printed | 35.8 dB (fast_hot) to 37.2 dB (slow_cold) | schematic, regulator bench with kc_bias | measured |
+| regulator_load_step | printed | 207 to 292 mV for 0.5 to 4 mA in 1 ns | schematic, regulator bench | measured |
 | pump_area | printed | not drawn yet | layout | pending |
 
 The loop wander comes from noiseless runs, so it shows that the loop holds its phase and is not random
-jitter. At the fast corner the offset keeps wobbling by about ±12 ps after it has settled, and the
-figure moved from 9.7 ps to 19.0 ps when the start phase moved by a few picoseconds. The wobble comes
-from the time grid: a hand run of the same fast loop at 100 steps per ring cycle read 0.03 ps (about
-20 minutes on one core). The bench keeps the plan's 50 steps for run time, so the fast figure has little
-margin, which stands in `signoff/pending`. In lock the UP pulse is about ten reset widths, and the reference leads the divider by 3.3 ns
-(fast) to 4.7 ns (slow), because the first-cut reset pulse is about 0.44 ns wide at tt rather than the
-planned 0.2 ns.
+jitter. The jitter row is an estimate from device noise through the model, as the model note says.
 
 ## 3 Set-up and commands
 
-Two commands do all the set-up on a fresh machine with the tools below on PATH. Both install the Python
-packages they need (NumPy, SciPy, matplotlib and pytest, from `requirements.txt`).
+Two commands do all the set-up on a fresh machine with the tools below on PATH. Both make a virtual
+environment in `build/venv` with the system's python3 and install the Python packages the project
+imports (NumPy, SciPy, matplotlib, pytest and cocotb, from `requirements.txt`). Every Python run of the
+Makefile and of signoff's command benches goes through that environment.
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. Runs the whole transistor loop at the typical corner at N = 16, prints its figures and writes `doc/plots/lock_transient_tt.png`. |
+| `make lock` | The main job. Runs the whole transistor loop at the typical corner at N = 16, prints its figures and writes `doc/plots/lock_transient_tt.png` and `doc/plots/step_response_tt.png`. |
 | `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. |
 
 `signoff` is a tool the project needs. It is installed on the machine, not in this repository, and it
 judges every figure against the locked limits in `signoff/kohlinkclock.limits.toml`. Only a last line of
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Other tools used: ngspice 45 and the sky130A kit under `PDK_ROOT`. Block benches run one at a time with
-`make ring`, `make pump` and so on, at the corner given by `CORNER=tt|slow|fast`. `make tables` rebuilds
-the device tables in `tables/`, which are generated by `kohlinkclock/devtables.py` and committed.
+Other tools used: ngspice 45 and the sky130A kit under `PDK_ROOT`, Icarus Verilog (installed by
+`.ci/run` where missing). Block benches run one at a time with `make ring`, `make regulator`, `make pump`,
+`make pfd`, `make model` and so on, at the corner given by `CORNER=tt|slow|fast|slow_cold|fast_hot`, and
+`make logic` runs the logic bench. `make tables` rebuilds the device tables in `tables/`, which are
+generated by `kohlinkclock/devtables.py` and committed.
 
-The loop bench is the longest run. At one corner it runs 150 reference cycles (3.1 us) of the whole
-transistor loop after a 100 ns preset, and took about 14 minutes on one core at the typical corner. The
-whole `signoff run`, which runs the three corners of the loop, ring and regulator benches side by side,
-took 12.5 to 13 minutes on this machine's 8 cores.
+The loop bench is the longest run. It takes the band and trim from the model's block runs, releases
+the preset after 100 ns with a 1 ns phase error, runs as many reference cycles as the model needs to
+settle (at most 70), ten more for the lock figures, and twenty after a 0.5 ns reference step. It took
+22.6 minutes at tt beside other runs on this machine's 8 cores, and is allowed 90 minutes in sign-off,
+a third of which is 30. The model bench takes 4 to 6 minutes a corner, the ring bench 6 to 10, the pump
+deck about 9, the detector deck about 5, and the regulator bench under one.
 
 ## 4 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf cells and the top level `kc_loop` |
-| `benches/` | Block benches and the loop bench, each a Python script that writes and runs ngspice decks |
+| `benches/` | Block benches: plain ngspice decks where one simulation gives the figures, Python scripts where several runs or the model are needed |
 | `benches/dev/` | Behavioural stand-ins and the development loop used to bring the loop up block by block (never signed off) |
-| `kohlinkclock/` | Corner headers, ngspice runs, waveform measurements, device tables |
-| `tests/` | Unit tests of the measurement code and table generator |
+| `kohlinkclock/` | Corner headers, ngspice runs, ring runs, calibration rule, model and its parameters, waveform measurements, device tables |
+| `rtl/` | Calibration logic kc_control in SystemVerilog |
+| `faults/` | Planted faults that signoff applies to a copy of the project |
+| `tests/` | Unit tests of the measurements, calibration rule, model and table generator; the logic's cocotb testbench in `tests/logic/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, block notes and plots |
