@@ -14,11 +14,12 @@
 * ------------------------------------------------------------------------------
 
 xrd       ib_ring ib_ring vss  vss   sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ unit diode, ib_ring about 3.5 uA at tt
-xrf       ib_ring nref   vss   sky130_fd_pr__res_high_po w=0.35 l=200                                   $ about 220 kOhm, filters bias noise and ripple
-xcf       vss    nref   vss    vss   sky130_fd_pr__nfet_01v8     w=10    l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ MOS capacitor, 2 pF with the gates, corner near 350 kHz
+xrf       ib_ring nref   vss   sky130_fd_pr__res_high_po w=0.35 l=800                                   $ about 0.8 MOhm, filters bias and resistor noise
+xcf       vss    nref   vss    vss   sky130_fd_pr__nfet_01v8     w=40    l=20    ad=11.6 as=11.6 pd=80.58 ps=80.58                $ MOS capacitor, 7 pF with the gates, corner near 30 kHz
 xfix      sum    nref   vss    vss   sky130_fd_pr__nfet_01v8     w=44    l=4     ad=12.76 as=12.76 pd=88.58 ps=88.58              $ 22 units, about 60 % of the mirror input at vmid
-xcbn      pcas   nref   vss    vss   sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ one unit for the cascode bias
-xcbp      pcas   pcas   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=1.2   l=1     ad=0.348 as=0.348 pd=2.98 ps=2.98                $ narrow, puts 0.11 to 0.17 V across xmout
+xcbn      pcasd  nref   vss    vss   sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ one unit for the cascode bias
+xcbp      pcasd  pcasd  vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=1.2   l=1     ad=0.348 as=0.348 pd=2.98 ps=2.98                $ narrow, puts 0.11 to 0.17 V across xmout
+xrc       pcasd  pcas   vss   sky130_fd_pr__res_high_po w=0.35 l=800                                   $ about 0.8 MOhm, 6 pF on pcas, corner near 35 kHz
 xcbc      vreg   pcas   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=10    l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ MOS capacitor, holds pcas to vreg
 
 * ------------------------------------------------------------------------------
@@ -205,6 +206,7 @@ Cw_vring      vring  vss  8f   $ wire estimate
 Cw_sum        sum    vss  4f   $ wire estimate
 Cw_pdrn       pdrn   vss  3f   $ wire estimate
 Cw_pcas       pcas   vss  3f   $ wire estimate
+Cw_pcasd      pcasd  vss  1f   $ wire estimate
 Cw_svcr       svcr   vss  2f   $ wire estimate
 Cw_nref       nref   vss  3f   $ wire estimate
 Cw_ib_ring    ib_ring vss 10f   $ wire estimate, route from kc_bias

@@ -18,6 +18,9 @@ CORNERS = {
     "fast": ("ff", 1.89, -40, "low",     "low"),
     "slow_cold": ("ss", 1.71, -40, "high", "high"),
     "fast_hot":  ("ff", 1.71, 125, "low",  "low"),
+    # Passives against transistors, run outside sign-off
+    "slow_passives_low":  ("ss", 1.71, 125, "low",  "low"),
+    "fast_passives_high": ("ff", 1.89, -40, "high", "high"),
 }
 
 # hsa keeps the kit's nf and w meaning; one thread a run

@@ -5,54 +5,71 @@ kc_loop: closed loop
 --------
 
 ``cells/kc_loop.sp`` connects the nine leaf cells as in the block diagram of the README. The loop bench,
-``benches/loop.py``, finds the band for N = 16 by the sequencer's rule from its own ring runs at the
-corner (a five-step binary search at vmid, then the ring gain from vmid ∓ 0.15 V), and sets the pump
-trim for a 2.35 MHz crossover from N and that gain, with R taken as 20 kOhm and Icp = 0.75 uA·(code + 12).
+``benches/loop.py``, first runs the model's block runs at the corner (``kohlinkclock/params.py``). They
+give the ring's tuning curves, on which the sequencer's rule in ``kohlinkclock/calibration.py`` picks
+the band and the trim for N = 16, and the loop parameters of the model.
 
-The bench then runs the whole transistor loop twice. A first run of 60 ns holds vctrl at vpreset with
-the pump off, and gives the divider edges and the detector's reset width and reset delay. The lock offset
-is ten reset widths less the reset delay, so the reference is placed 1 ns late against the offset that
-lock will settle to. The second run repeats the preset for 60 ns, releases the preset and enables the
-pump, and runs 150 reference cycles with trap integration at 50 steps per 800 MHz ring cycle and one
-thread. vctrl, the filter's inner node and the pump's Cs and dummy nodes start at vmid.
+The bench then runs the whole transistor loop twice. A first run of 100 ns holds vctrl at vpreset with
+the pump off, and gives the divider edges and the detector's reset width and reset delay, from which
+the lock offset is estimated as ten reset widths less the reset delay. The second run repeats the
+preset, releases it and enables the pump, with the first reference edge placed 1 ns off that
+estimate.
 
-The reference enters through 200 Ohm with 80 ps edges, and clk_out drives 200 fF. The figures are taken
-over the last ten reference cycles.
+The release at vmid leaves the ring at its band's frequency at vmid, up to one band step above the
+target, and the zero at fc/5 then sets a settling tail of about 13 reference cycles' time constant. The
+model's own acquisition from vmid gives the number of cycles to settle within 5 ps, and the sign of the
+1 ns phase error that settles sooner. The run lasts that many cycles (30 to 70), ten more for the lock
+figures, and twenty after the reference steps by 0.5 ns. The transient uses trap integration at 50
+steps per 800 MHz ring cycle, KLU, and one thread. vctrl, the filter's inner node and the pump's Cs and
+dummy nodes start at vmid.
+
+The reference enters through 200 Ohm with 80 ps edges, and clk_out drives 200 fF. The figures below are
+taken over the ten reference cycles before the step.
+
+==========================  ===================================================================
+Figure                      Definition
+==========================  ===================================================================
+phase_wander_ps             peak-to-peak reference-to-divider offset (row lock_typical, lock_every_corner)
+count_error                 largest difference between clk_out rising edges in one reference cycle and N (row lock_count)
+up_reset_ratio              mean UP width over mean reset width (row lock_pulse_ratio)
+power_mw                    mean vdd current times vdd (row power)
+f_out_mhz, vctrl_v          clk_out frequency and mean vctrl, with the window vmid ± 0.25 V
+step_error_pct              largest difference between the transistor loop's and the model's offset change over the twenty cycles after the step, as a share of 0.5 ns (row model_agreement)
+==========================  ===================================================================
 
 2 Figures
 ---------
 
-The table gives the figures of the loop bench at the typical corner in ``signoff run
-signoff/kohlinkclock.toml``, on the schematic. One corner takes about 14 minutes on one core.
+The table gives the loop bench's figures at the typical corner from the run ``build/venv/bin/python
+benches/loop.py --corner tt`` (schematic, 22.6 minutes beside other runs). The step and lock plots in
+``doc/plots`` are from the same run.
 
 ==========================  =============  ===========================================
 Figure                      Value          Limit or note
 ==========================  =============  ===========================================
-phase_wander_ps             0.14           at most 20 (lock_typical)
-up_reset_ratio              10.24          8 to 12 (lock_pulse_ratio)
-power_mw                    4.65           at most 14 (power)
-lock offset                 3.89 ns        ten reset widths of about 0.44 ns, less the reset delay
-settle time                 0.93 us        after release, to within 20 ps of the final offset
-band, trim                  8, 16          found by the bench at tt
-vctrl in lock               0.804 V        vmid 0.815 V
+phase_wander_ps             2.43           at most 20 (lock_typical)
+count_error                 0              at most 0 (lock_count)
+up_reset_ratio              9.94           8 to 12 (lock_pulse_ratio)
+power_mw                    3.79           at most 14 (power)
+f_out_mhz                   800.01
+step_error_pct              13.9           at most 20 (model_agreement)
+lock offset                 1.46 ns        the model's estimate 1.54 ns
+settle time                 1.23 us        after release, to within 20 ps of the final offset
+band, trim                  4, 16          from the model's calibration at tt
+vctrl in lock               0.753 V        vmid 0.777 V, window 0.527 to 1.027 V
 ==========================  =============  ===========================================
 
-The slow and fast corners of the same run locked too: wander 1.9 and 19.0 ps, pulse ratio 10.79 and
-9.81, power 4.50 and 5.00 mW, bands 5 and 12, trim codes 31 and 9. At slow the trim saturates, because
-the ring gain there (277 MHz/V) asks for more pump current than the trim's 32 uA. The phase error at
-release was 1.2 to 1.7 ns, because the bench's estimate of the lock offset from the preset run is not
-exact.
-
-At fast the offset keeps wobbling by about ±12 ps, with a period of roughly eight reference cycles,
-after the loop has settled. An earlier version of the bench placed the reference a few picoseconds
-differently and read 9.7 ps there, so the fast figure depends on the start phase and has little margin
-against 20 ps. The wobble is numerical. The same fast loop run by hand at 100 steps per ring cycle
-(``STEPS_PER_RING_CYCLE`` set to 100 in ``benches/loop.py``, about 20 minutes on one core) read a
-wander of 0.03 ps, a pulse ratio of 9.76 and the same lock offset. The fast corner's sharper edges make
-the 50-step grid's edge error larger than at tt. The bench keeps 50 steps, as planned, because 100 steps
-would take the typical corner near the 30-minute bound.
+The other corners' figures are those of the whole sign-off run named in the README.
 
 The runs are noiseless, so the wander says only that the loop holds its phase. It is not random jitter.
+
+2.1 Time grid
+~~~~~~~~~~~~~
+
+The first loop's fast corner wobbled by about ±12 ps after it had settled, from the 50-step grid's edge
+error on the fast corner's sharper edges and a pump whose steering left both sides off at every edge.
+The repaired loop at fast was run twice, at 50 and at 100 steps per ring cycle (``--steps 100``), to show
+how much of the wander the grid still gives. FAST_GRID_RECORD
 
 3 Bring-up record
 -----------------

@@ -14,16 +14,18 @@ from vss to vring.
 The current comes from a pfet_01v8_lvt mirror of ratio 7.5 with an output cascode. Both output devices
 are 1800 um wide, the mirror at L = 0.8 um and the cascode at L = 1.2 um, so that the pair stays in
 saturation with the 0.42 V that a 1.43 V rail leaves above vring at the slow corners. The cascode gate
-comes from a narrow lvt diode on vreg, decoupled to vreg.
+comes from a narrow lvt diode on vreg through about 0.8 MOhm, and a MOS capacitor and the cascode
+gates hold it to vreg.
 
 The mirror input carries two currents. The fixed share, about 60 % at vmid, is an NMOS copy (22 units of
 2/4) of ib_ring, a reference current that kc_bias sources from vdd into an NMOS diode in this cell. The
-diode's gate reaches the copies through about 220 kOhm and 2 pF, which keeps bias noise and supply ripple
-above 350 kHz out of the ring current. The other share is the VCR, seven lvt NMOS units of 1.4/1 over
-one 2.9 kOhm res_high_po, driven by vctrl. Its degeneration is light on purpose. The convex current of a
-lightly degenerated VCR cancels the concave frequency against current of the ring, and a strongly
-degenerated VCR gave 6 to 7 % of gain spread (section 7). kc_bias holds one VCR unit over seven of the
-same resistors at the unit's current at vmid, so vmid tracks the VCR over PVT.
+diode's gate reaches the copies through about 0.8 MOhm and 7 pF, a corner near 30 kHz that keeps bias
+noise, the resistor's own noise and supply ripple out of the ring current (section 9). The other share
+is the VCR, seven lvt NMOS units of 1.4/1 over one 2.9 kOhm res_high_po, driven by vctrl. Its
+degeneration is light on purpose. The convex current of a lightly degenerated VCR cancels the concave
+frequency against current of the ring, and a strongly degenerated VCR gave 6 to 7 % of gain spread
+(section 7). kc_bias holds one VCR unit over seven of the same resistors at the unit's current at vmid,
+so vmid tracks the VCR over PVT.
 
 ib_ring and the replica current are one mix of references: two units of the pump reference (vdd/6 over
 res_high_po) and about a sixth as much from the beta multiplier. The mix sets the temperature slope of the
@@ -163,9 +165,7 @@ The linearity at slow_cold is convex, because the VCR runs near its threshold at
 calibration still finds a code, but the trim rule sees a gain that is a few percent off the local gain at
 lock.
 
-Phase noise was not estimated here. The ring current fell from 1.36 to 0.87 mA at tt and the inverter
-NMOS from 0.3 to 0.22 um, and both raise the ring's phase noise, so the model's L(1 MHz) at 600 MHz and
-the slow corner must be held against its -97 dBc/Hz.
+The ring's phase noise is taken up in section 9.
 
 7 Design failures met
 ---------------------
@@ -224,3 +224,96 @@ and fast-hot corners leave above vring. Attempts 2 and 5 show the trade: a large
 output helps slow_cold and hurts fast_hot by about as much. Meeting 40 MHz/V at both crossings needs
 either about 0.1 V more headroom (a lower vring at the same frequency) or a regulated cascode whose gate
 is driven by an amplifier.
+
+9 Ring current noise
+--------------------
+
+The loop model (model note, section 6.1) found that noise on the current feeding the ring set
+most of the PLL's jitter, 16.9 of 18.2 ps at slow. That noise came through the fixed share. With about
+0.2 MOhm and 2 pF on nref the filter's corner sat near 350 kHz, so the thermal noise of xrf and the
+noise of xrd and kc_bias passed at 1 MHz, where the loop removes little of it. The cascode bias added
+the noise of xcbn and xcbp, which reached the cascode gates through the diode alone.
+
+The fix has two parts, and it leaves every DC current and voltage of the cell as it was, because no
+DC current flows in either resistor.
+
+1. xrf is four times longer (0.80 MOhm at tt, an op run) and xcf is a 40/20 MOS capacitor, so nref
+   carries 6.9 pF with the gates (an AC run at tt) and its corner falls near 30 kHz.
+2. xrc, another 0.80 MOhm res_high_po, now sits between the cascode bias diode (node pcasd) and the
+   cascode gates (pcas). pcas carries 5.9 pF (the same AC run), so its corner falls near 35 kHz.
+
+The cell gains about 700 um2 of MOS capacitor, 0.35/600 of res_high_po on xrf and the 0.35/800 of xrc.
+
+9.1 Attempts
+^^^^^^^^^^^^
+
+Each attempt below was a trial netlist of this cell in the model's rail current run (ring nodes held
+at the rail, current noise into the rail, band 0, vctrl 0.661 V, rail 1.434 V, slow), by hand, with a
+per-device listing of the noise at 1 and 3 MHz (runs in ``build/runs/ringnoise``, schematic). The
+table gives the rail current's noise density and its DC value.
+
+=== ================================================================ ========= ========= ==========
+No. Change                                                           1 MHz     3 MHz     DC current
+                                                                     (pA/√Hz)  (pA/√Hz)  (uA)
+=== ================================================================ ========= ========= ==========
+1   Design of section 4                                              102       45        576.5
+2   xrf 0.35/800, xcf 40/20                                          51        37        576.5
+3   2, and 0.2 MOhm between the cascode bias diode and pcas          38        34        576.5
+4   3 with 0.8 MOhm there (the design)                               37        34        576.5
+5   3, and the reference units 1/8 instead of 2/4 (xfix 22/8)        30        28        593.9
+6   3, and the units 1/12                                            29        27        580.4
+7   4, and the units 2/12                                            30        29        560.9
+8   4, and the units 2/16                                            29        28        556.0
+=== ================================================================ ========= ========= ==========
+
+In the design the filtered sources (xrf, xrc, xrd, xcbn, xcbp and kc_bias) give together less than 10
+pA/√Hz at 1 MHz. What remains is the channel noise of the devices that carry the ring current
+themselves: xfix (26 pA/√Hz), the mirror input xmin (21), the mirror output xmout (9) and the VCR (about
+9 with its resistor). Longer reference units (attempts 5 to 8) lower the noise of xfix by 35 to 50 %,
+but they raise nref by 0.2 to 0.46 V and move the ring current by 0.7 to 3.6 % at slow, through the
+different drain voltages of xrd and xfix, so they would move the bands and the hold margins. They were
+not adopted.
+
+9.2 Figures
+^^^^^^^^^^^
+
+The table gives the jitter by source for N = 12, the N with the least margin at each corner, from
+``signoff sim signoff/kohlinkclock.toml model --corner C`` (model, parameters from schematic block
+runs). The figures before the fix come from the same bench by hand (``benches/model.py``) on the same
+netlist of the other cells with this cell as in section 4, so the two columns differ in this cell
+alone.
+
+========================= ============== ============== ==============
+Source (ps)               tt             slow           slow_cold
+========================= ============== ============== ==============
+ring current, before      15.1           16.8           21.2
+ring current, after       5.5            6.7            7.2
+ring nodes                2.1            2.7            2.6
+pump                      6.3            5.9            9.1
+filter                    1.8            2.1            2.1
+regulator                 0.4            0.4            0.6
+total, before             16.6           18.2           23.3
+total, after              8.8            9.6            12.1
+========================= ============== ============== ==============
+
+The ring's L(1 MHz) in the same runs, at 800 MHz, moved from -85.3, -85.7 and -83.8 dBc/Hz to -95.3,
+-94.0 and -93.9 dBc/Hz at tt, slow and slow_cold. The current's share is now -95.9, -94.6 and
+-94.5 dBc/Hz, and the nodes' share is unchanged. The budget of -97 dBc/Hz at 600 MHz is still missed
+at 800 MHz, and the model reads no 600 MHz figure. Row jitter (15 ps) is now met at the three corners,
+and the stretch row (12 ps) at tt and slow but not at slow_cold (12.1 ps), where the pump leads. At fast
+and fast_hot only the new design was run: 8.1 and 6.7 ps in all, of which the ring current gives 4.6
+and 4.4 ps (14.7 and 12.6 ps in all in the model note, section 3, with older netlists of the other
+cells).
+
+The ring bench (``signoff sim signoff/kohlinkclock.toml ring --corner C``) was run again at all five
+corners. Every figure of sections 4 and 5 came out within 0.4 % of its value there, the drift margins
+0.03 to 0.05 mV lower, as expected with an unchanged DC operating point. The tables stand, apart from
+one case that now rounds down: fast, 125 °C then -40 °C at 600 MHz, 209.4 mV against 209.5. Rows
+ring_fmin, ring_fmax, ring_overlap, ring_reach and band_hold stay met, and the rail sensitivity at
+slow_cold stays at 47.7 MHz/V.
+
+The ring current's term is still above the nodes' term at every corner. It is now the channel noise
+of xfix, xmin and xmout (section 9.1), which no filter on the reference reaches. Lowering it further
+needs longer reference units with the DC shift of attempts 5 to 8 put back, or a mirror with less
+transconductance for its current, which the headroom at slow_cold does not leave room for. Neither was
+run through the benches.

@@ -64,8 +64,8 @@ runs named in the loop note.
 | loop_crossover | 2 to 4 MHz | 1.96 (slow_cold) to 2.47 MHz (fast) | model bench | missed at slow_cold |
 | phase_margin | at least 50° | 59.2° (slow_cold) | model bench | met |
 | relock_time | at most 5 us | 1.47 us (slow) | model bench | met |
-| jitter | at most 15 ps rms | 14.7 (fast) to 23.3 ps (slow_cold), 18.2 ps at slow | model bench | missed |
-| jitter_stretch | at most 12 ps rms | 12.6 ps (fast_hot) at best | model bench | stretch, missed |
+| jitter | at most 15 ps rms | 6.7 (fast_hot) to 12.1 ps (slow_cold), 9.6 ps at slow | model bench | met |
+| jitter_stretch | at most 12 ps rms | 12.1 ps (slow_cold) | model bench | stretch, missed at slow_cold |
 | reference_spur | at most -35 dBc | not built yet | schematic, spur bench | pending |
 | ripple_5mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
 | ripple_100mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
