@@ -116,6 +116,8 @@ def deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, edges, stop,
         "+ trim0 trim1 trim2 trim3 trim4 nsel0 nsel1 clk_out div_vdd kc_loop",
         "",
         f".ic v(xloop.vctrl)={vmid} v(xloop.xfilter.zero)={vmid} v(xloop.xpump.cs)={vmid} v(xloop.xpump.dummy)={vmid} {extra_ic}",
+        # The ring's DC point is a balanced state that a noiseless run can hold at slow and cold, so it starts from a kick as in the ring runs
+        ".ic v(xloop.xring.p1)=0 v(xloop.xring.n1)=1",
         # KLU solves this matrix faster than the default; the run has no .noise
         ".option method=trap klu",
         ".save v(ref) v(xloop.div) v(xloop.up) v(xloop.rst) v(xloop.vctrl) i(vsupply) v(xloop.vreg) v(clk_out)",

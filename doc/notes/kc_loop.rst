@@ -23,6 +23,10 @@ figures, and twenty after the reference steps by 0.5 ns. The transient uses trap
 steps per 800 MHz ring cycle, KLU, and one thread. vctrl, the filter's inner node and the pump's Cs and
 dummy nodes start at vmid.
 
+The ring starts from a kick on its first stage, as in the ring runs. At slow_cold a noiseless run
+without it held the ring at its balanced DC point, an unstable state that device noise leaves at once,
+and the preset run saw no divider edge.
+
 The reference enters through 200 Ohm with 80 ps edges, and clk_out drives 200 fF. The figures below are
 taken over the ten reference cycles before the step.
 
@@ -68,8 +72,30 @@ The runs are noiseless, so the wander says only that the loop holds its phase. I
 
 The first loop's fast corner wobbled by about ±12 ps after it had settled, from the 50-step grid's edge
 error on the fast corner's sharper edges and a pump whose steering left both sides off at every edge.
-The repaired loop at fast was run twice, at 50 and at 100 steps per ring cycle (``--steps 100``), to show
-how much of the wander the grid still gives. FAST_GRID_RECORD
+The repaired loop at fast was started twice, at 50 and at 100 steps per ring cycle (``--steps 100``),
+to show how much of the wander the grid still gives. The 50-step run had not settled by its lock window
+(section 2.2), so the comparison could not answer, and the 100-step run was stopped at 1.34 us of its
+2.0 us. The half-step comparison in a settled window is still owed and is listed in signoff/pending
+(lock-grid-record).
+
+2.2 Acquisition at fast
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The run ``build/venv/bin/python benches/loop.py --corner fast`` (schematic, about 27 minutes beside other
+runs) calibrated band 9 and trim 14. At release the ring ran about 4 % above 800 MHz at vmid, because
+the band search keeps the slowest band whose count at vmid reaches the target. The divider then led,
+the detector saturated near -9·Icp·t_rst a cycle, and vctrl slewed down by about 1.8 mV a cycle into
+17 pF of C2. The offset reached -8 ns at 0.6 us and came back to lock near 1.3 us, and the tail was
+still moving in the lock window 65 cycles after release. The figures were a wander of 577 ps, a count
+error of 0, f_out 802.5 MHz and a pulse ratio of 14.1 over that window, so the fast corner misses
+lock_every_corner and model_agreement in this bench. The model's own acquisition from vmid, which set
+the run's 65 cycles, settles sooner than the transistors because its lock offset (1.23 ns) is below the
+transistors' (1.92 ns).
+
+A run long enough to settle at fast takes more than 30 minutes beside the other benches. The fixes are
+a band rule that keeps the band nearest the target, which halves the worst frequency error at release,
+or the two runs that the specification allows for a settling run over 30 minutes. Both are listed in
+signoff/pending (loop-acquisition).
 
 3 Bring-up record
 -----------------

@@ -197,9 +197,11 @@ gives.
 6.1 Jitter and the ring's current noise
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Row jitter (15 ps) is missed at tt (16.6 ps), slow (18.2 ps) and slow_cold (23.3 ps), and met at fast
-(14.7 ps) and fast_hot (12.6 ps). The stretch row (12 ps) is missed at every corner. The table lists
-the runs at slow, each with what changed, all against the same limit.
+Row jitter (15 ps) was missed at tt (16.6 ps), slow (18.2 ps) and slow_cold (23.3 ps) until the ring's
+reference filter was lowered (run 7), and is now met at every corner: 8.8 ps at tt, 9.6 ps at slow and
+12.1 ps at slow_cold (``signoff sim signoff/kohlinkclock.toml model``). The stretch row (12 ps) is still
+missed at slow_cold. The table lists the runs at slow, each with what changed, all against the same
+limit.
 
 =====  ===================================================================  ==============
 Run    Change                                                               slow, N = 12
@@ -213,6 +215,8 @@ Run    Change                                                               slow
 4      ring current from kc_bias through the ring's RC filter               19.2 ps
 5      three tuning points a chosen band instead of five                    19.2 ps
 6      later ring and bias cells, 80 steps a cycle in the Γ run             18.2 ps
+7      ring reference filter corner near 30 kHz on nref and on the          9.6 ps
+       cascode gate (kc_ring note, section 9)
 =====  ===================================================================  ==============
 
 In runs 1 to 3 the ring's own beta multiplier (xbn1, xbp1, xbp2, xbn2 and xbr) set −77.5 dBc/Hz at
@@ -221,7 +225,7 @@ kc_bias, and the rail current's noise is led by the thermal noise of the ring's 
 (section 4). That noise lies near the loop's bandwidth, where the loop removes little of it, and a
 wider loop cannot help because the bandwidth row stops at 4 MHz. The fix lies in kc_ring: a filter
 corner well below 1 MHz on the mirror input, or a lower transconductance from the filter node to the
-rail. Without the ring's current noise the other sources sum to 6.7 ps at slow. The pump, at 4.2 to
+rail. Run 7 took the first of these, and the ring current's share at slow fell from 16.8 to 6.7 ps. Without the ring's current noise the other sources sum to 6.7 ps at slow. The pump, at 4.2 to
 9.2 ps over the corners, is then the largest, and a longer XMnd and XMrst would cut its flicker noise.
 
 6.2 Bandwidth near its upper limit
