@@ -184,8 +184,10 @@ items stand in signoff/pending with their figures.
      - serious
      - The loop bench counts clk_out cycles in each reference cycle of the window and prints f_out
        and vctrl with the window.
-     - ``benches/loop.py`` (row lock_count, loop.count_error) at every corner. A half-step run at
-       fast is recorded in the loop note, section 3.
+     - ``benches/loop.py`` (row lock_count, loop.count_error) at every corner. Built. In the sign-off
+       run the count error is 1 to 2, because the loop with the final detector and bias runs away at
+       four corners and is still in its acquisition tail at fast (loop-runaway, loop-acquisition). The
+       half-step record in a settled window is owed (lock-grid-record).
    * - RV-05
      - Ring rail sensitivity 194 to 482 MHz/V, from a fixed share referenced to vreg and a current
        source with no headroom.
@@ -227,6 +229,6 @@ items stand in signoff/pending with their figures.
      - The loop bench ran out of its 40 minutes when CI shared the cores.
      - serious
      - One pass on KLU, the band and trim from the model's block runs, a run length set by the
-       model's settling from preset, and 90 minutes allowed so that a third is 30.
-     - ``benches/loop.py``: 22.6 minutes at tt beside other runs. The plan's 20 minutes a corner is
-       missed (loop-bench-time); the whole CI time is in the README.
+       model's settling from preset, and 120 minutes allowed so that a third is 40.
+     - ``benches/loop.py``: about 30 minutes a corner with the five corners side by side, and the
+       whole CI run 45.5 minutes. The plan's 20 minutes a corner is missed (loop-bench-time).

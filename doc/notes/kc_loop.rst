@@ -44,9 +44,29 @@ step_error_pct              largest difference between the transistor loop's and
 2 Figures
 ---------
 
-The table gives the loop bench's figures at the typical corner from the run ``build/venv/bin/python
-benches/loop.py --corner tt`` (schematic, 22.6 minutes beside other runs). The step and lock plots in
-``doc/plots`` are from the same run.
+The table gives the loop bench's figures in the whole sign-off run of ``.ci/run`` on a fresh clone
+(schematic, final cells, about 30 minutes a corner with the five corners side by side).
+
+==========  ===========  ======  ======  ======  ========  ========  ===========
+Corner      wander       count   ratio   power   f_out     vctrl     step error
+==========  ===========  ======  ======  ======  ========  ========  ===========
+tt          18798 ps     1       3.53    4.00    850.0     0.840     2392 %
+slow        18177 ps     2       3.48    3.41    878.9     0.810     1995 %
+fast        99.8 ps      1       10.83   4.50    800.4     0.747     12.2 %
+slow_cold   10761 ps     1       3.87    3.03    850.6     0.871     2473 %
+fast_hot    19301 ps     1       4.62    4.39    830.1     0.794     2284 %
+Limit       at most 20   0       8 to 12 14 (tt)                     at most 20 %
+==========  ===========  ======  ======  ======  ========  ========  ===========
+
+At every corner but fast the loop runs away after release. vctrl rises while the divider leads, so
+the net charge a cycle has the wrong sign, and the loop slips cycles with UP pulses only 3.5 to 4.6
+reset widths long. At fast it locks, but is still in its acquisition tail in the window (section 2.2).
+
+Three development runs at tt (``build/venv/bin/python build/runs/lead/diag.py``, 25 cycles after
+release, not committed) gave the same runaway with the ring before and after its noise filter, and with
+and without the ring's start kick. The run below, made before the last changes to kc_pfd and kc_bias and
+with the same kc_pump, locked at tt. The cause of the runaway therefore lies in the detector or the
+bias as last changed, and is listed in signoff/pending as loop-runaway.
 
 ==========================  =============  ===========================================
 Figure                      Value          Limit or note
@@ -63,7 +83,9 @@ band, trim                  4, 16          from the model's calibration at tt
 vctrl in lock               0.753 V        vmid 0.777 V, window 0.527 to 1.027 V
 ==========================  =============  ===========================================
 
-The other corners' figures are those of the whole sign-off run named in the README.
+That run was ``build/venv/bin/python benches/loop.py --corner tt`` on the schematic, 22.6 minutes
+beside other runs, and ``doc/plots/lock_transient_tt.png`` and ``doc/plots/step_response_tt.png`` are
+from it.
 
 The runs are noiseless, so the wander says only that the loop holds its phase. It is not random jitter.
 

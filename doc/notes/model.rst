@@ -94,24 +94,24 @@ and the bench prints which sources it included.
 3 Figures
 ---------
 
-The table gives the figures of ``signoff sim build/cfg/model.toml model --corner C`` for each corner
-(model, parameters from schematic block runs, with the ring fed from kc_bias), with the N that has
-the least margin in brackets.
+The table gives the model bench's figures in the whole sign-off run of ``.ci/run`` on a fresh clone
+(model, parameters from schematic block runs at each corner), with the N that has the least margin in
+brackets.
 
-===========  ============  ==============  ===========  ===========  ==============  =======
-Corner       bw_mhz        crossover_mhz   pm_deg       relock_us    jitter_rms_ps   minutes
-===========  ============  ==============  ===========  ===========  ==============  =======
-tt           3.57 (14)     2.22 (16)       63.4 (14)    1.09 (12)    16.6 (12)       5.0
-slow         3.43 (14)     2.12 (16)       63.3 (14)    1.47 (12)    18.2 (12)       4.4
-fast         3.94 (14)     2.47 (16)       63.2 (16)    0.79 (12)    14.7 (12)       5.7
-slow_cold    3.29 (12)     1.96 (16)       59.2 (12)    1.33 (12)    23.3 (12)       4.0
-fast_hot     3.70 (16)     2.32 (14)       63.6 (16)    0.87 (12)    12.6 (12)       3.7
-Limit        2 to 4        2 to 4          at least 50  at most 5    at most 15      about 5
-===========  ============  ==============  ===========  ===========  ==============  =======
+===========  ============  ==============  ===========  ===========  ==============
+Corner       bw_mhz        crossover_mhz   pm_deg       relock_us    jitter_rms_ps
+===========  ============  ==============  ===========  ===========  ==============
+tt           3.76 (16)     2.23 (12)       63.3 (16)    1.09 (12)    8.8 (12)
+slow         3.43 (14)     2.12 (16)       63.2 (14)    1.47 (12)    9.6 (12)
+fast         3.98 (16)     2.49 (12)       63.2 (16)    0.79 (12)    8.1 (12)
+slow_cold    3.28 (12)     1.96 (16)       59.2 (12)    1.33 (12)    12.1 (12)
+fast_hot     3.70 (16)     2.38 (12)       63.6 (16)    0.87 (12)    6.7 (12)
+Limit        2 to 4        2 to 4          at least 50  at most 5    at most 15
+===========  ============  ==============  ===========  ===========  ==============
 
-Minutes are wall time on one core with two other model runs and the other designers' benches beside
-it (load average 6 to 8 on eight cores). The first runs, on a quieter machine, took about 3 minutes a
-corner. The calibration passed at every corner with the bands and trim codes below.
+A corner took 3.7 to 5.7 minutes on one core with other benches beside it. The calibration passed at
+every corner. The bands and trim codes below are from the earlier runs of ``build/cfg/model.toml``,
+before the last pump and ring changes.
 
 ===========  ===========  ===========  ===========
 Corner       N = 12       N = 14       N = 16

@@ -49,9 +49,12 @@ netlists with estimated wire loads, and "model" figures from the phase-domain mo
 from schematic block runs at the same corner. Nothing has been drawn or extracted yet. Rows that are
 not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures are from `signoff sim signoff/kohlinkclock.toml BENCH --corner C`, one bench at one corner,
-on the five corners tt, slow, fast, slow_cold and fast_hot. The loop figures are from `benches/loop.py`
-runs named in the loop note.
+The figures are from the whole `signoff run signoff/kohlinkclock.toml` of `.ci/run` on a fresh clone,
+on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst corner named. It took 45.5
+minutes on this machine's 8 cores and ended SIGNOFF FAIL, because the pending list did not yet hold the
+loop rows, and the filter fault was aimed at loop_crossover, which fails without it. The loop rows are now
+listed and the fault is aimed at phase_margin (48.5° with the fault at tt). The whole run has not been
+repeated since those two changes.
 
 | Row | Limit | Figure | Source, run | Status |
 |---|---|---|---|---|
@@ -60,8 +63,8 @@ runs named in the loop note.
 | ring_overlap | at least 5 MHz | 69.5 MHz (slow) | schematic, ring bench | met |
 | ring_reach | at least 50 mV | 205 mV (slow) | schematic, ring bench | met |
 | band_hold | at least 50 mV | 104 mV (slow, slow_cold) | schematic, ring bench | met |
-| loop_bandwidth | 2 to 4 MHz | 3.29 (slow_cold) to 3.94 MHz (fast) | model bench | met |
-| loop_crossover | 2 to 4 MHz | 1.96 (slow_cold) to 2.47 MHz (fast) | model bench | missed at slow_cold |
+| loop_bandwidth | 2 to 4 MHz | 3.28 (slow_cold) to 3.98 MHz (fast) | model bench | met |
+| loop_crossover | 2 to 4 MHz | 1.96 (slow_cold) to 2.49 MHz (fast) | model bench | missed at slow_cold |
 | phase_margin | at least 50° | 59.2° (slow_cold) | model bench | met |
 | relock_time | at most 5 us | 1.47 us (slow) | model bench | met |
 | jitter | at most 15 ps rms | 6.7 (fast_hot) to 12.1 ps (slow_cold), 9.6 ps at slow | model bench | met |
@@ -69,27 +72,34 @@ runs named in the loop note.
 | reference_spur | at most -35 dBc | not built yet | schematic, spur bench | pending |
 | ripple_5mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
 | ripple_100mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
-| power | at most 14 mW at tt | 3.79 mW | schematic, loop bench at tt | met |
+| power | at most 14 mW at tt | 4.00 mW | schematic, loop bench at tt | met |
 | duty | 45 to 55 % | not signed off yet | schematic, buffer bench | pending |
 | duty_mismatch | 45 to 55 %, 30 samples | not signed off yet | schematic, buffer bench | pending |
-| lock_typical | at most 20 ps | 2.4 ps | schematic, loop bench at tt | met |
-| lock_every_corner | at most 20 ps | see the loop note | schematic, loop bench | see CI |
-| lock_count | 0 | 0 at tt | schematic, loop bench | met at tt |
-| lock_pulse_ratio | 8 to 12 | 9.94 at tt | schematic, loop bench | met at tt |
-| model_agreement | at most 20 % | 13.9 % at tt | model and schematic, loop bench | met at tt |
+| lock_typical | at most 20 ps | 18.8 ns, the loop runs away | schematic, loop bench at tt | missed (loop-runaway) |
+| lock_every_corner | at most 20 ps | 99.8 ps at fast, runs away at the other corners | schematic, loop bench | missed |
+| lock_count | 0 | 1 to 2 | schematic, loop bench | missed |
+| lock_pulse_ratio | 8 to 12 | 10.83 at fast, 3.5 to 4.6 elsewhere | schematic, loop bench | missed |
+| model_agreement | at most 20 % | 12.2 % at fast, no settled response elsewhere | model and schematic, loop bench | missed |
 | logic_failures | 0 | 0 | RTL in Icarus, logic bench | met |
 | logic_unknowns | 0 | 0 | RTL in Icarus, logic bench | met |
 | logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic bench | met |
 | flow_violations | 0 | not built yet | flow | pending |
 | flow_setup_slack | at least 0 ns | not built yet | flow | pending |
 | flow_hold_slack | at least 0 ns | not built yet | flow | pending |
-| regulator_psrr_5mhz | printed | 22.9 dB (slow) to 29.0 dB (fast) | schematic, regulator bench with kc_bias | measured |
+| regulator_psrr_5mhz | printed | 21.2 dB (slow) to 24.8 dB (fast) | schematic, regulator bench with kc_bias | measured |
 | regulator_psrr_100mhz | printed | 35.8 dB (fast_hot) to 37.2 dB (slow_cold) | schematic, regulator bench with kc_bias | measured |
 | regulator_load_step | printed | 207 to 292 mV for 0.5 to 4 mA in 1 ns | schematic, regulator bench | measured |
 | pump_area | printed | not drawn yet | layout | pending |
 
 The loop wander comes from noiseless runs, so it shows that the loop holds its phase and is not random
 jitter. The jitter row is an estimate from device noise through the model, as the model note says.
+
+The closed transistor loop is the open problem of this release. With the detector and bias of the final
+repair it runs away after release at tt, slow, slow_cold and fast_hot: vctrl rises while the divider
+leads, and the pulse ratio falls to 3.5 to 4.6. A development run at tt with the earlier detector and
+bias, and the same pump, locked with a wander of 2.4 ps, a pulse ratio of 9.94 and a model agreement of
+13.9 % (kc_loop note, section 2). At fast the loop locks, slowly, because the release at vmid leaves the
+ring about 4 % fast. Both are listed in `signoff/pending` (loop-runaway, loop-acquisition).
 
 ## 3 Set-up and commands
 
@@ -116,8 +126,8 @@ generated by `kohlinkclock/devtables.py` and committed.
 The loop bench is the longest run. It takes the band and trim from the model's block runs, releases
 the preset after 100 ns with a 1 ns phase error, runs as many reference cycles as the model needs to
 settle (at most 70), ten more for the lock figures, and twenty after a 0.5 ns reference step. It took
-22.6 minutes at tt beside other runs on this machine's 8 cores, and is allowed 90 minutes in sign-off,
-a third of which is 30. The model bench takes 4 to 6 minutes a corner, the ring bench 6 to 10, the pump
+about 30 minutes a corner in the whole CI run, with the five corners side by side on this machine's 8
+cores, and is allowed 120 minutes in sign-off, a third of which is 40. The model bench takes 4 to 6 minutes a corner, the ring bench 6 to 10, the pump
 deck about 9, the detector deck about 5, and the regulator bench under one.
 
 ## 4 Layout of the repository
