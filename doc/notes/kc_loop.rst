@@ -62,11 +62,15 @@ At every corner but fast the loop runs away after release. vctrl rises while the
 the net charge a cycle has the wrong sign, and the loop slips cycles with UP pulses only 3.5 to 4.6
 reset widths long. At fast it locks, but is still in its acquisition tail in the window (section 2.2).
 
-Three development runs at tt (``build/venv/bin/python build/runs/lead/diag.py``, 25 cycles after
-release, not committed) gave the same runaway with the ring before and after its noise filter, and with
-and without the ring's start kick. The run below, made before the last changes to kc_pfd and kc_bias and
-with the same kc_pump, locked at tt. The cause of the runaway therefore lies in the detector or the
-bias as last changed, and is listed in signoff/pending as loop-runaway.
+Development runs at tt, 25 reference cycles after release at band 4 and trim 16 (hand scripts, not
+committed), traced the runaway. It stayed with the ring before and after its noise filter, and with and
+without the ring's start kick. kc_bias and kc_pump are the same as in the locked run below, apart from
+comments. kc_pfd differs in two devices, the reset ramp's source (28 times ib_pfd, from 24) and the trip
+inverter's pull-up (0.85 um, from 1 um). With the earlier two values and every other cell as now, the
+loop acquired: vctrl fell from 0.80 to 0.74 V and the offset came back to +0.65 ns by cycle 25, where the
+final detector had slipped a cycle. The shorter reset of the final detector is therefore lost somewhere
+in the closed loop, although the detector bench with the pump's input as its load measures it. This is
+listed in signoff/pending as loop-runaway, and the design was left as signed off in this run.
 
 ==========================  =============  ===========================================
 Figure                      Value          Limit or note
