@@ -111,3 +111,14 @@ holds at the typical corner, but gate delays grow faster than the ramp towards t
 slope turns negative there and the width moves outside 0.15 to 0.25 ns at the ends of the process
 range. A reset width set by a supply-independent ramp alone would need gate delays in the pulse of
 under about 40 ps, which four gates on vreg at 1.5 V do not reach in this process.
+
+6 The closed loop with the last ramp values
+-------------------------------------------
+
+The last attempt set the ramp source to 28 times ib_pfd and the trip pull-up to 0.85 um, from 24 times
+and 1 um. With those values the whole transistor loop of the sign-off run ran away after release at tt,
+slow, slow_cold and fast_hot, with vctrl rising while the divider led (kc_loop note, section 2). A
+25-cycle loop run at tt with the earlier two values and every other cell unchanged acquired normally.
+The detector bench does not show the fault, so the shorter reset must be lost between the detector and
+the pump's reset steering in the loop. The two values stay as signed off until that is found, and the
+item stands in signoff/pending as loop-runaway.

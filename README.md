@@ -99,7 +99,8 @@ repair it runs away after release at tt, slow, slow_cold and fast_hot: vctrl ris
 leads, and the pulse ratio falls to 3.5 to 4.6. A development run at tt with the earlier detector and
 bias, and the same pump, locked with a wander of 2.4 ps, a pulse ratio of 9.94 and a model agreement of
 13.9 % (kc_loop note, section 2). At fast the loop locks, slowly, because the release at vmid leaves the
-ring about 4 % fast. Both are listed in `signoff/pending` (loop-runaway, loop-acquisition).
+ring about 4 % fast. A short development run traced the runaway to the last change of two devices in
+the detector's reset ramp. Both are listed in `signoff/pending` (loop-runaway, loop-acquisition).
 
 ## 3 Set-up and commands
 
