@@ -37,6 +37,23 @@ XMreg_nom  ibr_nom ibr_nom 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 p
 XMbuf_nom  ibb_nom ibb_nom 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMring_nom ibg_nom ibg_nom 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The divider leads by the same time, so the net charge must come out negative
+Vdd_lag    vdd_lag   0 {vdd}
+Vregp_lag  vregp_lag 0 {vregv}
+Vregq_lag  vregq_lag 0 {vregv}
+Vref_lag   refs_lag  0 PULSE(0 {vdd} 5n {edge} {edge} {high} {per})
+Vdiv_lag   divs_lag  0 PULSE(0 {vregv} {5n-lead} {edge} {edge} {high} {per})
+Rref_lag   refs_lag  ref_lag 1k
+Rdiv_lag   divs_lag  div_lag 1k
+Xbias_lag  vdd_lag 0 vdd_lag vref_lag icp_lag ibr_lag ibp_lag ibb_lag 0 0 vpre_lag ibg_lag kc_bias
+Vib_lag    ibp_lag   ibq_lag 0
+Xpfd_lag   vregp_lag 0 ref_lag div_lag ibq_lag up_lag rst_lag kc_pfd
+Xpump_lag  vdd_lag vregq_lag 0 up_lag rst_lag icp_lag vdd_lag 0 0 0 0 vdd_lag 0 vpre_lag vctrl_lag kc_pump
+Vctrl_lag  vctrl_lag 0 0.8
+XMreg_lag  ibr_lag ibr_lag 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_lag  ibb_lag ibb_lag 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_lag ibg_lag ibg_lag 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 Vdd_rh    vdd_rh   0 {vdd}
 Vregp_rh  vregp_rh 0 {vregv+step}
 Vregq_rh  vregq_rh 0 {vregv+step}
@@ -125,6 +142,14 @@ meas tran d_nom trig v(div_nom) val=hnom rise=2 targ v(up_nom)  val=hnom fall=2
 meas tran u_nom trig v(up_nom)  val=hnom rise=2 targ v(up_nom)  val=hnom fall=2
 
 * ------------------------------------------------------------------------------
+* Net charge a cycle into vctrl, and the reset pulse's height
+* ------------------------------------------------------------------------------
+
+meas tran q_lead integ i(vctrl_nom) from=20n to=40n
+meas tran q_lag  integ i(vctrl_lag) from=20n to=40n
+meas tran rst_top max v(rst_nom) from=20n to=40n
+
+* ------------------------------------------------------------------------------
 * Power from vdd at the detector's own share
 * ------------------------------------------------------------------------------
 
@@ -137,7 +162,11 @@ let trst_sens_vdd_ps_per_mv = 1e12*(w_dh - w_dl)/(1e3*(@vdd_dh[dc] - @vdd_dl[dc]
 let reset_delay_ps = 1e12*d_nom
 let t_up_lead_ps = 1e12*u_nom
 let power_mw = 1e3*@vdd_nom[dc]*(-i_reg + i_bias)
+let charge_lead_fc = 1e15*q_lead
+let charge_lag_fc = 1e15*q_lag
+let rst_peak_v = rst_top
 print t_rst_ps trst_sens_vreg_ps_per_mv trst_sens_vdd_ps_per_mv reset_delay_ps t_up_lead_ps power_mw
+print charge_lead_fc charge_lag_fc rst_peak_v
 .endc
 
 .end

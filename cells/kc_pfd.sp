@@ -63,15 +63,15 @@ XMnor_p2 both  d_y nor_m vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 XMnor_n1 both  u_y vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ pulse end edge
 XMnor_n2 both  d_y vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ pulse end edge
 
-* The ramp runs down from vreg at 28 times ib_pfd into a MIM capacitor and
+* The ramp runs down from vreg at 24 times ib_pfd into a MIM capacitor and
 * trips an inverter near 0.6 V, so the ramp time grows with vreg. The weak
 * pull-up of that inverter adds a delay that falls with vreg and cancels it
 XMramp_pre ramp   both   vreg   vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ precharge between pulses
 XMramp_sw  ramp   both   ramp_m vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ starts the ramp
-XMramp_src ramp_m ib_pfd vss    vss  sky130_fd_pr__nfet_01v8 w=28 l=0.5   ad=4.06 as=8.12 pd=0.58 ps=29.16     $ 28 times ib_pfd, two fingers
+XMramp_src ramp_m ib_pfd vss    vss  sky130_fd_pr__nfet_01v8 w=24 l=0.5   ad=3.48 as=6.96 pd=0.58 ps=25.16     $ 24 times ib_pfd, two fingers
 XCramp     ramp   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                 $ ramp capacitor, 35 fF
 XMtrip_n   trip   ramp   vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ trip near 0.6 V
-XMtrip_p   trip   ramp   vreg   vreg sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ weak pull-up, sets the vreg slope
+XMtrip_p   trip   ramp   vreg   vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ weak pull-up, sets the vreg slope
 XMres_n    trip_b trip   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ reset buffer
 XMres_p    trip_b trip   vreg   vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ reset buffer
 XMres2_n   reset  trip_b vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58      $ drives four reset gates

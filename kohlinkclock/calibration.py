@@ -21,7 +21,7 @@ BAND_BITS = 5
 BANDS = 1 << BAND_BITS
 MODULI = {12: 6, 14: 7, 16: 8}
 
-# The search accepts a final band whose count at vmid is at most this far above the target
+# The search accepts a final band whose count at vmid is at most this far from the target
 BAND_WINDOW_COUNTS = 4
 
 # Gain step, pump trim and crossover target (Kohlinkclock architecture, section 4)
@@ -64,26 +64,50 @@ def target_count(cycles=SEARCH_CYCLES):
 # ------------------------------------------------------------------------------
 
 def band_search(count_at):
-    """Five-step binary search: the slowest band whose count at vmid reaches the target.
+    """Five-step binary search, then the nearer of the two bands about the target.
 
-    Band 0 is the fastest. count_at(band) returns the count over SEARCH_CYCLES at vmid.
-    Returns the band and the counts seen, in search order.
+    Band 0 is the fastest. The search finds the slowest band whose count at vmid reaches the
+    target and the next slower band, whose count a check window takes unless the last trial
+    was that band, and keeps the one whose count lies nearer the target, the slower one on a
+    tie. count_at(band) returns the count over SEARCH_CYCLES at vmid. Returns the band, its
+    count and the counts taken, as (band, count) in order.
     """
-    seen = {}
+    trials = []
     code = 0
+    fast_count = None
     for bit in reversed(range(BAND_BITS)):
         trial = code | (1 << bit)
-        seen[trial] = count_at(trial)
-        if seen[trial] >= target_count():
+        count = count_at(trial)
+        trials.append((trial, count))
+        if count >= target_count():
             code = trial
-    if code not in seen:
-        seen[code] = count_at(code)
-    return code, seen
+            fast_count = count
+
+    if fast_count is None:
+        # No trial reached the target: band 1 was the last trial, band 0 is counted
+        slow_band, slow_count = trials[-1]
+        fast_count = count_at(0)
+        trials.append((0, fast_count))
+        if fast_count < target_count():
+            return 0, fast_count, trials
+    elif code == BANDS - 1:
+        return code, fast_count, trials
+    else:
+        slow_band = code + 1
+        if trials[-1][0] == slow_band:
+            slow_count = trials[-1][1]
+        else:
+            slow_count = count_at(slow_band)
+            trials.append((slow_band, slow_count))
+
+    if target_count() - slow_count <= fast_count - target_count():
+        return slow_band, slow_count, trials
+    return slow_band - 1, fast_count, trials
 
 
 def band_ok(count):
-    """The search's band brings the count within the window above the target."""
-    return target_count() <= count <= target_count() + BAND_WINDOW_COUNTS
+    """The search's band brings the count within the window about the target."""
+    return abs(count - target_count()) <= BAND_WINDOW_COUNTS
 
 
 def trim_from_counts(count_low, count_high):
@@ -137,7 +161,7 @@ class Calibration:
     trim: int
     failed: bool
     reason: str = ""
-    search_counts: dict = field(default_factory=dict)
+    search_counts: list = field(default_factory=list)
     gain_counts: tuple = (0, 0)
 
     @property
@@ -148,14 +172,14 @@ class Calibration:
 
 def calibrate(frequency, n, vmid):
     """Band search at vmid, then the gain count and trim, from frequency(band, vctrl) in Hz."""
-    band, seen = band_search(lambda b: divider_count(frequency(b, vmid), n, SEARCH_CYCLES))
+    band, count, trials = band_search(lambda b: divider_count(frequency(b, vmid), n, SEARCH_CYCLES))
     low = divider_count(frequency(band, vmid - GAIN_STEP_V), n, GAIN_CYCLES)
     high = divider_count(frequency(band, vmid + GAIN_STEP_V), n, GAIN_CYCLES)
     trim, in_table = trim_from_counts(low, high)
     reasons = []
-    if not band_ok(seen[band]):
-        reasons.append(f"no band brings the count within the window (band {band}, count {seen[band]})")
+    if not band_ok(count):
+        reasons.append(f"no band brings the count within the window (band {band}, count {count})")
     if not in_table:
         reasons.append(f"gain count {high - low} is outside the trim table")
     return Calibration(n=n, band=band, trim=trim, failed=bool(reasons), reason="; ".join(reasons),
-                       search_counts=seen, gain_counts=(low, high))
+                       search_counts=trials, gain_counts=(low, high))

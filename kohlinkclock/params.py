@@ -137,6 +137,7 @@ def ring_tuning(corner, rundir, ns=NS, extra_bands=()):
     tuning = Tuning(vmid)
     currents = {}
     codes = {n: 0 for n in ns}
+    hits = set()
     for bit in reversed(range(calibration.BAND_BITS)):
         trials = sorted({codes[n] | (1 << bit) for n in ns} - set(tuning.at_vmid))
         if trials:
@@ -149,7 +150,20 @@ def ring_tuning(corner, rundir, ns=NS, extra_bands=()):
             count = calibration.divider_count(tuning.at_vmid[trial], n, calibration.SEARCH_CYCLES)
             if count >= calibration.target_count():
                 codes[n] = trial
+                hits.add(n)
 
+    # Check counts: the band after the last accepted trial, or band 0 where no trial was accepted
+    checks = {min(codes[n] + 1, calibration.BANDS - 1) if n in hits else 0 for n in ns}
+    checks = sorted(checks - set(tuning.at_vmid))
+    if checks:
+        results = ringsim.run_points(corner, rundir / "search", [(b, vmid) for b in checks], "check", vdd)
+        for band, result in zip(checks, results):
+            tuning.at_vmid[band] = result["f_mhz"] * 1e6
+            currents[(band, vmid)] = result["current_ma"] * 1e-3
+
+    def count_at(n):
+        return lambda band: calibration.divider_count(tuning.at_vmid[band], n, calibration.SEARCH_CYCLES)
+    codes = {n: calibration.band_search(count_at(n))[0] for n in ns}
     chosen = sorted(set(codes.values()) | set(extra_bands))
     points = [(band, vmid + offset) for band in chosen for offset in CURVE_OFFSETS_V]
     points += [(band, vmid) for band in chosen if band not in tuning.at_vmid]

@@ -294,8 +294,8 @@ def search_bands(cache, moduli, rounds=8):
                 return calibration.divider_count(cache.results[key]["f_mhz"] * 1e6, n,
                                                  calibration.SEARCH_CYCLES)
             try:
-                band, seen = calibration.band_search(count_at)
-                found[n] = (band, seen, calibration.band_ok(seen[band]))
+                band, count, trials = calibration.band_search(count_at)
+                found[n] = (band, trials, calibration.band_ok(count))
             except _Missing as missing:
                 needed.append((missing.args[0], 0.0))
         if not needed:

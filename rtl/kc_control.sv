@@ -111,7 +111,13 @@ module kc_control (
     // end generated trim table
 
     function automatic logic band_in_window(input logic [COUNT_BITS-1:0] count);
-        band_in_window = count >= COUNT_BITS'(SEARCH_TARGET) && count <= COUNT_BITS'(SEARCH_TARGET + BAND_WINDOW);
+        band_in_window = count >= COUNT_BITS'(SEARCH_TARGET - BAND_WINDOW) && count <= COUNT_BITS'(SEARCH_TARGET + BAND_WINDOW);
+    endfunction
+
+    // The slower band is nearer the target, or as near, when the two counts sum to twice it
+    function automatic logic slow_nearer(input logic [COUNT_BITS-1:0] slow_count,
+                                         input logic [COUNT_BITS-1:0] fast_count);
+        slow_nearer = {1'b0, slow_count} + {1'b0, fast_count} >= (COUNT_BITS + 1)'(2 * SEARCH_TARGET);
     endfunction
 
     function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
@@ -325,8 +331,8 @@ module kc_control (
         SOFT_START,
         SEARCH_SETTLE,
         SEARCH_COUNT,
-        ZERO_SETTLE,
-        ZERO_COUNT,
+        CHECK_SETTLE,
+        CHECK_COUNT,
         LOW_SETTLE,
         LOW_COUNT,
         HIGH_SETTLE,
@@ -357,7 +363,7 @@ module kc_control (
     logic                   search_accept;
     logic [4:0]             search_result;
     logic [COUNT_BITS-1:0]  band_count;
-    logic [COUNT_BITS-1:0]  search_count;
+    logic [COUNT_BITS-1:0]  fast_count;
     logic                   band_failed;
     logic [COUNT_BITS-1:0]  gain_low;
     logic [COUNT_BITS-1:0]  gain_high;
@@ -375,9 +381,9 @@ module kc_control (
     always_comb
         case (state)
             SOFT_START:                               phase_cycles = TIMER_BITS'(TAP_CYCLES);
-            SEARCH_SETTLE, ZERO_SETTLE,
+            SEARCH_SETTLE, CHECK_SETTLE,
             LOW_SETTLE, HIGH_SETTLE:                  phase_cycles = TIMER_BITS'(SETTLE_CYCLES + SYNC_CYCLES);
-            SEARCH_COUNT, ZERO_COUNT:                 phase_cycles = TIMER_BITS'(SEARCH_CYCLES);
+            SEARCH_COUNT, CHECK_COUNT:                 phase_cycles = TIMER_BITS'(SEARCH_CYCLES);
             LOW_COUNT, HIGH_COUNT:                    phase_cycles = TIMER_BITS'(GAIN_CYCLES);
             CLOSE_SETTLE:                             phase_cycles = TIMER_BITS'(SETTLE_CYCLES);
             CLOSED:                                   phase_cycles = TIMER_BITS'(LOCK_CYCLES);
@@ -391,7 +397,6 @@ module kc_control (
     assign search_trial  = search_code | (5'd1 << search_bit);
     assign search_accept = window_count >= COUNT_BITS'(SEARCH_TARGET);
     assign search_result = search_accept ? search_trial : search_code;
-    assign search_count  = search_accept ? window_count : band_count;
 
     // Gain count and lock windows
     assign gain_delta    = $signed({1'b0, gain_high}) - $signed({1'b0, gain_low});
@@ -429,6 +434,7 @@ module kc_control (
             search_code        <= 5'd0;
             search_hit         <= 1'b0;
             band_count         <= '0;
+            fast_count         <= '0;
             band_failed        <= 1'b0;
             band_calibrated    <= 5'd0;
             gain_low           <= '0;
@@ -494,13 +500,15 @@ module kc_control (
                     if (phase_end)
                         tap <= tap + 2'd1;
 
-                // Band search: five trials, then band 0 if none reached the target
-                SEARCH_SETTLE, ZERO_SETTLE, LOW_SETTLE, HIGH_SETTLE:
+                // Band search: five trials find the slowest band at or above the target, a
+                // check window counts the next slower band unless the last trial was that
+                // band, and the nearer of the two is kept
+                SEARCH_SETTLE, CHECK_SETTLE, LOW_SETTLE, HIGH_SETTLE:
                     if (phase_end) begin
                         window_start <= divider_total;
                         case (state)
                             SEARCH_SETTLE: state <= SEARCH_COUNT;
-                            ZERO_SETTLE:   state <= ZERO_COUNT;
+                            CHECK_SETTLE:  state <= CHECK_COUNT;
                             LOW_SETTLE:    state <= LOW_COUNT;
                             default:       state <= HIGH_COUNT;
                         endcase
@@ -509,33 +517,59 @@ module kc_control (
                 SEARCH_COUNT:
                     if (phase_end) begin
                         search_code <= search_result;
+                        band_count  <= window_count;
                         if (search_accept) begin
                             search_hit <= 1'b1;
-                            band_count <= window_count;
+                            fast_count <= window_count;
                         end
                         if (search_bit != 3'd0) begin
                             search_bit      <= search_bit - 3'd1;
                             band_calibrated <= search_result | (5'd1 << (search_bit - 3'd1));
                             state           <= SEARCH_SETTLE;
-                        end else if (search_accept || search_hit) begin
-                            band_calibrated <= search_result;
-                            band_failed     <= !band_in_window(search_count);
+                        end else if (search_accept && search_trial != 5'd31) begin
+                            band_calibrated <= search_trial + 5'd1;
+                            state           <= CHECK_SETTLE;
+                        end else if (search_accept) begin
+                            band_calibrated <= 5'd31;
+                            band_failed     <= !band_in_window(window_count);
                             if (trim_override) begin
                                 state <= DECIDE;
                             end else begin
                                 state <= LOW_SETTLE;
                                 psel  <= 2'b01;
                             end
-                        end else begin
+                        end else if (!search_hit) begin
                             band_calibrated <= 5'd0;
-                            state           <= ZERO_SETTLE;
+                            state           <= CHECK_SETTLE;
+                        end else begin
+                            band_calibrated <= slow_nearer(window_count, fast_count) ? search_trial : search_code;
+                            band_failed     <= !band_in_window(slow_nearer(window_count, fast_count)
+                                                               ? window_count : fast_count);
+                            if (trim_override) begin
+                                state <= DECIDE;
+                            end else begin
+                                state <= LOW_SETTLE;
+                                psel  <= 2'b01;
+                            end
                         end
                     end
 
-                ZERO_COUNT:
+                // After a kept last trial the window holds the slower band's count. After none,
+                // it holds band 0's, and band 1's is the last trial's.
+                CHECK_COUNT:
                     if (phase_end) begin
-                        band_count  <= window_count;
-                        band_failed <= !band_in_window(window_count);
+                        if (search_hit) begin
+                            band_calibrated <= slow_nearer(window_count, fast_count) ? band_calibrated
+                                                                                     : band_calibrated - 5'd1;
+                            band_failed     <= !band_in_window(slow_nearer(window_count, fast_count)
+                                                               ? window_count : fast_count);
+                        end else if (window_count >= COUNT_BITS'(SEARCH_TARGET)
+                                     && slow_nearer(band_count, window_count)) begin
+                            band_calibrated <= 5'd1;
+                            band_failed     <= !band_in_window(band_count);
+                        end else begin
+                            band_failed     <= !band_in_window(window_count);
+                        end
                         if (trim_override) begin
                             state <= DECIDE;
                         end else begin

@@ -47,12 +47,30 @@ def test_thresholds_agree_with_the_division():
     assert calibration.trim_from_counts(0, table[-1] - 1)[1] is False
 
 
-def test_band_search_finds_the_slowest_band_at_or_above_target():
+def test_band_search_finds_the_band_nearest_target():
     frequency = linear_ring(1.35e9, 0.075, 500e6)
     result = calibration.calibrate(frequency, 14, 0.8)
     assert not result.failed
-    assert frequency(result.band, 0.8) >= 700e6 > frequency(result.band + 1, 0.8)
-    assert calibration.divider_count(frequency(result.band, 0.8), 14, 64) >= 64
+    error = abs(frequency(result.band, 0.8) - 700e6)
+    assert error <= abs(frequency(result.band - 1, 0.8) - 700e6) + 700e6 / 64
+    assert error <= abs(frequency(result.band + 1, 0.8) - 700e6) + 700e6 / 64
+
+
+def test_band_search_keeps_the_nearer_band_and_counts_only_where_needed():
+    # bands up to 'fast' count 64 + above, the rest 64 - below; wanted band and trials' length
+    cases = {
+        (-1, 3, 3): (0, 6), (0, 3, 3): (1, 6), (0, 1, 3): (0, 6), (1, 3, 3): (2, 6),
+        (1, 1, 5): (1, 6), (2, 2, 2): (3, 5), (2, 1, 2): (2, 5), (5, 4, 1): (6, 6),
+        (6, 1, 9): (6, 5), (30, 2, 3): (30, 5), (30, 3, 3): (31, 5), (31, 2, 2): (31, 5),
+    }
+    for (fast, above, below), (wanted, length) in cases.items():
+        counts = [64 + above if b <= fast else 64 - below for b in range(32)]
+        band, count, trials = calibration.band_search(lambda b: counts[b])
+        assert (band, count, len(trials)) == (wanted, counts[wanted], length), (fast, above, below)
+
+
+def test_band_window_is_four_counts_either_side():
+    assert [calibration.band_ok(c) for c in (59, 60, 64, 68, 69)] == [False, True, True, True, False]
 
 
 def test_band_search_fails_when_no_band_reaches():

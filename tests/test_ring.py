@@ -162,10 +162,10 @@ def test_search_side_by_side_matches_the_rule(fake_runs, tmp_path):
     for n in (12, 14, 16):
         def count_at(band, n=n):
             return calibration.divider_count(synthetic_ring(band, 0.8) * 1e6, n, calibration.SEARCH_CYCLES)
-        band, seen = calibration.band_search(count_at)
+        band, count, _ = calibration.band_search(count_at)
         assert found[n][0] == band
-        assert found[n][2] == calibration.band_ok(seen[band])
-    assert len(fake_runs) <= 6
+        assert found[n][2] == calibration.band_ok(count)
+    assert len(fake_runs) <= 7
 
 
 def test_guess_follows_known_bands(fake_runs, tmp_path):

@@ -117,8 +117,26 @@ under about 40 ps, which four gates on vreg at 1.5 V do not reach in this proces
 
 The last attempt set the ramp source to 28 times ib_pfd and the trip pull-up to 0.85 um, from 24 times
 and 1 um. With those values the whole transistor loop of the sign-off run ran away after release at tt,
-slow, slow_cold and fast_hot, with vctrl rising while the divider led (kc_loop note, section 2). A
-25-cycle loop run at tt with the earlier two values and every other cell unchanged acquired normally.
-The detector bench does not show the fault, so the shorter reset must be lost between the detector and
-the pump's reset steering in the loop. The two values stay as signed off until that is found, and the
-item stands in signoff/pending as loop-runaway.
+slow, slow_cold and fast_hot, with vctrl rising while the divider led (kc_loop note, section 2).
+
+The cause was found in a hand run at tt (kc_bias, kc_pfd and kc_pump with vctrl held at 0.75 V, code 0,
+one reference cycle measured after two). The trip inverter's weak pull-up makes trip rise slowly, so it
+starts to turn off the output NOR's series PMOS before rst has reached vreg. The reset pulse is
+therefore a runt, and the pump's reset path, which passes it through several gates, shortens it
+further. The table gives the net charge into vctrl a cycle for both ramps.
+
+=======================  ===============  ===============  ===============  ===============
+Ramp source, pull-up     rst peak         Reference leads  Divider leads    Ideal, divider
+                                          by 2 ns          by 2 ns          leads
+=======================  ===============  ===============  ===============  ===============
+24x, 1 um                1.29 V           +4.2 fC          -11.4 fC         -12.5 fC
+28x, 0.85 um             1.17 V           +8.9 fC          +6.0 fC          -11.2 fC
+=======================  ===============  ===============  ===============  ===============
+
+With the shorter, lower pulse the pump's reset sink no longer fires, so a leading divider gives a net
+UP charge and the loop runs away. The detector bench measures the pulse's width at half of vreg, where
+the runt still has its full width, and so did not show it. The two values were returned to 24 times
+and 1 um, and the detector bench now also prints the net charge a cycle with the reference leading and
+with the divider leading by 2 ns (charge_lead_fc, which must be positive, and charge_lag_fc, which must
+be negative) and the reset pulse's peak (rst_peak_v). The width and slope figures of section 4 are from
+the 28x ramp and are replaced by those of the returned values in the sign-off run.

@@ -301,9 +301,9 @@ def outcome_is_firm(frequency, n, vmid, ref_hz=calibration.REF_HZ):
         def count(name, band):
             return counts[(name, band)][pick.get((name, band), 0)]
 
-        band, seen = calibration.band_search(lambda b: count("search", b))
+        band, band_count, _ = calibration.band_search(lambda b: count("search", b))
         trim, in_table = calibration.trim_from_counts(count("low", band), count("high", band))
-        outcomes.add((band, trim, not (calibration.band_ok(seen[band]) and in_table)))
+        outcomes.add((band, trim, not (calibration.band_ok(band_count) and in_table)))
     return len(outcomes) == 1, f"{len(open_counts)} counts near a whole number, outcomes {sorted(outcomes)}"
 
 
@@ -342,7 +342,7 @@ def check_soft_start(case, driver, enable_cycle):
 def check_search(case, driver, start_cycle, expected):
     """Band trials in binary-search order, each held for settling and a 64-cycle window."""
     trials = [(cycle, value) for cycle, value in driver.changes("band") if cycle >= start_cycle]
-    wanted = list(expected.search_counts)
+    wanted = [band for band, _ in expected.search_counts]
     seen = [value for _, value in trials[:len(wanted)]]
     case.check("band trials follow the binary search", seen == wanted, f"trials {seen}, rule {wanted}")
     holds = [trials[k + 1][0] - trials[k][0] for k in range(min(len(wanted), len(trials) - 1))]
