@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS     = $(VENV)/.deps
 
 .PHONY: all deps tables lock test unit signoff pending plots \
-        ring bias regulator pfd pump model divider buffer logic loop-dev clean
+        ring bias regulator pfd pump model divider buffer logic flow datasheet loop-dev clean
 
 all: lock
 
@@ -49,6 +49,9 @@ pump pfd model: $(DEPS)
 
 logic: $(DEPS)
 	$(RUN) benches/logic.py
+
+flow: $(DEPS)
+	$(RUN) benches/flow.py
 
 plots: $(DEPS)
 	$(RUN) benches/ring.py --corner tt --plot
