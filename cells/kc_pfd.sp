@@ -63,12 +63,12 @@ XMnor_p2 both  d_y nor_m vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 XMnor_n1 both  u_y vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ pulse end edge
 XMnor_n2 both  d_y vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ pulse end edge
 
-* The ramp runs down from vreg at 24 times ib_pfd into a MIM capacitor and
+* The ramp runs down from vreg at 28 times ib_pfd into a MIM capacitor and
 * trips an inverter near 0.6 V, so the ramp time grows with vreg. The weak
 * pull-up of that inverter adds a delay that falls with vreg and cancels it
 XMramp_pre ramp   both   vreg   vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ precharge between pulses
 XMramp_sw  ramp   both   ramp_m vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58      $ starts the ramp
-XMramp_src ramp_m ib_pfd vss    vss  sky130_fd_pr__nfet_01v8 w=24 l=0.5   ad=3.48 as=6.96 pd=0.58 ps=25.16     $ 24 times ib_pfd, two fingers
+XMramp_src ramp_m ib_pfd vss    vss  sky130_fd_pr__nfet_01v8 w=28 l=0.5   ad=4.06 as=8.12 pd=0.58 ps=29.16     $ 28 times ib_pfd, two fingers
 XCramp     ramp   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                 $ ramp capacitor, 35 fF
 XMtrip_n   trip   ramp   vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ trip near 0.6 V
 XMtrip_p   trip   ramp   vreg   vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58      $ weak pull-up, sets the vreg slope
@@ -82,13 +82,19 @@ XMres2_p   reset  trip_b vreg   vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15    ad=1.
 * ------------------------------------------------------------------------------
 
 * The pulse ends on the ramp trip through one NOR, not on the flip-flop reset,
-* so the reset propagation through the flip-flops stays out of t_rst
+* so the reset propagation through the flip-flops stays out of t_rst. The
+* slowly rising trip cuts the NOR off before its output reaches vreg, so two
+* inverters restore the pulse to the rail; the pump's reset path loses a runt
 XMbb_n   both_b both   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ both inverse
 XMbb_p   both_b both   vreg  vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ both inverse
 XMrst_pa rst_m  both_b vreg  vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NOR of both_b and trip
-XMrst_pb rst    trip   rst_m vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NOR of both_b and trip
-XMrst_na rst    both_b vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip
-XMrst_nb rst    trip   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip, pulse end
+XMrst_pb rst_nor trip  rst_m vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NOR of both_b and trip
+XMrst_na rst_nor both_b vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip
+XMrst_nb rst_nor trip  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip, pulse end
+XMrb1_n  rst_b  rst_nor vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ restores the runt
+XMrb1_p  rst_b  rst_nor vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ restores the runt, low threshold
+XMrb2_n  rst    rst_b   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives the pump's reset input
+XMrb2_p  rst    rst_b   vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ drives the pump's reset input
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -110,6 +116,8 @@ Cw_trip_b  trip_b vss  1f $ wire estimate
 Cw_reset   reset  vss  3f $ wire estimate
 Cw_both_b  both_b vss  1f $ wire estimate
 Cw_rst_m   rst_m  vss  1f $ wire estimate
+Cw_rst_nor rst_nor vss 1f $ wire estimate
+Cw_rst_b   rst_b  vss  1f $ wire estimate
 Cw_up      up     vss  5f $ wire estimate, route to the pump
 Cw_rst     rst    vss  5f $ wire estimate, route to the pump
 

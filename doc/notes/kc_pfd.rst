@@ -135,8 +135,25 @@ Ramp source, pull-up     rst peak         Reference leads  Divider leads    Idea
 
 With the shorter, lower pulse the pump's reset sink no longer fires, so a leading divider gives a net
 UP charge and the loop runs away. The detector bench measures the pulse's width at half of vreg, where
-the runt still has its full width, and so did not show it. The two values were returned to 24 times
-and 1 um, and the detector bench now also prints the net charge a cycle with the reference leading and
-with the divider leading by 2 ns (charge_lead_fc, which must be positive, and charge_lag_fc, which must
-be negative) and the reset pulse's peak (rst_peak_v). The width and slope figures of section 4 are from
-the 28x ramp and are replaced by those of the returned values in the sign-off run.
+the runt still has its full width, and so did not show it.
+
+Returning the two values was not enough. The loop bench with 24 times and 1 um still ran away at
+slow_cold and fast_hot, where the reset pulse peaked at 1.03 V (slow_cold, 308 ps wide) and about 1.05 V
+(fast_hot) against vreg at 1.42 V. Two inverters now follow the NOR and drive the pump's reset input
+from rail to rail. With them the pulse is wider at half of vreg, so the ramp source went back to 28
+times ib_pfd. A hand run of the buffered detector with the pump as load gave these widths and net
+charges a cycle, at vctrl 0.75 V and code 0.
+
+======================  =========  =========  =========  ================================
+Ramp source             tt         slow_cold  fast_hot   Charge, divider leads by 2 ns
+======================  =========  =========  =========  ================================
+24x                     257 ps     395 ps     176 ps     -19.3, -19.7, -12.6 fC
+28x (in the cell)       224 ps     336 ps     159 ps     -16.3, -15.0, -10.5 fC
+32x                     199 ps     277 ps     144 ps     -13.8, -5.6, -8.4 fC
+======================  =========  =========  =========  ================================
+
+The rst peak is within 0.1 V of vreg at every corner and ramp. The detector bench now also prints the
+net charge a cycle with the reference leading and with the divider leading by 2 ns (charge_lead_fc and
+charge_lag_fc, the second negative in a working loop) and the reset pulse's peak (rst_peak_v). The
+width and slope figures of section 4 are from the unbuffered 28x ramp and are replaced by those of the
+sign-off run.
