@@ -41,11 +41,11 @@ lock: $(DEPS)
 # Block benches, one corner
 # ------------------------------------------------------------------------------
 
-ring bias regulator divider buffer: $(DEPS)
+ring regulator: $(DEPS)
 	$(RUN) benches/$@.py --corner $(CORNER)
 
-pump pfd model: $(DEPS)
-	signoff sim signoff/kohlinkclock.toml $@ --corner $(CORNER)
+pump pfd model bias divider buffer: $(DEPS)
+	signoff sim signoff/kohlinkclock.toml $@ --corner $(CORNER) --samples 0
 
 logic: $(DEPS)
 	$(RUN) benches/logic.py

@@ -52,12 +52,12 @@ XPxb      lat_b   lat_a   vreg    vreg  sky130_fd_pr__pfet_01v8     w=1     l=0.
 * lat_b carries a copy of the first driver stage so that both latch
 * nodes see the same load.
 
-XNd2      drv2    lat_a   vss     vss   sky130_fd_pr__nfet_01v8     w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ low trip for the vreg swing
+XNd2      drv2    lat_a   vss     vss   sky130_fd_pr__nfet_01v8     w=3.5   l=0.15 ad=1.015  as=1.015  pd=7.58   ps=7.58   $ trip centres the duty over corners
 XPd2      drv2    lat_a   vdd     vdd   sky130_fd_pr__pfet_01v8     w=7.5   l=0.15 ad=2.175  as=2.175  pd=15.58  ps=15.58  $ fanout 3 to Pd3
 XNd3      out     drv2    vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ about 80 ps into 200 fF
 XPd3      out     drv2    vdd     vdd   sky130_fd_pr__pfet_01v8     w=25    l=0.15 ad=7.25   as=7.25   pd=50.58  ps=50.58  $ equal rise and fall
 
-XNdd      spare   lat_b   vss     vss   sky130_fd_pr__nfet_01v8     w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ copy of Nd2
+XNdd      spare   lat_b   vss     vss   sky130_fd_pr__nfet_01v8     w=3.5   l=0.15 ad=1.015  as=1.015  pd=7.58   ps=7.58   $ copy of Nd2
 XPdd      spare   lat_b   vdd     vdd   sky130_fd_pr__pfet_01v8     w=7.5   l=0.15 ad=2.175  as=2.175  pd=15.58  ps=15.58  $ copy of Pd2
 
 * ------------------------------------------------------------------------------

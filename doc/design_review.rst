@@ -93,14 +93,14 @@ bench that made it. "Pending" rows stand in signoff/pending with their reason.
      - A prescaler that drops edges in the fastest bands misleads the band search.
      - moderate
      - The prescaler counts up to the fastest band at vmid + 0.15 V at every corner.
-     - ``benches/divider.py``: counted right from 0.3 to 2.4 GHz at tt, slow and fast with a
+     - ``benches/divider.py`` (a script since replaced by the deck ``benches/divider.sp``): counted right from 0.3 to 2.4 GHz at tt, slow and fast with a
        full-swing stand-in drive, and the real ring's top band at tt. A fixed 1.8 GHz input drops
        edges at slow while vreg is below about 1.35 V.
    * - DR-13
      - Trim step and pump reference drifting apart leaves ±20 % bandwidth error.
      - moderate
      - Both from one vdd-ratio voltage over matched res_high_po.
-     - ``benches/bias.py``: the preset steps are 0.083 of vdd at every corner. The
+     - ``benches/bias.py`` (a script since replaced by the deck ``benches/bias.sp``): the preset steps are 0.083 of vdd at every corner. The
        model bench calibrates at 1.71 and 1.89 V (slow, fast, the crossings); crossover stays within
        2.12 to 2.47 MHz except slow_cold (1.96 MHz).
 

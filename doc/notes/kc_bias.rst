@@ -86,7 +86,7 @@ for the regulator's own branches at tt, so regulator and bias together draw abou
 0.2 mW. The replica now runs at the VCR unit's current at vmid (5.5 uA instead of 9.4 uA), which pays
 for ib_ring.
 
-The first cut's bias bench (``benches/bias.py``) gave the figures below, before ib_ring. It instantiates
+The first cut's bias bench (``benches/bias.py`` (a script since replaced by the deck ``benches/bias.sp``)) gave the figures below, before ib_ring. It instantiates
 the cell with the first cut's ports, and does not run on the present cell until its Xbias line carries
 ib_ring and a diode for it.
 

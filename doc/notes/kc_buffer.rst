@@ -13,56 +13,115 @@ delay. The pairs are low-threshold devices, which keeps their 120 uA tails in sa
 ring's common mode. The tails mirror ib_buf (20 uA from the bias cell) into a long diode NMOS.
 
 The amplifiers and the latch run from vreg. Only the two driver stages run from vdd, and the
-first of them (Nd2, Pd2) makes the level shift with a low trip point for the 0 to vreg swing.
-This took the supply sensitivity at the typical corner from 0.18 to 0.12 ps/mV (section 3).
+first of them (Nd2, Pd2) makes the level shift for the 0 to vreg swing. The width of Nd2 sets
+that stage's trip point, and with it the balance of the output's rising and falling delays, so
+it is the cell's duty adjustment (section 4). Moving the amplifiers and the latch to vreg took
+the supply sensitivity at the typical corner from 0.18 to 0.12 ps/mV (section 4).
 
 The ports are listed below.
 
 ======== ========= ==========================================================
 Port     Direction Notes
 ======== ========= ==========================================================
-vreg     supply    1.5 V, amplifiers and latch, 0.23 mA at tt and 800 MHz
-vdd      supply    1.8 V, drivers, 0.45 mA at tt and 800 MHz with ib_buf
+vreg     supply    1.5 V, amplifiers and latch
+vdd      supply    1.8 V, drivers
 vss      supply
 ib_buf   input     20 uA sourced from vdd, sunk by a diode NMOS
 inp, inn input     ring outputs, 5 to 10 fF each (.ac at 1 GHz, tt)
 out      output    1.8 V clock, in phase with inp, into 200 fF
 ======== ========= ==========================================================
 
-2 Measured figures
+2 Bench
+-------
+
+``benches/buffer.sp`` is a plain ngspice deck. kc_bias feeds kc_regulator, ib_ring and ib_buf,
+kc_regulator's vreg supplies the ring, the prescaler and the buffer, and the ring drives
+kc_prescaler and kc_buffer as it does in the loop. The buffer's out carries the link's 200 fF.
+No trim is applied anywhere.
+
+The band and control voltage that give 600 and 800 MHz differ from corner to corner, and under
+mismatch from sample to sample, so no fixed pair serves one deck. The deck therefore finds them in
+its own control section, from the ring it is simulating.
+
+1. An operating point gives vmid from kc_bias (psel 00). vctrl is an ideal source set to that
+   value, because vpreset is too weak a node for the ring's gate load.
+2. Two short runs at vmid, in bands 2 and 14, give the line of ring period against band code.
+   The period is close to linear in the code, so the line places each target within about half
+   a band step.
+3. In the band nearest each target, short runs move vctrl, first by a gain of 0.8 of the target
+   per volt and then by secant steps, until the ring lies within 0.5 % of the target. vctrl stays
+   inside vmid ± 0.25 V.
+4. A duty run at that band and vctrl lasts 24 output cycles at 100 steps a cycle. After six cycles
+   of settling, the deck times the first 17 rising crossings of out through half of vdd and the
+   first falling crossing after each of the first 16 rising ones. The duty is the sum of the 16
+   high times over the span of the 16 whole cycles.
+
+Each measure is first set to -1, and the deck checks that every one has found its crossing. A
+missing crossing prints a line beginning ``Error:`` in place of the figures, which voids the
+run. duty_pct is printed once for each frequency, and signoff judges every printed value, so
+the rows see the worse of the two. For the mismatch row signoff runs the deck with the kit's
+mismatch sections (tt_mm, ss_mm, ff_mm) and a fixed seed for each sample, and the deck keeps its
+sample across its alter and tran commands. The printed figures are listed below.
+
+===================== ==================================================================
+Figure                Meaning
+===================== ==================================================================
+duty_pct              output duty at 600 MHz, then at 800 MHz (rows duty, duty_mismatch)
+duty_600_pct          output duty at 600 MHz
+duty_800_pct          output duty at 800 MHz
+ring_600_mhz          ring frequency in the duty run, over the same 16 cycles
+band_600, vctrl_600_v band and control voltage that the search found
+rise_600_ps           20 to 80 % rise of out
+fall_600_ps           80 to 20 % fall of out
+power_600_mw          vdd times the buffer's vdd, vreg and ib_buf currents
+===================== ==================================================================
+
+The 800 MHz figures carry the same names with 800. A run holds one operating point and seven to
+nine transients. In the runs of section 3 a run took 51 to 109 s, about 80 s as a median, with one
+ngspice thread and two runs side by side on a shared machine of eight cores.
+
+``tests/test_buffer_bench.py`` runs the deck around ideal cells (``tests/cases/buffer_standin.sp``)
+whose duty is known from the buffer's comparator offset and from unequal rising and falling
+delays, and checks that a stopped output or a still ring fails.
+
+3 Measured figures
 ------------------
 
-All figures are schematic, from ``benches/buffer.py`` into 200 fF. The stand-in drive is two
-complementary 60 ps pulses through 1 kOhm, 0.3 to 1.3 V (common mode 0.8 V). The real ring
-(kc_ring at vctrl 0.8 V, band found by search) swings about 0 to 1.13 V with a common mode of
-0.53 V. Duty is read at half of vdd, edges from 20 to 80 %, the sensitivity from steps of
-+20 mV and -20 mV on vdd with vreg held, and power is the mean vdd and vreg current times vdd at
-800 MHz, with ib_buf included. The table gives the worst of 600 and 800 MHz against the
-architecture budgets.
+All figures are schematic, from ``signoff sim`` of bench buffer on 2026-12-21, with the cell as
+changed in section 4. The table gives each corner at 600 and 800 MHz against the specification's
+duty and the architecture's edge and power budgets.
 
-============================ ========== ========== ========== ========== =========
-Figure                       tt         slow       fast       tt, ring   Budget
-============================ ========== ========== ========== ========== =========
-Duty (%)                     48.95      51.31      48.15      50.28      50 +- 3
-Duty, 30 mismatch seeds (%)  48.2-50.1  50.3-53.0  47.5-49.3  not run    45 to 55
-Rise 20-80 % (ps)            75         87         63         76         150
-Fall 20-80 % (ps)            68         83         50         66         150
-Delay sensitivity (ps/mV)    0.123      0.169      0.091      0.127      0.15
-Input to out delay (ps)      332-349    406-425    257-284    see note
-Power (mW)                   1.23       1.12       1.36       1.18       2.5
-============================ ========== ========== ========== ========== =========
+========================== ============= ============= ============= ============= ============= =========
+Figure                     tt            slow          fast          slow_cold     fast_hot      Budget
+========================== ============= ============= ============= ============= ============= =========
+Duty at 600 MHz (%)        49.89         51.40         48.93         48.12         49.74         45 to 55
+Duty at 800 MHz (%)        49.71         51.54         48.43         47.36         49.63         45 to 55
+Band, 600 / 800 MHz        10 / 4        5 / 1         18 / 10       5 / 1         15 / 7
+vctrl, 600 / 800 MHz (V)   0.771 / 0.752 0.751 / 0.776 0.797 / 0.805 0.834 / 0.797 0.719 / 0.727
+Ring, 600 / 800 MHz (MHz)  600.5 / 801.5 599.1 / 796.7 598.0 / 800.1 601.9 / 799.7 602.3 / 802.0
+Rise 20-80 %, 800 MHz (ps) 72.8          87.0          61.5          93.2          73.7          150
+Fall 80-20 %, 800 MHz (ps) 60.9          78.9          45.4          65.8          68.9          150
+Power at 800 MHz (mW)      1.11          1.01          1.24          0.93          1.15          2.5
+========================== ============= ============= ============= ============= ============= =========
 
-With the real ring the delay from the ring's differential crossing was 425 to 457 ps, longer
-than with the stand-in because the ring's edges are slower. The smaller stand-in swing (0.5 to
-1.1 V) moved duty by less than 0.3 points and the sensitivity by less than 0.006 ps/mV at every
-corner.
+The mismatch row ran 30 samples at each of tt, slow and fast, at both frequencies. The table
+gives the range of the 60 duty values at each corner, the standard deviation of the 30 samples
+at 600 and at 800 MHz, and the worst sample with its number.
 
-Mismatch was switched on by replacing ``.param MC_MM_SWITCH=0`` with ``MC_MM_SWITCH=1`` in a copy
-of the corner header, with ``.option seed`` set before the include to seeds 1 to 30. Each seed
-was run at 600 and 800 MHz from the stand-in. The worst sample at slow, 53.04 %, lies outside the
-50 +- 3 % budget by 0.04 points but inside the specification's 45 to 55 %.
+========== ======= ================ ================ ========================
+Corner     Samples Duty range (%)   Std. dev. (%)    Worst sample
+========== ======= ================ ================ ========================
+tt         30      48.42 to 51.25   0.59 / 0.68      48.42 % (800 MHz, 10)
+slow       30      50.13 to 53.38   0.63 / 0.77      53.38 % (800 MHz, 24)
+fast       30      47.33 to 50.00   0.54 / 0.61      47.33 % (800 MHz, 10)
+========== ======= ================ ================ ========================
 
-3 Design failures met
+The deck does not measure the delay's sensitivity to vdd or the delay from input to output. The
+earlier script bench measured them with a stand-in drive on the cell before the change of
+section 4: 0.123 ps/mV at tt and 0.169 ps/mV at slow against a budget of 0.15, and 332 to 349 ps
+at tt. They have not been run on the present cell.
+
+4 Design failures met
 ---------------------
 
 The first cut ran everything from vdd with four vdd stages after the amplifiers. Its duty was
@@ -71,6 +130,18 @@ vdd added 0.02 to 0.09 ps/mV. Moving the amplifiers and the latch to vreg and dr
 from the latch through two stages brought tt to 0.12 ps/mV. The level-shifting stage then pulled
 duty to 46.7 % until its NMOS was widened to lower its trip point.
 
-The slow corner still misses the sensitivity budget, at 0.169 ps/mV against 0.15. The two vdd
+The slow corner still missed the sensitivity budget, at 0.169 ps/mV against 0.15. The two vdd
 stages alone set it. Larger drivers reduced the edge time but not the sensitivity, so this miss
 is open.
+
+With Nd2 at 4.5 um, driven by the ring and biased by kc_bias, the duty at 800 MHz was 53.45 % at
+slow, 51.04 % at tt, 50.84 % at fast_hot, 50.11 % at fast and 48.65 % at slow_cold (signoff sim of
+bench buffer). Slow devices when hot raised it. An ideal 20 uA source in place of kc_bias's ib_buf
+moved it by under 0.05 points at slow and slow_cold, so the bias current is not the cause. Under
+mismatch at slow the first five samples read 52.30 to 55.11 %, and sample 3 lay above 55 %.
+
+Narrowing Nd2 and its copy Ndd from 4.5 to 3.5 um raises the trip point of the level-shifting
+stage, which delays the output's rise. In hand decks at the band and vctrl that the bench had found
+(800 MHz), this lowered the duty by 1.2 to 1.9 points, most at slow, and narrowed the spread
+between slow and slow_cold from 4.8 to 4.2 points. Narrowing Pd3 from 25 to 18 um lowered the duty
+as much but widened that spread to 5.2 points, and was not taken.

@@ -48,7 +48,7 @@ div_vdd   output    1.8 V copy of div for the logic
 2 Measured figures
 ------------------
 
-The figures below are schematic, from ``benches/divider.py`` with kc_prescaler ahead of the
+The figures below are schematic, from ``benches/divider.py`` (a script since replaced by the deck ``benches/divider.sp``) with kc_prescaler ahead of the
 counter, kc_pfd on div (its reference held low) and 5 fF on div_vdd. The delay runs from the
 differential crossing of the ring stand-in to div at half of vreg, at 800 MHz with N = 16.
 The current is the mean from vreg and vdd over whole divider periods at 800 MHz. Power counts

@@ -32,7 +32,7 @@ out    output    vreg logic at f/2, rising with inp, drives kc_counter in
 2 Measured figures
 ------------------
 
-The figures below are schematic, from ``benches/divider.py`` with kc_counter as the load and
+The figures below are schematic, from ``benches/divider.py`` (a script since replaced by the deck ``benches/divider.sp``) with kc_counter as the load and
 kc_pfd on div. The stand-in ring outputs are two complementary 60 ps pulses through 1 kOhm,
 0.3 to 1.3 V (common mode 0.8 V). The count is checked by counting differential input edges
 between successive div edges, which must equal 2N in every interval after three settling
