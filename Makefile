@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS     = $(VENV)/.deps
 
 .PHONY: all deps tables lock test unit signoff pending plots \
-        ring bias regulator pfd pump model divider buffer logic flow datasheet loop-dev clean
+        ring bias regulator pfd pump model divider buffer logic flow datasheet layout layout-plot loop-dev clean
 
 all: lock
 
@@ -58,6 +58,29 @@ plots: $(DEPS)
 
 loop-dev: $(DEPS)
 	$(RUN) benches/dev/loop_dev.py --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Datasheet tables from the last whole sign-off run's reports
+# ------------------------------------------------------------------------------
+
+COMMIT  ?= $(shell git rev-parse --short HEAD)
+DATE    ?= $(shell git log -1 --format=%cs)
+
+datasheet: $(DEPS)
+	$(RUN) doc/plots/block_diagram.py doc/plots/block_diagram.png
+	$(RUN) -m kohlinkclock.datasheet --commit $(COMMIT) --date $(DATE) --out doc/datasheet_electrical.rst
+
+# ------------------------------------------------------------------------------
+# Pump layout: GDS under build/, its picture in doc/plots/
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: $(DEPS)
+	$(PYTHON) layout/kc_pump.py --out build/gds/kc_pump.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/kc_pump.py --out build/gds/kc_pump.gds --render doc/plots/kc_pump_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, sign-off of every configuration, open items
