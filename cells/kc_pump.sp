@@ -92,8 +92,8 @@ XMra_p rst_1   rst     vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 XMrb_n rst_s   rst_1   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ guard, drives the split
 XMrb_p rst_s   rst_1   vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ guard, drives the split
 
-XMrs_n rst_n   rst_s   vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverted phase
-XMrs_p rst_n   rst_s   vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted phase
+XMrs_n rst_n   rst_s   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted phase, 2x so it keeps pace with the pass gate
+XMrs_p rst_n   rst_s   vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverted phase, 2x so it keeps pace with the pass gate
 XMrt_n rst_p   vreg    rst_s   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true phase
 XMrt_p rst_p   vss     rst_s   vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true phase
 
@@ -145,8 +145,8 @@ XMso_p  sw_open sw_close vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58
 * ------------------------------------------------------------------------------
 
 XCs        cs      vss     sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ Cs, about 0.5 pF
-XMtg_n vctrl sw_close cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sample switch, low side, settles Cs in 17 ns
-XMtg_p vctrl sw_open  cs vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sample switch, high side
+XMtg_n vctrl sw_close cs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sample switch, low side, settles Cs within 17 ns at slow_cold
+XMtg_p vctrl sw_open  cs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sample switch, high side
 
 * ------------------------------------------------------------------------------
 * Dummy node

@@ -20,25 +20,27 @@ down to about 0.3 V.
 
 Each current flows at all times and is steered either onto Cs (cap_mim_m3_1, about 0.5 pF) or into the
 dummy node. The UP pair is lvt PMOS and the reset pair lvt NMOS, each sized for the largest current
-with its gate driven to the rail. up and rst pass a guard pair of two inverters, then a phase split
-of an inverter against an always-on pass gate, and then skewed drivers. The PMOS gates fall fast and
-rise slowly, and the NMOS gates rise fast and fall slowly, so the two gates of a pair cross near the
-rail that turns both devices on. Both sides of each pair therefore conduct through every edge
-(make-before-break), and the cascode nodes never lose their current.
+with its gate driven to the rail. up and rst pass a guard pair of two inverters, then a phase split of
+an inverter against an always-on pass gate, and then skewed drivers. In the reset chain the split
+inverter is twice the UP chain's, so that the inverted phase does not lag the pass gate's phase. The
+PMOS gates fall fast and rise slowly, and the NMOS gates rise fast and fall slowly, so the two gates
+of a pair cross near the rail that turns both devices on. Both sides of each pair therefore conduct
+through every edge (make-before-break), and the cascode nodes never lose their current.
 
-The sample switch is a low-threshold transmission gate between Cs and vctrl. A NOR3 of up, rst and a
-busy state drives its NMOS gate, so it opens one gate after either input rises, three gates ahead of
-the steering. It closes only when the guard pair carries no pulse, both Cs gates are off and a further
-two-gate delay has passed.
+The sample switch is a low-threshold transmission gate between Cs and vctrl, 8 um NMOS and 12 um PMOS,
+which settles Cs within the 17 ns sample window at slow_cold, where its resistance in the middle of
+the window is highest. A NOR3 of up, rst and a busy state drives its NMOS gate, so it opens one gate
+after either input rises, three gates ahead of the steering. It closes only when the guard pair
+carries no pulse, both Cs gates are off and a further two-gate delay has passed.
 
 The dummy node carries nine Icp units from a PMOS copy, which is what the steered currents take from
 it between pulses, and a fixed 24 uA. A shunt NMOS sinks the fixed current, and its gate is driven by
 two transconductors that share one output, one with an NMOS input pair and one with a PMOS input pair,
-so one pair conducts anywhere in the control window. The shunt gate is an integrator on 1 pF with
-20 kOhm as its zero, which keeps the loop stable with the dummy node's 19 pF of MIM capacitance. That
-capacitance holds the node through the pulses, because a reset pulse moves up to 400 uA in 0.2 ns,
-which no buffer of this power can follow. The buffer input is vctrl in operation and vpreset when
-preset is high, and the preset switch then joins the dummy node to vctrl.
+so one pair conducts anywhere in the control window. Their mirror loads are 2 um long. The shunt gate is an integrator on 1 pF with 20 kOhm as its zero, which keeps the loop stable
+with the dummy node's 19 pF of MIM capacitance. That capacitance holds the node through the pulses,
+because a reset pulse moves up to 400 uA in 0.2 ns, which no buffer of this power can follow. The
+buffer input is vctrl in operation and vpreset when preset is high, and the preset switch then joins
+the dummy node to vctrl.
 
 2 Ports
 -------
@@ -100,32 +102,31 @@ fast corner.
 ===========================  ============  ==========  ==========  ==========  ==========  ==========
 Figure                       Budget        tt          slow        fast        slow_cold   fast_hot
 ===========================  ============  ==========  ==========  ==========  ==========  ==========
-charge_error_pct (%)         at most 10    11.8        23.3        13.7        23.3        13.9
-UP, code 0 (%)               at most 10    5.9         7.2         6.1         13.8        12.5
-reset, code 0 (%)            at most 10    11.8        11.1        13.7        20.7        10.7
-UP, code 31 (%)              at most 10    8.1         8.8         8.5         9.4         11.7
-reset, code 31 (%)           at most 10    8.7         23.3        11.5        23.3        13.9
-dummy_error_mv (mV)          at most 5     9.7         8.3         10.2        5.8         20.2
+charge_error_pct (%)         at most 10    11.8        23.2        10.1        16.2        16.3
+UP, code 0 (%)               at most 10    6.4         7.9         6.3         4.3         14.1
+reset, code 0 (%)            at most 10    8.0         15.7        10.1        12.5        8.2
+UP, code 31 (%)              at most 10    8.0         8.9         8.3         6.2         12.2
+reset, code 31 (%)           at most 10    11.8        23.2        9.2         16.2        16.3
+dummy_error_mv (mV)          at most 5     9.0         7.5         12.4        6.6         19.2
 Icp, code 0 (uA)             9             9.29        9.26        9.36        9.16        9.45
 Icp, code 31 (uA)            32.25         32.6        32.5        32.9        31.5        33.2
 Irst/Icp, code 0             10            10.21       10.33       10.04       10.41       10.04
 Irst/Icp, code 31            10            10.05       9.98        10.02       10.11       9.93
-Cs excursion, code 31 (mV)   at most 250   154         137         176         132         179
-window top + excursion (V)                 1.304       1.287       1.326       1.282       1.329
-source_current_top_ua                      32.0        31.7        32.3        30.9        31.8
-source_current_top_pct (%)   at least 95   98.3        97.8        98.1        98.3        95.7
-guard, opening (ps)          at least 50   98          111         77          181         77
-guard, closing (ps)          at least 50   356         451         275         605         294
+Cs excursion, code 31 (mV)   at most 250   155         139         176         133         185
+window top + excursion (V)                 1.305       1.289       1.326       1.283       1.335
+source_current_top_ua                      32.0        31.7        32.3        30.9        31.6
+source_current_top_pct (%)   at least 95   98.3        97.8        98.1        98.3        95.1
+guard, opening (ps)          at least 50   88          97          69          172         66
+guard, closing (ps)          at least 50   362         456         282         621         298
 power, code 0 (mW)           0.5 at tt     0.35        0.33        0.37        0.32        0.34
-power, code 31 (mW)          0.5 at tt     0.92        0.86        0.98        0.83        0.89
+power, code 31 (mW)          0.5 at tt     0.92        0.86        0.98        0.84        0.89
 ===========================  ============  ==========  ==========  ==========  ==========  ==========
 
-The errors differ by level and corner. At tt and the fast corners the reset at 1.15 V reads high
-(+11 to +14 % at code 0) and UP at 1.15 V reads low (-6 to -12.5 %). At slow the reset reads low at
-every level, most at 0.45 V (-23 % at code 31). At slow_cold the reset and UP at 0.8 V read low (-21
-and -14 % at code 0, -23 % for the reset at code 31), while 0.45 and 1.15 V stay within 11 %. The
-slow_cold case at 0.8 V has not been traced. The dummy-node error is largest at fast_hot (20 mV).
-Power is counted from vdd and vreg at vdd, icp_ref included.
+The reset alone at 0.45 V and code 31 is the worst charge case at every corner (-11.8, -23.2, -9.2,
+-16.2 and -16.3 %), and the same case at code 0 reads -6.6 to -15.7 %. UP at 1.15 V reads low by 6 to
+9 %, and by 14 % at fast_hot and code 0. At the top of the window the reset reads high, most at fast
+and code 0 (+10.1 % at 1.15 V). The dummy-node error is largest at fast_hot (19.2 mV). Power is
+counted from vdd and vreg at vdd, icp_ref included.
 
 5 Design failures met
 ---------------------
@@ -144,7 +145,7 @@ On the way to this cell the following failed and were changed:
 - A pass gate that fed the true phase through a heavy driver input lagged the inverted phase by
   about 100 ps. The pass gate and the split inverter were resized so that both phases load alike.
 - The sample switch of 1 um devices did not settle Cs within the 17 ns sample window, so a pulse's
-  charge leaked into the next window. It is now 3 um NMOS and 6 um PMOS.
+  charge leaked into the next window. It became 3 um NMOS and 6 um PMOS.
 - The first switch gating closed the switch again when the raw inputs fell, before the guard chain
   had delivered the pulse to the steering. The late taps of the chain now hold it open.
 - The reset drivers' pull-downs of 0.42 um left the dummy-side NMOS half on through the whole reset
@@ -158,66 +159,65 @@ On the way to this cell the following failed and were changed:
   chain is now two inverters and the switch opens through the NOR3 one gate after the inputs.
 - The UP cascode at 0.5 um with a 0.65 V cascode bias let the source current fall 5 % at 1.3 V with
   vdd at 1.71 V. A 1 um cascode and a 0.72 V bias bring that to about 2 %.
+- The sample switch of 3 um NMOS and 6 um PMOS is about 13 kOhm in the middle of the window at
+  slow_cold, a 6.5 ns time constant with Cs, so part of each pulse's charge crossed into the next 20
+  ns window. At 0.8 V the UP read -13.8 % and the following reset -20.3 % at code 0 in the probe deck
+  of "kc_pump: repair attempts", and -4.1 and +7.4 % with 8 um and 12 um (attempt 1 there). The pump
+  bench at slow_cold now reads 16.2 % in all, at 0.45 V, against 23.3 % before.
+- The reset chain's split inverter at 1 um NMOS and 2 um PMOS lagged the pass gate by about 30 ps, so
+  at the reset's rising edge the dummy gate fell before the Cs gate rose. Both steering NMOS were off
+  for a moment and the sink node fell by 120 mV at 1.15 V, then took that charge back from Cs
+  (+11.8 % at tt, code 0). With the inverter doubled and the larger sample switch the same probe
+  deck reads +7.7 %.
+- The buffer's mirror loads at 2 um leave a static offset of up to 5 mV at the window top, where only
+  the NMOS pair conducts and its output load sits about 0.5 V below its diode. At 4 um (twice the
+  width as well) the offset at tt, code 31, 1.15 V fell from 3.2 to 2.6 mV, but the loads' larger gate
+  capacitance slowed the mirror pole, and the buffer's loop showed a narrow resonance near 16 MHz in
+  the impedance of vctrl at fast. The model's fit of the vctrl node (C1, switch, Cs, R and C2) then
+  missed by 8.5 % at that one frequency and the model and loop benches stopped. The loads were
+  returned to 2 um, and the fit at fast came back within 1.7 %. The figures of section 4 are from the
+  4 um loads and are replaced by the sign-off run's.
 
 6 Budgets not met
 -----------------
 
-6.1 Charge error at the window edges
-....................................
+6.1 Charge error
+................
 
-The charge error is within 10 % at 0.8 V, but not at every level and code at the window's edges. The
-attempts, each run with the pump bench (schematic), were:
+The charge error is 11.8, 23.2, 10.1, 16.2 and 16.3 % at tt, slow, fast, slow_cold and fast_hot
+against 10 % (section 4). The attempts and their figures are recorded in "kc_pump: repair attempts",
+section 3. At every corner the worst case is now the reset alone at 0.45 V and code 31, and at
+fast_hot also UP at 1.15 V.
 
-1. NOR and NAND latch drive behind a guard chain of minimum inverters: 88.3 % at code 0. The chain
-   shrank the 0.2 ns pulse and the latch never turned the dummy side off.
-2. Skewed inverter drive with 0.42 um pull-downs on the NMOS gates and the 3/6 um sample switch:
-   22.8 % at code 0, the reset alone at 0.45 V (5.5 % at 0.8 V, 1.5 % at 1.15 V).
-3. 2 um pull-downs, vbnc lowered to 0.71 V, a four-gate guard chain and a 1 um UP cascode: 10.9 % at
-   code 0 and 16.3 % at code 31 at tt, both the reset alone at 0.45 V, and 38.3 % at slow, where the
-   chain lost the reset pulse. UP at 1.15 V read 6.6 % and 8.6 % at tt.
-4. A two-gate guard pair with the switch opened by a NOR3 of the inputs (the cell as it stands):
-   11.8 % at tt, code 0, the reset at 1.15 V (+11.8 %). At tt the reset reads -2.6, +6.2 and +11.8 %
-   at 0.45, 0.8 and 1.15 V at code 0, and -8.7, +1.9 and +7.2 % at code 31. UP reads -1.3 to -5.9 %
-   at code 0 and -1.2 to -8.1 % at code 31. The other corners are in section 4.
-
-In the lower half of the window the NMOS that steers the reset onto Cs is in triode, so its tail node
-(the sink cascode's drain, about 45 fF with the overlap capacitance) follows Cs down by the reset step.
-The charge it takes leaves through the dummy side when the pulse ends. The UP tail does the same in the
-upper half of the window, where the PMOS is in triode and Cs rises. The error is about the tail
-capacitance over Cs, 8 to 11 %, and at code 31 the 130 mV reset step also takes Cs to 0.32 V, where
-the sink cascode leaves saturation. A narrower cascode lowers the tail capacitance but costs the
-headroom that the compliance needs. Steering pairs held in saturation would keep the tail still, but
-their drivers need an on-level rail near 0.9 V for the NMOS and 0.85 V for the PMOS, and the PMOS
-version leaves too little headroom for the source at 1.71 V. Neither has been built. In lock the reset
-arrives while Cs sits above vctrl by about nine tenths of the reset step, so the reset alone at
-0.45 V is the bench's worst case and not the lock condition.
-
-At the window top a second share appears. Both the reset and UP lose 1 to 2 fC per pulse to the
-sample switch there, where its 6 um PMOS carries most of the channel charge and the switch closes on
-the slow edge of a NOR3 but opens on a fast one, so the charge it releases on opening and takes back on
-closing does not cancel. Half-size dummy devices on the Cs side, driven by the inverse gates, and
-matched opening and closing edges would remove most of it. This has not been tried.
+In the lower half of the window the NMOS that steers the reset onto Cs is in triode, so the sink
+cascode's drain, about 55 fF with the steering pair, follows Cs down by the reset step. The charge it
+gives up comes from the tail and not from Cs, about C_tail/Cs or 10 %, and the UP source loses the
+same share in the upper half, where its PMOS steering pair is in triode. At slow, code 31 the 130 mV
+reset step also takes Cs to 0.32 V, where the sink leaves saturation and loses 8 to 24 % of its
+current. At the top of the window the pairs are saturated, and there any moment with both gates
+low collapses the sink node, which is then recharged from Cs. The drive skew that prevents this
+shortens the reset at the bottom, so the top and the bottom cannot both be brought inside 10 % by
+sizing. Holding the tail node still needs steering devices kept in saturation, which need a driver
+rail near 0.9 V, or a larger Cs, which moves the filter and the loop. In lock the reset arrives while
+Cs sits above vctrl by about nine tenths of the reset step, so the reset alone at 0.45 V is the
+bench's worst case and not the lock condition.
 
 6.2 Dummy-node error
 ....................
 
-The dummy node stays within 9.7 mV of vctrl through every phase at tt and within 20 mV at fast_hot,
-against 5 mV. The attempts at tt were:
-
-1. Two five-transistor stages driving the dummy node directly, with 1.8 pF: 74 mV at code 0.
-2. Nine Icp units and a fixed 24 uA into the node, a shunt driven by two transconductors with 1 um
-   mirror loads, 19 pF: 8.2 mV at code 0, of which 5.6 mV is a static offset.
-3. The same with 2 um mirror loads: 3.7 mV static, 9.4 mV worst at code 31 (1.15 V), and 9.7 mV
-   with the final steering drive (5.8 to 20.2 mV over the corners, section 4).
+The dummy node stays within 9.0, 7.5, 12.4, 6.6 and 19.2 mV of vctrl at tt, slow, fast, slow_cold and
+fast_hot, against 5 mV. The attempts are recorded in "kc_pump: repair attempts", section 4.
 
 The figure below shows the dummy node against vctrl through the bench's pulse train at tt, from a
-hand run of the pump bench with the three dummy nodes written out (schematic, the same figures as the
-signoff run). The idle offset is -1.6 to -3.7 mV at code 0 and -3 to +3 mV at code 31. It comes
-from the NMOS-input transconductor, whose PMOS mirror sits 0.4 V above the shunt gate, and from the
-nine Icp units not matching the sink exactly, which moves the shunt's idle current with the code. Each
-pulse then steps the node by 2 to 5 mV (the 2.5 ns UP pulse at code 31 removes 80 fC, a reset adds
-65 fC, on 19 pF), and the integrating loop takes about 20 ns to return, so the steps add up within the
-train. Meeting 5 mV needs a faster loop with a lower offset, about 40 pF, or both.
+hand run of the pump bench with the three dummy nodes written out (schematic, the cell of section 4).
+The idle offset is -0.4 to -4 mV at code 0 and -2.5 to +4 mV at code 31. It comes from the two
+transconductors, whose mirror outputs meet at the shunt gate, and from the nine Icp units not matching
+the sink exactly, which moves the shunt's idle current with the code. The shunt gate can sit near only
+one of the two mirror diodes (about 0.5 and 1.1 V), and at each end of the window only one pair
+conducts. Each pulse then steps the node by 2 to 4 mV (the 2.5 ns UP pulse
+at code 31 removes 80 fC, a reset adds 65 fC, on 19 pF), and the integrating loop takes about 20 ns to
+return. Meeting 5 mV needs cascoded mirror outputs or a folded stage whose output does not move with
+the window, and about twice the dummy capacitance.
 
 .. figure:: ../plots/kc_pump_dummy_tt.png
 
@@ -227,5 +227,10 @@ train. Meeting 5 mV needs a faster loop with a lower offset, about 40 pF, or bot
 .........
 
 The pump draws 0.35 mW at code 0 and 0.92 mW at code 31 at tt, against 0.5 mW. The 10x sink current is
-steered and never switched, so it flows from vdd at all times, and alone it is 10·Icp·vdd, 0.59 mW at
-code 31. The budget can hold only up to about code 12 with both currents steered.
+steered and never switched, so it flows from vdd at all times, and alone it is 10·Icp·vdd, 0.58 mW at
+code 31 and 0.36 mW at code 15, the trim code of tt at 800 MHz in the model's calibration. Read
+linearly between the two codes, the pump draws about 0.62 mW at code 15. The rest is the Icp replica
+and the sink copy (2·Icp), the dummy node's fixed 24 uA, the buffer's two 12 uA tails, the cascode
+biases, icp_ref and about 16 uA of steering drive from vreg. Two attempts at narrower replica legs
+failed ("kc_pump: repair attempts", section 5), so the budget holds only up to about code 8 with both
+currents steered.
