@@ -25,8 +25,11 @@ MODULUS_CODES = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 # Run length and steps
 RELEASE = 100e-9
 SETTLE_CYCLES = 40
-SETTLE_LIMITS = (30, 70)
-SETTLE_MARGIN = 0
+SETTLE_LIMITS = (60, 75)
+
+# The transistors' lock offset differs from the model's by the pump's charge error, so
+# their start error and acquisition run longer than the model's own settling
+SETTLE_MARGIN = 25
 SETTLED_WITHIN = 5e-12
 WINDOW_CYCLES = 10
 STEP_CYCLES = 20

@@ -15,13 +15,16 @@ the lock offset is estimated as ten reset widths less the reset delay. The secon
 preset, releases it and enables the pump, with the first reference edge placed 1 ns off that
 estimate.
 
-The release at vmid leaves the ring at its band's frequency at vmid, up to one band step above the
-target, and the zero at fc/5 then sets a settling tail of about 13 reference cycles' time constant. The
-model's own acquisition from vmid gives the number of cycles to settle within 5 ps, and the sign of the
-1 ns phase error that settles sooner. The run lasts that many cycles (30 to 70), ten more for the lock
-figures, and twenty after the reference steps by 0.5 ns. The transient uses trap integration at 50
-steps per 800 MHz ring cycle, KLU, and one thread. vctrl, the filter's inner node and the pump's Cs and
-dummy nodes start at vmid.
+The release at vmid leaves the ring at its band's frequency at vmid, within about half a band step of
+the target, because the band search keeps the band whose count at vmid lies nearest the target. The
+zero at fc/5 then sets a settling tail of about 13 reference cycles' time constant. The model's own
+acquisition from vmid gives the number of cycles to settle within 5 ps, and the sign of the 1 ns phase
+error that settles sooner. The transistors' lock offset differs from the model's by the pump's charge
+error, so their start error is larger than the model's and their acquisition longer. The run therefore
+lasts the model's cycles plus 25, within 60 to 75 cycles, then ten more for the lock figures, and twenty
+after the reference steps by 0.5 ns. The transient uses trap integration at 50 steps per 800 MHz ring
+cycle, KLU, and one thread. vctrl, the filter's inner node and the pump's Cs and dummy nodes start at
+vmid.
 
 The ring starts from a kick on its first stage, as in the ring runs. At slow_cold a noiseless run
 without it held the ring at its balanced DC point, an unstable state that device noise leaves at once,

@@ -1,0 +1,139 @@
+ripple: output jitter from supply ripple
+=========================================
+
+1 Design
+--------
+
+The ripple bench (``benches/ripple.py``, bench ripple) estimates the output jitter that 20 mV
+peak-to-peak on vdd gives at 5 MHz and at 100 MHz. Three paths carry the ripple to the output. The
+ring's frequency follows the regulator's output, its fixed-share reference on vdd and its own devices.
+The detector's lock offset follows the PFD's reset width and delays and the pump's currents. The
+output buffer's delay follows vdd directly. The first two paths are measured open-loop on transistors
+and go through the model's sampled closed-loop transfer H(f) at the same corner. The buffer is
+outside the loop and adds its delay modulation unchanged.
+
+The bench calibrates the loop for N = 16 by ``params.loop_params`` on block runs at the corner, as
+the model bench does. This gives the band, the trim code, the lock voltage, Icp, the lock offset and
+H(f). Two transistor runs then follow, side by side.
+
+======================  ==========================================================================
+Run                     Content
+======================  ==========================================================================
+Ring                    kc_bias, kc_regulator, kc_ring with kc_prescaler and kc_buffer (200 fF) as
+                        loads, vctrl held at the lock voltage, 200 ns after 20 ns of start, 50
+                        steps a ring cycle, trap
+Detector                kc_bias, kc_regulator, kc_pfd, kc_pump at the calibrated trim and
+                        kc_filter, reference through 200 Ω at a fixed 1.8 V swing, divider edges
+                        at the lock offset on the rail of the counter, vctrl held at the lock
+                        voltage, 20 reference cycles after 20 ns, 25 ps largest step, trap
+======================  ==========================================================================
+
+Each run holds two copies of its blocks, one on the rippled vdd and one on a clean vdd, and reads their
+difference. A single copy drifts for microseconds after the start (the pump's charge a cycle moved
+from 1.8 to 6 fC over 400 ns in a hand run at tt), and a polynomial beside the tone cannot take that
+out. The twins share the time grid, so its error cancels as well. Both tones are applied together, one
+sine source of 20 mV peak-to-peak each in series with vdd, and the fit separates them. This assumes
+that the blocks respond linearly to 10 mV.
+
+The ring's modulation is the rippled ring's edge times less the quiet ring's, fitted with a sine at
+each tone and a quadratic trend. The buffer's modulation is the same fit on the difference of the two
+buffers' delays, from the ring's differential crossing to clk_out crossing half of its own vdd, where
+the link's clock driver switches. The detector's modulation is the difference of the twins' charge
+into the holding source over each reference cycle, divided by Icp, which is the reference edge shift
+that gives the same charge. The bench fails when the quiet twin's charge a cycle moves by more than a
+quarter of one reset pulse's charge over the window, because a pump that changes state during the
+run gives no steady response to read.
+
+The detector samples once a reference cycle, so a tone near 100 MHz reaches the loop at its alias.
+Exactly at 100 MHz the alias sits at DC and each cycle sees one phase of the tone. The detector run
+therefore moves the upper tone to 102.5 MHz, so that its 20 cycles sample 20 phases, and fits the
+samples at the 2.5 MHz alias. The ring run uses 100 MHz itself.
+
+The equations are listed below with their sources.
+
+====  ==============================================================  ==========================================
+No.   Equation                                                        Source
+====  ==============================================================  ==========================================
+1     A sine of peak deviation Δf at f_m gives a phase of peak        Haykin, Communication Systems, section on
+      Δf/f_m, or Δf/(2π·f_m·f0) of edge timing                        narrow-band frequency modulation
+2     A tone at f seen by a detector sampling at f_ref appears at     Oppenheim and Schafer, Discrete-Time
+      the distance from f to the nearest multiple of f_ref            Signal Processing, section on the
+                                                                      frequency-domain representation of
+                                                                      sampling
+3     Below f_ref/2, ring modulation A reaches the output as          Gardner, Charge-Pump Phase-Lock Loops,
+      2·A·abs(1 − H(f)) peak-to-peak, and detector modulation as      its discrete-time analysis (the model's
+      2·A·abs(H(f))                                                   H, as in the model note)
+4     Above f_ref/2 the loop cannot follow the ring's tone, which     equations 2 and 3
+      passes unchanged, and its samples return through H at an alias
+      that an unlocked ripple can place anywhere, so the ring adds
+      2·A·(1 + max abs(H)) and the detector 2·A·max abs(H)
+5     Total = ring + detector + buffer, each at its worst phase       sum of peak-to-peak shares
+====  ==============================================================  ==========================================
+
+The bench prints ``jitter_pp_5mhz_ps`` and ``jitter_pp_100mhz_ps`` with the shares ``ring_pp_*``,
+``detector_pp_*`` and ``buffer_pp_*``, the open-loop figures ``ring_open_pp_*`` and ``offset_pp_*``,
+and the peaking of H in dB.
+
+2 Measured figures
+------------------
+
+The table gives the ripple bench's figures for N = 16 at the corners that were run. They come from runs
+of the bench script on the schematic cells of commit 9eafbfc (2026-12-21), with kc_pump not yet drawn,
+and from the model for H. Each share is peak-to-peak at the output, and the open-loop offset modulation
+is given in brackets.
+
+==============================  =============  =============  =============  =============
+Figure                          tt             slow           fast           slow_cold
+==============================  =============  =============  =============  =============
+jitter_pp_5mhz_ps               8.0            9.9            7.5            10.9
+ring_pp_5mhz_ps                 1.9            2.5            2.1            3.1
+detector_pp_5mhz_ps             5.6 (10.5)     7.1 (15.7)     5.0 (8.7)      6.4 (15.7)
+buffer_pp_5mhz_ps               0.39           0.27           0.38           1.42
+jitter_pp_100mhz_ps             24.0           48.6           9.2            90.2
+ring_pp_100mhz_ps               0.11           0.11           0.13           0.15
+detector_pp_100mhz_ps           23.7 (20.4)    48.2 (42.3)    8.9 (7.5)      89.1 (75.9)
+buffer_pp_100mhz_ps             0.24           0.27           0.19           0.92
+ring_deviation_5mhz_khz         19.9           25.8           22.4           31.0
+h_peak_db                       1.28           1.15           1.49           1.39
+band                            4              1              10             1
+trim                            16             19             15             11
+charge_mean_fc                  3.3            7.8            -1.4           46.5
+minutes                         8.8            6.7            8.5            6.6
+==============================  =============  =============  =============  =============
+
+The 5 MHz row is met at every corner that was run. The 100 MHz row is missed at slow, where nearly all
+of it is the detector's path (section 4). The slow_cold column is not a lock figure: there the pump at
+the model's offset delivered 46.5 fC a cycle, nearly a whole reset pulse, so the detector run was far
+from lock. The bench now fails when the quiet pump's charge a cycle exceeds a quarter of a reset
+pulse's, and slow_cold has not been run since. The ring's deviation is 20 to 26 kHz at 5 MHz. Through
+the ring's rail sensitivity of about 35 MHz/V that equals about 0.6 mV peak on its rail, 25 dB under the
+10 mV peak on vdd, although part of it enters through the ring's reference current on vdd. The buffer
+adds under 0.5 ps.
+
+3 Left out
+----------
+
+Three smaller paths are not in the sum. The divider's delay on vreg has no ripple run. Ripple that
+reaches vctrl through capacitance is counted in the detector's charge at 5 MHz, but at 100 MHz only its
+sampled part is counted, not the continuous ripple that it leaves on C1 (an estimate of 3 fF of junction
+to vdd on 0.76 pF gives under 0.1 ps). The detector run holds vctrl at the lock voltage and runs at the
+model's lock offset, while the pump in that run delivers a few femtocoulombs a cycle, so the offset is
+not exactly the pump's own lock (``charge_mean_fc``, −1.4 to 7.8 fC, is about 0.1 to 0.4 ns of UP). N =
+12 and 14 are not run by the bench. At fast_hot the detector run stopped at 366 ns with a time step too
+small at the quiet twin's holding source, so fast_hot has no figure yet.
+
+4 Design failures met
+---------------------
+
+The detector's offset follows a supply tone near 100 MHz far more than one at 5 MHz (20 ps against 10 ps
+peak-to-peak at tt, 42 against 16 ps at slow, 7.5 against 8.7 ps at fast, open loop). Its alias then
+returns through the loop's peaking, which gives 24 ps at tt and 49 ps at slow against the 30 ps of the
+specification. The pump's charge a cycle is the difference of two large charges, Icp·t_up and
+Irst·t_rst, about 47 fC each, which the UP pulse and the reset pulse deliver 2 ns apart. A 100 MHz tone
+turns by 70° in that time, so any share of either current or width that follows vdd within a pulse no
+longer cancels, and 0.5 % of 47 fC over Icp is already 11 ps. At 5 MHz both pulses see the same supply
+and the shares cancel. Which device carries the share has not been traced yet. The next runs put the
+ripple on the pump's vdd alone and on the rest alone, in the same twin bench. The fix then lies in the
+pump or the bias, where the current that follows vdd within a pulse must be filtered or referred to the
+same rail as the other pulse, and it belongs to the owner of that block. The loop's peaking (1.1 to 1.3
+dB) and N are not at fault.

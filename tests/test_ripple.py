@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------------------
+# test_ripple.py  Known-answer tests of the supply ripple measurements
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from kohlinkclock import supply
+
+REF = 50e6
+
+
+def flat(value):
+    return lambda freqs: np.full(np.atleast_1d(freqs).shape, value, dtype=complex)
+
+
+# ------------------------------------------------------------------------------
+# Tone fits
+# ------------------------------------------------------------------------------
+
+def test_tone_fit_finds_two_tones_beside_a_drift():
+    times = np.arange(0, 280e-9, 1.25e-9)
+    values = 3e-12 * np.sin(2 * math.pi * 5e6 * times + 0.4) + 0.5e-12 * np.cos(2 * math.pi * 100e6 * times) \
+        + 2e-12 * (times / 280e-9) ** 2 - 1e-12 * times / 280e-9
+    amplitudes = supply.tone_fit(times, values, [5e6, 100e6])
+    assert amplitudes == pytest.approx([3e-12, 0.5e-12], rel=1e-6)
+
+
+def test_tone_fit_tells_the_tones_apart_in_both_orders():
+    times = np.arange(0, 400e-9, 20e-9)
+    values = 1.0 * np.sin(2 * math.pi * 5e6 * times) + 0.25 * np.sin(2 * math.pi * 2.5e6 * times)
+    assert supply.tone_fit(times, values, [5e6, 2.5e6]) == pytest.approx([1.0, 0.25], rel=1e-6)
+    assert supply.tone_fit(times, values, [2.5e6, 5e6]) == pytest.approx([0.25, 1.0], rel=1e-6)
+
+
+def test_tone_fit_rejects_garbled_input():
+    times = np.arange(0, 400e-9, 20e-9)
+    with pytest.raises(supply.RippleError):
+        supply.tone_fit(times, np.zeros(times.size - 1), [5e6])
+    with pytest.raises(supply.RippleError):
+        supply.tone_fit(times, np.full(times.size, np.nan), [5e6])
+    with pytest.raises(supply.RippleError):
+        supply.tone_fit(times, np.zeros(times.size), [1e6])
+    with pytest.raises(supply.RippleError):
+        supply.tone_fit(times, np.zeros(times.size), [5e6, 5e6])
+    with pytest.raises(supply.RippleError):
+        supply.tone_fit(times, np.zeros(times.size), [-5e6])
+
+
+def test_edge_deviation_removes_the_period_and_keeps_the_modulation():
+    index = np.arange(400)
+    edges = 1.25e-9 * index + 2e-12 * np.sin(2 * math.pi * index / 160)
+    deviation = supply.edge_deviation(edges)
+    assert supply.tone_fit(edges, deviation, [800e6 / 160]) == pytest.approx([2e-12], rel=1e-3)
+    with pytest.raises(supply.RippleError):
+        supply.edge_deviation([1.0, 0.5, 2.0])
+
+
+def test_cycle_charges_integrate_between_edges():
+    time = np.linspace(0, 60e-9, 6001)
+    current = np.where(time < 20e-9, 1e-6, np.where(time < 40e-9, -2e-6, 0.0))
+    charges = supply.cycle_charges(time, current, [0.0, 20e-9, 40e-9, 60e-9])
+    assert charges == pytest.approx([20e-15, -40e-15, 0.0], abs=0.1e-15)
+    with pytest.raises(supply.RippleError):
+        supply.cycle_charges(time, current, [0.0, 80e-9])
+    with pytest.raises(supply.RippleError):
+        supply.cycle_charges(time, current[:-1], [0.0, 20e-9])
+
+
+# ------------------------------------------------------------------------------
+# Aliasing and closed-loop shares
+# ------------------------------------------------------------------------------
+
+def test_aliased_folds_into_half_the_reference():
+    assert supply.aliased(5e6) == pytest.approx(5e6)
+    assert supply.aliased(102.5e6) == pytest.approx(2.5e6)
+    assert supply.aliased(97.5e6) == pytest.approx(2.5e6)
+    assert supply.aliased(40e6) == pytest.approx(10e6)
+
+
+def test_ring_share_below_nyquist_goes_through_one_minus_h():
+    assert supply.ring_share_pp(3e-12, 5e6, flat(0.25)) == pytest.approx(2 * 3e-12 * 0.75)
+    assert supply.ring_share_pp(3e-12, 5e6, flat(-0.5)) == pytest.approx(2 * 3e-12 * 1.5)
+
+
+def test_ring_share_above_nyquist_adds_the_alias_through_the_peak():
+    def peaked(freqs):
+        freqs = np.atleast_1d(freqs)
+        return np.where(np.abs(freqs - 2e6) < 0.5e6, 1.3, 0.5).astype(complex)
+    assert supply.ring_share_pp(1e-12, 100e6, peaked) == pytest.approx(2e-12 * 2.3)
+
+
+def test_detector_share_goes_through_h_and_its_peak_above_nyquist():
+    def falling(freqs):
+        return 1 / (1 + 1j * np.atleast_1d(freqs) / 4e6)
+    at_5 = abs(falling(5e6)[0])
+    assert supply.detector_share_pp(1e-12, 5e6, falling) == pytest.approx(2e-12 * at_5)
+    assert supply.detector_share_pp(1e-12, 102.5e6, falling) == pytest.approx(2e-12, rel=1e-3)
+    with pytest.raises(supply.RippleError):
+        supply.detector_share_pp(-1e-12, 5e6, falling)
+
+
+def test_deviation_of_a_frequency_modulated_carrier():
+    # 100 kHz at 5 MHz on 800 MHz moves the edges by 0.02 rad, or 3.98 ps
+    assert supply.deviation_hz(3.979e-12, 5e6, 800e6) == pytest.approx(100e3, rel=1e-3)
+    assert supply.deviation_hz(3.979e-12, 100e6, 800e6) == pytest.approx(2e6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Runs read back
+# ------------------------------------------------------------------------------
+
+def ring_wave(time, f0, modulation, delay, vdd):
+    phase = 2 * math.pi * f0 * (time - modulation)
+    outp = np.sin(phase)
+    clk = vdd * 0.5 * (1 + np.tanh(3 * np.sin(phase - 2 * math.pi * f0 * delay)))
+    return outp / 2, -outp / 2, clk
+
+
+def test_ring_figures_read_ring_and_buffer_modulation():
+    time = np.arange(0, 230e-9, 10e-12)
+    f0, tone = 800e6, 5e6
+    vdd = 1.8 + 0.01 * np.sin(2 * math.pi * tone * time)
+    drift = 3e-12 * (time / 230e-9) ** 2
+    wave = {"time": time, "vdd": vdd}
+    rippled = ring_wave(time, f0, drift + 2e-12 * np.sin(2 * math.pi * tone * time),
+                        100e-12 + 1e-12 * np.cos(2 * math.pi * tone * time), vdd)
+    quiet = ring_wave(time, f0, drift, 100e-12 + 0 * time, np.full(time.size, 1.8))
+    for twin, signals in (("rippled", rippled), ("quiet", quiet)):
+        for name, signal in zip(("outp", "outn", "clk"), signals):
+            wave[f"{name}_{twin}"] = signal
+    figures = supply.ring_figures(wave, 20e-9, [tone], 1.8)
+    assert figures["ring_s"][0] == pytest.approx(2e-12, rel=0.02)
+    assert figures["buffer_s"][0] == pytest.approx(1e-12, rel=0.05)
+    assert figures["carrier_hz"] == pytest.approx(f0, rel=1e-3)
+
+    swapped = dict(wave, **{f"{name}_rippled": wave[f"{name}_quiet"] for name in ("outp", "outn", "clk")})
+    swapped.update({f"{name}_quiet": wave[f"{name}_rippled"] for name in ("outp", "outn", "clk")})
+    swapped["vdd"] = np.full(time.size, 1.8)
+    assert supply.ring_figures(swapped, 20e-9, [tone], 1.8)["ring_s"][0] == pytest.approx(2e-12, rel=0.02)
+
+
+def test_ring_figures_need_a_running_buffer():
+    time = np.arange(0, 230e-9, 10e-12)
+    outp, outn, _ = ring_wave(time, 800e6, 0 * time, 100e-12, np.full(time.size, 1.8))
+    wave = {"time": time, "vdd": np.full(time.size, 1.8)}
+    for twin in supply.TWINS:
+        wave.update({f"outp_{twin}": outp, f"outn_{twin}": outn, f"clk_{twin}": np.zeros(time.size)})
+    with pytest.raises(supply.RippleError):
+        supply.ring_figures(wave, 20e-9, [5e6], 1.8)
+
+
+def test_detector_figures_turn_charge_into_offset():
+    period = 1 / REF
+    time = np.arange(0, 460e-9, 50e-12)
+    ref = np.where((time % period) < period / 2, 1.8, 0.0)
+    icp = 20e-6
+    settling = 5e-15 / period * np.exp(-time / 300e-9)
+    offset = 1e-12 * np.sin(2 * math.pi * 5e6 * time) + 0.5e-12 * np.cos(2 * math.pi * 2.5e6 * time)
+    wave = {"time": time, "ref": ref, "rippled": settling + icp * offset / period, "quiet": settling}
+    figures = supply.detector_figures(wave, 1.8, icp, 40e-15, [5e6, 102.5e6], 20)
+    assert figures["detector_s"] == pytest.approx([1e-12, 0.5e-12], rel=0.05)
+    with pytest.raises(supply.RippleError):
+        supply.detector_figures(wave, 1.8, icp, 40e-15, [5e6], 40)
+    with pytest.raises(supply.RippleError):
+        supply.detector_figures(wave, 1.8, 0.0, 40e-15, [5e6], 20)
+
+
+def test_detector_figures_refuse_a_pump_that_jumps():
+    period = 1 / REF
+    time = np.arange(0, 460e-9, 50e-12)
+    ref = np.where((time % period) < period / 2, 1.8, 0.0)
+    jump = np.where(time > 300e-9, 40e-15 / period, 5e-15 / period)
+    wave = {"time": time, "ref": ref, "rippled": jump, "quiet": jump}
+    with pytest.raises(supply.RippleError):
+        supply.detector_figures(wave, 1.8, 20e-6, 45e-15, [5e6], 20)
+
+
+def test_detector_figures_refuse_a_pump_far_from_lock():
+    period = 1 / REF
+    time = np.arange(0, 460e-9, 50e-12)
+    ref = np.where((time % period) < period / 2, 1.8, 0.0)
+    steady = np.full(time.size, 40e-15 / period)
+    wave = {"time": time, "ref": ref, "rippled": steady, "quiet": steady}
+    with pytest.raises(supply.RippleError):
+        supply.detector_figures(wave, 1.8, 20e-6, 45e-15, [5e6], 20)
+    near = dict(wave, rippled=steady / 10, quiet=steady / 10)
+    assert supply.detector_figures(near, 1.8, 20e-6, 45e-15, [5e6], 20)["detector_s"][0] < 1e-15
