@@ -38,6 +38,10 @@ PHASE_ERROR = 1e-9
 REFERENCE_STEP = 0.5e-9
 EDGE = 80e-12
 
+# The divider's output is high for half of a reference cycle; anything far shorter is a
+# single simulator row across the level at a breakpoint
+DIVIDER_HIGH_MIN = 2e-9
+
 WAVES = ["ref", "div", "up", "rst", "vctrl", "isupply", "vreg", "clk_out"]
 
 
@@ -142,7 +146,7 @@ def figures(wave, corner_vdd, n, window_start, step_time, window_low, window_hig
     time = wave["time"]
     vreg = float(np.median(wave["vreg"][time > RELEASE]))
     ref_edges = measure.crossings(time, wave["ref"], corner_vdd / 2, "rise")
-    div_edges = measure.crossings(time, wave["div"], vreg / 2, "rise")
+    div_edges = measure.wide_pulse_starts(time, wave["div"], vreg / 2, DIVIDER_HIGH_MIN)
     out_edges = measure.crossings(time, wave["clk_out"], corner_vdd / 2, "rise")
     edge_times, offsets = measure.edge_offsets(ref_edges[ref_edges > RELEASE], div_edges[div_edges > RELEASE])
 
@@ -281,7 +285,7 @@ def preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ring_h
     wave = spice.read_wrdata(Path(rundir) / "loop.txt", WAVES)
     time = wave["time"]
     vreg = float(np.median(wave["vreg"]))
-    div_edges = measure.crossings(time, wave["div"], vreg / 2, "rise")
+    div_edges = measure.wide_pulse_starts(time, wave["div"], vreg / 2, DIVIDER_HIGH_MIN)
     ref_edges = measure.crossings(time, wave["ref"], corner_vdd / 2, "rise")
     up_falls = measure.crossings(time, wave["up"], vreg / 2, "fall")
     _, rst_widths = measure.pulses(time, wave["rst"], vreg / 2)

@@ -157,25 +157,30 @@ items stand in signoff/pending with their figures.
      - serious
      - Low-threshold steering pairs driven by skewed inverters, make-before-break at every edge,
        wide-swing cascodes.
-     - ``benches/pump.sp`` (charge_error_pct, codes 0 and 31, five corners): 11.8 % (tt), 23.3 %
-       (slow), 13.7 % (fast), 23.3 % (slow_cold), 13.9 % (fast_hot) against 10 %. Open, listed as
-       rv-01. Four attempts are in the pump note, section 6.1.
+     - ``benches/pump.sp`` (charge_error_pct, codes 0 and 31, five corners): 11.8 % (tt), 23.2 %
+       (slow), 10.1 % (fast), 16.2 % (slow_cold), 16.3 % (fast_hot) against 10 %. Open, listed as
+       rv-01. The attempts and the analysis are recorded in doc/notes/attempts/pump.rst.
    * - RV-02
      - The dummy-node buffer leaves its range over the window and cannot both source and sink.
      - serious
      - A shunt across the dummy node driven by NMOS- and PMOS-input transconductors, with a fixed
        standing current and 19 pF of MIM.
      - ``benches/pump.sp`` (dummy_error_mv): 74 mV before, now 9.7 mV (tt) and 5.8 to 20.2 mV over
-       the corners against 5 mV. Open, listed as rv-02. Attempts in the pump note, section 6.2.
+       the corners against 5 mV. Open, listed as rv-02. Three attempts are recorded in
+       doc/notes/attempts/pump.rst; the one that lowered the offset was taken out again, because it
+       left a resonance of the buffer's loop in the impedance of vctrl.
    * - RV-03
      - t_rst of 436 ps moving -0.32 ps/mV with vreg, and window top plus Cs excursion above the
        source's compliance.
      - serious
      - Reset from a ramp discharged by a multiple of ib_pfd onto a MIM unit, with a trip inverter
        whose weak pull-up sets the vreg slope. Wide-swing UP cascode.
-     - ``benches/pfd.sp``: t_rst 199, 247, 173, 319, 132 ps at tt, slow, fast, slow_cold, fast_hot;
-       vreg slope -0.017, -0.159, +0.032, -0.051, -0.090 ps/mV; vdd slope -0.009 to -0.021 ps/mV.
-       Met at tt and fast, open at the others (rv-03). ``benches/pump.sp``: the source keeps 95.7 to
+     - ``benches/pfd.sp``: the last ramp of the first repair gave t_rst 199, 247, 173, 319, 132 ps at
+       tt, slow, fast, slow_cold, fast_hot, but its reset pulse was a runt that the pump's reset path
+       lost, and the closed loop ran away (kc_pfd note, section 6). Two inverters now restore the pulse
+       to the rail. A hand run of the buffered detector gave 224, 336 and 159 ps at tt, slow_cold and
+       fast_hot. The bench now also prints the net charge a cycle with the divider leading, which must
+       come out negative. Open at slow_cold (rv-03). ``benches/pump.sp``: the source keeps 95.7 to
        98.3 % of its current at 1.28 to 1.33 V with code 31, and the Cs excursion is 132 to 179 mV.
        Compliance met.
    * - RV-04
@@ -184,10 +189,10 @@ items stand in signoff/pending with their figures.
      - serious
      - The loop bench counts clk_out cycles in each reference cycle of the window and prints f_out
        and vctrl with the window.
-     - ``benches/loop.py`` (row lock_count, loop.count_error) at every corner. Built. In the sign-off
-       run the count error is 1 to 2, because the loop with the final detector and bias runs away at
-       four corners and is still in its acquisition tail at fast (loop-runaway, loop-acquisition). The
-       half-step record in a settled window is owed (lock-grid-record).
+     - ``benches/loop.py`` (row lock_count, loop.count_error) at every corner. Built. With the
+       detector's reset restored to the rail and the band nearest the target, development runs locked
+       with a count error of 0 at tt, slow and slow_cold (kc_loop note, section 2). The half-step record
+       in a settled window is owed (lock-grid-record).
    * - RV-05
      - Ring rail sensitivity 194 to 482 MHz/V, from a fixed share referenced to vreg and a current
        source with no headroom.

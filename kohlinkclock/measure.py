@@ -139,6 +139,20 @@ def pulses(time, value, level):
     return np.array(starts), np.array(widths)
 
 
+def wide_pulse_starts(time, value, level, min_width):
+    """Start times of the high pulses at least min_width wide.
+
+    A single output row of the simulator that jumps across the level at a time-step
+    breakpoint reads as a pulse of zero width, which a clock edge count must not take.
+    """
+    if not min_width > 0:
+        raise MeasurementError(f"minimum pulse width must be positive, not {min_width}")
+    starts, widths = pulses(time, value, level)
+    if starts.size == 0:
+        return starts
+    return starts[widths >= min_width]
+
+
 def reset_delays(ref_edges, div_edges, up_falls):
     """Time from the later of the two input edges to each end of UP."""
     ref_edges = np.asarray(ref_edges, dtype=float)

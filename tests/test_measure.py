@@ -189,3 +189,21 @@ def test_step_error_rejects_mismatched_or_garbled_input():
         measure.step_error([1.0, np.nan], [1.0, 1.0], 1.0)
     with pytest.raises(measure.MeasurementError):
         measure.step_error([1.0], [1.0], 0.0)
+
+
+def test_wide_pulses_drop_breakpoint_glitches():
+    time, value = clock([5e-9, 25e-9, 45e-9], 10e-9, 60e-9)
+    # one row across the level, and a 0.5 ns runt
+    value[np.searchsorted(time, 17e-9)] = 1.5
+    value[(time > 36e-9) & (time < 36.5e-9)] = 1.5
+    starts = measure.wide_pulse_starts(time, value, 0.75, 2e-9)
+    assert starts == pytest.approx([5.025e-9, 25.025e-9, 45.025e-9], abs=2e-12)
+    assert measure.crossings(time, value, 0.75, "rise").size == 5
+    # a limit above the real pulses' width drops them too
+    assert measure.wide_pulse_starts(time, value, 0.75, 20e-9).size == 0
+
+
+def test_wide_pulses_refuse_a_bad_limit():
+    time, value = clock([5e-9], 10e-9, 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.wide_pulse_starts(time, value, 0.75, 0.0)
