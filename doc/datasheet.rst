@@ -329,9 +329,9 @@ caption says whether it comes from the model, the schematic or the extracted lay
 9.2 Lock and phase step
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The two plots below come from a loop bench run at tt with the detector and bias that preceded the
-present ones. With the present detector the loop runs away at tt, as row lock_typical shows, and the
-plots will be made again by ``make lock`` once the loop locks.
+The two plots below come from an earlier loop bench run at tt, with the detector before its reset
+buffer. The present loop locks at every corner (row lock_every_corner), and the plots have not yet been
+made again from it with ``make lock``.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 80%

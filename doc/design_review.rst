@@ -189,10 +189,11 @@ items stand in signoff/pending with their figures.
      - serious
      - The loop bench counts clk_out cycles in each reference cycle of the window and prints f_out
        and vctrl with the window.
-     - ``benches/loop.py`` (row lock_count, loop.count_error) at every corner. Built. With the
-       detector's reset restored to the rail and the band nearest the target, development runs locked
-       with a count error of 0 at tt, slow and slow_cold (kc_loop note, section 2). The half-step record
-       in a settled window is owed (lock-grid-record).
+     - ``benches/loop.py`` (row lock_count, loop.count_error) at every corner. Met: the count error is
+       0 at all five corners in the sign-off run of commit 37bb464, with wanders of 0.4 to 7.0 ps and
+       68.4 ps at fast. The fast corner's wobble follows the reset width, which alternates by 10 ps with
+       the 50-step grid (kc_loop note, section 2.3). The half-step record in a settled window is owed
+       (lock-grid-record).
    * - RV-05
      - Ring rail sensitivity 194 to 482 MHz/V, from a fixed share referenced to vreg and a current
        source with no headroom.
@@ -235,5 +236,6 @@ items stand in signoff/pending with their figures.
      - serious
      - One pass on KLU, the band and trim from the model's block runs, a run length set by the
        model's settling from preset, and 120 minutes allowed so that a third is 40.
-     - ``benches/loop.py``: about 30 minutes a corner with the five corners side by side, and the
-       whole CI run 45.5 minutes. The plan's 20 minutes a corner is missed (loop-bench-time).
+     - ``benches/loop.py`` in the sign-off run of commit 37bb464: 29 minutes at tt and about 24 minutes
+       at each other corner, side by side with every other bench, within a third of the 120 minutes
+       allowed. The plan's 20 minutes a corner is missed (loop-bench-time).

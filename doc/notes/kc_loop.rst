@@ -48,83 +48,66 @@ step_error_pct              largest difference between the transistor loop's and
 ---------
 
 The table gives the loop bench's figures in the whole sign-off run of ``.ci/run`` on a fresh clone
-(schematic, final cells, about 30 minutes a corner with the five corners side by side).
+(schematic, commit 37bb464 of 2026-12-21). The tt run took 29 minutes and the other four about 24 minutes
+each, side by side with the other benches on 8 cores.
 
-==========  ===========  ======  ======  ======  ========  ========  ===========
-Corner      wander       count   ratio   power   f_out     vctrl     step error
-==========  ===========  ======  ======  ======  ========  ========  ===========
-tt          18798 ps     1       3.53    4.00    850.0     0.840     2392 %
-slow        18177 ps     2       3.48    3.41    878.9     0.810     1995 %
-fast        99.8 ps      1       10.83   4.50    800.4     0.747     12.2 %
-slow_cold   10761 ps     1       3.87    3.03    850.6     0.871     2473 %
-fast_hot    19301 ps     1       4.62    4.39    830.1     0.794     2284 %
+The loop locks at every corner with the right count. lock_every_corner and model_agreement miss at
+fast only (section 2.3).
+
+==========  ===========  ======  ======  ======  ========  ========  ===========  =========
+Corner      wander       count   ratio   power   f_out     vctrl     step error   band, trim
+==========  ===========  ======  ======  ======  ========  ========  ===========  =========
+tt          7.0 ps       0       10.27   3.77    799.99    0.745     12.5 %       4, 16
+slow        7.0 ps       0       10.08   3.28    800.03    0.780     18.0 %       1, 19
+fast        68.4 ps      0       10.92   4.62    800.37    0.807     32.4 %       10, 15
+slow_cold   0.4 ps       0       10.07   2.86    800.00    0.793     8.7 %        1, 11
+fast_hot    1.9 ps       0       9.50    4.23    800.00    0.720     15.0 %       7, 22
 Limit       at most 20   0       8 to 12 14 (tt)                     at most 20 %
-==========  ===========  ======  ======  ======  ========  ========  ===========
-
-At every corner but fast the loop runs away after release. vctrl rises while the divider leads, so
-the net charge a cycle has the wrong sign, and the loop slips cycles with UP pulses only 3.5 to 4.6
-reset widths long. At fast it locks, but is still in its acquisition tail in the window (section 2.2).
-
-Development runs at tt, 25 reference cycles after release at band 4 and trim 16 (hand scripts, not
-committed), traced the runaway. It stayed with the ring before and after its noise filter, and with and
-without the ring's start kick. kc_bias and kc_pump are the same as in the locked run below, apart from
-comments. kc_pfd differs in two devices, the reset ramp's source (28 times ib_pfd, from 24) and the trip
-inverter's pull-up (0.85 um, from 1 um). With the earlier two values and every other cell as now, the
-loop acquired: vctrl fell from 0.80 to 0.74 V and the offset came back to +0.65 ns by cycle 25, where the
-final detector had slipped a cycle. The shorter reset of the final detector is therefore lost somewhere
-in the closed loop, although the detector bench with the pump's input as its load measures it. This is
-listed in signoff/pending as loop-runaway, and the design was left as signed off in this run.
-
-==========================  =============  ===========================================
-Figure                      Value          Limit or note
-==========================  =============  ===========================================
-phase_wander_ps             2.43           at most 20 (lock_typical)
-count_error                 0              at most 0 (lock_count)
-up_reset_ratio              9.94           8 to 12 (lock_pulse_ratio)
-power_mw                    3.79           at most 14 (power)
-f_out_mhz                   800.01
-step_error_pct              13.9           at most 20 (model_agreement)
-lock offset                 1.46 ns        the model's estimate 1.54 ns
-settle time                 1.23 us        after release, to within 20 ps of the final offset
-band, trim                  4, 16          from the model's calibration at tt
-vctrl in lock               0.753 V        vmid 0.777 V, window 0.527 to 1.027 V
-==========================  =============  ===========================================
-
-That run was ``build/venv/bin/python benches/loop.py --corner tt`` on the schematic, 22.6 minutes
-beside other runs, and ``doc/plots/lock_transient_tt.png`` and ``doc/plots/step_response_tt.png`` are
-from it.
+==========  ===========  ======  ======  ======  ========  ========  ===========  =========
 
 The runs are noiseless, so the wander says only that the loop holds its phase. It is not random jitter.
 
-2.1 Time grid
-~~~~~~~~~~~~~
+2.1 Runaway with a runt reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first loop's fast corner wobbled by about ±12 ps after it had settled, from the 50-step grid's edge
-error on the fast corner's sharper edges and a pump whose steering left both sides off at every edge.
-The repaired loop at fast was started twice, at 50 and at 100 steps per ring cycle (``--steps 100``),
-to show how much of the wander the grid still gives. The 50-step run had not settled by its lock window
-(section 2.2), so the comparison could not answer, and the 100-step run was stopped at 1.34 us of its
-2.0 us. The half-step comparison in a settled window is still owed and is listed in signoff/pending
-(lock-grid-record).
+In the sign-off run before this one the loop ran away after release at tt, slow, slow_cold and
+fast_hot, with vctrl rising while the divider led. The detector's reset pulse did not reach vreg (peak
+1.03 V at slow_cold and about 1.05 V at fast_hot against 1.42 V), and the pump's reset path lost it, so a
+leading divider gave a net UP charge. The cause, the hand runs and the fix (two inverters that restore
+the pulse to the rail) are in the kc_pfd note, section 6. Development runs of this bench with the fix
+(``signoff sim signoff/kohlinkclock.toml loop``, schematic, 2026-12-21, settling as the model's cycles,
+at most 70) locked at tt, slow and slow_cold with wanders of 1.4, 12.8 and 9.7 ps, a count error of 0,
+pulse ratios of 10.4, 10.1 and 10.1 and model agreement of 11.4, 16.0 and 8.6 %.
 
-2.2 Acquisition at fast
-~~~~~~~~~~~~~~~~~~~~~~~
+2.2 Acquisition
+~~~~~~~~~~~~~~~
 
-The run ``build/venv/bin/python benches/loop.py --corner fast`` (schematic, about 27 minutes beside other
-runs) calibrated band 9 and trim 14. At release the ring ran about 4 % above 800 MHz at vmid, because
-the band search keeps the slowest band whose count at vmid reaches the target. The divider then led,
-the detector saturated near -9·Icp·t_rst a cycle, and vctrl slewed down by about 1.8 mV a cycle into
-17 pF of C2. The offset reached -8 ns at 0.6 us and came back to lock near 1.3 us, and the tail was
-still moving in the lock window 65 cycles after release. The figures were a wander of 577 ps, a count
-error of 0, f_out 802.5 MHz and a pulse ratio of 14.1 over that window, so the fast corner misses
-lock_every_corner and model_agreement in this bench. The model's own acquisition from vmid, which set
-the run's 65 cycles, settles sooner than the transistors because its lock offset (1.23 ns) is below the
-transistors' (1.92 ns).
+The band search keeps the band whose count at vmid lies nearer the target (kc_control note), so the
+ring starts within about half a band step of it. The unipolar pump still slews vctrl down slowly: with
+the divider leading, the net charge a cycle is at most one reset pulse of Irst less the shortest UP
+pulse, while the other way it can reach a whole period of Icp. At fast a development run that settled
+for the model's 33 cycles slipped one cycle after release, and its window fell in the settling tail
+(wander 1314 ps). The transistors' lock offset exceeds the model's by the pump's charge error (1.72 to
+1.86 ns against 1.56 ns at fast), so their start error is larger. The bench now runs the model's cycles
+plus 25, within 60 to 75.
 
-A run long enough to settle at fast takes more than 30 minutes beside the other benches. The fixes are
-a band rule that keeps the band nearest the target, which halves the worst frequency error at release,
-or the two runs that the specification allows for a settling run over 30 minutes. Both are listed in
-signoff/pending (loop-acquisition).
+2.3 Time grid at fast
+~~~~~~~~~~~~~~~~~~~~~
+
+With 60 cycles of settling the fast corner locked with a count error of 0 and a pulse ratio of 10.9, but
+the offset kept a wobble of about 40 ps after it had settled (68 ps in the sign-off run), and the reset width in the run alternated
+between 193 and 203 ps from cycle to cycle. A 200 ps pulse spans eight steps of the 50-step grid at
+800 MHz, so the reset charge is quantised by the grid. The half-step comparison in a settled window is
+still owed (lock-grid-record in signoff/pending).
+
+2.4 Divider crossings at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A development run at fast_hot locked (the detector's UP pulses settled at 1.51 ns against 158 ps of
+reset, vctrl steady at 0.720 V, f_out 800.01 MHz), yet read a wander of 7.5 ns. The divider waveform held
+single rows of the simulator's output that jumped across the threshold at breakpoints, which read as
+rising edges of zero width. The bench now takes only divider pulses at least 2 ns wide
+(``measure.wide_pulse_starts``, with its test), in the preset run and in the lock window alike.
 
 3 Bring-up record
 -----------------

@@ -178,10 +178,19 @@ On the way to this cell the following failed and were changed:
   returned to 2 um, and the fit at fast came back within 1.7 %. The figures of section 4 are from the
   4 um loads and are replaced by the sign-off run's.
 
-6 Budgets not met
+6 Spur with and without the sample-hold
+---------------------------------------
+
+The spur bench was run once with the sample switch held closed, so that Cs sits in parallel with C1 and
+the filter sees the pulses themselves. At tt, on the cells of that day (schematic, detector before its
+reset buffer), the reference spur read -36.0 dBc at trim 16 and -39.3 dBc at trim 15 with the switch held
+closed, against -49.4 and -54.0 dBc with the sample-hold, and the ripple on vctrl fell from 30.3 to
+7.1 mV pp. The runs and the harmonics are in doc/notes/spur.rst, section 3.
+
+7 Budgets not met
 -----------------
 
-6.1 Charge error
+7.1 Charge error
 ................
 
 The charge error is 11.8, 23.2, 10.1, 16.2 and 16.3 % at tt, slow, fast, slow_cold and fast_hot
@@ -202,7 +211,7 @@ rail near 0.9 V, or a larger Cs, which moves the filter and the loop. In lock th
 Cs sits above vctrl by about nine tenths of the reset step, so the reset alone at 0.45 V is the
 bench's worst case and not the lock condition.
 
-6.2 Dummy-node error
+7.2 Dummy-node error
 ....................
 
 The dummy node stays within 9.0, 7.5, 12.4, 6.6 and 19.2 mV of vctrl at tt, slow, fast, slow_cold and
@@ -223,7 +232,7 @@ the window, and about twice the dummy capacitance.
 
    Dummy node minus vctrl at 0.45, 0.8 and 1.15 V, codes 0 and 31, pump bench at tt (schematic).
 
-6.3 Power
+7.3 Power
 .........
 
 The pump draws 0.35 mW at code 0 and 0.92 mW at code 31 at tt, against 0.5 mW. The 10x sink current is

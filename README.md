@@ -46,73 +46,71 @@ finding, are in `doc/design_review.rst`.
 
 The table holds one row for each row of the specification. "Schematic" figures come from transistor
 netlists with estimated wire loads, and "model" figures from the phase-domain model with parameters
-from schematic block runs at the same corner. Nothing has been drawn or extracted yet. Rows that are
-not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+from schematic block runs at the same corner. The pump is drawn (section 4), but its extracted netlist
+loses the reset pulse, so every bench still simulates the schematic pump. Rows that are not met, and
+every part not built yet, are listed in `signoff/pending`, which CI prints. The datasheet,
+`doc/datasheet.rst`, gives every row's figure at each corner.
 
-The figures are from the whole `signoff run signoff/kohlinkclock.toml` of `.ci/run` on a fresh clone,
-on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst corner named. It took 45.5
-minutes on this machine's 8 cores and ended SIGNOFF FAIL, because the pending list did not yet hold the
-loop rows, and the filter fault was aimed at loop_crossover, which fails without it. The loop rows are now
-listed and the fault is aimed at phase_margin (48.5° with the fault at tt). The whole run has not been
-repeated since those two changes.
+The figures are from the whole `signoff run signoff/kohlinkclock.toml` of `.ci/run` on a fresh clone of
+commit 37bb464 (2026-12-21), on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst corner
+named. It took 75 minutes on this machine's 8 cores, within the 120 allowed but over the 45 aimed at, and
+ended SIGNOFF OPEN: the four rows that miss are in the pending list, and the three planted faults were
+caught.
 
-| Row | Limit | Figure | Source, run | Status |
+| Row | Limit | Figure (worst corner) | Source, bench | Status |
 |---|---|---|---|---|
-| ring_fmin | at most 570 MHz | 356 MHz (fast) | schematic, ring bench | met |
-| ring_fmax | at least 840 MHz | 978 MHz (slow) | schematic, ring bench | met |
-| ring_overlap | at least 5 MHz | 69.5 MHz (slow) | schematic, ring bench | met |
-| ring_reach | at least 50 mV | 205 mV (slow) | schematic, ring bench | met |
-| band_hold | at least 50 mV | 104 mV (slow, slow_cold) | schematic, ring bench | met |
-| loop_bandwidth | 2 to 4 MHz | 3.28 (slow_cold) to 3.98 MHz (fast) | model bench | met |
-| loop_crossover | 2 to 4 MHz | 1.96 (slow_cold) to 2.49 MHz (fast) | model bench | missed at slow_cold |
-| phase_margin | at least 50° | 59.2° (slow_cold) | model bench | met |
-| relock_time | at most 5 us | 1.47 us (slow) | model bench | met |
-| jitter | at most 15 ps rms | 6.7 (fast_hot) to 12.1 ps (slow_cold), 9.6 ps at slow | model bench | met |
-| jitter_stretch | at most 12 ps rms | 12.1 ps (slow_cold) | model bench | stretch, missed at slow_cold |
-| reference_spur | at most -35 dBc | not built yet | schematic, spur bench | pending |
-| ripple_5mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
-| ripple_100mhz | at most 30 ps pp | not built yet | schematic and model, ripple bench | pending |
-| power | at most 14 mW at tt | 4.00 mW | schematic, loop bench at tt | met |
-| duty | 45 to 55 % | not signed off yet | schematic, buffer bench | pending |
-| duty_mismatch | 45 to 55 %, 30 samples | not signed off yet | schematic, buffer bench | pending |
-| lock_typical | at most 20 ps | 18.8 ns, the loop runs away | schematic, loop bench at tt | missed (loop-runaway) |
-| lock_every_corner | at most 20 ps | 99.8 ps at fast, runs away at the other corners | schematic, loop bench | missed |
-| lock_count | 0 | 1 to 2 | schematic, loop bench | missed |
-| lock_pulse_ratio | 8 to 12 | 10.83 at fast, 3.5 to 4.6 elsewhere | schematic, loop bench | missed |
-| model_agreement | at most 20 % | 12.2 % at fast, no settled response elsewhere | model and schematic, loop bench | missed |
-| logic_failures | 0 | 0 | RTL in Icarus, logic bench | met |
-| logic_unknowns | 0 | 0 | RTL in Icarus, logic bench | met |
-| logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic bench | met |
-| flow_violations | 0 | not built yet | flow | pending |
-| flow_setup_slack | at least 0 ns | not built yet | flow | pending |
-| flow_hold_slack | at least 0 ns | not built yet | flow | pending |
-| regulator_psrr_5mhz | printed | 21.2 dB (slow) to 24.8 dB (fast) | schematic, regulator bench with kc_bias | measured |
-| regulator_psrr_100mhz | printed | 35.8 dB (fast_hot) to 37.2 dB (slow_cold) | schematic, regulator bench with kc_bias | measured |
-| regulator_load_step | printed | 207 to 292 mV for 0.5 to 4 mA in 1 ns | schematic, regulator bench | measured |
-| pump_area | printed | not drawn yet | layout | pending |
+| ring_fmin | at most 570 MHz | 356 MHz at fast (range 172 to 356) | schematic, ring | met |
+| ring_fmax | at least 840 MHz | 978 MHz at slow (range 978 to 1555) | schematic, ring | met |
+| ring_overlap | at least 5 MHz | 69.6 MHz at slow (range 69.6 to 147) | schematic, ring | met |
+| ring_reach | at least 50 mV | 205 mV at slow (range 205 to 229) | schematic, ring | met |
+| band_hold | at least 50 mV | 161 mV at fast (range 161 to 205) | schematic, ring | met |
+| loop_bandwidth | 2 to 4 MHz | 3.86 MHz at fast (range 3.44 to 3.86) | model | met |
+| loop_crossover | 2 to 4 MHz | 2.01 MHz at slow_cold (range 2.01 to 2.46) | model | met |
+| phase_margin | at least 50 deg | 60.9 deg at slow_cold (range 60.9 to 63.3) | model | met |
+| relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model | met |
+| jitter | at most 15 ps | 12.03 ps at slow_cold (range 6.99 to 12.03) | model (estimate from device noise) | met |
+| jitter_stretch | at most 12 ps | 12.03 ps at slow_cold (range 6.99 to 12.03) | model (estimate from device noise) | stretch, missed |
+| reference_spur | at most -35 dBc | -32.1 dBc at slow_cold (range -43.1 to -32.1) | schematic and model, spur | missed (pending) |
+| ripple_5mhz | at most 30 ps | 13.7 ps at slow_cold (range 9.02 to 13.7) | schematic and model, ripple | met |
+| ripple_100mhz | at most 30 ps | 46 ps at slow (range 9.07 to 46) | schematic and model, ripple | missed (pending) |
+| power | at most 14 mW | 3.77 mW at tt | schematic, loop | met |
+| duty | 45 to 55 % | 47.4 % at slow_cold (range 47.4 to 51.5) | schematic, buffer | met |
+| duty_mismatch | 45 to 55 %, 30 samples | 53.4 % at slow sample 24 (range 47.3 to 53.4) | schematic, buffer | met |
+| lock_typical | at most 20 ps | 7.03 ps at tt | schematic, loop | met |
+| lock_every_corner | at most 20 ps | 68.4 ps at fast (range 0.385 to 68.4) | schematic, loop | missed (pending) |
+| lock_count | at most 0 | 0 at tt (range 0 to 0) | schematic, loop | met |
+| lock_pulse_ratio | 8 to 12 | 10.9 at fast (range 9.5 to 10.9) | schematic, loop | met |
+| model_agreement | at most 20 % | 32.4 % at fast (range 8.71 to 32.4) | model and schematic, loop | missed (pending) |
+| logic_failures | at most 0 | 0 | RTL in Icarus, logic | met |
+| logic_unknowns | at most 0 | 0 | RTL in Icarus, logic | met |
+| logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic | met |
+| flow_violations | at most 0 | 0 (routing, antenna and DRC after the flow) | routed layout, flow | met |
+| flow_setup_slack | at least 0 ns | 1.40 ns at slow, with 5 % derate | routed layout, flow | met |
+| flow_hold_slack | at least 0 ns | 0.115 ns at fast, with 5 % derate | routed layout, flow | met |
+| regulator_psrr_5mhz | printed | 24.8 dB at fast (range 21.2 to 24.8) | schematic, regulator | printed |
+| regulator_psrr_100mhz | printed | 37.2 dB at slow_cold (range 35.8 to 37.2) | schematic, regulator | printed |
+| regulator_load_step | printed | 292 mV at slow_cold (range 206 to 292) | schematic, regulator | printed |
+| pump_area | printed | 45863 um2 in a hand run of the drawn pump's configuration (section 4), not in this run | drawn layout | printed |
 
 The loop wander comes from noiseless runs, so it shows that the loop holds its phase and is not random
 jitter. The jitter row is an estimate from device noise through the model, as the model note says.
 
-The closed transistor loop is the open problem of this release. With the detector and bias of the final
-repair it runs away after release at tt, slow, slow_cold and fast_hot: vctrl rises while the divider
-leads, and the pulse ratio falls to 3.5 to 4.6. A development run at tt with the earlier detector and
-bias, and the same pump, locked with a wander of 2.4 ps, a pulse ratio of 9.94 and a model agreement of
-13.9 % (kc_loop note, section 2). At fast the loop locks, slowly, because the release at vmid leaves the
-ring about 4 % fast. A short development run traced the runaway to the last change of two devices in
-the detector's reset ramp. Both are listed in `signoff/pending` (loop-runaway, loop-acquisition).
+The logic's flow figures are from the flow bench in the same run. In a development run of the same flow (doc/notes/flow.rst) kc_control took 1139 cells and 11661 um2, and OpenSTA estimated 0.85 mW at slow and 1.24 mW at fast with both clocks at 50 MHz and its default activity.
 
 ## 3 Set-up and commands
 
 Two commands do all the set-up on a fresh machine with the tools below on PATH. Both make a virtual
 environment in `build/venv` with the system's python3 and install the Python packages the project
-imports (NumPy, SciPy, matplotlib, pytest and cocotb, from `requirements.txt`). Every Python run of the
+imports (NumPy, SciPy, matplotlib, pytest, cocotb and gdstk, from `requirements.txt`). Every Python run of the
 Makefile and of signoff's command benches goes through that environment.
 
 | Command | What it does |
 |---|---|
 | `make lock` | The main job. Runs the whole transistor loop at the typical corner at N = 16, prints its figures and writes `doc/plots/lock_transient_tt.png` and `doc/plots/step_response_tt.png`. |
 | `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. |
+| `make flow` | Takes kc_control through the stock OpenROAD flow at slow and fast with 5 % derates (about 15 minutes on one thread). |
+| `make layout` | Draws kc_pump into `build/gds/kc_pump.gds`; `make layout-plot` renders `doc/plots/kc_pump_layout.png` with KLayout's Python module. |
+| `make datasheet` | Writes the datasheet's generated tables, `doc/datasheet_electrical.rst`, from the reports of the last whole sign-off run, with COMMIT and DATE of that run. |
 
 `signoff` is a tool the project needs. It is installed on the machine, not in this repository, and it
 judges every figure against the locked limits in `signoff/kohlinkclock.limits.toml`. Only a last line of
@@ -120,18 +118,30 @@ SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is
 
 Other tools used: ngspice 45 and the sky130A kit under `PDK_ROOT`, Icarus Verilog (installed by
 `.ci/run` where missing). Block benches run one at a time with `make ring`, `make regulator`, `make pump`,
-`make pfd`, `make model` and so on, at the corner given by `CORNER=tt|slow|fast|slow_cold|fast_hot`, and
+`make pfd`, `make model`, `make buffer`, `make bias`, `make divider` and so on, at the corner given by `CORNER=tt|slow|fast|slow_cold|fast_hot`, and
 `make logic` runs the logic bench. `make tables` rebuilds the device tables in `tables/`, which are
 generated by `kohlinkclock/devtables.py` and committed.
 
 The loop bench is the longest run. It takes the band and trim from the model's block runs, releases
-the preset after 100 ns with a 1 ns phase error, runs as many reference cycles as the model needs to
-settle (at most 70), ten more for the lock figures, and twenty after a 0.5 ns reference step. It took
-about 30 minutes a corner in the whole CI run, with the five corners side by side on this machine's 8
-cores, and is allowed 120 minutes in sign-off, a third of which is 40. The model bench takes 4 to 6 minutes a corner, the ring bench 6 to 10, the pump
-deck about 9, the detector deck about 5, and the regulator bench under one.
+the preset after 100 ns with a 1 ns phase error, runs the reference cycles the model needs to settle
+plus 25 (60 to 75), ten more for the lock figures, and twenty after a 0.5 ns reference step. It is
+allowed 120 minutes in sign-off, a third of which is 40. In that whole run it took 29 minutes at tt and
+about 24 minutes at each other corner, side by side with the other benches. The buffer bench's 95 runs
+(five corners and 30 mismatch samples at each of tt, slow and fast) take about a minute each, and the
+flow bench about 15 minutes.
 
-## 4 Layout of the repository
+## 4 Drawn pump
+
+`layout/kc_pump.py` draws kc_pump with gdstk (`make layout`), and `doc/plots/kc_pump_layout.png` shows
+it. In a hand run of signoff's drawn checks on its own configuration of kind analog (2026-12-21) it was
+clean in Magic's full rules and the kit's KLayout deck, LVS matched 120 devices and 15 ports, and the
+area was 45863 um2 (184.4 x 248.7 um). The extracted pump loses the 0.2 ns reset pulse in its reset
+drive, whose nodes carry 7 to 17 fF of wiring against the schematic's 1 fF estimates (100 % reset error
+at tt, doc/notes/kc_pump_layout.rst). Its configuration is therefore held out of `signoff/` and the
+loop, model and spur benches simulate the schematic pump. Both are listed in `signoff/pending`
+(pump-reset-drive, layout-config).
+
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -140,7 +150,9 @@ deck about 9, the detector deck about 5, and the regulator bench under one.
 | `benches/dev/` | Behavioural stand-ins and the development loop used to bring the loop up block by block (never signed off) |
 | `kohlinkclock/` | Corner headers, ngspice runs, ring runs, calibration rule, model and its parameters, waveform measurements, device tables |
 | `rtl/` | Calibration logic kc_control in SystemVerilog |
+| `flow/` | Configuration, constraints and hooks of the logic's stock OpenROAD flow |
+| `layout/` | The gdstk script that draws kc_pump |
 | `faults/` | Planted faults that signoff applies to a copy of the project |
 | `tests/` | Unit tests of the measurements, calibration rule, model and table generator; the logic's cocotb testbench in `tests/logic/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, block notes and plots |
+| `doc/` | Datasheet, design review, block notes, recorded attempts on unmet rows, and plots |
