@@ -128,7 +128,8 @@ plus 25 (60 to 75), ten more for the lock figures, and twenty after a 0.5 ns ref
 allowed 120 minutes in sign-off, a third of which is 40. In that whole run it took 29 minutes at tt and
 about 24 minutes at each other corner, side by side with the other benches. The buffer bench's 95 runs
 (five corners and 30 mismatch samples at each of tt, slow and fast) take about a minute each, and the
-flow bench about 15 minutes.
+flow bench about 15 minutes. The longest runs of the other benches in that run were 10 minutes (ring),
+12 (ripple), 11 (spur) and 5.4 (model, now allowed 20 minutes, since 15 left a third of 5 that it passed).
 
 ## 4 Drawn pump
 
