@@ -129,7 +129,8 @@ allowed 120 minutes in sign-off, a third of which is 40. In that whole run it to
 about 24 minutes at each other corner, side by side with the other benches. The buffer bench's 95 runs
 (five corners and 30 mismatch samples at each of tt, slow and fast) take about a minute each, and the
 flow bench about 15 minutes. The longest runs of the other benches in that run were 10 minutes (ring),
-12 (ripple), 11 (spur) and 5.4 (model, now allowed 20 minutes, since 15 left a third of 5 that it passed).
+12 (ripple), 11 (spur) and 5.4 (model). The model bench passed a third of its 15 minutes there, so it is
+now allowed 20.
 
 ## 4 Drawn pump
 
