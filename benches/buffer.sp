@@ -45,7 +45,7 @@ Cclk     clk_out  0 200f
 
 * Start from a kick
 .ic v(xring.p1)=0 v(xring.n1)=1
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -68,7 +68,7 @@ Xp_dc    vdd vreg 0 up_dc rst_dc icp_dc trim trim trim trim trim en preset vpres
 Vc_dc    vc_dc   0 {v_mid}
 Vcs_dc   xp_dc.cs 0 {v_mid}
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -43,11 +43,11 @@ XMcb_nd vbnc vbnc    vss vss sky130_fd_pr__nfet_01v8     w=3 l=1    ad=0.87 as=0
 * Wide-swing mirrors: each replica leg repeats its output leg, so the ratio holds
 * at every trim code although the cascode gates are fixed
 XMpd   pd_m   vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1   ad=6.96 as=9.28 pd=1.74 ps=18.32  $ Icp replica, main
-XMpdc  vbp    vbpc pd_m  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1   ad=13.92 as=16.24 pd=3.48 ps=20.06  $ Icp replica, cascode
+XMpdc  vbp    vbpc pd_m  vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=6.96 as=8.12 pd=1.74 ps=10.03   $ Icp replica, cascode, repeats XMupc
 XMup   up_m   vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1   ad=6.96 as=9.28 pd=1.74 ps=18.32  $ UP source, 1x, about 0.15 V Vdsat at 32 uA
-XMupc  source vbpc up_m  vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1   ad=13.92 as=16.24 pd=3.48 ps=20.06  $ UP cascode, long for 2 % up to 1.3 V at 1.71 V
+XMupc  source vbpc up_m  vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=6.96 as=8.12 pd=1.74 ps=10.03   $ UP cascode, half of 96/1 for half the drain capacitance to vdd, 3 to 5 % from 0.3 to 1.3 V at slow
 XMrep  rep_m  vbp  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1   ad=6.96 as=9.28 pd=1.74 ps=18.32  $ Icp copy for the sink
-XMrepc vbn_d  vbpc rep_m vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1   ad=13.92 as=16.24 pd=3.48 ps=20.06  $ copy cascode
+XMrepc vbn_d  vbpc rep_m vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=6.96 as=8.12 pd=1.74 ps=10.03   $ copy cascode, repeats XMupc
 XMndc  vbn_d  vbnc nd_m  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sink replica, cascode
 XMnd   nd_m   vbn_d vss  vss sky130_fd_pr__nfet_01v8     w=8 l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sink replica, main
 XMrst  rst_m  vbn_d vss  vss sky130_fd_pr__nfet_01v8     w=80 l=0.5 ad=11.6 as=13.92 pd=2.9 ps=19.48  $ reset sink, 10x the replica
@@ -57,8 +57,12 @@ XMrstc sink   vbnc rst_m vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=11.6 as=1
 * Steering pairs
 * ------------------------------------------------------------------------------
 
-XMsu_cs cs    g_ucs  source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ UP onto Cs, on from 0 V down to Cs = 0.3 V
-XMsu_dm dummy g_udm  source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ UP into the dummy node
+* The UP pair and the sample switch's PMOS sit in an n-well on vreg, not vdd. A
+* junction to vdd on the source node or on Cs passes C*dvdd/dt into Cs through
+* each pulse, and vreg holds 100 MHz ripple about 60 dB down
+
+XMsu_cs cs    g_ucs  source vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ UP onto Cs, on from 0 V down to Cs = 0.3 V
+XMsu_dm dummy g_udm  source vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58   $ UP into the dummy node
 XMsr_cs cs    g_rcs  sink   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ reset sink from Cs, 400 uA at 1.5 V gate
 XMsr_dm dummy g_rdm  sink   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  ad=1.74 as=1.74 pd=12.58 ps=12.58   $ reset sink from the dummy node
 
@@ -146,7 +150,12 @@ XMso_p  sw_open sw_close vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58
 
 XCs        cs      vss     sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ Cs, about 0.5 pF
 XMtg_n vctrl sw_close cs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sample switch, low side, settles Cs within 17 ns at slow_cold
-XMtg_p vctrl sw_open  cs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sample switch, high side
+XMtg_p vctrl sw_open  cs vreg sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sample switch, high side
+
+* Half-size devices on vctrl, gated in antiphase, take back the charge that the
+* switch's channel and overlap put on vctrl while it is open
+XMsd_n vctrl sw_open  vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ injection dummy, half of the low side
+XMsd_p vctrl sw_close vctrl vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ injection dummy, half of the high side, in its well
 
 * ------------------------------------------------------------------------------
 * Dummy node

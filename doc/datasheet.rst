@@ -329,16 +329,15 @@ caption says whether it comes from the model, the schematic or the extracted lay
 9.2 Lock and phase step
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The two plots below come from an earlier loop bench run at tt, with the detector before its reset
-buffer. The present loop locks at every corner (row lock_every_corner), and the plots have not yet been
-made again from it with ``make lock``.
+The two plots below come from ``make lock`` on commit db233aa (2026-12-21), the loop bench at tt on
+the cells of the sign-off run of commit c7b2117. It read a wander of 7.3 ps, a pulse ratio of 10.3 and
+a step error of 11.8 %, as that run did at tt.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 80%
 
    vctrl and the reference-to-divider offset from the release of the preset through the 0.5 ns
-   reference step, tt, N = 16, band 4, trim 16 (schematic, ``benches/loop.py --corner tt``, earlier
-   detector and bias).
+   reference step, tt, N = 16, band 4, trim 16 (schematic, ``benches/loop.py --corner tt``).
 
 .. figure:: plots/step_response_tt.png
    :width: 80%

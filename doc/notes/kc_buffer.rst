@@ -78,7 +78,13 @@ power_600_mw          vdd times the buffer's vdd, vreg and ib_buf currents
 
 The 800 MHz figures carry the same names with 800. A run holds one operating point and seven to
 nine transients. In the runs of section 3 a run took 51 to 109 s, about 80 s as a median, with one
-ngspice thread and two runs side by side on a shared machine of eight cores.
+ngspice thread and two runs side by side on a shared machine of eight cores. The deck now uses the
+KLU solver. At tt on 2026-12-21 (schematic) it printed the same figures to every digit and ran in 54
+against 63 s alone. Two shorter duty runs were tried on 2026-12-21. At 8 cycles and 50 steps a cycle the deck took a third fewer time steps and moved the
+schematic's duty by 0.02 points at tt, but the deck's test read 49.84 % against 50 % for an even
+buffer at 600 MHz. At 8 cycles and 100 steps its test with a comparator offset read 43.17 % against
+43.59 % at 800 MHz, since the stand-in has not fully settled after six cycles and a shorter window
+averages less of it away. The deck keeps 16 cycles at 100 steps a cycle.
 
 ``tests/test_buffer_bench.py`` runs the deck around ideal cells (``tests/cases/buffer_standin.sp``)
 whose duty is known from the buffer's comparator offset and from unequal rising and falling

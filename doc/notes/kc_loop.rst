@@ -95,10 +95,17 @@ plus 25, within 60 to 75.
 ~~~~~~~~~~~~~~~~~~~~~
 
 With 60 cycles of settling the fast corner locked with a count error of 0 and a pulse ratio of 10.9, but
-the offset kept a wobble of about 40 ps after it had settled (68 ps in the sign-off run), and the reset width in the run alternated
-between 193 and 203 ps from cycle to cycle. A 200 ps pulse spans eight steps of the 50-step grid at
-800 MHz, so the reset charge is quantised by the grid. The half-step comparison in a settled window is
-still owed (lock-grid-record in signoff/pending).
+the offset still moved by 40 to 70 ps over the lock window (68 ps in the sign-off run), and the reset
+width in the run alternated between 193 and 203 ps from cycle to cycle. A 200 ps pulse spans eight steps of the 50-step grid at
+800 MHz, so the reset charge is quantised by the grid.
+
+The half-step run (``--steps 100``, schematic, cells of commit 37bb464, 2026-12-21) read 52.6 ps and
+16.1 % at fast, with the reset width within 201.5 to 203.5 ps. The grid sets the reset width's spread,
+but most of the wander has another cause. A start-up pulse of the divider leaves the detector holding
+DN, the loop slips a whole reference cycle after release, and the lock window falls in the settling
+tail. With one more reference pulse before release, which clears the detector, the fast run read
+42.3 ps and 19.8 % at 50 steps and 0.10 ps and 12.4 % at 100 steps. The record, the mechanism and the
+attempts are in "loop_fast: attempts".
 
 2.4 Divider crossings at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -89,6 +89,13 @@ the switch opening to the Cs gate crossing half of vreg, and from that gate's re
 closing. Power is the vdd and vreg current of the middle pump over the lock-like window, counted at
 vdd. A corner takes about 9 min of CPU.
 
+The deck uses the KLU solver. At tt on 2026-12-21 it printed the same figures to every digit as the
+default solver on the schematic (charge error 11.83 %, dummy error 9.40 mV) in 5.6 against 6.2 minutes.
+Steps of at most 10 ps in place of 5 ps halved the run and moved the schematic's charge errors by under
+0.1 points, but the ideal stand-in pump of the deck's test then read 4.1 % for an exact pump. Its
+current steps at half of vreg, between time points, so a coarser grid misplaces each step by up to
+half a step. The deck keeps 5 ps.
+
 4 Measured figures
 ------------------
 
@@ -177,6 +184,19 @@ On the way to this cell the following failed and were changed:
   missed by 8.5 % at that one frequency and the model and loop benches stopped. The loads were
   returned to 2 um, and the fit at fast came back within 1.7 %. The figures of section 4 are from the
   4 um loads and are replaced by the sign-off run's.
+- At slow_cold the sample switch's NMOS left about 2.6 fC on vctrl for as long as the switch was open,
+  and the PMOS, about 0.9 V above its bulk, cancelled little of it. vctrl dipped by 8 mV for 4.4 ns
+  each cycle, and the reference spur read -32.1 dBc against -35. Half-size devices on vctrl with drain
+  and source joined, XMsd_n on sw_open and XMsd_p on sw_close, take the charge back. The spur bench on
+  the schematic (2026-12-21) then read -43.8 dBc at slow_cold and -42.1 to -53.6 dBc at the other
+  corners ("reference_spur: attempts").
+- With 20 mV of ripple at 100 MHz on vdd, the output jitter at slow read 46.0 ps against 30. About
+  29 fF of junction and overlap from vdd onto the UP source node and Cs, mostly the UP cascode XMupc
+  at 96/1 and the vdd well under the UP steering pair and the switch's PMOS, passed the supply's slope
+  into Cs for the length of each UP pulse. The PMOS cascodes XMpdc, XMupc and XMrepc are now 48/0.5,
+  and XMsu_cs, XMsu_dm, XMtg_p and XMsd_p sit in a well on vreg. The ripple bench then read 26.0 ps at
+  slow (schematic, 2026-12-21). The trace and attempts are in "ripple: attempts on the 100 MHz supply
+  ripple row".
 
 6 Spur with and without the sample-hold
 ---------------------------------------

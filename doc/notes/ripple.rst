@@ -77,38 +77,36 @@ and the peaking of H in dB.
 2 Measured figures
 ------------------
 
-The table gives the ripple bench's figures for N = 16 at the corners that were run. They come from runs
-of the bench script on the schematic cells of commit 9eafbfc (2026-12-21), with kc_pump not yet drawn,
-and from the model for H. Each share is peak-to-peak at the output, and the open-loop offset modulation
-is given in brackets.
+The table gives the ripple bench's figures for N = 16 at the five corners, from the whole sign-off run
+of commit c7b2117 (2026-12-21, schematic cells, kc_pump with the cascodes and well of section 4), and
+from the model for H. Each share is peak-to-peak at the output, and the open-loop offset modulation is
+given in brackets.
 
-==============================  =============  =============  =============  =============
-Figure                          tt             slow           fast           slow_cold
-==============================  =============  =============  =============  =============
-jitter_pp_5mhz_ps               8.0            9.9            7.5            10.9
-ring_pp_5mhz_ps                 1.9            2.5            2.1            3.1
-detector_pp_5mhz_ps             5.6 (10.5)     7.1 (15.7)     5.0 (8.7)      6.4 (15.7)
-buffer_pp_5mhz_ps               0.39           0.27           0.38           1.42
-jitter_pp_100mhz_ps             24.0           48.6           9.2            90.2
-ring_pp_100mhz_ps               0.11           0.11           0.13           0.15
-detector_pp_100mhz_ps           23.7 (20.4)    48.2 (42.3)    8.9 (7.5)      89.1 (75.9)
-buffer_pp_100mhz_ps             0.24           0.27           0.19           0.92
-ring_deviation_5mhz_khz         19.9           25.8           22.4           31.0
-h_peak_db                       1.28           1.15           1.49           1.39
-band                            4              1              10             1
-trim                            16             19             15             11
-charge_mean_fc                  3.3            7.8            -1.4           46.5
-minutes                         8.8            6.7            8.5            6.6
-==============================  =============  =============  =============  =============
+==============================  ============  ============  ============  ============  ============
+Figure                          tt            slow          fast          slow_cold     fast_hot
+==============================  ============  ============  ============  ============  ============
+jitter_pp_5mhz_ps               6.1           6.2           5.5           10.1          5.5
+ring_pp_5mhz_ps                 1.9           2.5           2.1           3.1           2.8
+detector_pp_5mhz_ps             3.8 (7.0)     3.4 (7.4)     3.1 (5.4)     5.5 (12.7)    2.7 (5.1)
+buffer_pp_5mhz_ps               0.39          0.20          0.29          1.54          0.07
+jitter_pp_100mhz_ps             10.3          26.0          2.8           13.9          11.9
+ring_pp_100mhz_ps               0.12          0.10          0.13          0.13          0.11
+detector_pp_100mhz_ps           10.0 (8.6)    25.6 (22.5)   2.6 (2.1)     12.9 (11.1)   11.5 (9.7)
+buffer_pp_100mhz_ps             0.23          0.28          0.13          0.94          0.27
+ring_deviation_5mhz_khz         19.6          25.4          22.6          31.1          28.9
+h_peak_db                       1.28          1.12          1.55          1.27          1.51
+band                            4             1             10            1             7
+trim                            16            19            15            11            22
+charge_mean_fc                  0.05          0.80          -1.37         3.29          2.02
+minutes                         19.7          18.5          18.8          15.3          13.9
+==============================  ============  ============  ============  ============  ============
 
-The 5 MHz row is met at every corner that was run. The 100 MHz row is missed at slow, where nearly all
-of it is the detector's path (section 4). The slow_cold column is not a lock figure: there the pump at
-the model's offset delivered 46.5 fC a cycle, nearly a whole reset pulse, so the detector run was far
-from lock. The bench now fails when the quiet pump's charge a cycle exceeds a quarter of a reset
-pulse's, and slow_cold has not been run since. The ring's deviation is 20 to 26 kHz at 5 MHz. Through
-the ring's rail sensitivity of about 35 MHz/V that equals about 0.6 mV peak on its rail, 25 dB under the
-10 mV peak on vdd, although part of it enters through the ring's reference current on vdd. The buffer
-adds under 0.5 ps.
+Both rows are met at every corner, the 100 MHz row by 4 ps at slow, where nearly all of it is still the
+detector's path. The run of commit 37bb464, before the fix of section 4, read 46.0 ps there. The ring's
+deviation is 20 to 31 kHz at 5 MHz. Through the ring's rail sensitivity of about 35 MHz/V that equals
+about 0.6 to 0.9 mV peak on its rail, about 20 dB under the 10 mV peak on vdd, although part of it enters
+through the ring's reference current on vdd. The buffer adds under 1 ps at slow_cold and under 0.5 ps
+elsewhere. The minutes are of runs beside the other benches of the whole run.
 
 3 Left out
 ----------
@@ -118,9 +116,8 @@ reaches vctrl through capacitance is counted in the detector's charge at 5 MHz, 
 sampled part is counted, not the continuous ripple that it leaves on C1 (an estimate of 3 fF of junction
 to vdd on 0.76 pF gives under 0.1 ps). The detector run holds vctrl at the lock voltage and runs at the
 model's lock offset, while the pump in that run delivers a few femtocoulombs a cycle, so the offset is
-not exactly the pump's own lock (``charge_mean_fc``, −1.4 to 7.8 fC, is about 0.1 to 0.4 ns of UP). N =
-12 and 14 are not run by the bench. At fast_hot the detector run stopped at 366 ns with a time step too
-small at the quiet twin's holding source, so fast_hot has no figure yet.
+not exactly the pump's own lock (``charge_mean_fc``, −1.4 to 3.3 fC, is under 0.2 ns of UP). N = 12 and
+14 are not run by the bench.
 
 4 Design failures met
 ---------------------
@@ -132,8 +129,28 @@ specification. The pump's charge a cycle is the difference of two large charges,
 Irst·t_rst, about 47 fC each, which the UP pulse and the reset pulse deliver 2 ns apart. A 100 MHz tone
 turns by 70° in that time, so any share of either current or width that follows vdd within a pulse no
 longer cancels, and 0.5 % of 47 fC over Icp is already 11 ps. At 5 MHz both pulses see the same supply
-and the shares cancel. Which device carries the share has not been traced yet. The next runs put the
-ripple on the pump's vdd alone and on the rest alone, in the same twin bench. The fix then lies in the
-pump or the bias, where the current that follows vdd within a pulse must be filtered or referred to the
-same rail as the other pulse, and it belongs to the owner of that block. The loop's peaking (1.1 to 1.3
-dB) and N are not at fault.
+and the shares cancel.
+
+The share was traced at slow in a hand deck of the detector run with the tone on each block's vdd in
+turn (ripple attempts note, section 2). The pump's own vdd carries all of it. The
+gate lines vbp and vbpc follow vdd within 1 % of the tone, vreg holds the tone 64 dB down, and the
+pulse widths move by under 0.2 ps. The cause is a displacement current of about 29 fF from vdd into
+the UP source node and Cs, which the steering pair and Cs hold still. It flows through the drain
+junction and gate overlap of the UP cascode XMupc (96/1) and the junctions of the UP steering pair and
+of the sample switch's PMOS with the vdd well. The UP source's current then moves by 1 % and leads vdd
+by 74°, and each UP pulse brings C times the change of vdd across the pulse into Cs, about 0.46 fC.
+The sink's copy cascode XMrepc carries the same current into vbn_d, so the reset sink moves by 0.45 %,
+late and at the end of the pulse, which cancels only a part.
+
+The fix lies in the pump. The PMOS cascodes XMpdc, XMupc and XMrepc at 48/0.5 in place of 96/1 halve
+their share of that capacitance at the same overdrive, and the body of XMsu_cs, XMsu_dm and XMtg_p on
+vreg takes their junctions off vdd. Together they gave 26.0 ps at slow in the ripple bench (schematic,
+a copy of the cells with the change, 2026-12-21), against 46.0 ps in the sign-off run of commit
+37bb464. They gave 10.2 (tt), 2.9 (fast), 14.9 (slow_cold) and 11.9 ps (fast_hot) against 20.5, 9.1,
+27.5 and 23.4 ps. Either change alone missed the row at slow (41.1 and 32.4 ps). kc_pump now holds the
+change, together with the sample switch's injection dummies, whose PMOS sits in the same well on vreg.
+With both, the ripple bench read 26.0 ps at slow and the spur bench -37.2 dBc at slow and -44.5 dBc at
+slow_cold (schematic, 2026-12-21). In the pump bench at slow it took the charge error from 24.1 to 23.8 % and moved the
+dummy node from 8.3 to 11.3 mV off vctrl, and the narrower cascodes lose a further 0.8 % of Icp across
+the window at slow and code 19, and 1.3 % at code 31. The pfd and loop benches were not run with it
+before the sign-off run. The loop's peaking (1.1 to 1.3 dB) and N are not at fault.

@@ -54,45 +54,43 @@ against its current early in the pulse, and it reads the source's compliance at 
 2 Measured figures
 ------------------
 
-The table gives the spur bench's figures at the corners that were run. They come from runs of the
-bench script on the schematic cells of commit 9eafbfc (2026-12-21), with kc_pump not yet drawn.
+The table gives the spur bench's figures at the five corners from the whole sign-off run of commit
+c7b2117 (2026-12-21, schematic cells, kc_pump with the sample switch's injection dummies and the
+cascodes and well of the ripple fix).
 
-==============================  =============  =============  =============  =============
-Figure                          tt             slow           fast           slow_cold
-==============================  =============  =============  =============  =============
-ref_spur_dbc                    -49.4          -45.3          -49.5          -30.6
-trim_low                        15             18             14             11
-n_low                           12             12             14             16
-ref_spur_dbc_trim_low           -54.0          -48.5          -49.5          -30.6
-trim_high                       16             19             15             12
-n_high                          16             16             16             14
-ref_spur_dbc_trim_high          -49.4          -45.3          -53.1          -30.6
-kvco_mhz_per_v_high             569            498            593            595
-ripple_first_uv_high            594            1092           371            4972
-offset_ps_high                  1502           1193           1590           -2695
-model_offset_ps_high            1537           1746           1476           2384
-cs_peak_v                       0.814          0.819          0.901          0.866
-cs_excursion_mv                 64             41             95             24
-source_at_peak_pct              98             108            151            110
-minutes                         7.6            7.0            7.7            5.8
-==============================  =============  =============  =============  =============
+==============================  ==========  ==========  ==========  ==========  ==========
+Figure                          tt          slow        fast        slow_cold   fast_hot
+==============================  ==========  ==========  ==========  ==========  ==========
+ref_spur_dbc                    -52.2       -37.2       -49.6       -44.5       -46.2
+trim_low                        15          18          14          11          21
+n_low                           12          12          14          16          12
+ref_spur_dbc_trim_low           -53.0       -39.6       -50.5       -45.2       -48.9
+trim_high                       16          19          15          12          22
+n_high                          16          16          16          14          16
+ref_spur_dbc_trim_high          -52.2       -37.2       -49.6       -44.5       -46.2
+kvco_mhz_per_v_high             570         498         593         595         474
+ripple_first_uv_high            433         2783        560         1003        1034
+offset_ps_high                  1685        1580        1592        2591        1020
+model_offset_ps_high            1710        2045        1557        2576        1084
+cs_peak_v                       0.819       0.829       0.894       0.918       0.792
+cs_excursion_mv                 70.6        56.8        88.4        73.0        69.0
+source_at_peak_pct              99          105         99          102         99
+minutes                         16.3        15.8        19.7        17.6        17.6
+==============================  ==========  ==========  ==========  ==========  ==========
 
-The row is met at tt, slow and fast, with 10 dB or more to spare. The slow_cold column is not a lock
-figure: its two runs placed the pump's balance at −2.7 ns, with the divider leading, outside the
-detector's linear range, so the pump at slow_cold finds no lock in these runs (the ripple bench saw the
-same pump deliver 46.5 fC a cycle at the model's offset). The bench now fails on a balance outside the
-linear range, and slow_cold has not been run since. fast_hot was started and stopped unfinished, so it
-has no figure. The first harmonic is the highest at every corner. ``ripple_pp_uv`` (about 7 to 9 mV) is
-far above the first harmonic because it holds the spikes of the switch's opening and closing, which are
-short and spread over many harmonics. At tt, slow and fast the lock offset that the bench finds lies 35
-to 550 ps from the model's, because the model takes Irst·t_rst/Icp with ideal charges and the pump's
-charge error moves the balance.
+The row is met at every corner, with 2.2 dB to spare at slow and 9.5 dB or more elsewhere. The first
+harmonic is the highest at every corner. Before the injection dummies the sign-off run of commit
+37bb464 read -32.1 dBc at slow_cold, where the switch's NMOS left about 2.6 fC on vctrl while it was
+open ("reference_spur: attempts"). At slow the ripple fix's well on vreg cost about 5 dB against the
+dummies alone, for a reason not traced. The lock offset that the bench finds lies up to 465 ps from the
+model's, because the model takes Irst·t_rst/Icp with ideal charges and the pump's charge error moves
+the balance.
 
-For the design review's DR-10, Cs at the largest code in use (19 at slow) peaks at 0.82 V with a 41 mV
-rise, far under the pump's compliance top of 1.25 V. The largest code in use at these corners is 15 to
-19, not the 31 of the review's case, which the bench does not run. ``source_at_peak_pct`` reads 98 to
-151 % at tt, slow and fast: Cs rises more slowly early in the pulse than near its peak, for a reason not
-traced, so the ratio shows no loss of current at the peak but is not a calibrated compliance figure.
+For the design review's DR-10, Cs at the largest code in use (22 at fast_hot) peaks at 0.79 V, and the
+largest rise is 88 mV at fast, far under the pump's compliance top of 1.25 V. The largest code in use
+is 15 to 22, not the 31 of the review's case, which the bench does not run. ``source_at_peak_pct`` reads
+99 to 105 %, so the source shows no loss of current at the peak, but the ratio is not a calibrated
+compliance figure.
 
 3 The sample-hold and the spur
 ------------------------------

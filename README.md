@@ -46,16 +46,17 @@ finding, are in `doc/design_review.rst`.
 
 The table holds one row for each row of the specification. "Schematic" figures come from transistor
 netlists with estimated wire loads, and "model" figures from the phase-domain model with parameters
-from schematic block runs at the same corner. The pump is drawn (section 4), but its extracted netlist
-loses the reset pulse, so every bench still simulates the schematic pump. Rows that are not met, and
+from schematic block runs at the same corner. The pump is drawn (section 4), but its extracted reset
+drive is not yet sound at every corner, so every bench still simulates the schematic pump. Rows that are not met, and
 every part not built yet, are listed in `signoff/pending`, which CI prints. The datasheet,
 `doc/datasheet.rst`, gives every row's figure at each corner.
 
 The figures are from the whole `signoff run signoff/kohlinkclock.toml` of `.ci/run` on a fresh clone of
-commit 37bb464 (2026-12-21), on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst corner
-named. It took 75 minutes on this machine's 8 cores, within the 120 allowed but over the 45 aimed at, and
-ended SIGNOFF OPEN: the four rows that miss are in the pending list, and the three planted faults were
-caught.
+commit c7b2117 (2026-12-21), on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst corner
+named. It ended SIGNOFF OPEN: the two rows that miss are in the pending list, and the three planted
+faults were caught. It took 100 minutes on this machine's 8 cores, within the 120 allowed but far over
+the 45 aimed at. For its first 38 minutes three more simulations of a development run shared the cores.
+The run of commit 37bb464 took 75 minutes.
 
 | Row | Limit | Figure (worst corner) | Source, bench | Status |
 |---|---|---|---|---|
@@ -64,33 +65,33 @@ caught.
 | ring_overlap | at least 5 MHz | 69.6 MHz at slow (range 69.6 to 147) | schematic, ring | met |
 | ring_reach | at least 50 mV | 205 mV at slow (range 205 to 229) | schematic, ring | met |
 | band_hold | at least 50 mV | 161 mV at fast (range 161 to 205) | schematic, ring | met |
-| loop_bandwidth | 2 to 4 MHz | 3.86 MHz at fast (range 3.44 to 3.86) | model | met |
-| loop_crossover | 2 to 4 MHz | 2.01 MHz at slow_cold (range 2.01 to 2.46) | model | met |
-| phase_margin | at least 50 deg | 60.9 deg at slow_cold (range 60.9 to 63.3) | model | met |
+| loop_bandwidth | 2 to 4 MHz | 3.88 MHz at fast (range 3.46 to 3.88) | model | met |
+| loop_crossover | 2 to 4 MHz | 2.02 MHz at slow_cold (range 2.02 to 2.46) | model | met |
+| phase_margin | at least 50 deg | 61.5 deg at slow_cold (range 61.5 to 63.1) | model | met |
 | relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model | met |
-| jitter | at most 15 ps | 12.03 ps at slow_cold (range 6.99 to 12.03) | model (estimate from device noise) | met |
-| jitter_stretch | at most 12 ps | 12.03 ps at slow_cold (range 6.99 to 12.03) | model (estimate from device noise) | stretch, missed |
-| reference_spur | at most -35 dBc | -32.1 dBc at slow_cold (range -43.1 to -32.1) | schematic and model, spur | missed (pending) |
-| ripple_5mhz | at most 30 ps | 13.7 ps at slow_cold (range 9.02 to 13.7) | schematic and model, ripple | met |
-| ripple_100mhz | at most 30 ps | 46 ps at slow (range 9.07 to 46) | schematic and model, ripple | missed (pending) |
-| power | at most 14 mW | 3.77 mW at tt | schematic, loop | met |
+| jitter | at most 15 ps | 12.18 ps at slow_cold (range 7.01 to 12.18) | model (estimate from device noise) | met |
+| jitter_stretch | at most 12 ps | 12.18 ps at slow_cold (range 7.01 to 12.18) | model (estimate from device noise) | stretch, missed |
+| reference_spur | at most -35 dBc | -37.2 dBc at slow (range -52.2 to -37.2) | schematic and model, spur | met |
+| ripple_5mhz | at most 30 ps | 10.1 ps at slow_cold (range 5.47 to 10.1) | schematic and model, ripple | met |
+| ripple_100mhz | at most 30 ps | 26.0 ps at slow (range 2.82 to 26.0) | schematic and model, ripple | met |
+| power | at most 14 mW | 3.75 mW at tt | schematic, loop | met |
 | duty | 45 to 55 % | 47.4 % at slow_cold (range 47.4 to 51.5) | schematic, buffer | met |
 | duty_mismatch | 45 to 55 %, 30 samples | 53.4 % at slow sample 24 (range 47.3 to 53.4) | schematic, buffer | met |
-| lock_typical | at most 20 ps | 7.03 ps at tt | schematic, loop | met |
-| lock_every_corner | at most 20 ps | 68.4 ps at fast (range 0.385 to 68.4) | schematic, loop | missed (pending) |
+| lock_typical | at most 20 ps | 7.34 ps at tt | schematic, loop | met |
+| lock_every_corner | at most 20 ps | 80.8 ps at fast (range 0.109 to 80.8) | schematic, loop | missed (pending) |
 | lock_count | at most 0 | 0 at tt (range 0 to 0) | schematic, loop | met |
-| lock_pulse_ratio | 8 to 12 | 10.9 at fast (range 9.5 to 10.9) | schematic, loop | met |
-| model_agreement | at most 20 % | 32.4 % at fast (range 8.71 to 32.4) | model and schematic, loop | missed (pending) |
+| lock_pulse_ratio | 8 to 12 | 10.7 at fast (range 9.50 to 10.7) | schematic, loop | met |
+| model_agreement | at most 20 % | 26.4 % at fast (range 7.51 to 26.4) | model and schematic, loop | missed (pending) |
 | logic_failures | at most 0 | 0 | RTL in Icarus, logic | met |
 | logic_unknowns | at most 0 | 0 | RTL in Icarus, logic | met |
 | logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic | met |
 | flow_violations | at most 0 | 0 (routing, antenna and DRC after the flow) | routed layout, flow | met |
 | flow_setup_slack | at least 0 ns | 1.40 ns at slow, with 5 % derate | routed layout, flow | met |
 | flow_hold_slack | at least 0 ns | 0.115 ns at fast, with 5 % derate | routed layout, flow | met |
-| regulator_psrr_5mhz | printed | 24.8 dB at fast (range 21.2 to 24.8) | schematic, regulator | printed |
-| regulator_psrr_100mhz | printed | 37.2 dB at slow_cold (range 35.8 to 37.2) | schematic, regulator | printed |
-| regulator_load_step | printed | 292 mV at slow_cold (range 206 to 292) | schematic, regulator | printed |
-| pump_area | printed | 45863 um2 in a hand run of the drawn pump's configuration (section 4), not in this run | drawn layout | printed |
+| regulator_psrr_5mhz | printed | 21.2 to 24.8 dB | schematic, regulator | printed |
+| regulator_psrr_100mhz | printed | 35.8 to 37.2 dB | schematic, regulator | printed |
+| regulator_load_step | printed | 206 to 292 mV | schematic, regulator | printed |
+| pump_area | printed | not measured in this run: the drawn pump's configuration is held off `signoff/`; 46932 um2 in a hand run of it on branch drawn-pump-wip (section 4) | drawn layout | printed |
 
 The loop wander comes from noiseless runs, so it shows that the loop holds its phase and is not random
 jitter. The jitter row is an estimate from device noise through the model, as the model note says.
@@ -125,23 +126,32 @@ generated by `kohlinkclock/devtables.py` and committed.
 The loop bench is the longest run. It takes the band and trim from the model's block runs, releases
 the preset after 100 ns with a 1 ns phase error, runs the reference cycles the model needs to settle
 plus 25 (60 to 75), ten more for the lock figures, and twenty after a 0.5 ns reference step. It is
-allowed 120 minutes in sign-off, a third of which is 40. In that whole run it took 29 minutes at tt and
-about 24 minutes at each other corner, side by side with the other benches. The buffer bench's 95 runs
-(five corners and 30 mismatch samples at each of tt, slow and fast) take about a minute each, and the
-flow bench about 15 minutes. The longest runs of the other benches in that run were 10 minutes (ring),
-12 (ripple), 11 (spur) and 5.4 (model). The model bench passed a third of its 15 minutes there, so it is
-now allowed 20.
+allowed 120 minutes in sign-off, a third of which is 40. In the run of commit c7b2117 it took 30
+minutes at tt and about 25 minutes at each other corner, side by side with the other benches. signoff
+starts the runs in the order of the specification's rows, so the loop's other four corners wait for the
+buffer bench's 95 runs (five corners and 30 mismatch samples at each of tt, slow and fast, up to 2.5
+minutes each), and they end the run. The longest runs of the other benches there were 19.7 minutes
+(ring, ripple and spur), 17.5 (flow) and 9.6 (model), with the extra load named above. The model and
+ring benches passed a third of their minutes there, so they are now allowed 30 and 60 minutes, and the
+ripple, spur and flow benches, close to a third, 75.
 
 ## 4 Drawn pump
 
 `layout/kc_pump.py` draws kc_pump with gdstk (`make layout`), and `doc/plots/kc_pump_layout.png` shows
-it. In a hand run of signoff's drawn checks on its own configuration of kind analog (2026-12-21) it was
-clean in Magic's full rules and the kit's KLayout deck, LVS matched 120 devices and 15 ports, and the
-area was 45863 um2 (184.4 x 248.7 um). The extracted pump loses the 0.2 ns reset pulse in its reset
-drive, whose nodes carry 7 to 17 fF of wiring against the schematic's 1 fF estimates (100 % reset error
-at tt, doc/notes/kc_pump_layout.rst). Its configuration is therefore held out of `signoff/` and the
-loop, model and spur benches simulate the schematic pump. Both are listed in `signoff/pending`
-(pump-reset-drive, layout-config).
+its first drawing, of the pump with its first drive and before the injection dummies and the vreg well
+of section 2's rows. Drawn, each node of the pulse drive carries 7 to 26 fF
+of wiring against the schematic's 1 fF estimates, and the extracted pump lost the 0.2 ns reset pulse.
+On branch drawn-pump-wip the drive is resized for those loads and redrawn. In a hand run of signoff's
+drawn checks on its own configuration of kind analog (2026-12-21) that drawing was clean in Magic's full
+rules and the kit's KLayout deck, LVS matched 120 devices and 15 ports, and the area was 46932 um2
+(184.4 x 254.5 um). Its extracted pump bench read a charge error of 9.0 (tt), 73.4 (slow), 10.3 (fast),
+30.6 (slow_cold) and 18.6 % (fast_hot) against 10 %. At slow the reset shrank along the drive, and at
+slow_cold a steering NMOS carried it only while its gate stood above about 1.2 V. A later step on the
+branch brings the schematic with the drawn wiring to 9.4 to 19.0 %, not yet run on the extracted layout. The drawn pump's configuration therefore stays off `signoff/`, and the loop, model, spur and ripple
+benches simulate the schematic pump with its estimated wire loads. The branch does not yet hold the
+sample switch's injection dummies or the cascodes and wells of the ripple fix. The open items are in
+`signoff/pending` (pump-reset-drive, layout-config, fault-layout) and in `doc/notes/kc_pump_layout.rst`
+on the branch.
 
 ## 5 Layout of the repository
 
