@@ -330,7 +330,7 @@ caption says whether it comes from the model, the schematic or the extracted lay
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The two plots below come from ``make lock`` on commit db233aa (2026-12-21), the loop bench at tt on
-the cells of the sign-off run of commit c7b2117. It read a wander of 7.3 ps, a pulse ratio of 10.3 and
+the cells of the sign-off run of commit f7fadf7. It read a wander of 7.3 ps, a pulse ratio of 10.3 and
 a step error of 11.8 %, as that run did at tt.
 
 .. figure:: plots/lock_transient_tt.png

@@ -33,14 +33,14 @@ bench that made it. "Pending" rows stand in signoff/pending with their reason.
      - PFD on vreg, t_rst from a delay starved by the beta multiplier, at most 0.05 ps/mV of either
        supply.
      - ``benches/pfd.sp`` at the five corners, see RV-03. Slope to vdd at most 0.021 ps/mV, met. Slope
-       to vreg met at tt, fast and slow_cold, open at slow and fast_hot (rv-03). The ripple bench (sign-off run of commit c7b2117) reads 6.1 to 10.1 ps at 5 MHz
+       to vreg met at tt, fast and slow_cold, open at slow and fast_hot (rv-03). The ripple bench (sign-off run of commit f7fadf7) reads 6.1 to 10.1 ps at 5 MHz
        and 2.8 to 26.0 ps at 100 MHz, met.
    * - DR-03
      - A five-transistor amplifier cannot give both stability at 0.5 mA and loop gain at 5 MHz.
      - serious
      - Passive rejection from at least 400 pF with the pass gate tracking vdd, ring current-fed.
      - ``benches/regulator.py`` with kc_bias at the five corners (RV-07): worst rejection 22.9 dB at
-       5 MHz and 35.8 dB at 100 MHz, worst phase margin 51.2°. Met. The ripple bench (sign-off run of commit c7b2117) reads 6.1 to 10.1 ps at 5 MHz
+       5 MHz and 35.8 dB at 100 MHz, worst phase margin 51.2°. Met. The ripple bench (sign-off run of commit f7fadf7) reads 6.1 to 10.1 ps at 5 MHz
        and 2.8 to 26.0 ps at 100 MHz, met.
    * - DR-04
      - A 3 MHz crossover gives a -3 dB bandwidth of 4.6 to 5.7 MHz.
@@ -83,7 +83,7 @@ bench that made it. "Pending" rows stand in signoff/pending with their reason.
      - moderate
      - Icp at most 32 uA and t_rst at most 0.25 ns.
      - ``benches/pump.sp`` at code 31 and the longest UP pulse: 132 to 179 mV at the five corners.
-       Met. In lock the spur bench (sign-off run of commit c7b2117) reads a Cs excursion of 56.8 to
+       Met. In lock the spur bench (sign-off run of commit f7fadf7) reads a Cs excursion of 56.8 to
        88.4 mV at the largest trim code in use.
    * - DR-11
      - The power budget counted vreg blocks at 1.5 V.
@@ -204,7 +204,7 @@ items stand in signoff/pending with their figures.
        0.18 V above it.
      - ``benches/ring.py``: 34.0, 36.4, 34.4, 47.7, 37.6 MHz/V at tt, slow, fast, slow_cold, fast_hot
        against 40; gain 474 to 680 MHz/V; linearity 0.8 to 2.8 % and 6.3 % at slow_cold. Open at
-       slow_cold (ring-rail-slow-cold). The ripple bench (sign-off run of commit c7b2117) reads 6.1 to 10.1 ps at 5 MHz
+       slow_cold (ring-rail-slow-cold). The ripple bench (sign-off run of commit f7fadf7) reads 6.1 to 10.1 ps at 5 MHz
        and 2.8 to 26.0 ps at 100 MHz, met.
    * - RV-06
      - A band found at one temperature end is not held at the other.

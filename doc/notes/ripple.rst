@@ -78,7 +78,7 @@ and the peaking of H in dB.
 ------------------
 
 The table gives the ripple bench's figures for N = 16 at the five corners, from the whole sign-off run
-of commit c7b2117 (2026-12-21, schematic cells, kc_pump with the cascodes and well of section 4), and
+of commit f7fadf7 (2026-12-21, schematic cells, kc_pump with the cascodes and well of section 4), and
 from the model for H. Each share is peak-to-peak at the output, and the open-loop offset modulation is
 given in brackets.
 
