@@ -86,7 +86,7 @@ layout-plot: layout
 # Tests: unit tests, sign-off of every configuration, open items
 # ------------------------------------------------------------------------------
 
-test: $(DEPS)
+test: $(DEPS) layout
 	@status=0; \
 	$(RUN) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
@@ -96,7 +96,7 @@ test: $(DEPS)
 unit: $(DEPS)
 	$(RUN) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 pending:

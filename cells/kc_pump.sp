@@ -73,40 +73,45 @@ XMsr_dm dummy g_rdm  sink   vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15  ad=1.74 
 * Guard pair: the sample switch opens one gate after the raw inputs, so the
 * three gates to the steering are its guard. More gates lose a 0.2 ns pulse at
 * the slow corner
-XMua_n up_1    up      vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ guard
-XMua_p up_1    up      vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ guard
-XMub_n up_s    up_1    vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ guard, drives the split
-XMub_p up_s    up_1    vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ guard, drives the split
+XMua_n up_1    up      vss  vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ guard, as Mra_n
+XMua_p up_1    up      vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ guard, as Mra_p
+XMub_n up_s    up_1    vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ guard, slow trailing edge widens UP by about 50 ps to centre its error
+XMub_p up_s    up_1    vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ guard, widest single finger for up_s
 
 * Phase split: an inverter against an always-on pass gate of the same delay
-XMus_n up_n    up_s    vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverted phase
-XMus_p up_n    up_s    vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted phase
-XMut_n up_p    vreg    up_s    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true phase
-XMut_p up_p    vss     up_s    vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true phase
+XMus_n up_n    up_s    vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ inverted phase
+XMus_p up_n    up_s    vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ inverted phase
+XMut_n up_p    vreg    up_s    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ true phase
+XMut_p up_p    vss     up_s    vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ true phase
 
 * Skewed drivers: fast falls and slow rises, so the PMOS gates cross near 0.3 V
 * and both PMOS conduct through every edge (make-before-break)
-XMgu1_n g_ucs   up_p    vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Cs gate, skewed low
-XMgu1_p g_ucs   up_p    vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Cs gate, skewed low
-XMgu2_n g_udm   up_n    vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy gate, skewed low
-XMgu2_p g_udm   up_n    vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy gate, skewed low
+XMgu1_n g_ucs   up_p    vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Cs gate, fast fall into 23 fF of wiring
+XMgu1_p g_ucs   up_p    vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Cs gate, slow rise
+XMgu2_n g_udm   up_n    vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy gate, fast fall
+XMgu2_p g_udm   up_n    vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy gate, slow rise
 
-XMra_n rst_1   rst     vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ guard
-XMra_p rst_1   rst     vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ guard
-XMrb_n rst_s   rst_1   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ guard, drives the split
-XMrb_p rst_s   rst_1   vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ guard, drives the split
+XMra_n rst_1   rst     vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ guard, pulls its wiring plus Mrb fast on the leading edge
+XMra_p rst_1   rst     vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ guard, trailing edge a little slower than the leading one
+XMrb_n rst_s   rst_1   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ guard, trailing edge of rst_s, sets the reset width with Mrs_p
+XMrb_p rst_s   rst_1   vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ guard, leading edge of rst_s, widest single finger for 19 fF of wiring and the split
 
-XMrs_n rst_n   rst_s   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted phase, 2x so it keeps pace with the pass gate
-XMrs_p rst_n   rst_s   vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverted phase, 2x so it keeps pace with the pass gate
-XMrt_n rst_p   vreg    rst_s   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ true phase
-XMrt_p rst_p   vss     rst_s   vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true phase
+* Reset phase split: the true phase comes from rst_n through a further
+* inverter. A pass gate from rst_s passes a slow_cold runt only to about 0.66 V,
+* which leaves the dummy gate on through the pulse
+XMrs_n rst_n   rst_s   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverted phase, leading edge into Mgr1 and Mrt
+XMrs_p rst_n   rst_s   vreg vreg sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ inverted phase, trailing edge, trims the reset width on Cs
+XMrt_n rst_p   rst_n   vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true phase, fast fall releases the dummy gate early
+XMrt_p rst_p   rst_n   vreg vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ true phase, rises in time for the dummy gate to fall within the pulse
 
-* Skewed drivers: fast rises and slower falls, so the NMOS gates cross near 1 V
-* and both NMOS conduct through every edge (make-before-break)
-XMgr1_n g_rcs   rst_n   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Cs gate, skewed high
-XMgr1_p g_rcs   rst_n   vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Cs gate, skewed high
-XMgr2_n g_rdm   rst_p   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy gate, skewed high
-XMgr2_p g_rdm   rst_p   vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dummy gate, skewed high
+* Skewed drivers. The dummy gate follows the Cs gate one stage later, so both
+* NMOS conduct at the leading edge. At the trailing edge the fast rst_p fall and
+* g_rdm rise overtake the slow g_rcs fall, and the gates cross above 0.85 V at
+* slow_cold (make-before-break)
+XMgr1_n g_rcs   rst_n   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ Cs gate, slow fall so the dummy gate rises first
+XMgr1_p g_rcs   rst_n   vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Cs gate, fast rise into 17 fF of wiring, Msr_cs and Mqc_n2
+XMgr2_n g_rdm   rst_p   vss  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy gate, falls one stage after the Cs gate rises
+XMgr2_p g_rdm   rst_p   vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dummy gate, fast rise ahead of the Cs gate fall
 
 * ------------------------------------------------------------------------------
 * Switch gating
@@ -118,31 +123,31 @@ XMgr2_p g_rdm   rst_p   vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=
 XMuo_n  ucs_on  g_ucs   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Cs PMOS on
 XMuo_p  ucs_on  g_ucs   vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Cs PMOS on
 
-XMqb_p1 qb_m    up_s    vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the late taps
-XMqb_p2 quiet_b rst_s   qb_m  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the late taps
-XMqb_n1 quiet_b up_s    vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the late taps
-XMqb_n2 quiet_b rst_s   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the late taps
-XMqc_p1 qc_m    ucs_on  vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the steering states
+XMqb_p1 qb_m    up_s    vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps
+XMqb_p2 quiet_b rst_s   qb_m  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps
+XMqb_n1 quiet_b up_s    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps, 2 um so the hold comes before the 0.2 ns pulse ends
+XMqb_n2 quiet_b rst_s   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps, 2 um so the hold comes before the 0.2 ns pulse ends
+XMqc_p1 qc_m    ucs_on  vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the steering states
 XMqc_p2 quiet_c g_rcs   qc_m  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the steering states
-XMqc_n1 quiet_c ucs_on  vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the steering states
-XMqc_n2 quiet_c g_rcs   vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NOR of the steering states
-XMqd1_n qd1     quiet_c vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ close guard delay
-XMqd1_p qd1     quiet_c vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ close guard delay
-XMqd2_n quiet_d qd1     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ close guard delay
-XMqd2_p quiet_d qd1     vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ close guard delay
+XMqc_n1 quiet_c ucs_on  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the steering states, 2 um for 10 fF of wiring
+XMqc_n2 quiet_c g_rcs   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NOR of the steering states, light on g_rcs
+XMqd1_n qd1     quiet_c vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ close guard delay, for 10 fF of wiring
+XMqd1_p qd1     quiet_c vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ close guard delay, for 10 fF of wiring
+XMqd2_n quiet_d qd1     vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ close guard delay, fast fall holds the switch open
+XMqd2_p quiet_d qd1     vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ close guard delay, slow release
 
-XMnb_p1 sw_nbd  quiet_b vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
-XMnb_p2 sw_nbd  quiet_d vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
+XMnb_p1 sw_nbd  quiet_b vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND, fast rise holds the switch open
+XMnb_p2 sw_nbd  quiet_d vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND, fast rise holds the switch open
 XMnb_n1 sw_nbd  quiet_b nb_m  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
 XMnb_n2 nb_m    quiet_d vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
 XMsc_p1 sc_m1   up      vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
 XMsc_p2 sc_m2   rst     sc_m1 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
 XMsc_p3 sw_close sw_nbd sc_m2 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
-XMsc_n1 sw_close up     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR3, opens the switch at once
-XMsc_n2 sw_close rst    vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR3, opens the switch at once
+XMsc_n1 sw_close up     vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR3, opens the switch at once into 25 fF of wiring and the switch gates
+XMsc_n2 sw_close rst    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR3, opens the switch at once into 25 fF of wiring and the switch gates
 XMsc_n3 sw_close sw_nbd vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR3
-XMso_n  sw_open sw_close vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ PMOS gate drive
-XMso_p  sw_open sw_close vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58    $ PMOS gate drive
+XMso_n  sw_open sw_close vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gate drive, 21 fF of wiring and XMtg_p
+XMso_p  sw_open sw_close vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS gate drive, 21 fF of wiring and XMtg_p
 
 * ------------------------------------------------------------------------------
 * Sample capacitor and switch
@@ -205,31 +210,8 @@ XMbp_1    bp_d  dummy   bp_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 a
 XMbp_2    sh_g  buf_in  bp_t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS pair, reference
 XMbp_m1   bp_d  bp_d    vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS mirror load, long for a low offset
 XMbp_m2   sh_g  bp_d    vss  vss sky130_fd_pr__nfet_01v8     w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS mirror load, long for a low offset
-XRc       sh_g  sh_z    vss      sky130_fd_pr__res_high_po w=0.35 l=3.5    $ Rc, about 20 kOhm
-XCc       sh_z  vss         sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ Cc, about 1 pF
+XRc       sh_g  sh_z    vss      sky130_fd_pr__res_high_po w=0.35 l=7 $ Rc, about 40 kOhm, with the drawn dummy-node wiring
+XCc       sh_z  vss         sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ Cc, about 2 pF, with the drawn dummy-node wiring
 XMsh      dummy sh_g    vss  vss sky130_fd_pr__nfet_01v8     w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ shunt, sinks the fixed 24 uA
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-Cw_vbp     vbp      vss  8f $ wire estimate, long bias line to the comp source
-Cw_vbpc    vbpc     vss  8f $ wire estimate
-Cw_vbnc    vbnc     vss  3f $ wire estimate
-Cw_vbn     vbn_d    vss  3f $ wire estimate
-Cw_tsum    tsum     vss  3f $ wire estimate
-Cw_source  source   vss  2f $ wire estimate
-Cw_sink    sink     vss  3f $ wire estimate
-Cw_cs      cs       vss  3f $ wire estimate
-Cw_dummy   dummy    vss  5f $ wire estimate
-Cw_g_ucs   g_ucs    vss  1f $ wire estimate
-Cw_g_udm   g_udm    vss  1f $ wire estimate
-Cw_g_rcs   g_rcs    vss  1f $ wire estimate
-Cw_g_rdm   g_rdm    vss  1f $ wire estimate
-Cw_sw_open sw_open  vss  2f $ wire estimate
-Cw_sw_nbd  sw_nbd   vss  1f $ wire estimate
-Cw_sw_close sw_close vss 2f $ wire estimate
-Cw_buf_in  buf_in   vss  2f $ wire estimate
-Cw_sh_g    sh_g     vss  2f $ wire estimate
 
 .ends kc_pump

@@ -4,8 +4,10 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,6 +63,7 @@ VIA3_SIZE   = 0.20
 TRUNK       = 0.40
 TRUNK_PITCH = 0.85
 FAST_PITCH  = 1.20
+TRACK_INSET = 0.35    # pulse tracks, from the rows' right edge
 ISLAND_GAP  = 1.00    # also clears lvtn (0.18 around the gate, 0.38 apart)
 IMPLANT     = 0.125
 WELL        = 0.30
@@ -71,104 +74,124 @@ ROW_GAP     = 2.00
 STRIPE      = 0.42
 STRIPE_GAP  = 0.40
 STRIPE_CUTS = 10.0
+ONE_STRIPE  = 13.0    # tallest finger that the top stripe alone keeps within reach
+STRIPE_DROP = 1.38    # diff to a stripe below the lower pad level
 
 # ------------------------------------------------------------------------------
 # Floorplan: rows of diffusion islands, bottom to top
 # ------------------------------------------------------------------------------
 
-# Each island lists its fingers left to right, one entry a finger; "dummy" is an
-# off finger on the row's rail. Finger widths follow from W over the count.
+# An island given as a list names its fingers left to right, and each finger
+# is W over the device's finger count; "dummy" is an off finger on the row's
+# rail. A chain names devices in order, and each is cut into as few fingers as
+# the row's widest finger allows, so a resize needs no edit here.
 def pairs(*names):
     return [n for name in names for n in (name, name)]
 
 
-# Trim mirror in two rows, each symmetric about its centre, 25 pairs of unit fingers
-MIRROR_INNER = ["Mt4", "Mbase", "Mref", "Mt3", "Mt4"]
-MIRROR_OUTER = ["Mt4", "Mbase", "Mt3", "Mref", "Mt2", "Mt4", "Mbase"]
+class Chain(tuple):
+    pass
 
+
+def chain(*names):
+    return Chain(names)
+
+
+# Row, widest finger of its chains (um), islands
 ROWS = [
-    # UP source, its replica, the sink copy and the dummy-node feed, one mirror
-    ("source mirror", [
-        ["dummy"] + ["Mcomp"] * 18 + pairs("Mpd", "Mup", "Mrep", "Mrep", "Mup", "Mpd") + ["Mcomp"] * 18 + ["dummy"],
-        ["Mfix", "Mfix"],
-        ["Mcb_p", "Mcb_pm"],
-        ["Mbp_tail"],
+    # UP source, its replica and the sink copy in one mirror, with the
+    # dummy-node feed on both sides
+    ("source mirror", 12.0, [
+        ["Mcomp"] * 9,
+        ["dummy"] + pairs("Mpd", "Mup", "Mrep", "Mrep", "Mup", "Mpd") + ["dummy"],
+        ["Mcomp"] * 9,
+        chain("Mfix"),
+        chain("Mcb_p", "Mcb_pm"),
+        chain("Mbp_tail"),
+        chain("Moff"),
     ]),
-    ("source cascodes", [
-        ["Mcompc"] * 36,
-        ["Mpdc"] * 8,
-        ["Mrepc"] * 8,
-        ["Mupc"] * 8,
+    ("source cascodes", 24.0, [
+        ["Mcompc"] * 18,
+        ["Mpdc"] * 2,
+        ["Mrepc"] * 2,
+        ["Mupc"] * 2,
     ]),
     # Steering pairs beside their cascodes, symmetric about the shared tail, with
-    # the sample switch next to the Cs side
-    ("up steering", [
-        ["Moff"],
-        ["Mtg_p", "Mtg_p"],
+    # the sample switch and its injection dummy next to the Cs side
+    ("up steering", 6.0, [
+        chain("Msd_p", "Mtg_p"),
         ["Msu_cs", "Msu_dm", "Msu_dm", "Msu_cs"],
     ]),
     # UP drive, switch gating and reset drive in one row pair between the
     # steering pairs, each chain in signal order
-    ("pulse pmos", [
-        ["Mua_p"], ["Mub_p"], ["Mus_p"], ["Mut_p"], ["Mgu1_p", "Mgu2_p"], ["Muo_p"],
-        ["Mso_p"], ["Msc_p1", "Msc_p2", "Msc_p3"], ["Mnb_p1", "Mnb_p2"], ["Mqd1_p", "Mqd2_p"],
-        ["Mqc_p1", "Mqc_p2"], ["Mqb_p1", "Mqb_p2"],
-        ["Mra_p"], ["Mrb_p"], ["Mrs_p"], ["Mrt_p"], ["Mgr1_p", "Mgr2_p"],
+    ("pulse pmos", 6.0, [
+        chain("Mua_p"), chain("Mub_p"), chain("Mus_p"), chain("Mut_p"), chain("Mgu1_p", "Mgu2_p"),
+        chain("Muo_p"), chain("Mso_p"), chain("Msc_p1", "Msc_p2", "Msc_p3"), chain("Mnb_p1", "Mnb_p2"),
+        chain("Mqd1_p", "Mqd2_p"), chain("Mqc_p1", "Mqc_p2"), chain("Mqb_p1", "Mqb_p2"),
+        chain("Mra_p"), chain("Mrb_p"), chain("Mrs_p"), chain("Mrt_p"), chain("Mgr1_p", "Mgr2_p"),
     ]),
-    ("pulse nmos", [
-        ["Mua_n"], ["Mub_n"], ["Mus_n"], ["Mut_n"], ["Mgu1_n"], ["Mgu2_n"], ["Muo_n"],
-        ["Mso_n"], ["Msc_n1", "Msc_n2", "Msc_n3"], ["Mnb_n1", "Mnb_n2"], ["Mqd1_n", "Mqd2_n"],
-        ["Mqc_n1", "Mqc_n2"], ["Mqb_n1", "Mqb_n2"],
-        ["Mra_n"], ["Mrb_n"], ["Mrs_n"], ["Mrt_n"], ["Mgr1_n", "Mgr2_n"],
+    ("pulse nmos", 6.0, [
+        chain("Mua_n"), chain("Mub_n"), chain("Mus_n"), chain("Mut_n"), chain("Mgu1_n"), chain("Mgu2_n"),
+        chain("Muo_n"), chain("Mso_n"), chain("Msc_n1", "Msc_n2", "Msc_n3"), chain("Mnb_n1", "Mnb_n2"),
+        chain("Mqd1_n", "Mqd2_n"), chain("Mqc_n1", "Mqc_n2"), chain("Mqb_n1", "Mqb_n2"),
+        chain("Mra_n"), chain("Mrb_n"), chain("Mrs_n"), chain("Mrt_n"), chain("Mgr1_n", "Mgr2_n"),
     ]),
-    ("reset steering", [
-        ["Mtg_n", "Mtg_n"],
+    ("reset steering", 6.0, [
+        chain("Msd_n", "Mtg_n"),
         ["Msr_cs", "Msr_dm", "Msr_dm", "Msr_cs"],
     ]),
     # 10x reset sink around its replica, with the trim mirror beyond
-    ("sink cascodes", [
-        ["Mndc", "Mndc"],
-        ["Mrstc"] * 20,
+    ("sink cascodes", 8.0, [
+        chain("Mndc"),
+        ["Mrstc"] * 4,
     ]),
-    ("sink mirror", [
-        ["Mcb_nd"],
-        ["dummy"] + ["Mrst"] * 10 + ["Mnd", "Mnd"] + ["Mrst"] * 10 + ["dummy"],
+    # Mnd has one finger, so its drain ends an island and it stands alone
+    ("sink mirror", 6.0, [
+        chain("Mcb_nd"),
+        ["dummy"] + ["Mrst"] * 5,
+        ["Mnd"],
+        ["Mrst"] * 5 + ["dummy"],
     ]),
-    ("trim mirror inner", [
-        ["dummy"] + pairs(*MIRROR_INNER) + pairs("Mt1") + pairs(*reversed(MIRROR_INNER)) + ["dummy"],
+    # Trim mirror in 4 um fingers, symmetric about the Mt3 drain. Mt1 and Mt0
+    # are narrower and stand alone beside the centre
+    ("trim mirror", 6.0, [
+        ["dummy", "Mt4", "Mt4", "Mref"],
+        ["Mbase"],
+        ["Mt1"],
+        ["Mt2", "Mt3", "Mt3", "Mbase"],
         ["Mt0"],
+        ["Mbase"],
+        ["Mref", "Mt4", "Mt4", "dummy"],
     ]),
-    ("trim mirror outer", [
-        ["dummy"] + pairs(*MIRROR_OUTER) + pairs(*reversed(MIRROR_OUTER)) + ["dummy"],
-        ["Mcb_n", "Mcb_n", "Mbn_tail", "Mbn_tail", "Mbn_tail", "Mbn_tail"],
-    ]),
-    ("trim switches", [
-        ["Ms0", "Ms1"],
-        ["Ms2"],
-        ["Ms3", "Msb"],
-        ["Ms4", "Men"],
+    ("trim switches", 6.0, [
+        chain("Ms0", "Ms1"),
+        chain("Ms2"),
+        chain("Ms3", "Msb"),
+        chain("Ms4", "Men"),
     ]),
     # Preset switch and the dummy-node buffer
-    ("preset nmos", [
-        ["Mpre_inv_n"], ["Mmx_cn", "Mmx_pn"], ["Mps_n"],
+    ("preset nmos", 6.0, [
+        chain("Mpre_inv_n"), chain("Mmx_cn", "Mmx_pn"), chain("Mps_n"),
     ]),
-    ("preset pmos", [
-        ["Mpre_inv_p"], ["Mmx_cp", "Mmx_pp"], ["Mps_p"],
+    ("preset pmos", 6.0, [
+        chain("Mpre_inv_p"), chain("Mmx_cp", "Mmx_pp"), chain("Mps_p"),
     ]),
-    ("buffer nmos", [
+    ("buffer nmos", 10.0, [
+        chain("Mcb_n", "Mbn_tail"),
         ["Mbn_1", "Mbn_2", "Mbn_2", "Mbn_1"],
         ["Mbp_m1", "Mbp_m2", "Mbp_m2", "Mbp_m1"],
-        ["Msh", "Msh"],
+        chain("Msh"),
         ["Rc"],
     ]),
-    ("buffer pmos", [
+    ("buffer pmos", 6.0, [
         ["Mbn_m1", "Mbn_m2", "Mbn_m2", "Mbn_m1"],
         ["Mbp_1", "Mbp_2", "Mbp_2", "Mbp_1"],
     ]),
 ]
 
-# Capacitor column beside the trunks, bottom to top; the dummy units share one top plate
-CAPS = ["Cc", "Cs", ["Cdm0", "Cdm1"], ["Cdm2", "Cdm3"], ["Cdm4", "Cdm5"], ["Cdm6", "Cdm7"], ["Cdm8", "Cdm9"]]
+# Capacitor column beside the trunks, bottom to top. The dummy units share one
+# top plate, Cs sits level with the steering rows and Cc with the buffer
+CAPS = [["Cdm0", "Cdm1"], ["Cdm2", "Cdm3"], "Cs", ["Cdm4", "Cdm5"], ["Cdm6", "Cdm7"], ["Cdm8", "Cdm9"], "Cc"]
 CAP_GAP = 2.0
 CAP_CLEAR = 3.0       # met3 trunks keep 1.34 from capm
 
@@ -290,10 +313,35 @@ def finger_chain(island, devices, rail):
     first = island[0]
     starts = [rail] if first == "dummy" else [devices[first]["nodes"][2], devices[first]["nodes"][0]]
     for start in starts:
-        chain = walk(start)
-        if chain:
-            return chain
-    raise SystemExit(f"island {island} does not chain through shared diffusion")
+        found = walk(start)
+        if found:
+            return found
+    return None
+
+
+def resolve(rows, devices):
+    """Rows with every chain cut into fingers; a chain whose devices differ in
+    finger width or do not share diffusion becomes one island per device."""
+    resolved = []
+    for name, widest, islands in rows:
+        rail = {devices[n]["nodes"][3] for island in islands for n in island if n.startswith("M")}
+        rail = rail.pop() if len(rail) == 1 else None
+        out = []
+        for island in islands:
+            if not isinstance(island, Chain):
+                out.append(list(island))
+                continue
+            counts = {n: max(1, math.ceil(devices[n]["w"] / widest - 1e-6)) for n in island}
+            fingers = [n for n in island for _ in range(counts[n])]
+            widths = {round(devices[n]["w"] / counts[n], 4) for n in island}
+            lengths = {devices[n]["l"] for n in island}
+            models = {devices[n]["model"] for n in island}
+            if len(widths) == len(lengths) == len(models) == 1 and finger_chain(fingers, devices, rail):
+                out.append(fingers)
+            else:
+                out += [[n] * counts[n] for n in island]
+        resolved.append((name, out))
+    return resolved
 
 
 def draw_resistor(drawing, device, x, y0, up, down):
@@ -321,7 +369,7 @@ def draw_resistor(drawing, device, x, y0, up, down):
     return 1.5, y_top - y0 + 0.4
 
 
-def draw_row(drawing, name, islands, devices, x0, y0):
+def draw_row(drawing, name, islands, devices, counts, x0, y0):
     """Islands along one row; returns the row's height above y0 and its right edge."""
     models = {devices[n]["model"] for island in islands for n in island if n in devices and n.startswith("M")}
     pmos = all("pfet" in m for m in models)
@@ -342,6 +390,7 @@ def draw_row(drawing, name, islands, devices, x0, y0):
     drawing.drop(up, rail, x + TAP_WIDTH / 2, bottom)
     x += TAP_WIDTH + ISLAND_GAP
     height = TAP_HEIGHT
+    tallest = 0.0
 
     for island in islands:
         if island[0].startswith("R"):
@@ -352,12 +401,14 @@ def draw_row(drawing, name, islands, devices, x0, y0):
         real = [n for n in island if n != "dummy"]
         model = {devices[n]["model"] for n in real}
         lengths = {devices[n]["l"] for n in real}
-        counts = {n: sum(1 for isl in ROW_ISLANDS for f in isl if f == n) for n in real}
         widths = {round(devices[n]["w"] / counts[n], 4) for n in real}
         if len(model) != 1 or len(lengths) != 1 or len(widths) != 1:
             raise SystemExit(f"island {island} mixes models, lengths or finger widths")
         model, length, width = model.pop(), lengths.pop(), widths.pop()
-        columns, gates = finger_chain(island, devices, rail)
+        chained = finger_chain(island, devices, rail)
+        if chained is None:
+            raise SystemExit(f"island {island} does not chain through shared diffusion")
+        columns, gates = chained
 
         x_start = x
         pitch = SD + length
@@ -379,28 +430,33 @@ def draw_row(drawing, name, islands, devices, x0, y0):
             drawing.rect(LVTN, x_start - LVT_EDGE, y0 - LVT_EDGE, x_end + LVT_EDGE, y1 + LVT_EDGE)
         x = x_end + ISLAND_GAP
         height = max(height, width)
+        tallest = max(tallest, width)
 
-    # Tap stripe along the row, fed from the start tap, keeps every diffusion
-    # within the 15 um of the latch-up rules
-    stripe = y0 + height + STRIPE_GAP
-    drawing.rect(TAP, x0, y0, x0 + TAP_WIDTH, stripe + STRIPE)
-    drawing.rect(TAP, x0, stripe, x - ISLAND_GAP, stripe + STRIPE)
-    drawing.rect(tap_implant, x0 - IMPLANT, stripe - IMPLANT, x - ISLAND_GAP + IMPLANT, stripe + STRIPE + IMPLANT)
-    drawing.rect(tap_implant, x0 - IMPLANT, y0 + TAP_HEIGHT, x0 + TAP_WIDTH + IMPLANT, stripe)
-    x_cut = x0 + TAP_WIDTH / 2
-    while x_cut < x - ISLAND_GAP - CUT:
-        drawing.square(LICON, x_cut, stripe + STRIPE / 2, CUT)
-        drawing.rect(LI, x_cut - PAD / 2, stripe + STRIPE / 2 - CUT / 2, x_cut + PAD / 2, stripe + STRIPE / 2 + CUT / 2)
-        x_cut += STRIPE_CUTS
-    height = stripe + STRIPE - y0
+    # Tap stripes, fed from the start tap, keep every diffusion within the 15 um
+    # of the latch-up rules: one along the top, and one below the gate pads
+    # where the fingers are too tall for the top one to reach
+    stripes = [y0 + height + STRIPE_GAP]
+    if tallest > ONE_STRIPE:
+        stripes.append(y0 - STRIPE_DROP - STRIPE)
+    low, high = min(stripes + [y0]), max(stripes) + STRIPE
+    drawing.rect(TAP, x0, low, x0 + TAP_WIDTH, high)
+    drawing.rect(tap_implant, x0 - IMPLANT, y0 + TAP_HEIGHT, x0 + TAP_WIDTH + IMPLANT, max(stripes))
+    if low < y0:
+        drawing.rect(tap_implant, x0 - IMPLANT, low + STRIPE, x0 + TAP_WIDTH + IMPLANT, y0)
+    for stripe in stripes:
+        drawing.rect(TAP, x0, stripe, x - ISLAND_GAP, stripe + STRIPE)
+        drawing.rect(tap_implant, x0 - IMPLANT, stripe - IMPLANT, x - ISLAND_GAP + IMPLANT, stripe + STRIPE + IMPLANT)
+        x_cut = x0 + TAP_WIDTH / 2
+        while x_cut < x - ISLAND_GAP - CUT:
+            drawing.square(LICON, x_cut, stripe + STRIPE / 2, CUT)
+            drawing.rect(LI, x_cut - PAD / 2, stripe + STRIPE / 2 - CUT / 2, x_cut + PAD / 2, stripe + STRIPE / 2 + CUT / 2)
+            x_cut += STRIPE_CUTS
+    height = high - y0
 
     drawing.rect(NPC, x0, y0 - PAD_GAP - PAD_STEP - PAD - 0.1, x, y0 - 0.1)
     if pmos:
-        drawing.rect(NWELL, x0 - WELL, y0 - WELL, x - ISLAND_GAP + WELL, y0 + height + WELL)
+        drawing.rect(NWELL, x0 - WELL, low - WELL, x - ISLAND_GAP + WELL, high + WELL)
     return height, x
-
-
-ROW_ISLANDS = [island for _, islands in ROWS for island in islands]
 
 
 def build(netlist_path, out_path):
@@ -408,8 +464,15 @@ def build(netlist_path, out_path):
     import gdstk
 
     ports, devices = read_netlist(netlist_path)
+    for name, _, islands in ROWS:
+        for island in islands:
+            unknown = [n for n in island if n != "dummy" and n not in devices]
+            if unknown:
+                raise SystemExit(f"floorplan and netlist differ: unknown {unknown} in row {name}")
+    rows = resolve(ROWS, devices)
+    counts = Counter(n for _, islands in rows for island in islands for n in island)
 
-    placed = [n for island in ROW_ISLANDS for n in island if n != "dummy"]
+    placed = [n for _, islands in rows for island in islands for n in island if n != "dummy"]
     caps = [c for entry in CAPS for c in (entry if isinstance(entry, list) else [entry])]
     missing = sorted(set(devices) - set(placed) - set(caps))
     unknown = sorted(set(placed + caps) - set(devices))
@@ -423,25 +486,26 @@ def build(netlist_path, out_path):
     # Device rows, right-aligned on the trunks. A first pass at y = 0 finds
     # their columns, and the bands are sized once the straps are packed
     widths, heights = {}, {}
-    for name, islands in ROWS:
-        heights[name], widths[name] = draw_row(Drawing(gdstk.Cell("probe")), name, islands, devices, 0.0, 0.0)
+    for name, islands in rows:
+        heights[name], widths[name] = draw_row(Drawing(gdstk.Cell("probe")), name, islands, devices, counts, 0.0, 0.0)
     right = max(widths.values())
     drops = []
-    for name, islands in ROWS:
+    for name, islands in rows:
         probe = Drawing(gdstk.Cell("probe"))
         if name in FLIPPED:
             probe.mirror = heights[name]
-        draw_row(probe, name, islands, devices, right - widths[name], 0.0)
+        draw_row(probe, name, islands, devices, counts, right - widths[name], 0.0)
         drops += probe.drops
     order = {}
-    for index, (name, _) in enumerate(ROWS):
+    for index, (name, _) in enumerate(rows):
         order[f"{name}/down"] = 2 * index
         order[f"{name}/up"] = 2 * index + 1
 
     # Trunks for nets that reach more than one band. A net of the pulse path
     # takes the free track nearest the middle of its own columns, every other
     # track only, so that its straps stay short and its neighbours apart. The
-    # rest run in a field beside the capacitors
+    # tracks are counted from the rows' right edge, so a change in a bias row
+    # moves none of them. The rest run in a field beside the capacitors
     bands_of = {}
     columns = {}
     for band, net, x, _ in drops:
@@ -449,17 +513,17 @@ def build(netlist_path, out_path):
         columns.setdefault(net, []).append(x)
     shared = [n for n in bands_of if len(bands_of[n]) > 1 and n not in FIELD]
     fast = [n for n in shared if all(band.split("/")[0] in FAST_ROWS for band in bands_of[n])]
-    track_count = int(right / FAST_PITCH)
+    track_count = int((right - TRACK_INSET) / FAST_PITCH)
     tracks = {}
     x_trunk = {}
     for net in fast:
         low = min(order[band] for band in bands_of[net])
         high = max(order[band] for band in bands_of[net])
-        want = sum(columns[net]) / len(columns[net]) / FAST_PITCH
+        want = (right - TRACK_INSET - sum(columns[net]) / len(columns[net])) / FAST_PITCH
         for index in sorted(range(1, track_count + 1), key=lambda k: abs(k - want)):
             if all(high < a or low > b for a, b in tracks.get(index, [])):
                 tracks.setdefault(index, []).append((low, high))
-                x_trunk[net] = index * FAST_PITCH
+                x_trunk[net] = right - TRACK_INSET - index * FAST_PITCH
                 break
         else:
             raise SystemExit(f"no free trunk track for {net}")
@@ -488,13 +552,13 @@ def build(netlist_path, out_path):
     # Rows at their final heights
     strap_y = {}
     y = 0.0
-    for name, islands in ROWS:
+    for name, islands in rows:
         gate_side, contact_side = 1.6, 0.8
         below, above = (contact_side, gate_side) if name in FLIPPED else (gate_side, contact_side)
         y += level_count[f"{name}/down"] * STRAP_PITCH + below
         if name in FLIPPED:
             drawing.mirror = 2 * y + heights[name]
-        height, _ = draw_row(drawing, name, islands, devices, right - widths[name], y)
+        height, _ = draw_row(drawing, name, islands, devices, counts, right - widths[name], y)
         drawing.mirror = None
         for band, first, sign in ((f"{name}/down", y - below, -1), (f"{name}/up", y + height + above, 1)):
             for (b, net), level in level_of.items():
@@ -560,8 +624,10 @@ def build(netlist_path, out_path):
         high = max(p[1] + p[3] for p in dummy_plates)
         for x, y_unit, w, l in dummy_plates:
             drawing.rect(MET4, x + 0.2, y_unit + l / 2 - 1.0, cap_right - 0.2, y_unit + l / 2 + 1.0)
+        # The bar that joins the pairs runs over the right-hand units, clear of Cs
         x_first = min(p[0] for p in dummy_plates)
-        drawing.rect(MET4, x_first + w / 2 - 1.0, low + 0.2, x_first + w / 2 + 1.0, high - 0.2)
+        x_bar = max(p[0] for p in dummy_plates) + w / 2
+        drawing.rect(MET4, x_bar - 1.0, low + 0.2, x_bar + 1.0, high - 0.2)
         for y_unit in {p[1] for p in dummy_plates}:
             lead_y = y_unit + dummy_plates[0][3] / 2
             drawing.rect(MET4, x_trunk["dummy"] - 0.5, lead_y - 0.5, x_first + 0.5, lead_y + 0.5)
@@ -592,7 +658,8 @@ def build(netlist_path, out_path):
     library.write_gds(str(out_path))
     x0, y0 = cell.bounding_box()[0]
     x1, y1 = cell.bounding_box()[1]
-    print(f"{out_path}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(devices)} devices")
+    fingers = sum(count for name, count in counts.items() if not name.startswith("R"))
+    print(f"{out_path}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(devices)} devices in {fingers} fingers")
 
 
 # ------------------------------------------------------------------------------

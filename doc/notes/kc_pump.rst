@@ -20,11 +20,12 @@ down to about 0.3 V.
 
 Each current flows at all times and is steered either onto Cs (cap_mim_m3_1, about 0.5 pF) or into the
 dummy node. The UP pair is lvt PMOS and the reset pair lvt NMOS, each sized for the largest current
-with its gate driven to the rail. up and rst pass a guard pair of two inverters, then a phase split of
-an inverter against an always-on pass gate, and then skewed drivers. In the reset chain the split
-inverter is twice the UP chain's, so that the inverted phase does not lag the pass gate's phase. The
-PMOS gates fall fast and rise slowly, and the NMOS gates rise fast and fall slowly, so the two gates
-of a pair cross near the rail that turns both devices on. Both sides of each pair therefore conduct
+with its gate driven to the rail. up and rst pass a guard pair of two inverters, then a phase split,
+and then skewed drivers. In the UP chain the split is an inverter against an always-on pass gate. In
+the reset chain the true phase comes from the inverted one through a further inverter, so the dummy
+gate follows the Cs gate one stage later (section 8). The PMOS gates fall fast and rise slowly, and
+the NMOS gates rise fast and fall slowly, so the two gates of a pair cross near the rail that turns
+both devices on. Both sides of each pair therefore conduct
 through every edge (make-before-break), and the cascode nodes never lose their current.
 
 The sample switch is a low-threshold transmission gate between Cs and vctrl, 8 um NMOS and 12 um PMOS,
@@ -100,40 +101,41 @@ half a step. The deck keeps 5 ps.
 ------------------
 
 The table gives the figures of the pump bench at the five corners, from ``signoff sim`` of bench
-pump at each corner on the schematic. Budgets are those of the Kohlinkclock architecture, section 4.
-The source is counted as compliant while it keeps at least 95 % of its current at 0.8 V. The bench
-feeds an ideal 6 uA for icp_ref at every corner, so Icp sits near its nominal value everywhere. In the
-loop kc_bias gives 4.8 to 7.5 uA, and the excursion at code 31 scales with it, to about 225 mV at the
-fast corner.
+pump at each corner on the schematic (2026-12-21, drive sized for the drawn wiring, section 8, with no
+wire loads in the netlist). Budgets are those of the Kohlinkclock architecture, section 4. The source
+is counted as compliant while it keeps at least 95 % of its current at the window top plus the Cs
+excursion. The bench feeds an ideal 6 uA for icp_ref at every corner, so Icp sits near its nominal
+value everywhere. In the loop kc_bias gives 4.8 to 7.5 uA, and the excursion at code 31 scales with
+it.
 
 ===========================  ============  ==========  ==========  ==========  ==========  ==========
 Figure                       Budget        tt          slow        fast        slow_cold   fast_hot
 ===========================  ============  ==========  ==========  ==========  ==========  ==========
-charge_error_pct (%)         at most 10    11.8        23.2        10.1        16.2        16.3
-UP, code 0 (%)               at most 10    6.4         7.9         6.3         4.3         14.1
-reset, code 0 (%)            at most 10    8.0         15.7        10.1        12.5        8.2
-UP, code 31 (%)              at most 10    8.0         8.9         8.3         6.2         12.2
-reset, code 31 (%)           at most 10    11.8        23.2        9.2         16.2        16.3
-dummy_error_mv (mV)          at most 5     9.0         7.5         12.4        6.6         19.2
-Icp, code 0 (uA)             9             9.29        9.26        9.36        9.16        9.45
-Icp, code 31 (uA)            32.25         32.6        32.5        32.9        31.5        33.2
-Irst/Icp, code 0             10            10.21       10.33       10.04       10.41       10.04
-Irst/Icp, code 31            10            10.05       9.98        10.02       10.11       9.93
-Cs excursion, code 31 (mV)   at most 250   155         139         176         133         185
-window top + excursion (V)                 1.305       1.289       1.326       1.283       1.335
-source_current_top_ua                      32.0        31.7        32.3        30.9        31.6
-source_current_top_pct (%)   at least 95   98.3        97.8        98.1        98.3        95.1
-guard, opening (ps)          at least 50   88          97          69          172         66
-guard, closing (ps)          at least 50   362         456         282         621         298
-power, code 0 (mW)           0.5 at tt     0.35        0.33        0.37        0.32        0.34
-power, code 31 (mW)          0.5 at tt     0.92        0.86        0.98        0.84        0.89
+charge_error_pct (%)         at most 10    14.5        11.6        15.8        17.3        10.9
+UP, code 0 (%)               at most 10    1.4         1.8         2.1         2.3         8.2
+reset, code 0 (%)            at most 10    14.5        11.6        15.8        17.3        10.9
+UP, code 31 (%)              at most 10    4.3         4.4         4.6         2.6         9.6
+reset, code 31 (%)           at most 10    5.6         5.0         7.3         9.6         5.6
+dummy_error_mv (mV)          at most 5     9.5         11.4        10.1        4.7         28.6
+Icp, code 0 (uA)             9             9.33        9.30        9.40        9.17        9.59
+Icp, code 31 (uA)            32.25         32.7        32.6        33.1        31.5        33.6
+Irst/Icp, code 0             10            10.22       10.34       10.05       10.43       10.05
+Irst/Icp, code 31            10            10.06       10.00       10.02       10.13       9.94
+Cs excursion, code 31 (mV)   at most 250   161         145         182         136         194
+window top + excursion (V)                 1.311       1.295       1.332       1.286       1.344
+source_current_top_ua                      31.8        31.5        32.2        30.5        30.3
+source_current_top_pct (%)   at least 95   97.3        96.4        97.3        97.0        90.2
+guard, opening (ps)          at least 50   96          117         73          147         83
+guard, closing (ps)          at least 50   615         764         486         1019        543
+power, code 0 (mW)           0.5 at tt     0.36        0.34        0.38        0.33        0.36
+power, code 31 (mW)          0.5 at tt     0.87        0.83        0.92        0.80        0.85
 ===========================  ============  ==========  ==========  ==========  ==========  ==========
 
-The reset alone at 0.45 V and code 31 is the worst charge case at every corner (-11.8, -23.2, -9.2,
--16.2 and -16.3 %), and the same case at code 0 reads -6.6 to -15.7 %. UP at 1.15 V reads low by 6 to
-9 %, and by 14 % at fast_hot and code 0. At the top of the window the reset reads high, most at fast
-and code 0 (+10.1 % at 1.15 V). The dummy-node error is largest at fast_hot (19.2 mV). Power is
-counted from vdd and vreg at vdd, icp_ref included.
+The reset alone at code 0 is the worst charge case at every corner. UP stays within 5 % except at
+fast_hot, where it reads 8 to 10 % low. The dummy-node error is largest at fast_hot (28.6 mV), and
+there the source keeps only 90.2 % of its current at the window top, against 95.1 % with the first
+drive. Neither change at fast_hot has been traced yet. Power is counted from vdd and vreg at vdd,
+icp_ref included.
 
 5 Design failures met
 ---------------------
@@ -213,10 +215,11 @@ closed, against -49.4 and -54.0 dBc with the sample-hold, and the ripple on vctr
 7.1 Charge error
 ................
 
-The charge error is 11.8, 23.2, 10.1, 16.2 and 16.3 % at tt, slow, fast, slow_cold and fast_hot
-against 10 % (section 4). The attempts and their figures are recorded in "kc_pump: repair attempts",
-section 3. At every corner the worst case is now the reset alone at 0.45 V and code 31, and at
-fast_hot also UP at 1.15 V.
+The charge error is 14.5, 11.6, 15.8, 17.3 and 10.9 % at tt, slow, fast, slow_cold and fast_hot
+against 10 % (section 4). With the first drive it was 11.8, 23.2, 10.1, 16.2 and 16.3 %, worst for the
+reset alone at 0.45 V and code 31. The attempts on that drive and their figures are recorded in
+"kc_pump: repair attempts", section 3. With the drive of section 8 the worst case is the reset alone
+at code 0.
 
 In the lower half of the window the NMOS that steers the reset onto Cs is in triode, so the sink
 cascode's drain, about 55 fF with the steering pair, follows Cs down by the reset step. The charge it
@@ -234,8 +237,8 @@ bench's worst case and not the lock condition.
 7.2 Dummy-node error
 ....................
 
-The dummy node stays within 9.0, 7.5, 12.4, 6.6 and 19.2 mV of vctrl at tt, slow, fast, slow_cold and
-fast_hot, against 5 mV. The attempts are recorded in "kc_pump: repair attempts", section 4.
+The dummy node stays within 9.5, 11.4, 10.1, 4.7 and 28.6 mV of vctrl at tt, slow, fast, slow_cold
+and fast_hot, against 5 mV (9.0, 7.5, 12.4, 6.6 and 19.2 mV with the first drive). The attempts are recorded in "kc_pump: repair attempts", section 4.
 
 The figure below shows the dummy node against vctrl through the bench's pulse train at tt, from a
 hand run of the pump bench with the three dummy nodes written out (schematic, the cell of section 4).
@@ -255,11 +258,63 @@ the window, and about twice the dummy capacitance.
 7.3 Power
 .........
 
-The pump draws 0.35 mW at code 0 and 0.92 mW at code 31 at tt, against 0.5 mW. The 10x sink current is
+The pump draws 0.36 mW at code 0 and 0.87 mW at code 31 at tt, against 0.5 mW. The 10x sink current is
 steered and never switched, so it flows from vdd at all times, and alone it is 10·Icp·vdd, 0.58 mW at
 code 31 and 0.36 mW at code 15, the trim code of tt at 800 MHz in the model's calibration. Read
-linearly between the two codes, the pump draws about 0.62 mW at code 15. The rest is the Icp replica
+linearly between the two codes, the pump draws about 0.60 mW at code 15. The rest is the Icp replica
 and the sink copy (2·Icp), the dummy node's fixed 24 uA, the buffer's two 12 uA tails, the cascode
 biases, icp_ref and about 16 uA of steering drive from vreg. Two attempts at narrower replica legs
 failed ("kc_pump: repair attempts", section 5), so the budget holds only up to about code 8 with both
 currents steered.
+
+8 Drive for the drawn wiring
+----------------------------
+
+The drawn layout puts 7 to 28 fF of wiring on every node of the steering drive and the switch
+gating, against about 1 fF that the drive was sized for. On the extracted layout the 0.2 ns reset
+lost its charge at slow_cold (pump bench 91.9 % with the drive resized for the wiring). The true
+phase of the reset split was rst_s through an always-on pass gate. The pass gate loads rst_s with
+rst_p and the dummy driver, and it passes a slow rst_s only once rst_s is well above the PMOS
+threshold, so at slow_cold rst_p stayed near 0.66 V and the dummy gate g_rdm never fell. Both
+steering NMOS then shared the sink current through the whole pulse.
+
+The true phase is now rst_n through one more inverter (XMrt_n and XMrt_p), which restores full
+swing at every corner. The dummy gate follows the Cs gate one stage later, so both NMOS conduct at
+the leading edge. At the trailing edge XMrt_n (6 um) and XMgr2_p (8 um) raise g_rdm fast, while
+XMgr1_n (1.2 um) lets g_rcs fall slowly, so the dummy gate rises first. The two gates cross near
+1.3 V at the leading edge and 0.9 V at the trailing edge at slow_cold (1.4 and 1.1 V at fast).
+XMrs_p (6.5 um) sets the reset width on Cs, and 1.5 um of it moves the reset error by about 14
+points at slow_cold. The UP chain keeps its pass gate, because its 2 ns pulse reaches full swing.
+
+The table gives the pump bench on the extracted layout, from ``signoff sim`` of bench pump at each
+corner on a private configuration of the drawn pump (2026-12-21), with the layout script of that
+morning, whose pulse-path wiring the present floorplan keeps to within 0.05 fF. The sign-off run's
+figures of the same bench are in the README.
+
+===========================  =========  =========  =========  =========  =========
+Figure                       tt         slow       fast       slow_cold  fast_hot
+===========================  =========  =========  =========  =========  =========
+charge_error_pct (%)         19.2       11.0       22.3       12.2       16.3
+UP, code 0 (%)               1.0        2.0        0.8        2.3        10.2
+reset, code 0 (%)            19.2       11.0       22.3       12.2       16.3
+UP, code 31 (%)              2.7        3.0        3.8        2.4        10.7
+reset, code 31 (%)           7.1        1.6        10.2       6.0        5.6
+dummy_error_mv (mV)          8.3        8.3        10.1       4.2        26.2
+guard, opening (ps)          147        176        112        233        125
+guard, closing (ps)          1612       1933       1307       2744       1360
+power, code 0 (mW)           0.44       0.41       0.47       0.43       0.40
+power, code 31 (mW)          0.96       0.90       1.02       0.91       0.90
+===========================  =========  =========  =========  =========  =========
+
+The pulse now reaches Cs at every corner, but the reset error at code 0 stays high. It is positive
+at 0.45 V (+11.8 % at slow_cold, +19.2 % at tt, +22.3 % at fast) and negative at 1.15 V (-12.2 %
+at slow_cold in the reduced deck). With the sink near 0.35 V a steering NMOS conducts from about
+0.85 V of gate, and with the sink near 0.75 V only from about 1.2 V, so the slow gate edges that
+give make-before-break make the reset window on Cs depend on the window voltage. XMrs_p shifts
+every corner alike (7.25 um moved fast at 0.45 V from +22.6 to +18.8 % and slow_cold at 1.15 V
+from -12.2 to -20.6 %), so it cannot close the spread. The dummy node at fast_hot is 26.2 mV
+from vctrl, which has not been analysed yet.
+
+The table of section 4 gives the same drive on the schematic. There the worst case is the same, the
+reset alone at code 0, at 10.9 to 17.3 %. The extracted layout adds 4.7 to 6.5 points at tt and fast
+and takes 0.6 to 5.1 points off at slow and slow_cold.

@@ -55,7 +55,7 @@ against its current early in the pulse, and it reads the source's compliance at 
 ------------------
 
 The table gives the spur bench's figures at the five corners from the whole sign-off run of commit
-c7b2117 (2026-12-21, schematic cells, kc_pump with the sample switch's injection dummies and the
+f7fadf7 (2026-12-21, schematic cells, kc_pump with the sample switch's injection dummies and the
 cascodes and well of the ripple fix).
 
 ==============================  ==========  ==========  ==========  ==========  ==========

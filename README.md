@@ -45,11 +45,12 @@ finding, are in `doc/design_review.rst`.
 ## 2 Results
 
 The table holds one row for each row of the specification. "Schematic" figures come from transistor
-netlists with estimated wire loads, and "model" figures from the phase-domain model with parameters
-from schematic block runs at the same corner. The pump is drawn (section 4), but its extracted reset
-drive is not yet sound at every corner, so every bench still simulates the schematic pump. Rows that are not met, and
-every part not built yet, are listed in `signoff/pending`, which CI prints. The datasheet,
-`doc/datasheet.rst`, gives every row's figure at each corner.
+netlists with no wire loads, "extracted" figures from the drawn pump's netlist as signoff extracts it,
+and "model" figures from the phase-domain model with parameters from schematic block runs at the same
+corner. The pump is drawn and signed off in its own configuration (section 4), but the loop, model,
+spur and ripple benches still simulate the schematic pump. Rows that are not met, and every part not
+built yet, are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives
+every row's figure at each corner.
 
 The figures are from the whole `signoff run signoff/kohlinkclock.toml` of `.ci/run` on a fresh clone of
 commit f7fadf7 (2026-12-21), on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst corner
@@ -91,7 +92,7 @@ The run of commit 37bb464 took 75 minutes.
 | regulator_psrr_5mhz | printed | 21.2 to 24.8 dB | schematic, regulator | printed |
 | regulator_psrr_100mhz | printed | 35.8 to 37.2 dB | schematic, regulator | printed |
 | regulator_load_step | printed | 206 to 292 mV | schematic, regulator | printed |
-| pump_area | printed | not measured in this run: the drawn pump's configuration is held off `signoff/`; 46932 um2 in a hand run of it on branch drawn-pump-wip (section 4) | drawn layout | printed |
+| pump_area | printed | not measured in this run, whose kc_pump has no layout key; 44515 um2 in the drawn pump's own configuration (section 4) | drawn layout | printed |
 
 The loop wander comes from noiseless runs, so it shows that the loop holds its phase and is not random
 jitter. The jitter row is an estimate from device noise through the model, as the model note says.
@@ -137,21 +138,30 @@ ripple, spur and flow benches, close to a third, 75.
 
 ## 4 Drawn pump
 
-`layout/kc_pump.py` draws kc_pump with gdstk (`make layout`), and `doc/plots/kc_pump_layout.png` shows
-its first drawing, of the pump with its first drive and before the injection dummies and the vreg well
-of section 2's rows. Drawn, each node of the pulse drive carries 7 to 26 fF
-of wiring against the schematic's 1 fF estimates, and the extracted pump lost the 0.2 ns reset pulse.
-On branch drawn-pump-wip the drive is resized for those loads and redrawn. In a hand run of signoff's
-drawn checks on its own configuration of kind analog (2026-12-21) that drawing was clean in Magic's full
-rules and the kit's KLayout deck, LVS matched 120 devices and 15 ports, and the area was 46932 um2
-(184.4 x 254.5 um). Its extracted pump bench read a charge error of 9.0 (tt), 73.4 (slow), 10.3 (fast),
-30.6 (slow_cold) and 18.6 % (fast_hot) against 10 %. At slow the reset shrank along the drive, and at
-slow_cold a steering NMOS carried it only while its gate stood above about 1.2 V. A later step on the
-branch brings the schematic with the drawn wiring to 9.4 to 19.0 %, not yet run on the extracted layout. The drawn pump's configuration therefore stays off `signoff/`, and the loop, model, spur and ripple
-benches simulate the schematic pump with its estimated wire loads. The branch does not yet hold the
-sample switch's injection dummies or the cascodes and wells of the ripple fix. The open items are in
-`signoff/pending` (pump-reset-drive, layout-config, fault-layout) and in `doc/notes/kc_pump_layout.rst`
-on the branch.
+`layout/kc_pump.py` draws kc_pump with gdstk (`make layout`, which `make test` runs first), and
+`doc/plots/kc_pump_layout.png` shows the drawing. The script reads every size and net from
+`cells/kc_pump.sp`, so the schematic's wire estimates are gone from the cell. `signoff/kc_pump.toml`
+signs the drawing off on its own: DRC in Magic's full rules and the kit's KLayout deck, LVS in Magic
+and netgen, the capacitance-only extraction, the pump bench on the extracted netlist at the five
+corners, and a planted layout fault (`faults/layout_well_rail.patch`, the UP steering row's well tied
+to vdd instead of vreg), which LVS catches. The layout's floorplan, matching and wiring loads are in
+`doc/notes/kc_pump_layout.rst`.
+
+The drawing puts 7 to 24 fF of wiring on each node of the steering drive, where the first drive was
+sized for 1 fF, and on the extracted layout that drive lost the 0.2 ns reset pulse at four corners.
+The drive is now sized for the drawn wiring, and the reset's true phase comes from an inverter in
+place of a pass gate (`doc/notes/kc_pump.rst`, section 8). The table sets the pump's figures on the
+schematic and on the extracted layout side by side.
+
+| Figure | Limit | Schematic | Extracted | Runs |
+|---|---|---|---|---|
+| pump_charge_error | at most 10 % | 14.5 (tt), 11.6 (slow), 15.8 (fast), 17.3 (slow_cold), 10.9 % (fast_hot) | 19.2, 11.0, 22.3, 12.2, 16.3 % | pump bench, `signoff sim` of both configurations, 2026-12-21 |
+| pump_area | printed | | 44515 um2 (154.8 x 287.6 um) | drawn checks of `signoff/kc_pump.toml`, 2026-12-21 |
+| devices | | 109 MOS | 200 fingers, 122 devices after LVS merges them | layout script and LVS |
+
+The charge error misses its limit on both netlists and is pending with its figures. The extracted
+pump has not yet been run in the closed loop, so `signoff/kohlinkclock.toml` gives kc_pump no layout
+key and its rows keep the schematic pump (layout-config in `signoff/pending`).
 
 ## 5 Layout of the repository
 
