@@ -160,15 +160,19 @@ items stand in signoff/pending with their figures.
      - Low-threshold steering pairs driven by skewed inverters, make-before-break at every edge,
        wide-swing cascodes.
      - ``benches/pump.sp`` (charge_error_pct, codes 0 and 31, five corners): 11.8 % (tt), 23.2 %
-       (slow), 10.1 % (fast), 16.2 % (slow_cold), 16.3 % (fast_hot) against 10 %. Open, listed as
-       rv-01. The attempts and the analysis are recorded in doc/notes/attempts/pump.rst.
+       (slow), 10.1 % (fast), 16.2 % (slow_cold), 16.3 % (fast_hot) against 10 % with the first
+       drive. With the drive sized for the drawn wiring (kc_pump note, section 8) the schematic reads
+       14.5, 11.6, 15.8, 17.3 and 10.9 %, and the extracted layout 19.2, 11.0, 22.3, 12.2 and 16.3 %
+       (2026-12-21). Open, listed as rv-01 and as the drawn pump's row pump_charge_error. The attempts
+       and the analysis are recorded in doc/notes/attempts/pump.rst.
    * - RV-02
      - The dummy-node buffer leaves its range over the window and cannot both source and sink.
      - serious
      - A shunt across the dummy node driven by NMOS- and PMOS-input transconductors, with a fixed
        standing current and 19 pF of MIM.
-     - ``benches/pump.sp`` (dummy_error_mv): 74 mV before, now 9.7 mV (tt) and 5.8 to 20.2 mV over
-       the corners against 5 mV. Open, listed as rv-02. Three attempts are recorded in
+     - ``benches/pump.sp`` (dummy_error_mv): 74 mV before, 9.7 mV (tt) and 5.8 to 20.2 mV over the
+       corners with the first drive, and 4.7 to 28.6 mV (28.6 at fast_hot) with the drive sized for
+       the drawn wiring (schematic, 2026-12-21), against 5 mV. Open, listed as rv-02. Three attempts are recorded in
        doc/notes/attempts/pump.rst; the one that lowered the offset was taken out again, because it
        left a resonance of the buffer's loop in the impedance of vctrl.
    * - RV-03
