@@ -289,8 +289,11 @@ def preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ring_h
     ref_edges = measure.crossings(time, wave["ref"], corner_vdd / 2, "rise")
     up_falls = measure.crossings(time, wave["up"], vreg / 2, "fall")
     _, rst_widths = measure.pulses(time, wave["rst"], vreg / 2)
-    # Three reference periods before release hold two whole divider pulses at any phase
-    settled = RELEASE - 3 * T_REF
+    # The second half of the preset run can hold a single whole divider pulse; the
+    # last three reference periods hold two at any phase
+    settled = RELEASE / 2
+    if np.count_nonzero(div_edges > settled) < 2:
+        settled = RELEASE - 3 * T_REF
     div_edges = div_edges[div_edges > settled]
     if div_edges.size < 2 or rst_widths.size < 2:
         raise measure.MeasurementError(
