@@ -220,7 +220,7 @@ below.
 =============================  ====================================================================
 Source                         Meaning
 =============================  ====================================================================
-schematic                      Transistor netlists of ``cells/`` with junction areas and estimated wire loads
+schematic                      Transistor netlists of ``cells/`` with junction areas; estimated wire loads in every cell but kc_pump, whose drawing replaced them
 extracted layout               The drawn cell's netlist with its extracted wiring capacitance
 schematic, kc_pump extracted   Schematic blocks around the extracted pump
 model                          Phase-domain model with parameters from schematic block runs at the same corner
@@ -329,9 +329,11 @@ caption says whether it comes from the model, the schematic or the extracted lay
 9.2 Lock and phase step
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The two plots below come from ``make lock`` on commit db233aa (2026-12-21), the loop bench at tt on
-the cells of the sign-off run of commit f7fadf7. It read a wander of 7.3 ps, a pulse ratio of 10.3 and
-a step error of 11.8 %, as that run did at tt.
+The two plots below come from ``make lock`` (2026-12-21), the loop bench at tt on the cells of commit
+f7fadf7, with the pump's first drive. It read a wander of 7.3 ps, a pulse ratio of 10.3 and a step
+error of 11.8 %, as the sign-off run of those cells did at tt. With the drive sized for the drawn
+wiring (commit fc12372) the sign-off run read 13.8 ps, 10.5 and 11.0 % at tt. The plots were not
+remade for those cells.
 
 .. figure:: plots/lock_transient_tt.png
    :width: 80%

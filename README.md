@@ -53,11 +53,12 @@ built yet, are listed in `signoff/pending`, which CI prints. The datasheet, `doc
 every row's figure at each corner.
 
 The figures are from the whole `signoff run signoff/kohlinkclock.toml` of `.ci/run` on a fresh clone of
-commit f7fadf7 (2026-12-21), on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst corner
-named. It ended SIGNOFF OPEN: the two rows that miss are in the pending list, and the three planted
-faults were caught. It took 100 minutes on this machine's 8 cores, within the 120 allowed but far over
-the 45 aimed at. For its first 38 minutes three more simulations of a development run shared the cores.
-The run of commit 37bb464 took 75 minutes.
+commit fc12372 (2026-12-21), on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst
+corner named. It ended SIGNOFF OPEN: the one row that misses, lock_every_corner at fast, is in the
+pending list, and the three planted faults were caught. The whole `.ci/run`, with the drawn pump's
+configuration first, took 46 minutes on this machine's 8 cores with nothing else running. The
+run of commit f7fadf7, with the pump's first drive, took 100 minutes, of which three more simulations
+shared the cores for the first 38.
 
 | Row | Limit | Figure (worst corner) | Source, bench | Status |
 |---|---|---|---|---|
@@ -70,19 +71,19 @@ The run of commit 37bb464 took 75 minutes.
 | loop_crossover | 2 to 4 MHz | 2.02 MHz at slow_cold (range 2.02 to 2.46) | model | met |
 | phase_margin | at least 50 deg | 61.5 deg at slow_cold (range 61.5 to 63.1) | model | met |
 | relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model | met |
-| jitter | at most 15 ps | 12.18 ps at slow_cold (range 7.01 to 12.18) | model (estimate from device noise) | met |
-| jitter_stretch | at most 12 ps | 12.18 ps at slow_cold (range 7.01 to 12.18) | model (estimate from device noise) | stretch, missed |
-| reference_spur | at most -35 dBc | -37.2 dBc at slow (range -52.2 to -37.2) | schematic and model, spur | met |
-| ripple_5mhz | at most 30 ps | 10.1 ps at slow_cold (range 5.47 to 10.1) | schematic and model, ripple | met |
-| ripple_100mhz | at most 30 ps | 26.0 ps at slow (range 2.82 to 26.0) | schematic and model, ripple | met |
-| power | at most 14 mW | 3.75 mW at tt | schematic, loop | met |
+| jitter | at most 15 ps | 12.03 ps at slow_cold (range 6.98 to 12.03) | model (estimate from device noise) | met |
+| jitter_stretch | at most 12 ps | 12.03 ps at slow_cold (range 6.98 to 12.03) | model (estimate from device noise) | stretch, missed |
+| reference_spur | at most -35 dBc | -37.4 dBc at slow (range -54.5 to -37.4) | schematic and model, spur | met |
+| ripple_5mhz | at most 30 ps | 9.88 ps at slow_cold (range 5.59 to 9.88) | schematic and model, ripple | met |
+| ripple_100mhz | at most 30 ps | 24.1 ps at slow (range 2.69 to 24.1) | schematic and model, ripple | met |
+| power | at most 14 mW | 3.77 mW at tt | schematic, loop | met |
 | duty | 45 to 55 % | 47.4 % at slow_cold (range 47.4 to 51.5) | schematic, buffer | met |
 | duty_mismatch | 45 to 55 %, 30 samples | 53.4 % at slow sample 24 (range 47.3 to 53.4) | schematic, buffer | met |
-| lock_typical | at most 20 ps | 7.34 ps at tt | schematic, loop | met |
-| lock_every_corner | at most 20 ps | 80.8 ps at fast (range 0.109 to 80.8) | schematic, loop | missed (pending) |
+| lock_typical | at most 20 ps | 13.8 ps at tt | schematic, loop | met |
+| lock_every_corner | at most 20 ps | 23.5 ps at fast (range 0.045 to 23.5) | schematic, loop | missed (pending) |
 | lock_count | at most 0 | 0 at tt (range 0 to 0) | schematic, loop | met |
-| lock_pulse_ratio | 8 to 12 | 10.7 at fast (range 9.50 to 10.7) | schematic, loop | met |
-| model_agreement | at most 20 % | 26.4 % at fast (range 7.51 to 26.4) | model and schematic, loop | missed (pending) |
+| lock_pulse_ratio | 8 to 12 | 10.7 at fast_hot (range 10.1 to 10.7) | schematic, loop | met |
+| model_agreement | at most 20 % | 18.7 % at slow (range 10.3 to 18.7) | model and schematic, loop | met |
 | logic_failures | at most 0 | 0 | RTL in Icarus, logic | met |
 | logic_unknowns | at most 0 | 0 | RTL in Icarus, logic | met |
 | logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic | met |
@@ -128,13 +129,14 @@ The loop bench is the longest run. It takes the band and trim from the model's b
 the preset after 100 ns with a 1 ns phase error, runs the reference cycles the model needs to settle
 plus 25 (60 to 75), ten more for the lock figures, and twenty after a 0.5 ns reference step. It is
 allowed 120 minutes in sign-off, a third of which is 40. In the run of commit f7fadf7 it took 30
-minutes at tt and about 25 minutes at each other corner, side by side with the other benches. signoff
-starts the runs in the order of the specification's rows, so the loop's other four corners wait for the
-buffer bench's 95 runs (five corners and 30 mismatch samples at each of tt, slow and fast, up to 2.5
-minutes each), and they end the run. The longest runs of the other benches there were 19.7 minutes
-(ring, ripple and spur), 17.5 (flow) and 9.6 (model), with the extra load named above. The model and
-ring benches passed a third of their minutes there, so they are now allowed 30 and 60 minutes, and the
-ripple, spur and flow benches, close to a third, 75.
+minutes at tt and about 25 minutes at each other corner, side by side with the other benches and three
+more simulations. signoff starts the runs in the order of the specification's rows, so the loop's
+other four corners wait for the buffer bench's 95 runs (five corners and 30 mismatch samples at each of
+tt, slow and fast, up to 2.5 minutes each), and they end the run. The longest runs of the other benches
+there were 19.7 minutes (ring, ripple and spur), 17.5 (flow) and 9.6 (model). The model and ring
+benches passed a third of their minutes there, so they are now allowed 30 and 60 minutes, and the
+ripple, spur and flow benches, close to a third, 75. The whole run of commit fc12372 took 46 minutes
+with no other load.
 
 ## 4 Drawn pump
 
