@@ -162,8 +162,8 @@ items stand in signoff/pending with their figures.
      - ``benches/pump.sp`` (charge_error_pct, codes 0 and 31, five corners): 11.8 % (tt), 23.2 %
        (slow), 10.1 % (fast), 16.2 % (slow_cold), 16.3 % (fast_hot) against 10 % with the first
        drive. With the drive sized for the drawn wiring (kc_pump note, section 8) the schematic reads
-       14.5, 11.6, 15.8, 17.3 and 10.9 %, and the extracted layout 19.2, 11.0, 22.3, 12.2 and 16.3 %
-       (2026-12-21). Open, listed as rv-01 and as the drawn pump's row pump_charge_error. The attempts
+       14.5, 11.6, 15.8, 17.3 and 10.9 %, and the extracted layout 19.2, 11.1, 22.2, 11.8 and 16.3 %
+       (whole sign-off run of commit fc12372). Open, listed as rv-01 and as the drawn pump's row pump_charge_error. The attempts
        and the analysis are recorded in doc/notes/attempts/pump.rst.
    * - RV-02
      - The dummy-node buffer leaves its range over the window and cannot both source and sink.

@@ -150,3 +150,12 @@ point, and the first regulator slewed its pass gate from a 2 uA tail into 130 pF
 was redesigned with a 40 uA tail, a small gate node and an RC zero, and now settles a 1.0 to 2.5 mA step
 in 273 ns at tt (see the regulator note). Step 7 locked with it. The ring's rail sensitivity, five times
 its budget, is still open.
+
+The preset run, with the pump off, gives the divider edges from which the bench places the reference
+and the lock offset that the detector will settle to. It took the whole divider pulses of its second
+half, 50 ns, which hold two or three at 50 MHz, and a pulse still high when the run ends does not
+count. With the pump's drive sized for the drawn wiring the divider's phase at fast moved so that the
+second half held one whole pulse, and the bench stopped ("preset run gave 1 divider edges") in the
+whole run of commit 0a5223f. Where the second half holds fewer than two whole pulses the bench now
+takes them from the last three reference periods, which hold two at any phase. The other corners
+keep the second half, so their figures stay as in that run.

@@ -157,8 +157,8 @@ schematic and on the extracted layout side by side.
 
 | Figure | Limit | Schematic | Extracted | Runs |
 |---|---|---|---|---|
-| pump_charge_error | at most 10 % | 14.5 (tt), 11.6 (slow), 15.8 (fast), 17.3 (slow_cold), 10.9 % (fast_hot) | 19.2, 11.0, 22.3, 12.2, 16.3 % | pump bench, `signoff sim` of both configurations, 2026-12-21 |
-| pump_area | printed | | 44515 um2 (154.8 x 287.6 um) | drawn checks of `signoff/kc_pump.toml`, 2026-12-21 |
+| pump_charge_error | at most 10 % | 14.5 (tt), 11.6 (slow), 15.8 (fast), 17.3 (slow_cold), 10.9 % (fast_hot) | 19.2, 11.1, 22.2, 11.8, 16.3 % | schematic: pump bench of `signoff/kohlinkclock.toml` by `signoff sim` on the cells of commit 0a5223f; extracted: whole sign-off run of commit fc12372 |
+| pump_area | printed | | 44515 um2 (154.8 x 287.6 um) | drawn checks in the whole sign-off run of commit fc12372 |
 | devices | | 109 MOS | 200 fingers, 122 devices after LVS merges them | layout script and LVS |
 
 The charge error misses its limit on both netlists and is pending with its figures. The extracted
