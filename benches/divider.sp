@@ -37,7 +37,7 @@ Xpre     vreg_pre 0 inp inn prescaled kc_prescaler
 Xcnt     vreg_cnt vdd 0 prescaled sel0 sel1 div div_vdd kc_counter
 Iib_pfd  vdd_pfd  ib_pfd 10u
 Rref     ref      0 1k
-Xpfd     vreg 0 ref div ib_pfd up rst kc_pfd
+Xpfd     vreg 0 ref div ib_pfd up rst 0 kc_pfd
 Clogic   div_vdd  0 5f
 
 .option method=trap

@@ -44,6 +44,10 @@ DIVIDER_HIGH_MIN = 2e-9
 
 WAVES = ["ref", "div", "up", "rst", "vctrl", "isupply", "vreg", "clk_out"]
 
+# Detector clear as kc_loop connects it, and as the preset run ties it
+DETECTOR_CLEAR = " up rst preset kc_pfd"
+DETECTOR_RUNNING = " up rst 0 kc_pfd"
+
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
@@ -278,8 +282,13 @@ def preset_run(header, cells, loop_text, corner_vdd, band, trim, n, vmid, ring_h
     In lock the UP pulse is ten reset widths long, and it ends one reset delay after the
     divider edge, so the reference leads by ten reset widths less that delay.
     """
+    # The detector's clear is preset, which would hold it for the whole run, so here it
+    # is tied low to let the detector give its reset width and delay
+    if DETECTOR_CLEAR not in loop_text:
+        raise ValueError(f"kc_loop has no detector line with {DETECTOR_CLEAR!r}")
+    running = loop_text.replace(DETECTOR_CLEAR, DETECTOR_RUNNING)
     edges = reference_edges(5e-9, RELEASE)
-    text = deck(header, cells, loop_text, corner_vdd, band, trim, n, vmid, edges, RELEASE,
+    text = deck(header, cells, running, corner_vdd, band, trim, n, vmid, edges, RELEASE,
                 ring_hz, behavioural, extra_ic, steps)
     spice.run(text, rundir, "prerun")
     wave = spice.read_wrdata(Path(rundir) / "loop.txt", WAVES)

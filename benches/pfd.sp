@@ -30,7 +30,7 @@ Rref_nom   refs_nom  ref_nom 1k
 Rdiv_nom   divs_nom  div_nom 1k
 Xbias_nom  vdd_nom 0 vdd_nom vref_nom icp_nom ibr_nom ibp_nom ibb_nom 0 0 vpre_nom ibg_nom kc_bias
 Vib_nom    ibp_nom   ibq_nom 0
-Xpfd_nom   vregp_nom 0 ref_nom div_nom ibq_nom up_nom rst_nom kc_pfd
+Xpfd_nom   vregp_nom 0 ref_nom div_nom ibq_nom up_nom rst_nom 0 kc_pfd
 Xpump_nom  vdd_nom vregq_nom 0 up_nom rst_nom icp_nom vdd_nom 0 0 0 0 vdd_nom 0 vpre_nom vctrl_nom kc_pump
 Vctrl_nom  vctrl_nom 0 0.8
 XMreg_nom  ibr_nom ibr_nom 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -47,7 +47,7 @@ Rref_lag   refs_lag  ref_lag 1k
 Rdiv_lag   divs_lag  div_lag 1k
 Xbias_lag  vdd_lag 0 vdd_lag vref_lag icp_lag ibr_lag ibp_lag ibb_lag 0 0 vpre_lag ibg_lag kc_bias
 Vib_lag    ibp_lag   ibq_lag 0
-Xpfd_lag   vregp_lag 0 ref_lag div_lag ibq_lag up_lag rst_lag kc_pfd
+Xpfd_lag   vregp_lag 0 ref_lag div_lag ibq_lag up_lag rst_lag 0 kc_pfd
 Xpump_lag  vdd_lag vregq_lag 0 up_lag rst_lag icp_lag vdd_lag 0 0 0 0 vdd_lag 0 vpre_lag vctrl_lag kc_pump
 Vctrl_lag  vctrl_lag 0 0.8
 XMreg_lag  ibr_lag ibr_lag 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -63,7 +63,7 @@ Rref_rh   refs_rh  ref_rh 1k
 Rdiv_rh   divs_rh  div_rh 1k
 Xbias_rh  vdd_rh 0 vdd_rh vref_rh icp_rh ibr_rh ibp_rh ibb_rh 0 0 vpre_rh ibg_rh kc_bias
 Vib_rh    ibp_rh   ibq_rh 0
-Xpfd_rh   vregp_rh 0 ref_rh div_rh ibq_rh up_rh rst_rh kc_pfd
+Xpfd_rh   vregp_rh 0 ref_rh div_rh ibq_rh up_rh rst_rh 0 kc_pfd
 Xpump_rh  vdd_rh vregq_rh 0 up_rh rst_rh icp_rh vdd_rh 0 0 0 0 vdd_rh 0 vpre_rh vctrl_rh kc_pump
 Vctrl_rh  vctrl_rh 0 0.8
 XMreg_rh  ibr_rh ibr_rh 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -79,7 +79,7 @@ Rref_rl   refs_rl  ref_rl 1k
 Rdiv_rl   divs_rl  div_rl 1k
 Xbias_rl  vdd_rl 0 vdd_rl vref_rl icp_rl ibr_rl ibp_rl ibb_rl 0 0 vpre_rl ibg_rl kc_bias
 Vib_rl    ibp_rl   ibq_rl 0
-Xpfd_rl   vregp_rl 0 ref_rl div_rl ibq_rl up_rl rst_rl kc_pfd
+Xpfd_rl   vregp_rl 0 ref_rl div_rl ibq_rl up_rl rst_rl 0 kc_pfd
 Xpump_rl  vdd_rl vregq_rl 0 up_rl rst_rl icp_rl vdd_rl 0 0 0 0 vdd_rl 0 vpre_rl vctrl_rl kc_pump
 Vctrl_rl  vctrl_rl 0 0.8
 XMreg_rl  ibr_rl ibr_rl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -95,7 +95,7 @@ Rref_dh   refs_dh  ref_dh 1k
 Rdiv_dh   divs_dh  div_dh 1k
 Xbias_dh  vdd_dh 0 vdd_dh vref_dh icp_dh ibr_dh ibp_dh ibb_dh 0 0 vpre_dh ibg_dh kc_bias
 Vib_dh    ibp_dh   ibq_dh 0
-Xpfd_dh   vregp_dh 0 ref_dh div_dh ibq_dh up_dh rst_dh kc_pfd
+Xpfd_dh   vregp_dh 0 ref_dh div_dh ibq_dh up_dh rst_dh 0 kc_pfd
 Xpump_dh  vdd_dh vregq_dh 0 up_dh rst_dh icp_dh vdd_dh 0 0 0 0 vdd_dh 0 vpre_dh vctrl_dh kc_pump
 Vctrl_dh  vctrl_dh 0 0.8
 XMreg_dh  ibr_dh ibr_dh 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -111,7 +111,7 @@ Rref_dl   refs_dl  ref_dl 1k
 Rdiv_dl   divs_dl  div_dl 1k
 Xbias_dl  vdd_dl 0 vdd_dl vref_dl icp_dl ibr_dl ibp_dl ibb_dl 0 0 vpre_dl ibg_dl kc_bias
 Vib_dl    ibp_dl   ibq_dl 0
-Xpfd_dl   vregp_dl 0 ref_dl div_dl ibq_dl up_dl rst_dl kc_pfd
+Xpfd_dl   vregp_dl 0 ref_dl div_dl ibq_dl up_dl rst_dl 0 kc_pfd
 Xpump_dl  vdd_dl vregq_dl 0 up_dl rst_dl icp_dl vdd_dl 0 0 0 0 vdd_dl 0 vpre_dl vctrl_dl kc_pump
 Vctrl_dl  vctrl_dl 0 0.8
 XMreg_dl  ibr_dl ibr_dl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -60,7 +60,7 @@ def deck(header, cells, vdd, loop, vctrl, offset, stop, hold_closed=False):
         "bdiv div_src 0 v = v(vreg) * v(div_shape)",
         f"rdiv div_src div {params.SOURCE_OHM}",
         "",
-        "Xpfd vreg 0 ref div ib_pfd up rst kc_pfd",
+        "Xpfd vreg 0 ref div ib_pfd up rst preset kc_pfd",
         params._pump_line("pump", "up", "rst", trim_nodes, "vctrl"),
         "Xfilter vctrl 0 kc_filter",
         *ring,

@@ -17,7 +17,7 @@ Xregulator vdd vss en vref ib_reg ss0 ss1 vreg kc_regulator
 * Detector, pump and filter
 * ------------------------------------------------------------------------------
 
-Xpfd       vreg vss ref div ib_pfd up rst kc_pfd
+Xpfd       vreg vss ref div ib_pfd up rst preset kc_pfd
 Xpump      vdd vreg vss up rst icp_ref trim0 trim1 trim2 trim3 trim4 pump_en preset vpreset vctrl kc_pump
 Xfilter    vctrl vss kc_filter
 

@@ -2,7 +2,9 @@
 * kc_pfd.sp  TSPC phase detector with starved reset pulse
 * ------------------------------------------------------------------------------
 
-.subckt kc_pfd vreg vss ref div ib_pfd up rst
+* clear is the loop's preset (active high, vdd level). It holds both flip-flops
+* in reset, so that an edge taken while the pump is off does not outlast release
+.subckt kc_pfd vreg vss ref div ib_pfd up rst clear
 
 * ------------------------------------------------------------------------------
 * Starving bias
@@ -31,12 +33,31 @@ XMdiv_n2 clk_d div_b vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=
 XMdiv_p2 clk_d div_b vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58      $ matches the reference stage
 
 * ------------------------------------------------------------------------------
+* Clear latch
+* ------------------------------------------------------------------------------
+
+* The sequencer drops preset just after a rising reference edge. hold follows
+* clear up at once but follows it down only while ref is low, so that edge is
+* never half taken and the next one sets UP. The gates of clear and ref see
+* vdd-level inputs, which only hold the PMOS further off
+XMhold_pc  hold_m clear  vreg   vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ release path, twice minimum for the series pair
+XMhold_pr  hold_b ref    hold_m vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ release only while ref is low, small load on the 1.8 V clock
+XMhold_n   hold_b clear  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ asserts at once, minimum width overcomes the weak keeper
+XMhold_kn  hold_b hold   hold_k vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum keeper, holds the clear while ref is high
+XMhold_kr  hold_k ref    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper off while ref is low, so the release meets no fight
+XMhold_kp  hold_b hold   vreg   vreg sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper, holds the release while ref is high
+XMhold_on  hold   hold_b vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the four clear gates, timing not critical
+XMhold_op  hold   hold_b vreg   vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the four clear gates, timing not critical
+
+* ------------------------------------------------------------------------------
 * UP flip-flop
 * ------------------------------------------------------------------------------
 
-XMu_p1 u_n1 reset vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ precharge, off in reset
+XMu_pc u_n0 hold  vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ cuts the precharge in clear, at vreg away from u_x
+XMu_p1 u_n1 reset u_n0 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ precharge, off in reset
 XMu_p2 u_x  clk_r u_n1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ precharge while the clock is low
 XMu_n3 u_x  reset vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ reset discharge
+XMu_nc u_x  hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear discharge, minimum width for the least load on u_x
 XMu_p4 u_y  u_x   vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58    $ output restore in reset
 XMu_n5 u_y  clk_r u_n2 vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ evaluate on the rising edge
 XMu_n6 u_n2 u_x   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ evaluate on the rising edge
@@ -47,9 +68,11 @@ XMu_op up   u_y   vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58
 * DN flip-flop
 * ------------------------------------------------------------------------------
 
-XMd_p1 d_n1 reset vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same as UP
+XMd_pc d_n0 hold  vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same as UP
+XMd_p1 d_n1 reset d_n0 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same as UP
 XMd_p2 d_x  clk_d d_n1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same as UP
 XMd_n3 d_x  reset vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15   ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same as UP
+XMd_nc d_x  hold  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as UP
 XMd_p4 d_y  d_x   vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15   ad=0.87 as=0.87 pd=6.58 ps=6.58    $ same as UP
 XMd_n5 d_y  clk_d d_n2 vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as UP
 XMd_n6 d_n2 d_x   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same as UP
@@ -118,6 +141,8 @@ Cw_both_b  both_b vss  1f $ wire estimate
 Cw_rst_m   rst_m  vss  1f $ wire estimate
 Cw_rst_nor rst_nor vss 1f $ wire estimate
 Cw_rst_b   rst_b  vss  1f $ wire estimate
+Cw_hold_b  hold_b vss  1f $ wire estimate
+Cw_hold    hold   vss  2f $ wire estimate, to both flip-flops
 Cw_up      up     vss  5f $ wire estimate, route to the pump
 Cw_rst     rst    vss  5f $ wire estimate, route to the pump
 

@@ -390,6 +390,34 @@ def step_response(params, step_s, cycles):
     return offsets
 
 
+def settling_cycles(params, phase_error_s, cycles=200, within_s=5e-12):
+    """Reference cycles until the offset stays within within_s of lock, from a release at vmid.
+
+    The loop is released at vmid with the reference phase_error_s off the lock offset (positive
+    while the reference leads by more than in lock), so it starts with the band's frequency
+    error as well. A loop still outside at the end gives cycles.
+    """
+    lock = params.lock_offset_s
+    loop = SampledLoop(params, vctrl=params.vmid_v, offset_s=lock + phase_error_s)
+    offsets = np.empty(cycles)
+    for k in range(cycles):
+        loop.step()
+        offsets[k] = loop.offset_s
+    away = np.nonzero(np.abs(offsets - lock) > within_s)[0]
+    return int(away[-1]) + 1 if away.size else 0
+
+
+def later_settling_sign(params, phase_error_s, cycles=200, within_s=5e-12):
+    """Sign of the start error that settles later from vmid, and its settling cycles.
+
+    One sign works with the band's frequency error and the other against it. With a one-sided
+    pump the downward charge a cycle saturates, so the sign that needs it recovers more slowly.
+    """
+    found = {sign: settling_cycles(params, sign * phase_error_s, cycles, within_s) for sign in (1, -1)}
+    sign = max(found, key=lambda s: (found[s], s))
+    return sign, found[sign]
+
+
 # ------------------------------------------------------------------------------
 # Relock
 # ------------------------------------------------------------------------------

@@ -238,7 +238,7 @@ def detector_timing(corner, rundir, code, vctrl):
         f"bdiv div_src 0 v = v(vreg) * v(div_shape)",
         f"vdiv div_shape 0 pulse(0 1 {start + DIV_LAG_S} {EDGE_S} {EDGE_S} {high} {REF_PERIOD_S})",
         f"rdiv div_src div {SOURCE_OHM}",
-        "Xpfd vreg 0 ref div ib_pfd up rst kc_pfd",
+        "Xpfd vreg 0 ref div ib_pfd up rst preset kc_pfd",
         _pump_line("pump", "up", "rst", trim_nodes, "vctrl"),
         "Xfilter vctrl 0 kc_filter",
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f} v(xpump.cs)={vctrl:.5f} v(xpump.dummy)={vctrl:.5f}",

@@ -287,7 +287,7 @@ def detector_deck(header, cells, vdd, trim, vctrl, freqs, ref_edges, offset_s, s
         f"rref ref_src ref {params.SOURCE_OHM}",
         "bdiv div_src 0 v = v(vreg) * v(div_shape)",
         f"rdiv div_src div {params.SOURCE_OHM}",
-        "Xpfd vreg 0 ref div ib_pfd up rst kc_pfd",
+        "Xpfd vreg 0 ref div ib_pfd up rst preset kc_pfd",
         params._pump_line("pump", "up", "rst", trim_nodes, "vctrl"),
         "Xfilter vctrl 0 kc_filter",
     ]

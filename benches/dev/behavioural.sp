@@ -36,19 +36,28 @@ Rib     ib_reg  vss  50k
 * PFD: two flip-flops and a delayed reset
 * ------------------------------------------------------------------------------
 
-.subckt kc_pfd_beh vreg vss ref div ib_pfd up rst
+* The clear is set at once and released through a latch open while ref is low
+
+.subckt kc_pfd_beh vreg vss ref div ib_pfd up rst clear
 Rib     ib_pfd  vss  50k
-aadc    [ref div] [dref ddiv] adc_pfd
+aadc    [ref div clear] [dref ddiv dclear] adc_pfd
 apull   one pull_one
-aup     one dref nul_s1 drst_late dup nul_q1 dff_pfd
-adn     one ddiv nul_s2 drst_late ddn nul_q2 dff_pfd
+aup     one dref nul_s1 dreset dup nul_q1 dff_pfd
+adn     one ddiv nul_s2 dreset ddn nul_q2 dff_pfd
 aand    [dup ddn] dboth and_pfd
 adelay  dboth drst_late delay_pfd
+aref_lo dref dref_b inv_pfd
+ahold   dclear dref_b dclear nul_r dhold nul_qh latch_pfd
+aclear  [drst_late dhold] dreset or_pfd
 adac    [dup dboth] [up rst] dac_pfd
 .model adc_pfd   adc_bridge(in_low=0.74 in_high=0.76 rise_delay=1e-12 fall_delay=1e-12)
 .model pull_one  d_pullup(load=1e-15)
 .model dff_pfd   d_dff(clk_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model and_pfd   d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model or_pfd    d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model inv_pfd   d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model latch_pfd d_dlatch(data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
++                         rise_delay=1e-12 fall_delay=1e-12)
 .model delay_pfd d_buffer(rise_delay={beh_trst} fall_delay=1e-12)
 .model dac_pfd   dac_bridge(out_low=0 out_high=1.5 t_rise=20e-12 t_fall=20e-12)
 .ends

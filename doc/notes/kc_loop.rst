@@ -11,9 +11,11 @@ the band and the trim for N = 16, and the loop parameters of the model.
 
 The bench then runs the whole transistor loop twice. A first run of 100 ns holds vctrl at vpreset with
 the pump off, and gives the divider edges and the detector's reset width and reset delay, from which
-the lock offset is estimated as ten reset widths less the reset delay. The second run repeats the
-preset, releases it and enables the pump, with the first reference edge placed 1 ns off that
-estimate.
+the lock offset is estimated as ten reset widths less the reset delay. The detector's clear, which
+kc_loop takes from preset, is tied low in this run alone, so that the detector runs. The second run
+repeats the preset, releases it and enables the pump, with the first reference edge placed 1 ns off
+that estimate. The detector is held cleared until the release, which reaches its flip-flops only
+while the reference is low, so the first edge after it sets UP or DN as the bench placed it.
 
 The release at vmid leaves the ring at its band's frequency at vmid, within about half a band step of
 the target, because the band search keeps the band whose count at vmid lies nearest the target. The
@@ -106,6 +108,15 @@ DN, the loop slips a whole reference cycle after release, and the lock window fa
 tail. With one more reference pulse before release, which clears the detector, the fast run read
 42.3 ps and 19.8 % at 50 steps and 0.10 ps and 12.4 % at 100 steps. The record, the mechanism and the
 attempts are in "loop_fast: attempts".
+
+The detector is now held cleared while preset is high (kc_pfd note, section 7). With it the loop
+bench at fast started with the reference leading by 2.67 ns, 1.01 ns off the lock offset, and reached
+the lock offset within 22 cycles without a slip. It read 34.6 ps and 18.2 % at 50 steps, where single
+reset pulses of 193 ps still kick the offset, and 4.6 ps and 11.6 % with trtol=1 (attempts 4 and 5 of
+the record). With the clear latched on the reference, so that a release just after a reference edge
+is held until the reference falls (kc_pfd note, section 7.2), the bench with trtol=1 read 2.4, 3.4,
+9.3, 5.1 and 8.4 ps of wander and 10.5, 12.3, 16.5, 6.7 and 15.4 % of step error at tt, fast, slow,
+slow_cold and fast_hot, with a count error of 0 at each (attempt 6 of the record).
 
 2.4 Divider crossings at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -23,6 +23,20 @@ the pulse holds, and it was sized so that the two cancel at the typical corner (
 ib_pfd node carries a MOS decoupling capacitor, because the ramp edges otherwise couple into the
 high-impedance bias node and stretch the ramp.
 
+While clear is high, both flip-flops are held in reset. An NMOS beside each reset discharge device
+holds the flip-flop's first node low, and a PMOS in series with each precharge device, at its vreg
+end, keeps the precharge from fighting it. The four devices add a minimum-width drain to each first
+node and nothing to the path of the reset pulse, so t_rst and the reset delay stay as they were
+(section 7).
+
+The four devices are driven by node hold, which follows clear through a small latch on vreg. hold
+rises as soon as clear rises, and falls only while the reference is low. When clear falls while the
+reference is high, hold stays high until the reference falls, so a reference edge that comes just
+before the release is never half taken. A keeper holds the latch while the reference is high. Its
+pull-down is gated by the reference, so it is off whenever the release path conducts. clear and the
+reference drive the latch at vdd level, which only holds its PMOS further off, as at the reference
+input.
+
 2 Ports
 -------
 
@@ -33,11 +47,13 @@ Port       Dir     Behaviour
 =========  ======  ==========================================================================
 vreg       supply  1.5 V (vdd·5/6)
 vss        supply  ground
-ref        in      1.8 V clock, rising edge active, about 4 fF of gate (two inverter gates)
+ref        in      1.8 V clock, rising edge active, about 6 fF of gate (two inverters, clear latch)
 div        in      vreg-level clock, rising edge active, about 4 fF of gate
 ib_pfd     in      10 uA sunk by an in-cell NMOS diode of 1/0.5 um (about 0.75 V)
 up         out     vreg level, high from the ref edge to the reset
 rst        out     vreg level, high for t_rst from the later of the two edges
+clear      in      vdd level, active high, holds both flip-flops in reset, released while ref is
+                   low, about 2 fF of gate
 =========  ======  ==========================================================================
 
 3 Bench
@@ -45,11 +61,11 @@ rst        out     vreg level, high for t_rst from the later of the two edges
 
 ``benches/pfd.sp`` is a plain deck that signoff runs at each corner (bench pfd). Five copies of the
 detector run in one transient, at nominal supplies, at vreg ± 20 mV and at vdd ± 20 mV. Each copy has
-its own kc_bias, which supplies ib_pfd and icp_ref, and its own kc_pump as the load of up and rst,
-with vctrl held at 0.8 V. The reference swings to that copy's vdd and the divider to its vreg, each
-through 1 kOhm with 80 ps edges, and the reference leads by 2 ns, about the lock offset. The second
-reference cycle is measured. t_rst is the width of rst at half of its own vreg, which is where the
-pump's input stage switches. The slopes are the width differences over the 40 mV steps. The reset
+its own kc_bias, which supplies ib_pfd and icp_ref, and its own kc_pump as the load of up and rst, with
+vctrl held at 0.8 V. clear is held low. The reference swings to that copy's vdd and the divider to its
+vreg, each through 1 kOhm with 80 ps edges, and the reference leads by 2 ns, about the lock offset. The
+second reference cycle is measured. t_rst is the width of rst at half of its own vreg, which is where
+the pump's input stage switches. The slopes are the width differences over the 40 mV steps. The reset
 delay runs from the divider's rising edge to the end of up. Power is the vreg current of the detector
 and the ib_pfd current, both counted at vdd. A corner takes about 5 min of CPU.
 
@@ -157,3 +173,104 @@ net charge a cycle with the reference leading and with the divider leading by 2 
 charge_lag_fc, the second negative in a working loop) and the reset pulse's peak (rst_peak_v). The
 width and slope figures of section 4 are from the unbuffered 28x ramp and are replaced by those of the
 sign-off run.
+
+7 Clear during preset
+---------------------
+
+7.1 Cause
+.........
+
+At fast the divider gives one short pulse at start-up, before the ring's first divided edge, and the
+detector took it as a divider edge. The pump is off during preset, so this showed only after release.
+Every reference edge then found DN already set, the loop read the divider as leading by most of a
+reference cycle instead of the reference as leading by the loop bench's phase error, and it slipped a
+reference cycle before it locked ("loop_fast: attempts", section 4.1). The detector is now held in
+reset while preset is high (section 1), so it leaves preset with both flip-flops reset.
+
+7.2 Release on a reference edge
+...............................
+
+The sequencer runs on the rising reference edge and releases preset on one (kc_control note,
+section 1), so on silicon clear falls a flip-flop delay after that edge. With clear wired straight to
+the flip-flops' clear devices, a hand run at fast with clear falling 0.4 ns after a reference edge
+lost that edge, because the UP flip-flop's first node stayed low while its clock was high. The
+divider edge 2 ns later set DN, and every later reference edge gave a UP pulse of 0.51 ns, the same
+divider-leads state as the start-up pulse left (build/runs/pfdclear/hand, run fast_25.4ns).
+
+The clear now passes through the latch of section 1, which lets it fall only while the reference is
+low. A release just after a reference edge is held until that reference pulse ends, so the detector
+skips that cycle, divider edge included, and the next reference edge sets UP.
+
+7.3 Hand runs
+.............
+
+The hand runs (build/runs/pfdlatch/hand, ``clear_check.py`` with the corner as argument) place one
+detector with its own kc_bias and kc_pump as in the bench. The divider gives a 115 ps pulse at 1 ns,
+then the reference leads it by 2 ns every 20 ns from 5 ns on. Three twins share the deck: clear falls
+0.4 ns after the reference edge at 25 ns, clear falls at 20 ns while the reference is low, and clear is
+held low. The table gives the results at three corners. The release is measured where hold crosses
+half of vreg, and the first UP is the first pulse after the release.
+
+========================================  ==========  ==========  ==========
+Figure                                    tt          fast        slow_cold
+========================================  ==========  ==========  ==========
+Clear 0.4 ns after the edge at 25 ns
+hold falls, after the reference falls     0.26 ns     0.20 ns     0.43 ns
+first UP (start, width)                   45.28 ns,   45.23 ns,   45.38 ns,
+                                          2589 ps     2472 ps     2935 ps
+Clear at 20 ns, reference low
+hold falls, after clear                   0.34 ns     0.28 ns     0.53 ns
+first UP (start, width)                   25.28 ns,   25.23 ns,   25.38 ns,
+                                          2589 ps     2472 ps     2935 ps
+Both twins
+UP width from the second cycle on         2590 ps     2474 ps     2940 ps
+first reset pulse, later ones (ps)        215, 227    194, 203    277, 339
+UP, rst and first nodes while held, peak  14 mV       14 mV       10 mV
+Clear held low
+UP width from 25 ns on                    642 ps      511 ps
+========================================  ==========  ==========  ==========
+
+In both cases the detector gave no UP or reset pulse while it was held, and the first reference edge
+after the release set UP for the 2 ns lead plus the reset delay. When clear fell after the reference
+edge, the divider edge 2 ns later was held out too, and hold fell 0.2 to 0.43 ns after the reference.
+The twin with clear held low shows the divider-leads state at tt and fast. At slow_cold the reset
+that followed its reference edge at 5 ns still held both flip-flops when the divider rose at 7 ns, so
+that divider edge was lost and the twin came out of the divider-leads state. While the detector runs,
+hold stays below 10 mV.
+
+A first cut of the latch had an ungated keeper of 0.42/1 um. At fast its NMOS held hold_b at 0.52 V
+against the release pair, and hold never fell. The keeper's pull-down is therefore gated by the
+reference, so it is off while the release path conducts.
+
+The first reset pulse after the clear is 9.5 to 63 ps shorter than the later ones. The twin with clear
+held low shows a like shortfall on its first pulse after the idle start, so it belongs to the reset
+pulse after an idle spell, not to the latch.
+
+7.4 Bench figures
+.................
+
+The table gives the detector bench with clear held low against the cell as committed, with the other
+cells of commit f7fadf7 (``signoff sim`` of bench pfd on the schematic, 2026-12-21).
+
+=========================  ==========  ==========  ==========  ==========
+Figure                     tt,         tt, clear   fast,       fast, clear
+                           committed   latched     committed   latched
+=========================  ==========  ==========  ==========  ==========
+t_rst (ps)                 227.34      227.34      203.29      203.30
+slope to vreg (ps/mV)      -0.0613     -0.0611     -0.0321     -0.0318
+slope to vdd (ps/mV)       -0.0110     -0.0113     -0.0114     -0.0114
+reset delay (ps)           830.75      830.95      663.96      664.11
+up width, 2 ns lead (ps)   2591.0      2590.4      2474.8      2474.0
+power (mW)                 0.05676     0.05683     0.05987     0.05994
+charge_lead_fc             2.055       2.052       3.630       3.622
+charge_lag_fc              -15.816     -15.808     -18.174     -18.168
+rst_peak_v                 1.5854      1.5855      1.6655      1.6657
+=========================  ==========  ==========  ==========  ==========
+
+The clear devices move the reset delay by 0.2 ps and t_rst by less than 0.01 ps. The UP width is 0.6 ps
+(tt) and 0.8 ps (fast) shorter than with the committed cell. A corner took 6.5 to 7 minutes beside another run.
+
+The behavioural stand-in (kc_pfd_beh) sets its clear at once and releases it through a latch that is
+open while the reference is low. In the hand deck of section 7.3 run on it
+(build/runs/pfdlatch/hand/beh), both releases gave their first UP pulse on the next reference edge,
+2.21 ns wide.

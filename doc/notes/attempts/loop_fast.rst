@@ -171,6 +171,89 @@ it by up to 18 ps at a time, and the window read 1653 to 1696 ps. Attempts 2 and
 0.5 ps. In attempt 2 the offset stayed within 1.8 ps over the 40 cycles before the step, and in
 attempt 3 within 18.1 ps, as it still drew in from 1638 ps at cycle 30.
 
+5.1 Detector cleared in the cell
+................................
+
+Attempts 4 and 5 put the clearing of attempt 1 into the detector, which is now held in reset while
+preset is high (kc_pfd note, section 7). They ran on the cells of commit f7fadf7 with that change, and
+the loop bench's preset run ties the detector's clear low so that it still gives the reset width and
+delay. Attempt 4 is the bench at 50 steps (build/cfg/pfdclear.toml, run folder
+build/runs/pfdclear/loop_fast). Attempt 5 adds trtol=1 as an option of the configuration's
+simulations, which reaches every deck of the bench (build/cfg/pfdclear_trtol.toml, run folder
+loop_fast_trtol). The two ran side by side on 2026-12-21.
+
+The table gives their figures at fast beside the sign-off run of commit f7fadf7, on the same cells
+without the clearing.
+
+===================  ===============  ===============  ===============
+Figure               Sign-off         Attempt 4        Attempt 5
+===================  ===============  ===============  ===============
+phase_wander_ps      80.8             34.6             4.63
+step_error_pct       26.4             18.2             11.6
+lock_offset_ps                        1655.0           1648.2
+reset width (ps)                      193.3 to 202.9   202.5 to 202.7
+slip at release      yes              no               no
+start error (ps)                      1014.7           1010.7
+settle_us                             0.53             0.39
+count_error          0                0                0
+up_reset_ratio                        10.63            10.46
+bench time (min)                      10               17
+===================  ===============  ===============  ===============
+
+In both runs the detector gave no UP or reset pulse before release, and the first reference edge,
+7.2 ns after release, set UP. The reference led by 2.67 ns at the first divider edge. vctrl rose from
+774 mV at release to 841 mV at the second cycle's sample and settled near 805 mV, and the offset drew
+in to the lock offset within 22 cycles without a slip. In attempt 4 the window read 1636.0 to 1670.6 ps, and the
+largest moves followed the short reset pulses of the 50-step grid (193.3 ps in cycle 66, 195.1 ps in
+cycle 70). In attempt 5 the reset width held within 0.2 ps, and the offset held within 1.5 ps from
+cycle 50 to cycle 65 and then rose by 3.6 ps over the last five cycles of the window. The median step
+was 14.0 ps.
+
+5.2 Clear latched on the reference
+..................................
+
+Attempt 6 runs the cleared detector with the latch that lets the clear fall only while the reference
+is low (kc_pfd note, section 7.2), and with trtol=1 as in attempt 5 (build/cfg/pfdlatch_trtol.toml,
+run folders build/runs/pfdlatch/loop_CORNER). The other cells are those of commit f7fadf7. The runs
+date from 2026-12-21. fast, slow, slow_cold and fast_hot ran two at a time, and tt ran after them,
+each beside other benches on the shared cores. The table gives the figures at each corner. The reset
+width is its range over the lock window, and the first UP is the start of the first UP pulse after
+release.
+
+=====================  ===============  ===============  ===============  ===============  ===============
+Figure                 tt               fast             slow             slow_cold        fast_hot
+=====================  ===============  ===============  ===============  ===============  ===============
+phase_wander_ps        2.43             3.39             9.26             5.13             8.44
+step_error_pct         10.5             12.3             16.5             6.7              15.4
+lock_offset_ps         1743.3           1651.0           1985.1           2440.9           1003.1
+start_error_ps         -1548.3          1003.2           1021.4           -1953.9          -1791.5
+up_reset_ratio         10.34            10.47            9.95             10.04            9.46
+count_error            0                0                0                0                0
+power_mw               3.71             4.59             3.26             2.85             4.20
+settle_us              1.03             0.39             1.35             0.95             0.85
+reference at release   low              low              high             low              high
+first UP after         8.56             7.41             11.39            9.59             11.04
+release (ns)
+reset width (ps)       225.8 to 227.6   202.5 to 202.9   274.0            338.0 to 338.8   157.9 to 159.0
+median step (ps)       17.6             14.0             21.2             18.3             18.8
+bench time (min)       22.5             19.3             17.3             20.9             18.1
+=====================  ===============  ===============  ===============  ===============  ===============
+
+Every corner locked with a count error of 0 and no slip, and both rows meet their limits at all five
+corners. No UP or reset pulse came before release. At slow and fast_hot the release at 100 ns fell
+while the reference was high, 8.9 and 9.2 ns after its edge, and the latch held the detector until the
+reference fell. The next reference edge set UP in both, and at fast_hot the divider edge 0.8 ns before
+it set DN, as the bench's negative start error places it. At fast the run repeats attempt 5 to within
+1.3 ps of wander and 0.7 % of step error.
+
+The wander at slow is a settling tail. The model's acquisition asks for 110 cycles against the
+bench's 75, and the offset falls by about 1 ps a cycle through the window, from 1990.3 to 1981.1 ps,
+with the reset width steady at 274.0 ps. At fast_hot the offset fell from 1008.7 to 1000.3 ps over six
+cycles of the window and rose again by 1.9 ps, while the reset width read 157.9 to 159.0 ps from cycle
+to cycle, so some of the grid's kicks of section 4.2 may remain there at a median step of 18.8 ps. At
+slow_cold the first reset pulse after release was 253 ps against 338 ps later, as after any idle spell
+of the detector (kc_pfd note, section 7.3).
+
 6 Analysis
 ----------
 
@@ -201,3 +284,16 @@ changes only the loop bench's reference before release. The finer grid costs ben
 minutes at fast beside other runs against 28 at 50 steps, where the architecture allows the loop bench
 20 minutes a corner (section 6). Attempts 2 and 3 ran at fast alone, and the other corners have not
 been run with either change.
+
+With the detector cleared in the cell (section 5.1) the slip is gone at fast, and the bench starts
+from its own phase error. At 50 steps the grid's kicks still leave 34.6 ps of wander against 20, while
+the step error meets its limit at 18.2 %. With trtol=1 as well both rows meet their limits (4.63 ps
+and 11.6 %), and the bench took 17 minutes against 10 at 50 steps, side by side. At tt the cleared
+detector at 50 steps read 7.00 ps and 11.4 %, with a count error of 0, against 7.3 ps and 11.8 % in the
+sign-off run of commit f7fadf7 (build/cfg/pfdclear.toml, run folder build/runs/pfdclear/loop_tt).
+
+With the clear latched on the reference (section 5.2), the detector is right for a release on a
+reference edge, as the sequencer gives it, and the loop bench with trtol=1 meets both rows at all five
+corners, with at most 9.3 ps of wander and 16.5 % of step error. The bench took 17.3 to 22.5 minutes a
+corner, where the architecture allows the loop bench 20 minutes a corner (section 6), so slow_cold
+and tt ran over by 0.9 and 2.5 minutes.
