@@ -25,7 +25,7 @@ FIGURES = ("bw_mhz", "crossover_mhz", "pm_deg", "relock_us", "jitter_rms_ps")
 # Plot
 # ------------------------------------------------------------------------------
 
-def plot(path, loop, sources, corner):
+def plot(path, loop, sources, corner, netlists):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -41,8 +41,7 @@ def plot(path, loop, sources, corner):
     axis.semilogx(freqs, 10 * np.log10(total * scale), "k", linewidth=1.5, label="total")
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
-    axis.set_title(f"Closed-loop phase noise by source, {corner}, N = {loop.n} (model, schematic blocks)",
-                   fontsize=8)
+    axis.set_title(f"Closed-loop phase noise by source, {corner}, N = {loop.n}\n(model, {netlists})", fontsize=8)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     fig.tight_layout()
@@ -91,7 +90,8 @@ def run(corner, rundir, plot_path=None):
     values["minutes"] = (time.time() - start) / 60
     if plot_path:
         worst = values["jitter_rms_ps_n"]
-        plot(plot_path, loops[worst], sources_by_n[worst], corner)
+        views = params.cell_views(spice.cells_netlist(rundir, params.CELLS))
+        plot(plot_path, loops[worst], sources_by_n[worst], corner, params.view_words(views))
     return values
 
 

@@ -48,7 +48,8 @@ def run(corner, rundir, n):
                                [TONES_HZ[name] for name in names], RING_SPAN_S)
         detector_run = pool.submit(supply.detector_ripple, corner, rundir / "detector", loop.trim, loop.icp_a,
                                    loop.irst_a * loop.t_rst_s, vctrl, loop.lock_offset_s,
-                                   [DETECTOR_TONES_HZ[name] for name in names], DETECTOR_CYCLES)
+                                   [DETECTOR_TONES_HZ[name] for name in names], DETECTOR_CYCLES,
+                                   band=loop.band, n=n)
         ring, detector = ring_run.result(), detector_run.result()
     say(f"ring at {ring['carrier_hz'] / 1e6:.1f} MHz over {ring['edges']} edges, buffer delay "
         f"{ring['buffer_delay_s'] * 1e12:.0f} ps; detector over {detector['cycles']} cycles, mean charge "

@@ -112,8 +112,11 @@ def case_figures(loop, waves, offsets, window_start):
     weight = spur.zero_drift_weight(*slopes)
     offset = offsets[0] + weight * (offsets[1] - offsets[0])
     if not offset > 0:
+        total = loop.c1_f + loop.cs_f + loop.c2_f
+        charges = ", ".join(f"{slope * T_REF * total * 1e15:+.1f} fC a cycle at {when * 1e12:.0f} ps"
+                            for slope, when in zip(slopes, offsets))
         raise spur.SpurError(f"the pump balances at {offset * 1e12:.0f} ps, with the divider leading, outside the "
-                             "detector's linear range")
+                             f"detector's linear range ({charges})")
     locked = {name: a[name] + weight * (b[name] - a[name]) for name in WAVES}
 
     amplitudes = spur.harmonic_amplitudes(grid, locked["vctrl"], F_REF, window_start, WINDOW_CYCLES)

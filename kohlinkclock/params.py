@@ -87,6 +87,44 @@ def _deck(title, corner, rundir, body, control):
                       ".control", *control, ".endc", ".end"]) + "\n"
 
 
+def cell_views(path, names=CELLS):
+    """'extracted' or 'schematic' for each named cell of a cells netlist.
+
+    signoff writes a drawn cell's subcircuit under a comment line '* NAME, extracted by ...',
+    so the line just above each .subckt tells which netlist a bench simulated.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no cells netlist {path}")
+    views = {}
+    previous = ""
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] in names:
+            if words[1] in views:
+                raise spice.SimulationError(f"{path} defines {words[1]} twice")
+            extracted = previous.startswith("*") and previous[1:].strip().startswith(f"{words[1]}, extracted")
+            views[words[1]] = "extracted" if extracted else "schematic"
+        if line.strip():
+            previous = line.strip()
+    missing = [name for name in names if name not in views]
+    if missing:
+        raise spice.SimulationError(f"{path} holds no subcircuit {', '.join(missing)}")
+    return views
+
+
+def view_words(views):
+    """Plain words for the netlists of a run, for plot titles: 'extracted pump, schematic blocks'."""
+    extracted = [name.removeprefix("kc_") for name, view in views.items() if view == "extracted"]
+    if not views:
+        raise spice.SimulationError("no cells to describe")
+    if not extracted:
+        return "schematic blocks"
+    if len(extracted) == len(views):
+        return "extracted blocks"
+    return f"extracted {', '.join(extracted)}, schematic blocks"
+
+
 def _printed(log, names):
     """Values of 'name = value' lines that a deck printed; every name must be there."""
     values = {}

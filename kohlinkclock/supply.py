@@ -280,7 +280,27 @@ def edge_source(name, edges, high, edge_s=80e-12, shape=False):
     return f"v{name} {node} 0 pwl({body})"
 
 
-def detector_deck(header, cells, vdd, trim, vctrl, freqs, ref_edges, offset_s, stop):
+# Counter select inputs (nsel0, nsel1) for each N
+MODULUS_CODES = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
+
+
+def rail_loads(band, n, vdd):
+    """Ring with its prescaler and buffer, and the counter, as the loop places them on vreg.
+
+    They are there for their current alone. With only the detector and the pump's drivers on
+    it, the regulator carries tens of microamperes, and its output sagged by 45 mV over the
+    run at slow_cold, which starved the reset pulse.
+    """
+    if n not in MODULUS_CODES:
+        raise RippleError(f"N must be one of {sorted(MODULUS_CODES)}, not {n}")
+    nsel = MODULUS_CODES[n]
+    return params._ring_lines(band, 0.0, vdd) + [
+        *(f"vnsel{k} nsel{k} 0 {vdd if bit else 0}" for k, bit in enumerate(nsel)),
+        "Xcounter vreg vdd 0 prescaled nsel0 nsel1 div_load div_vdd_load kc_counter",
+    ]
+
+
+def detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, offset_s, stop):
     trims, trim_nodes = params._trim_sources(trim, vdd)
     body = params._supply(vdd, drop=("Xdicp", "Xdpfd")) + trims + [
         f"vpump_en pump_en 0 {vdd}", "vpreset preset 0 0",
@@ -290,7 +310,7 @@ def detector_deck(header, cells, vdd, trim, vctrl, freqs, ref_edges, offset_s, s
         "Xpfd vreg 0 ref div ib_pfd up rst preset kc_pfd",
         params._pump_line("pump", "up", "rst", trim_nodes, "vctrl"),
         "Xfilter vctrl 0 kc_filter",
-    ]
+    ] + rail_loads(band, n, vdd)
     lines = ["* detector and pump under supply ripple", f".include {header}", f".include {cells}"]
     lines += twin_lines("ripple_detector", ["ref_src", "div_shape", "vctrl"], body, vdd, freqs)
     lines += [
@@ -302,7 +322,7 @@ def detector_deck(header, cells, vdd, trim, vctrl, freqs, ref_edges, offset_s, s
     for twin in TWINS:
         lines.append(f"vhold_{twin} vctrl_{twin} 0 {vctrl:.5f}")
         nodes += [f"v(x{twin}.xfilter.zero)={vctrl:.5f}", f"v(x{twin}.xpump.cs)={vctrl:.5f}",
-                  f"v(x{twin}.xpump.dummy)={vctrl:.5f}"]
+                  f"v(x{twin}.xpump.dummy)={vctrl:.5f}", f"v(x{twin}.xring.p1)=0", f"v(x{twin}.xring.n1)=1"]
     lines += [".ic " + " ".join(nodes), ".option method=trap",
               ".control", f"tran {PUMP_STEP_S / 2:.4e} {stop:.4e} 0 {PUMP_STEP_S:.4e}",
               "wrdata detector.txt v(ref_src) " + " ".join(f"i(vhold_{twin})" for twin in TWINS),
@@ -310,7 +330,7 @@ def detector_deck(header, cells, vdd, trim, vctrl, freqs, ref_edges, offset_s, s
     return "\n".join(lines) + "\n"
 
 
-def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s, freqs, cycles):
+def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s, freqs, cycles, *, band, n):
     """Peak modulation of the detector's offset, in seconds at the reference, at each ripple frequency.
 
     vctrl is held at its lock value by a source that takes the pump's charge, and the charge
@@ -325,7 +345,8 @@ def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s
     count = int(math.ceil((SETTLE_S - first) / REF_PERIOD_S)) + cycles + 2
     ref_edges = first + REF_PERIOD_S * np.arange(count)
     stop = ref_edges[-1] + REF_PERIOD_S / 2
-    spice.run(detector_deck(header, cells, vdd, trim, vctrl, freqs, ref_edges, offset_s, stop), rundir, "detector")
+    deck = detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, offset_s, stop)
+    spice.run(deck, rundir, "detector")
     wave = spice.read_wrdata(rundir / "detector.txt", ["ref", "rippled", "quiet"])
     return detector_figures(wave, vdd, icp_a, reset_charge_c, freqs, cycles)
 

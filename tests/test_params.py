@@ -253,3 +253,44 @@ def test_filter_fit_keeps_cs_on_the_switch_branch():
     assert values["cs_f"] == pytest.approx(0.5e-12, rel=0.01)
     assert values["r_switch_ohm"] == pytest.approx(15e3, rel=0.01)
     assert values["r_ohm"] == pytest.approx(20e3, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Netlist views
+# ------------------------------------------------------------------------------
+
+def write_cells(path, pump_comment):
+    text = "* The cells of bench model\n"
+    for name in params.CELLS:
+        comment = pump_comment if name == "kc_pump" else f"* {name}"
+        text += f"{comment}\n.subckt {name} a b\nR1 a b 1k\n.ends {name}\n"
+    path.write_text(text)
+    return path
+
+
+def test_cell_views_tell_the_extracted_pump(tmp_path):
+    views = params.cell_views(write_cells(tmp_path / "cells.spice", "* kc_pump, extracted by Magic"))
+    assert views["kc_pump"] == "extracted"
+    assert all(view == "schematic" for name, view in views.items() if name != "kc_pump")
+    assert params.view_words(views) == "extracted pump, schematic blocks"
+
+
+def test_cell_views_of_a_schematic_netlist(tmp_path):
+    views = params.cell_views(write_cells(tmp_path / "cells.spice", "* kc_pump"))
+    assert set(views.values()) == {"schematic"}
+    assert params.view_words(views) == "schematic blocks"
+    # another cell's extraction comment does not mark the pump
+    views = params.cell_views(write_cells(tmp_path / "cells.spice", "* kc_ring, extracted by Magic"))
+    assert views["kc_pump"] == "schematic"
+    assert params.view_words({"kc_pump": "extracted", "kc_ring": "extracted"}) == "extracted blocks"
+
+
+def test_cell_views_fail_on_a_missing_or_short_netlist(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        params.cell_views(tmp_path / "missing.spice")
+    path = write_cells(tmp_path / "cells.spice", "* kc_pump")
+    path.write_text(path.read_text().replace(".subckt kc_filter", ".subckt kc_filterx"))
+    with pytest.raises(spice.SimulationError):
+        params.cell_views(path)
+    with pytest.raises(spice.SimulationError):
+        params.view_words({})

@@ -188,3 +188,31 @@ def test_detector_figures_refuse_a_pump_far_from_lock():
         supply.detector_figures(wave, 1.8, 20e-6, 45e-15, [5e6], 20)
     near = dict(wave, rippled=steady / 10, quiet=steady / 10)
     assert supply.detector_figures(near, 1.8, 20e-6, 45e-15, [5e6], 20)["detector_s"][0] < 1e-15
+
+
+# ------------------------------------------------------------------------------
+# Detector run's deck
+# ------------------------------------------------------------------------------
+
+def test_detector_deck_loads_each_twin_rail_with_ring_and_counter():
+    edges = 5e-9 + 20e-9 * np.arange(3)
+    deck = supply.detector_deck("header.spice", "cells.spice", 1.8, 19, 5, 16, 0.78, [5e6], edges, 1.8e-9, 60e-9)
+    body = deck.split(".ends ripple_detector")[0]
+    assert "Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring" in body
+    assert "Xcounter vreg vdd 0 prescaled nsel0 nsel1 div_load div_vdd_load kc_counter" in body
+    # band 5 is bits 0 and 2; N = 16 selects nsel1 alone
+    for k, level in enumerate((1.8, 0, 1.8, 0, 0)):
+        assert f"vband{k}    band{k}  0      {level}" in body
+    assert "vnsel0 nsel0 0 0" in body and "vnsel1 nsel1 0 1.8" in body
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic"))
+    for twin in supply.TWINS:
+        assert f"v(x{twin}.xring.p1)=0" in ic and f"v(x{twin}.xring.n1)=1" in ic
+    for twin in supply.TWINS:
+        assert f"x{twin} vdd_{twin} ref_src div_shape vctrl_{twin} ripple_detector" in deck
+
+
+def test_rail_loads_follow_n_and_refuse_an_unknown_one():
+    assert "vnsel0 nsel0 0 1.8" in supply.rail_loads(0, 14, 1.8)
+    assert "vnsel1 nsel1 0 0" in supply.rail_loads(0, 14, 1.8)
+    with pytest.raises(supply.RippleError):
+        supply.rail_loads(0, 13, 1.8)

@@ -109,8 +109,9 @@ fast_hot     3.70 (16)     2.38 (12)       63.6 (16)    0.87 (12)    6.7 (12)
 Limit        2 to 4        2 to 4          at least 50  at most 5    at most 15
 ===========  ============  ==============  ===========  ===========  ==============
 
-A corner took 3.7 to 5.7 minutes on one core with other benches beside it. The calibration passed at
-every corner. The bands and trim codes below are from the earlier runs of ``build/cfg/model.toml``,
+A corner took 3.7 to 5.7 minutes on one core with other benches beside it, and 1.2 to 1.6 minutes
+alone on the cells of commit e6d9956, schematic or extracted pump (section 3.1). The calibration passed
+at every corner. The bands and trim codes below are from the earlier runs of ``build/cfg/model.toml``,
 before the last pump and ring changes.
 
 ===========  ===========  ===========  ===========
@@ -141,33 +142,104 @@ fast_hot     130 ps    498 ps    716 ps    27.7 uA (22)      0.8 k, 467 fF    18
                                                                               15.2 pF
 ===========  ========  ========  ========  ================  ===============  ==========  ==========
 
+3.1 Extracted pump
+^^^^^^^^^^^^^^^^^^
+
+The table gives the model bench with kc_pump simulated from its extracted layout against the same
+bench with every block from its schematic, on the cells of commit e6d9956 (2026-12-21). Each column is
+one ``signoff sim signoff/kohlinkclock.toml model --corner CORNER``, with ``--schematic`` for the
+schematic column, run folders build/runs/extracted/model_<corner>_runs and
+model_<corner>_schematic_runs. The extracted column at slow is ``benches/model.py --corner slow
+--plot`` on the corner header and extracted cells netlist that signoff wrote for the spur bench at slow
+(run folder model_slow_plot). The N with the least margin is in brackets.
+
+==============  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Figure          tt,          tt,          slow,        slow,        fast,        fast,        slow_cold,   slow_cold,   fast_hot,    fast_hot,
+                extracted    schematic    extracted    schematic    extracted    schematic    extracted    schematic    extracted    schematic
+==============  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+bw_mhz          3.812 (16)   3.768 (16)   3.499 (14)   3.458 (12)   4.045 (16)   3.875 (16)   3.597 (14)   3.458 (14)   3.743 (16)   3.655 (16)
+crossover_mhz   2.249 (12)   2.234 (12)   2.078 (16)   2.122 (16)   2.479 (12)   2.463 (12)   1.996 (16)   2.020 (16)   2.312 (14)   2.329 (14)
+pm_deg          60.4 (16)    63.1 (16)    60.0 (14)    62.9 (12)    60.7 (16)    62.8 (12)    57.5 (14)    61.5 (14)    61.1 (16)    63.1 (14)
+relock_us       1.09 (12)    1.09 (12)    1.52 (12)    1.52 (16)    0.77 (12)    0.77 (12)    1.37 (12)    1.37 (12)    0.83 (12)    0.85 (12)
+jitter_rms_ps   8.67 (12)    9.23 (12)    8.84 (12)    9.27 (12)    7.86 (12)    8.26 (12)    11.38 (12)   12.03 (12)   6.48 (12)    6.98 (12)
+t_rst (ps)      202          220          252          269          183          198          283          322          128          151
+d (ps)          576          587          727          730          455          470          894          926          485          491
+guard (ps)      2760         1064         3447         1362         2171         820          4686         1729         2359         956
+C1 (fF)         329          258          345          275          284          239          348          276          377          239
+Cs (fF)         595          544          650          604          553          479          639          593          457          482
+R_sw (kOhm)     1.0          0.9          0.3          0.3          0.4          0.4          4.1          4.1          0.3          0.2
+R (kOhm)        20.25        20.11        24.08        23.98        16.99        16.86        22.09        21.99        18.38        18.36
+C2 (pF)         17.09        17.10        19.15        19.16        15.14        15.15        19.15        19.16        15.15        15.15
+fit error (%)   2.4          0.5          0.7          0.2          2.8          0.7          1.9          0.6          0.2          0.2
+minutes         1.46         1.30         1.16         1.17         1.63         1.39         1.37         1.21         1.33         1.16
+==============  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The minutes are the wall time of the whole command, one run at a time, with two to four simulations
+of other work on the machine's 8 cores. The bands and trim codes are the same on both netlists at
+every corner. The schematic columns give the worst-corner figures of the whole run of commit fc12372
+in the README (3.88 MHz at fast, 2.02 MHz, 61.5 degrees and 12.03 ps at slow_cold, 1.52 us at slow)
+to the digits printed there.
+
+On the extracted pump two rows are missed by about 1 %: loop_bandwidth at fast (4.045 MHz, N = 16)
+and loop_crossover at slow_cold (1.996 MHz, N = 16). Both had a margin of about that size on the
+schematic (section 6). The phase margin falls by 2 to 4 degrees at every corner and stays above 57
+degrees. The drawn wiring delays the sample switch's closing (the guard, 1.4 to 3.0 ns longer than on
+the schematic, spur note section 4.1), so the net charge reaches vctrl later each cycle, and it adds
+113 to 122 fF to C1 and Cs together. With the extracted loop's parameters at slow_cold and N = 16,
+the schematic's guard alone moves the crossover from 1.996 to 2.016 MHz and the phase margin from 58.1
+to 60.4 degrees, and the schematic's C1 or Cs alone about 12 kHz each (``dataclasses.replace`` on the
+``LoopParams`` of ``params.loop_params`` at slow_cold, run folder crossover_slow_cold). At fast the
+same three together take the bandwidth from 4.045 to 3.998 MHz (run folder bandwidth_fast), and the
+extracted pump's Icp is 2.1 % higher at code 15 (26.09 against 25.54 uA) and gives most of the rest.
+
+The control node's fit holds at every corner on the extracted pump, within 0.2 to 2.8 % against the
+5 % at which it fails. Its worst points lie between 6 and 12 MHz at tt, fast and slow_cold, where the
+schematic fits within 0.7 %. A copy of the extracted netlist at fast without four coupling
+capacitors, Cs to the dummy node (9.9 fF) and vctrl to the buffer's input buf_in (3.9 fF), to the sink
+replica's node nd_m (3.7 fF) and to the dummy node (1.9 fF), fitted within 1.6 % (run folder
+diag/node_nobuf). The nodes at their far ends are held by the dummy node's buffer and the sink
+replica only below some bandwidth, so these capacitors form an admittance that the five elements do
+not hold. This was not traced further, and at 2.8 % it does not yet call for a sixth element.
+
+The model reads fast_hot as met, while the spur and ripple benches show that the extracted pump takes
+almost no reset charge from Cs there (spur note, section 4.2). The model takes the reset charge as the
+sink's current at its operating point times the detector's reset width, so it cannot see a reset
+that the pump's steering loses.
+
 4 Noise
 -------
 
-The ring dominates the jitter at every corner, and within the ring the noise of the current that feeds
-its rail. At tt the ring's open-loop phase noise at 1 MHz reads −85.3 dBc/Hz against the ring budget
-of −97 dBc/Hz, of which its six nodes through Γ give −104.6 dBc/Hz and its current −85.4 dBc/Hz. A
-per-device listing of the rail current's noise at 1 MHz (tt, hand run of the same deck, 127 pA/√Hz in
-all) put the thermal noise of the ring's bias filter resistor xrf first (79 pA/√Hz), then the diode
+The ring's current and the pump give most of the jitter. At tt the ring's open-loop phase noise at
+1 MHz reads −95.3 dBc/Hz against the ring budget of −97 dBc/Hz, of which its six nodes through Γ give
+−104.6 dBc/Hz and its current −95.9 dBc/Hz (model bench at tt, schematic and extracted pump alike,
+2026-12-21). Before the ring's reference filter was lowered (section 6.1) the current gave −85.4
+dBc/Hz, and a per-device listing of the rail current's noise at 1 MHz (tt, hand run of the same deck,
+127 pA/√Hz in all) put the thermal noise of the ring's bias filter resistor xrf first (79 pA/√Hz), then the diode
 xrd that takes ib_ring, the cascode bias device xcbn, the fixed-share device xfix and kc_bias's output
 mirror. The pump's slow noise comes mostly from the sink's replica XMnd, whose flicker noise the 10x
 sink copies, while the share of the trim mirror and kc_bias cancels in lock.
 
-The table gives the jitter by source at the slow corner for N = 12 (model, schematic blocks).
+The table gives the jitter by source at the slow corner for N = 12, from the model bench on the
+schematic (``signoff sim`` with ``--schematic``, run folder build/runs/extracted/model_slow_schematic_runs)
+and with kc_pump from its extracted layout (run folder model_slow_plot), both on the cells of commit
+e6d9956 (2026-12-21).
 
-==============  ==========  =========================================
-Source          Jitter, ps  Budget at slow (architecture, section 4)
-==============  ==========  =========================================
-ring nodes      2.7         4.8 for the ring
-ring current    16.9
-pump            5.8         3 with the filter
-filter          2.1
-regulator       0.4         2 with the bias
-total           18.2        15 (row jitter), 6.1 planned
-==============  ==========  =========================================
+==============  ===========  ===========  =========================================
+Source          Schematic,   Extracted    Budget at slow (architecture, section 4)
+                ps           pump, ps
+==============  ===========  ===========  =========================================
+ring nodes      2.5          2.6          4.8 for the ring
+ring current    6.0          6.2
+pump            6.3          5.4          3 with the filter
+filter          2.0          2.1
+regulator       0.5          0.5          2 with the bias
+total           9.3          8.8          15 (row jitter), 6.1 planned
+==============  ===========  ===========  =========================================
 
-The plot ``doc/plots/phase_noise_slow.png`` shows the output phase noise by source at slow for N = 12,
-from ``benches/model.py --corner slow --plot`` (model, schematic blocks, 18.2 ps in that run).
+The plot ``doc/plots/phase_noise_slow.png`` shows the output phase noise by source at slow for N = 12
+from the extracted run, made by ``benches/model.py --corner slow --plot`` on the corner header and cells
+netlist that signoff wrote for the spur bench at slow (model, extracted pump, schematic blocks, 8.8 ps).
+The plot's title names the netlists that the run simulated, read from the cells netlist.
 
 .. image:: ../plots/phase_noise_slow.png
 
@@ -240,6 +312,12 @@ times larger gives a ratio of 1.57, C1 0.6 times 1.57, and no switch resistance 
 the filter values and the parasitics are not the cause. A crossover target near 2.2 MHz would centre
 both rows (bandwidth about 3.5 MHz at tt).
 
+On the extracted pump the row is missed at fast, 4.045 MHz at N = 16 against 3.875 MHz on the
+schematic in the same set of runs (section 3.1). The later closing of the sample switch and the larger
+C1 and Cs give 47 kHz of the 170 kHz rise, and the extracted pump's 2.1 % more Icp most of the rest. A closing
+chain sized for the drawn wiring (spur note, section 4.1) recovers the first part. The margin that
+the review asks for on both rows needs the crossover target moved as well.
+
 6.3 Crossover at slow_cold
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -249,6 +327,11 @@ the trim rule expects 16.5 and 17.3 uA, and R is 21.5 kOhm against 20 kOhm, so I
 the rule's. In the first runs, with the first-cut ring, the trim saturated at slow and fast_hot
 (crossover 1.76 and 0.91 MHz, review finding RV-08), and no band reached 800 MHz at slow_cold; the ring
 fed from kc_bias removed both.
+
+On the schematic of commit e6d9956 the row reads 2.020 MHz at slow_cold, and on the extracted pump
+1.996 MHz, both at N = 16 (section 3.1). The later closing of the sample switch costs 20 kHz and the
+larger C1 and Cs about 12 kHz each, so the drawn pump misses the row by 0.2 %. The fix of section 6.2
+applies here as well.
 
 7 Design failures met
 ---------------------

@@ -25,7 +25,9 @@ Ring                    kc_bias, kc_regulator, kc_ring with kc_prescaler and kc_
 Detector                kc_bias, kc_regulator, kc_pfd, kc_pump at the calibrated trim and
                         kc_filter, reference through 200 Ω at a fixed 1.8 V swing, divider edges
                         at the lock offset on the rail of the counter, vctrl held at the lock
-                        voltage, 20 reference cycles after 20 ns, 25 ps largest step, trap
+                        voltage, 20 reference cycles after 20 ns, 25 ps largest step, trap; vreg
+                        loaded by kc_ring at the calibrated band with kc_prescaler, kc_buffer
+                        (200 fF) and kc_counter at N, the ring on the held vctrl
 ======================  ==========================================================================
 
 Each run holds two copies of its blocks, one on the rippled vdd and one on a clean vdd, and reads their
@@ -48,6 +50,12 @@ The detector samples once a reference cycle, so a tone near 100 MHz reaches the 
 Exactly at 100 MHz the alias sits at DC and each cycle sees one phase of the tone. The detector run
 therefore moves the upper tone to 102.5 MHz, so that its 20 cycles sample 20 phases, and fits the
 samples at the 2.5 MHz alias. The ring run uses 100 MHz itself.
+
+The ring and the dividers in the detector run are there for their current on vreg, which sets the
+regulator's operating point and so its rejection. Without them the regulator carries only the
+detector and the pump's drivers, tens of microamperes against the 0.5 to 4 mA of the loop. Their
+outputs drive nothing, and the divider edges that the detector sees still come from the source at the
+lock offset. The ring free-runs at the lock voltage, within 0.1 % of N times the reference.
 
 The equations are listed below with their sources.
 
@@ -76,6 +84,9 @@ and the peaking of H in dB.
 
 2 Measured figures
 ------------------
+
+2.1 Schematic pump
+..................
 
 The table gives the ripple bench's figures for N = 16 at the five corners, from the whole sign-off run
 of commit f7fadf7 (2026-12-21, schematic cells, kc_pump with the cascodes and well of section 4), and
@@ -108,6 +119,40 @@ about 0.6 to 0.9 mV peak on its rail, about 20 dB under the 10 mV peak on vdd, a
 through the ring's reference current on vdd. The buffer adds under 1 ps at slow_cold and under 0.5 ps
 elsewhere. The minutes are of runs beside the other benches of the whole run.
 
+2.2 Extracted pump
+..................
+
+The table gives the ripple bench's figures for N = 16 with kc_pump simulated from its extracted layout
+and every other block from its schematic, each from ``signoff sim signoff/kohlinkclock.toml ripple`` at
+one corner on the cells of commit e6d9956 (2026-12-21). The first three columns are the bench as it
+stood, with no load on vreg in the detector run (run folders build/runs/extracted/ripple_<corner>_runs).
+The last columns are the bench with the ring and dividers on vreg (ripple_loaded_<corner>_runs). The
+open-loop offset modulation is given in brackets.
+
+==============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                          tt,         slow,       fast,       tt,         slow,       fast,       slow_cold,
+                                no load     no load     no load     loaded      loaded      loaded      loaded
+==============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+jitter_pp_5mhz_ps               8.8         8.8         7.6         8.5         8.7         9.4         14.1
+ring_pp_5mhz_ps                 2.0         2.6         2.2         2.0         2.6         2.2         3.2
+detector_pp_5mhz_ps             6.4 (12.3)  6.0 (13.4)  5.1 (8.9)   6.1 (11.6)  5.9 (13.3)  6.9 (11.9)  9.3 (22.5)
+buffer_pp_5mhz_ps               0.39        0.20        0.29        0.39        0.20        0.29        1.54
+jitter_pp_100mhz_ps             2.9         13.1        9.1         9.1         10.5        14.8        35.9
+detector_pp_100mhz_ps           2.5 (2.2)   12.7 (11.1) 8.8 (7.3)   8.8 (7.5)   10.1 (8.8)  14.6 (12.1) 34.9 (29.7)
+charge_mean_fc                  3.03        2.54        0.22        1.46        2.35        -0.58       9.05
+signoff sim, minutes            2.8         3.2         3.1         7.5         7.3         6.5         7.1
+==============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+With no load on vreg the bench failed at slow_cold and at fast_hot (section 4). With the load it runs
+at slow_cold and reads 35.9 ps at 100 MHz there, 5.9 ps over the row. The load raises the 100 MHz
+figure from 2.9 to 9.1 ps at tt and from 9.1 to 14.8 ps at fast, lowers it from 13.1 to 10.5 ps at
+slow, and moves the 5 MHz figures by under 2 ps. fast_hot was not run with the load, since the pump
+takes no reset charge there in either deck. The ring's and the buffer's shares are as on the
+schematic, since neither path passes the pump. The minutes are the wall time of the whole command alone among the benches of this work, with two to four
+simulations of other work on the machine's 8 cores. The detector run with the ring in both twins sets
+the bench's time at about 7 minutes a corner, against about 3 without it, because the rings' edges
+set its time steps.
+
 3 Left out
 ----------
 
@@ -121,6 +166,41 @@ not exactly the pump's own lock (``charge_mean_fc``, −1.4 to 3.3 fC, is under 
 
 4 Design failures met
 ---------------------
+
+4.1 Extracted pump
+..................
+
+On the extracted pump at slow_cold the bench first stopped with "the quiet pump's charge a cycle
+moves by 34.4 fC over the window". The quiet twin's charge a cycle rose from 6.8 to 41.2 fC, the
+whole UP charge, within 15 cycles. A hand run of its deck with the inner nets saved
+(build/runs/extracted/probe) showed vreg sagging from 1.426 to 1.381 V over the run, with only the
+detector and the pump's drivers on it, and the reset pulse's peak at the pump following it from 1.25
+to 0.99 V. Below about 1.1 V the pump's reset chain drops the pulse, so the Cs steering gate no longer
+rises and Cs loses no reset charge. The same deck with 0.66 mA drawn from vreg, the ring's current at
+lock, held vreg within 3 mV of 1.42 V and the charge at 7.1 to 8.2 fC a cycle. The fix was made in the
+bench: the detector run now carries the ring and dividers on vreg, as in the loop. The hand deck with
+the 0.66 mA sink in place of the ring gave 20.5 and 27.3 ps of open-loop offset modulation at 5 and
+100 MHz, against 22.5 and 29.7 ps with the ring, so the regulator's loaded operating point, not the
+ring's switching, sets most of the modulation.
+
+The pump's reset chain thus needs the detector's reset to peak above about 1.1 V, from a rail of
+1.42 V, on the extracted layout at slow_cold. The pump and detector notes hold the reset path's
+design.
+
+The figure that the loaded run gives at slow_cold, 35.9 ps at 100 MHz, misses the row. The open-loop
+offset modulation is 29.7 ps there, against 11.1 ps on the schematic at slow_cold in the whole run of
+commit f7fadf7. Its path has not been traced. The regulator's rejection at 100 MHz (35.8 to 37.2 dB in
+the regulator bench) leaves about 0.16 mV on vreg, which through the reset width's slope at slow_cold
+(0.49 ps/mV in the pfd bench) and the tenfold current ratio gives under 2 ps, so the reset width alone
+does not explain it.
+
+At fast_hot the bench stops with "the quiet pump delivers 36.4 fC a cycle at this offset, over 25%
+of a reset pulse's 35.9 fC, so it is not near lock". The detector's 128 ps reset does not take charge
+from Cs on the extracted pump there (spur note, section 4.2), so no offset brings the pump near lock,
+and the bench fails as it must.
+
+4.2 Schematic pump
+..................
 
 The detector's offset follows a supply tone near 100 MHz far more than one at 5 MHz (20 ps against 10 ps
 peak-to-peak at tt, 42 against 16 ps at slow, 7.5 against 8.7 ps at fast, open loop). Its alias then

@@ -54,6 +54,9 @@ against its current early in the pulse, and it reads the source's compliance at 
 2 Measured figures
 ------------------
 
+2.1 Schematic pump
+..................
+
 The table gives the spur bench's figures at the five corners from the whole sign-off run of commit
 f7fadf7 (2026-12-21, schematic cells, kc_pump with the sample switch's injection dummies and the
 cascodes and well of the ripple fix).
@@ -92,6 +95,48 @@ is 15 to 22, not the 31 of the review's case, which the bench does not run. ``so
 99 to 105 %, so the source shows no loss of current at the peak, but the ratio is not a calibrated
 compliance figure.
 
+2.2 Extracted pump
+..................
+
+The table gives the spur bench's figures with kc_pump simulated from its extracted layout and every
+other block from its schematic. Each column is one ``signoff sim signoff/kohlinkclock.toml spur`` at
+that corner on the cells of commit e6d9956 (run folders build/runs/extracted/spur_<corner>_runs,
+2026-12-21). The schematic column at slow is the same command with ``--schematic`` (run folder
+spur_slow_schematic_runs).
+
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                          tt          slow        fast        slow_cold   fast_hot    slow,
+                                                                                            schematic
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+ref_spur_dbc                    -42.5       -34.5       -46.3       -34.5       failed      -37.4
+trim_low                        15          18          14          11          21          18
+n_low                           12          12          14          16          12          12
+ref_spur_dbc_trim_low           -44.4       -36.6       -47.6       -34.5                   -39.4
+trim_high                       16          19          15          12          22          19
+n_high                          16          16          16          14          16          16
+ref_spur_dbc_trim_high          -42.5       -34.5       -46.3       -35.0                   -37.4
+kvco_mhz_per_v_high             569         498         593         595                     498
+ripple_first_uv_high            1318        3783        817         2976                    2710
+ripple_pp_uv_high               26383       28185       28184       15984                   34024
+offset_ps_high                  1202        1197        1499        1939                    1737
+model_offset_ps_high            1444        1793        1381        1939                    2010
+cs_peak_v                       0.792       0.803       0.874       0.907                   0.834
+cs_excursion_mv                 46.8        33.9        67.7        51.4                    62.3
+source_at_peak_pct              144         151         101         145                     109
+signoff sim, minutes            2.26        2.11        2.45        2.26        2.47        1.72
+==============================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The row is missed at slow (-34.51 dBc) and at slow_cold (-34.55 dBc) and cannot be measured at
+fast_hot, where the bench fails because the pump finds no balance (section 4). The first harmonic is
+the highest spur at every corner. The extracted pump reads 2.9 dB above the schematic at slow. The
+last row is the wall time of the whole command, one corner at a time, with two to four simulations of
+other work on the machine's 8 cores. It is 2.1 to 2.5 minutes a corner, against about 6.2 in the last
+whole run with every bench beside it, so the 200 fingers of the drawn pump do not slow the bench.
+
+On the extracted pump ``source_at_peak_pct`` reads 144 to 151 % at three corners. The steering's
+trailing edge lifts Cs by about 4 mV in the last 70 ps before the peak, which falls within the 80 to
+95 % band of the rise, so the figure there is not a reading of the source's current.
+
 3 The sample-hold and the spur
 ------------------------------
 
@@ -119,3 +164,92 @@ and that pulse is the ripple. With the sample-hold, vctrl sees only the net char
 the switch's own charge. In the lock waveform at trim 16, vctrl dips by a 4.5 mV spike and settles
 1.4 mV low while the switch is open, then rises by a 2.4 mV spike as it closes, so the switch's charge
 injection and feedthrough now set the remaining spur.
+
+The same comparison was run once on the extracted pump at slow, the corner where the row has least
+margin, with the schematic beside it. The sample-hold columns are the runs of section 2.2. The
+switch-closed columns are runs of ``benches/spur.py --corner slow --hold-closed`` on the corner header
+and cells netlist that signoff wrote for those runs (run folders build/runs/extracted/spur_slow_runs,
+spur_slow_hold_closed, spur_slow_schematic_runs and spur_slow_schematic_hold_closed, 2026-12-21). The
+switch-closed run on the extracted pump took 2.0 minutes.
+
+=============================================  ============  ============  ============  ============
+Figure, trim 19 (N = 16, 498 MHz/V)            Extracted,    Extracted,    Schematic,    Schematic,
+                                               sample-hold   switch        sample-hold   switch
+                                                             closed                      closed
+=============================================  ============  ============  ============  ============
+ref_spur_dbc                                   -34.5         -37.2         -37.4         -32.5
+ref_spur_dbc, trim 18 (N = 12, 391 MHz/V)      -36.6         -38.9         -39.4         -34.5
+First harmonic on vctrl (uV)                   3783          2786          2710          4767
+vctrl peak-to-peak over the window (mV)        28.2          23.1          34.0          40.4
+Lock offset found (ps)                         1197          1222          1737          1758
+=============================================  ============  ============  ============  ============
+
+On the schematic at slow the sample-hold lowers the spur by 4.9 dB. On the extracted pump it raises it
+by 2.7 dB, so the drawn pump loses the technique's benefit at this corner (section 4.1). With the
+switch closed the extracted pump reads 4.7 dB under the schematic, because it balances at a 540 ps
+shorter UP pulse, and the UP pulse is then the ripple.
+
+4 Design failures met
+---------------------
+
+4.1 Late and slow closing of the sample switch
+..............................................
+
+On the extracted pump the row is missed at slow and slow_cold. In the detector run of the model's
+block runs the switch closes 3.4 ns after the later pulse at slow and 4.7 ns at slow_cold, against
+1.4 and 1.7 ns on the schematic. A hand run of that deck at slow with the pump's inner nets saved
+(build/runs/extracted/probe) put the delay in the gates that decide the closing, each of which
+drives 14 to 29 fF of drawn wiring. The next table gives the edges after the reference edge.
+
+=========================================  ==========  ==========
+Edge at slow (ps after the reference)      Schematic   Extracted
+=========================================  ==========  ==========
+g_ucs rises (UP steered off Cs)            3385        3749
+ucs_on falls (XMuo, 0.42/0.84 um)          3489        4164
+quiet_c rises (NOR, series PMOS 2 and 1)   3652        4629
+quiet_d rises (slow release, XMqd2_p 1)    3836        5272
+sw_nbd falls (NAND, series NMOS 1 and 1)   3961        5562
+sw_close crosses vreg/2 (NOR3)             4270        6208
+=========================================  ==========  ==========
+
+sw_close also rises slowly on the extracted pump, over about 1.7 ns through the three series PMOS of
+the NOR3 into 29 fF, and sw_open, which its inverter makes, falls only when sw_close is most of the way
+up. For about 0.75 ns the NMOS switch's gate and the PMOS dummy's gate rise with nothing falling
+against them, which lifts vctrl by 16 mV before the switch conducts (hand run of the spur deck at
+slow, same folder). The later closing also leaves C1 alone on vctrl through R for about 2 ns longer
+each cycle.
+
+Two diagnostic copies of the extracted netlist, with devices widened in place and the bench run on
+them at slow through the same header, gave the figures in the next table (run folders
+build/runs/extracted/diag/spur_a and spur_b). They show the direction of a fix, not a drawn cell.
+
+=========================================================================  ==========  ==========
+Copy of the extracted kc_pump                                              guard (ps)  ref_spur
+                                                                                       (dBc)
+=========================================================================  ==========  ==========
+as extracted                                                               3447        -34.5
+a: NOR3 PMOS (XMsc_p1 to XMsc_p3) 3 to 9 um, XMso n 2 to 4, p 4 to 8 um    2975        -36.2
+b: as a, with XMuo 4 times, XMqc_p1 and XMqc_p2 3 times, XMqd2_p 1 to 3    1913        -37.2
+   um and XMnb_n1 and XMnb_n2 1 to 3 um
+=========================================================================  ==========  ==========
+
+The fix lies in kc_pump: the closing chain and the NOR3 sized for the drawn wiring, as the steering
+drive was, so that the switch closes within about 1.5 ns of the later pulse at slow and both switch
+gates move together. It has not been made in the cell.
+
+4.2 Reset charge lost at fast_hot
+.................................
+
+At fast_hot the bench stops with "the pump balances at -1736 ps, with the divider leading". The
+detector's reset reaches the extracted pump 128 ps wide with a 1.10 V peak. In a hand run of the
+detector deck at fast_hot (build/runs/extracted/probe) the Cs steering gate g_rcs stays above vreg/2
+for about 160 ps with a 1.17 V peak, while the dummy's gate g_rdm never falls below 0.75 V, so the
+sink's current stays shared with the dummy node. Cs falls by 28 mV (about 13 fC) where ten times Icp
+over 128 ps is 35 fC. The error now names the charge a cycle of both runs, and a rerun reads +39.7 fC
+a cycle at a 793 ps offset and still +16.9 fC with the divider 656 ps ahead, where UP lasts only the
+reset delay (run log build/runs/extracted/spur_fast_hot_rerun.log). There is no downward path, and the
+closed loop on the extracted pump cannot lock at fast_hot.
+
+The fix lies in the reset's path through kc_pfd and kc_pump: a wider reset at fast_hot, or a dummy
+gate that falls within a 130 ps pulse. The pfd bench drives the extracted pump with the detector and
+can show the loss; it was not run here.

@@ -244,3 +244,13 @@ row by 2.2 dB. The cause was not traced. One candidate is the ring's current rip
 reaches Cs through the junctions that were on vdd before and which the ripple bench's detector run,
 with no ring, does not hold.
 
+
+6 Extracted pump
+----------------
+
+With kc_pump simulated from its extracted layout and the detector run's vreg loaded by the ring and
+dividers, the row reads 35.9 ps at slow_cold, from 29.7 ps of open-loop offset modulation, and 9.1 to
+14.8 ps at tt, slow and fast (ripple note, section 2.2, runs of 2026-12-21 on the cells of commit
+e6d9956). The same deck with a 0.66 mA sink in place of the ring gives 27.3 ps of open-loop
+modulation, so the regulator's loaded operating point sets it. The path at slow_cold has not been
+traced and no attempt has been made on it.

@@ -206,3 +206,16 @@ Attempt 1 was not run on the pump bench, the ripple bench or the loop bench, and
 run at slow_cold only. The drawn kc_pump does not hold the two devices yet. The spikes at the edges
 come from the one-inverter delay between sw_close and sw_open. Gating the devices from edges aligned
 with the switch's own may lower them, and this was not tried.
+
+7 Extracted pump
+----------------
+
+With kc_pump simulated from its extracted layout the row is missed again, at -34.51 dBc at slow and
+-34.55 dBc at slow_cold, and cannot be measured at fast_hot (spur note, section 2.2, runs of
+2026-12-21 on the cells of commit e6d9956). The drawn pump holds the injection dummies of attempt 1.
+The cause is the sample switch's closing, which the drawn wiring makes 2.1 ns later at slow and whose
+NMOS gate rises 0.75 ns ahead of the PMOS gate's fall (spur note, section 4.1). No attempt has been
+made on the cell yet. Two copies of the extracted netlist with the closing chain's devices widened in
+place, a screening only, read -36.2 and -37.2 dBc at slow against -34.5 dBc (run folders
+build/runs/extracted/diag/spur_a and spur_b). With the switch held closed the extracted pump reads
+-37.2 dBc at slow, so on the drawn layout the sample-hold no longer lowers the spur there.
