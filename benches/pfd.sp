@@ -1,6 +1,6 @@
 * Kohlinkclock detector bench
 * ------------------------------------------------------------------------------
-* pfd.sp  Reset width, reset delay and supply slopes
+* pfd.sp  Reset width, reset delay, supply slopes and reset charge
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -13,6 +13,7 @@
 .param lead  = 2n
 .param per   = 20n
 .param high  = {per/2 - edge}
+.param v_rst = 0.45
 
 * ------------------------------------------------------------------------------
 * One detector per supply point
@@ -118,10 +119,47 @@ XMreg_dl  ibr_dl ibr_dl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=2
 XMbuf_dl  ibb_dl ibb_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMring_dl ibg_dl ibg_dl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The reset alone, at the window's bottom where the pump's charge error is
+* largest. up drives a second pump of its own with its own bias, whose Cs is
+* held at 0.8 V with its reset steered on, so that its Cs source carries the
+* sink current Irst between UP pulses
+Vdd_one    vdd_one   0 {vdd}
+Vregp_one  vregp_one 0 {vregv}
+Vregq_one  vregq_one 0 {vregv}
+Vref_one   refs_one  0 PULSE(0 {vdd} 5n {edge} {edge} {high} {per})
+Vdiv_one   divs_one  0 PULSE(0 {vregv} {5n+lead} {edge} {edge} {high} {per})
+Rref_one   refs_one  ref_one 1k
+Rdiv_one   divs_one  div_one 1k
+Xbias_one  vdd_one 0 vdd_one vref_one icp_one ibr_one ibp_one ibb_one 0 0 vpre_one ibg_one kc_bias
+Xpfd_one   vregp_one 0 ref_one div_one ibp_one up_one rst_one 0 kc_pfd
+Xpump_one  vdd_one vregq_one 0 0 rst_one icp_one vdd_one 0 0 0 0 vdd_one 0 vpre_one vctrl_one kc_pump
+Vctrl_one  vctrl_one 0 {v_rst}
+XMreg_one  ibr_one ibr_one 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_one  ibb_one ibb_one 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_one ibg_one ibg_one 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Xbias_snk  vdd_one 0 vdd_one vref_snk icp_snk ibr_snk ibp_snk ibb_snk 0 0 vpre_snk ibg_snk kc_bias
+Xpump_snk  vdd_one vregq_one 0 up_one vregq_one icp_snk vdd_one 0 0 0 0 vdd_one 0 vpre_snk vctrl_snk kc_pump
+Vctrl_snk  vctrl_snk 0 0.8
+Vcs_snk    xpump_snk.cs 0 0.8
+XMpfd_snk  ibp_snk ibp_snk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreg_snk  ibr_snk ibr_snk 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1  ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMbuf_snk  ibb_snk ibb_snk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMring_snk ibg_snk ibg_snk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .option method=trap reltol=1e-4
 
 .control
 set num_threads=1
+
+* A failed measure leaves a value no run can give, and the figures are then
+* withheld
+set measures = ( w_nom w_rh w_rl w_dh w_dl d_nom u_nom q_lead q_lag rst_top i_reg i_bias
++ w_one q_one i_snk rst_one_top )
+foreach name $measures
+  let $name = 1e30
+end
+
 tran 2p 45n 0 5p
 
 * ------------------------------------------------------------------------------
@@ -156,17 +194,45 @@ meas tran rst_top max v(rst_nom) from=20n to=40n
 meas tran i_reg avg i(vregp_nom) from=25n to=45n
 meas tran i_bias avg i(vib_nom) from=25n to=45n
 
-let t_rst_ps = 1e12*w_nom
-let trst_sens_vreg_ps_per_mv = 1e12*(w_rh - w_rl)/(1e3*(@vregp_rh[dc] - @vregp_rl[dc]))
-let trst_sens_vdd_ps_per_mv = 1e12*(w_dh - w_dl)/(1e3*(@vdd_dh[dc] - @vdd_dl[dc]))
-let reset_delay_ps = 1e12*d_nom
-let t_up_lead_ps = 1e12*u_nom
-let power_mw = 1e3*@vdd_nom[dc]*(-i_reg + i_bias)
-let charge_lead_fc = 1e15*q_lead
-let charge_lag_fc = 1e15*q_lag
-let rst_peak_v = rst_top
-print t_rst_ps trst_sens_vreg_ps_per_mv trst_sens_vdd_ps_per_mv reset_delay_ps t_up_lead_ps power_mw
-print charge_lead_fc charge_lag_fc rst_peak_v
+* ------------------------------------------------------------------------------
+* Charge of the reset alone against Irst times its width
+* ------------------------------------------------------------------------------
+
+let hone = @vregp_one[dc]/2
+meas tran w_one trig v(rst_one) val=hone rise=2 targ v(rst_one) val=hone fall=2
+meas tran q_one integ i(vctrl_one) from=20n to=40n
+meas tran i_snk avg i(vcs_snk) from=31n to=44n
+meas tran rst_one_top max v(rst_one) from=20n to=40n
+
+let missing = 0
+foreach name $measures
+  let missing = missing + ($name gt 1e29)
+end
+
+if missing eq 0
+  let t_rst_ps = 1e12*w_nom
+  let trst_sens_vreg_ps_per_mv = 1e12*(w_rh - w_rl)/(1e3*(@vregp_rh[dc] - @vregp_rl[dc]))
+  let trst_sens_vdd_ps_per_mv = 1e12*(w_dh - w_dl)/(1e3*(@vdd_dh[dc] - @vdd_dl[dc]))
+  let reset_delay_ps = 1e12*d_nom
+  let t_up_lead_ps = 1e12*u_nom
+  let power_mw = 1e3*@vdd_nom[dc]*(-i_reg + i_bias)
+  let charge_lead_fc = 1e15*q_lead
+  let charge_lag_fc = 1e15*q_lag
+  let rst_peak_v = rst_top
+  print t_rst_ps trst_sens_vreg_ps_per_mv trst_sens_vdd_ps_per_mv reset_delay_ps t_up_lead_ps power_mw
+  print charge_lead_fc charge_lag_fc rst_peak_v
+
+  * The reset pulls charge out of Cs, so q_one is negative
+  let reset_width_ps = 1e12*w_one
+  let reset_sink_ua = -1e6*i_snk
+  let reset_charge_fc = -1e15*q_one
+  let reset_charge_ideal_fc = -1e15*i_snk*w_one
+  let reset_charge_error_pct = 100*(reset_charge_fc/reset_charge_ideal_fc - 1)
+  let reset_peak_v = rst_one_top
+  print reset_width_ps reset_sink_ua reset_charge_fc reset_charge_ideal_fc reset_charge_error_pct reset_peak_v
+else
+  echo "Error: $&missing measures of the detector deck found nothing"
+end
 .endc
 
 .end

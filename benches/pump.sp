@@ -12,6 +12,8 @@
 .param t_up  = 2n
 .param t_rst = 0.2n
 .param t_long = 2.5n
+.param t_short = 120p
+.param t_wide = 350p
 .param v_lo  = 0.45
 .param v_mid = 0.8
 .param v_hi  = 1.15
@@ -26,12 +28,15 @@ Vpreset  preset  0 0
 Vvpreset vpreset 0 0.8
 
 * Pulse train, 20 ns a window: idle, UP alone, reset alone, UP with the reset at
-* its end as in lock, long UP for the excursion
+* its end as in lock, long UP for the excursion, then the reset alone at the
+* detector's shortest and longest widths
 Vup_src  up_src  0 PWL(0 0 26n 0 {26n+edge} {vregv} {26n+t_up} {vregv} {26n+t_up+edge} 0
 +                        66n 0 {66n+edge} {vregv} {66n+t_up+t_rst} {vregv} {66n+t_up+t_rst+edge} 0
 +                        86n 0 {86n+edge} {vregv} {86n+t_long} {vregv} {86n+t_long+edge} 0)
 Vrst_src rst_src 0 PWL(0 0 46n 0 {46n+edge} {vregv} {46n+t_rst} {vregv} {46n+t_rst+edge} 0
-+                        {66n+t_up} 0 {66n+t_up+edge} {vregv} {66n+t_up+t_rst} {vregv} {66n+t_up+t_rst+edge} 0)
++                        {66n+t_up} 0 {66n+t_up+edge} {vregv} {66n+t_up+t_rst} {vregv} {66n+t_up+t_rst+edge} 0
++                        106n 0 {106n+edge} {vregv} {106n+t_short} {vregv} {106n+t_short+edge} 0
++                        126n 0 {126n+edge} {vregv} {126n+t_wide} {vregv} {126n+t_wide+edge} 0)
 
 * ------------------------------------------------------------------------------
 * Pumps at the bottom, middle and top of the control window
@@ -78,12 +83,21 @@ let half = vr/2
 let vmid = 0.8
 let vhi = 1.15
 
+* A failed measure keeps the value of the code before, so every measure starts
+* from a value no run can give and is counted as missing if it keeps it
+set measures = ( m_dlo m_dmid m_dhi m_tup m_trst m_tshort m_twide m_q0lo m_q0mid m_q0hi
++ m_qulo m_qumid m_quhi m_qrlo m_qrmid m_qrhi m_qslo m_qsmid m_qshi m_qwlo m_qwmid m_qwhi
++ m_csmax m_ivdd m_ivreg m_uopen m_uon m_uoff m_uclose m_ropen m_ron m_roff m_rclose )
+
 * ------------------------------------------------------------------------------
 * Code 0
 * ------------------------------------------------------------------------------
 
 alter vtrim dc=0
-tran 2p 105n 0 5p
+tran 2p 145n 0 5p
+foreach name $measures
+  let $name = 1e30
+end
 let dlo  = abs(v(xp_lo.dummy) - v(vc_lo))
 let dmid = abs(v(xp_mid.dummy) - v(vc_mid))
 let dhi  = abs(v(xp_hi.dummy) - v(vc_hi))
@@ -92,6 +106,8 @@ meas tran m_dmid max dmid from=5n to=105n
 meas tran m_dhi  max dhi  from=5n to=105n
 meas tran m_tup  trig v(up_mid)  val=half rise=1 targ v(up_mid)  val=half fall=1
 meas tran m_trst trig v(rst_mid) val=half rise=1 targ v(rst_mid) val=half fall=1
+meas tran m_tshort trig v(rst_mid) val=half td=105n rise=1 targ v(rst_mid) val=half td=105n fall=1
+meas tran m_twide  trig v(rst_mid) val=half td=125n rise=1 targ v(rst_mid) val=half td=125n fall=1
 meas tran m_q0lo  integ i(vc_lo)  from=5n  to=25n
 meas tran m_q0mid integ i(vc_mid) from=5n  to=25n
 meas tran m_q0hi  integ i(vc_hi)  from=5n  to=25n
@@ -101,6 +117,12 @@ meas tran m_quhi  integ i(vc_hi)  from=25n to=45n
 meas tran m_qrlo  integ i(vc_lo)  from=45n to=65n
 meas tran m_qrmid integ i(vc_mid) from=45n to=65n
 meas tran m_qrhi  integ i(vc_hi)  from=45n to=65n
+meas tran m_qslo  integ i(vc_lo)  from=105n to=125n
+meas tran m_qsmid integ i(vc_mid) from=105n to=125n
+meas tran m_qshi  integ i(vc_hi)  from=105n to=125n
+meas tran m_qwlo  integ i(vc_lo)  from=125n to=145n
+meas tran m_qwmid integ i(vc_mid) from=125n to=145n
+meas tran m_qwhi  integ i(vc_hi)  from=125n to=145n
 meas tran m_csmax max v(xp_mid.cs) from=85n to=105n
 meas tran m_ivdd  avg i(vdd_mid)  from=65n to=85n
 meas tran m_ivreg avg i(vreg_mid) from=65n to=85n
@@ -112,6 +134,11 @@ meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=45n
 meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=45n
 meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=45n
 meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=45n
+let missing = 0
+foreach name $measures
+  let missing = missing + ($name gt 1e29)
+end
+set missing0 = "$&missing"
 let x = 1e3*max(m_dlo, max(m_dmid, m_dhi))
 set dummy0 = "$&x"
 let x = -1e3*(m_ivdd + m_ivreg)*vddv
@@ -134,8 +161,22 @@ let x = m_qrmid - m_q0mid
 set qrmid0 = "$&x"
 let x = m_qrhi - m_q0hi
 set qrhi0 = "$&x"
+let x = m_qslo - m_q0lo
+set qslo0 = "$&x"
+let x = m_qsmid - m_q0mid
+set qsmid0 = "$&x"
+let x = m_qshi - m_q0hi
+set qshi0 = "$&x"
+let x = m_qwlo - m_q0lo
+set qwlo0 = "$&x"
+let x = m_qwmid - m_q0mid
+set qwmid0 = "$&x"
+let x = m_qwhi - m_q0hi
+set qwhi0 = "$&x"
 set tup0 = "$&m_tup"
 set trst0 = "$&m_trst"
+set tshort0 = "$&m_tshort"
+set twide0 = "$&m_twide"
 
 alter vcs_dc dc=0.8
 alter vup_dc dc=$&vr
@@ -163,7 +204,10 @@ alter vup_dc dc=0
 * ------------------------------------------------------------------------------
 
 alter vtrim dc=$&vddv
-tran 2p 105n 0 5p
+tran 2p 145n 0 5p
+foreach name $measures
+  let $name = 1e30
+end
 let dlo  = abs(v(xp_lo.dummy) - v(vc_lo))
 let dmid = abs(v(xp_mid.dummy) - v(vc_mid))
 let dhi  = abs(v(xp_hi.dummy) - v(vc_hi))
@@ -172,6 +216,8 @@ meas tran m_dmid max dmid from=5n to=105n
 meas tran m_dhi  max dhi  from=5n to=105n
 meas tran m_tup  trig v(up_mid)  val=half rise=1 targ v(up_mid)  val=half fall=1
 meas tran m_trst trig v(rst_mid) val=half rise=1 targ v(rst_mid) val=half fall=1
+meas tran m_tshort trig v(rst_mid) val=half td=105n rise=1 targ v(rst_mid) val=half td=105n fall=1
+meas tran m_twide  trig v(rst_mid) val=half td=125n rise=1 targ v(rst_mid) val=half td=125n fall=1
 meas tran m_q0lo  integ i(vc_lo)  from=5n  to=25n
 meas tran m_q0mid integ i(vc_mid) from=5n  to=25n
 meas tran m_q0hi  integ i(vc_hi)  from=5n  to=25n
@@ -181,6 +227,12 @@ meas tran m_quhi  integ i(vc_hi)  from=25n to=45n
 meas tran m_qrlo  integ i(vc_lo)  from=45n to=65n
 meas tran m_qrmid integ i(vc_mid) from=45n to=65n
 meas tran m_qrhi  integ i(vc_hi)  from=45n to=65n
+meas tran m_qslo  integ i(vc_lo)  from=105n to=125n
+meas tran m_qsmid integ i(vc_mid) from=105n to=125n
+meas tran m_qshi  integ i(vc_hi)  from=105n to=125n
+meas tran m_qwlo  integ i(vc_lo)  from=125n to=145n
+meas tran m_qwmid integ i(vc_mid) from=125n to=145n
+meas tran m_qwhi  integ i(vc_hi)  from=125n to=145n
 meas tran m_csmax max v(xp_mid.cs) from=85n to=105n
 meas tran m_ivdd  avg i(vdd_mid)  from=65n to=85n
 meas tran m_ivreg avg i(vreg_mid) from=65n to=85n
@@ -192,6 +244,11 @@ meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=45n
 meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=45n
 meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=45n
 meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=45n
+let missing = 0
+foreach name $measures
+  let missing = missing + ($name gt 1e29)
+end
+set missing31 = "$&missing"
 let x = 1e3*max(m_dlo, max(m_dmid, m_dhi))
 set dummy31 = "$&x"
 let x = -1e3*(m_ivdd + m_ivreg)*vddv
@@ -214,8 +271,22 @@ let x = m_qrmid - m_q0mid
 set qrmid31 = "$&x"
 let x = m_qrhi - m_q0hi
 set qrhi31 = "$&x"
+let x = m_qslo - m_q0lo
+set qslo31 = "$&x"
+let x = m_qsmid - m_q0mid
+set qsmid31 = "$&x"
+let x = m_qshi - m_q0hi
+set qshi31 = "$&x"
+let x = m_qwlo - m_q0lo
+set qwlo31 = "$&x"
+let x = m_qwmid - m_q0mid
+set qwmid31 = "$&x"
+let x = m_qwhi - m_q0hi
+set qwhi31 = "$&x"
 set tup31 = "$&m_tup"
 set trst31 = "$&m_trst"
+set tshort31 = "$&m_tshort"
+set twide31 = "$&m_twide"
 
 alter vcs_dc dc=0.8
 alter vup_dc dc=$&vr
@@ -242,42 +313,80 @@ alter vup_dc dc=0
 * Figures: each charge against its current times its width at the pump input
 * ------------------------------------------------------------------------------
 
-let q_up0  = $icp0*$tup0
-let q_rst0 = $irst0*$trst0
-let q_up31  = $icp31*$tup31
-let q_rst31 = $irst31*$trst31
-let e_up0   = 100*max(abs($qulo0 - q_up0), max(abs($qumid0 - q_up0), abs($quhi0 - q_up0)))/q_up0
-let e_rst0  = 100*max(abs($qrlo0 + q_rst0), max(abs($qrmid0 + q_rst0), abs($qrhi0 + q_rst0)))/q_rst0
-let e_up31  = 100*max(abs($qulo31 - q_up31), max(abs($qumid31 - q_up31), abs($quhi31 - q_up31)))/q_up31
-let e_rst31 = 100*max(abs($qrlo31 + q_rst31), max(abs($qrmid31 + q_rst31), abs($qrhi31 + q_rst31)))/q_rst31
+let missing = $missing0 + $missing31
+if missing eq 0
+  let q_up0  = $icp0*$tup0
+  let q_rst0 = $irst0*$trst0
+  let q_up31  = $icp31*$tup31
+  let q_rst31 = $irst31*$trst31
+  let e_up0   = 100*max(abs($qulo0 - q_up0), max(abs($qumid0 - q_up0), abs($quhi0 - q_up0)))/q_up0
+  let e_rst0  = 100*max(abs($qrlo0 + q_rst0), max(abs($qrmid0 + q_rst0), abs($qrhi0 + q_rst0)))/q_rst0
+  let e_up31  = 100*max(abs($qulo31 - q_up31), max(abs($qumid31 - q_up31), abs($quhi31 - q_up31)))/q_up31
+  let e_rst31 = 100*max(abs($qrlo31 + q_rst31), max(abs($qrmid31 + q_rst31), abs($qrhi31 + q_rst31)))/q_rst31
 
-let charge_error_pct = max(max(e_up0, e_rst0), max(e_up31, e_rst31))
-let dummy_error_mv = max($dummy0, $dummy31)
-let source_current_top_ua = 1e6*$itop31
-let source_current_top_pct = 100*$itop31/$icp31
-let charge_error_up_pct_code0 = e_up0
-let charge_error_rst_pct_code0 = e_rst0
-let charge_error_up_pct_code31 = e_up31
-let charge_error_rst_pct_code31 = e_rst31
-let charge_rst_lo_pct_code0 = 100*(abs($qrlo0)/q_rst0 - 1)
-let charge_rst_lo_pct_code31 = 100*(abs($qrlo31)/q_rst31 - 1)
-let icp_ua_code0 = 1e6*$icp0
-let irst_ua_code0 = 1e6*$irst0
-let icp_ua_code31 = 1e6*$icp31
-let irst_ua_code31 = 1e6*$irst31
-let ratio_code0 = $irst0/$icp0
-let ratio_code31 = $irst31/$icp31
-let cs_excursion_mv = 1e3*$excursion31
-let source_top_v = vhi + $excursion31
-let guard_open_ps = 1e12*min($gopen0, $gopen31)
-let guard_close_ps = 1e12*min($gclose0, $gclose31)
-let power_mw_code0 = $power0
-let power_mw_code31 = $power31
-print charge_error_pct dummy_error_mv source_current_top_ua source_current_top_pct
-print charge_error_up_pct_code0 charge_error_rst_pct_code0 charge_error_up_pct_code31 charge_error_rst_pct_code31
-print charge_rst_lo_pct_code0 charge_rst_lo_pct_code31
-print icp_ua_code0 irst_ua_code0 icp_ua_code31 irst_ua_code31 ratio_code0 ratio_code31
-print cs_excursion_mv source_top_v guard_open_ps guard_close_ps power_mw_code0 power_mw_code31
+  let charge_error_pct = max(max(e_up0, e_rst0), max(e_up31, e_rst31))
+  let dummy_error_mv = max($dummy0, $dummy31)
+  let source_current_top_ua = 1e6*$itop31
+  let source_current_top_pct = 100*$itop31/$icp31
+  let charge_error_up_pct_code0 = e_up0
+  let charge_error_rst_pct_code0 = e_rst0
+  let charge_error_up_pct_code31 = e_up31
+  let charge_error_rst_pct_code31 = e_rst31
+  let charge_rst_lo_pct_code0 = 100*(abs($qrlo0)/q_rst0 - 1)
+  let charge_rst_lo_pct_code31 = 100*(abs($qrlo31)/q_rst31 - 1)
+  let icp_ua_code0 = 1e6*$icp0
+  let irst_ua_code0 = 1e6*$irst0
+  let icp_ua_code31 = 1e6*$icp31
+  let irst_ua_code31 = 1e6*$irst31
+  let ratio_code0 = $irst0/$icp0
+  let ratio_code31 = $irst31/$icp31
+  let cs_excursion_mv = 1e3*$excursion31
+  let source_top_v = vhi + $excursion31
+  let guard_open_ps = 1e12*min($gopen0, $gopen31)
+  let guard_close_ps = 1e12*min($gclose0, $gclose31)
+  let power_mw_code0 = $power0
+  let power_mw_code31 = $power31
+  print charge_error_pct dummy_error_mv source_current_top_ua source_current_top_pct
+  print charge_error_up_pct_code0 charge_error_rst_pct_code0 charge_error_up_pct_code31 charge_error_rst_pct_code31
+  print charge_rst_lo_pct_code0 charge_rst_lo_pct_code31
+  print icp_ua_code0 irst_ua_code0 icp_ua_code31 irst_ua_code31 ratio_code0 ratio_code31
+  print cs_excursion_mv source_top_v guard_open_ps guard_close_ps power_mw_code0 power_mw_code31
+
+  * Reset width sweep. The 200 ps point is the row's own reset window, and the
+  * signed figures are positive where more charge leaves Cs than Irst*t_rst
+  let q_short0  = $irst0*$tshort0
+  let q_wide0   = $irst0*$twide0
+  let q_short31 = $irst31*$tshort31
+  let q_wide31  = $irst31*$twide31
+  let e_short0  = 100*max(abs($qslo0 + q_short0), max(abs($qsmid0 + q_short0), abs($qshi0 + q_short0)))/q_short0
+  let e_wide0   = 100*max(abs($qwlo0 + q_wide0), max(abs($qwmid0 + q_wide0), abs($qwhi0 + q_wide0)))/q_wide0
+  let e_short31 = 100*max(abs($qslo31 + q_short31), max(abs($qsmid31 + q_short31), abs($qshi31 + q_short31)))/q_short31
+  let e_wide31  = 100*max(abs($qwlo31 + q_wide31), max(abs($qwmid31 + q_wide31), abs($qwhi31 + q_wide31)))/q_wide31
+
+  let reset_sweep_width_120ps_ps = 1e12*$tshort0
+  let reset_sweep_width_200ps_ps = 1e12*$trst0
+  let reset_sweep_width_350ps_ps = 1e12*$twide0
+  let reset_sweep_error_120ps_pct = max(e_short0, e_short31)
+  let reset_sweep_error_200ps_pct = max(e_rst0, e_rst31)
+  let reset_sweep_error_350ps_pct = max(e_wide0, e_wide31)
+  let reset_sweep_error_pct = max(reset_sweep_error_120ps_pct, max(reset_sweep_error_200ps_pct, reset_sweep_error_350ps_pct))
+  let reset_sweep_lo_120ps_pct_code0  = 100*(-$qslo0/q_short0 - 1)
+  let reset_sweep_lo_200ps_pct_code0  = 100*(-$qrlo0/q_rst0 - 1)
+  let reset_sweep_lo_350ps_pct_code0  = 100*(-$qwlo0/q_wide0 - 1)
+  let reset_sweep_hi_120ps_pct_code0  = 100*(-$qshi0/q_short0 - 1)
+  let reset_sweep_hi_200ps_pct_code0  = 100*(-$qrhi0/q_rst0 - 1)
+  let reset_sweep_hi_350ps_pct_code0  = 100*(-$qwhi0/q_wide0 - 1)
+  let reset_sweep_lo_120ps_pct_code31 = 100*(-$qslo31/q_short31 - 1)
+  let reset_sweep_lo_200ps_pct_code31 = 100*(-$qrlo31/q_rst31 - 1)
+  let reset_sweep_lo_350ps_pct_code31 = 100*(-$qwlo31/q_wide31 - 1)
+  print reset_sweep_width_120ps_ps reset_sweep_width_200ps_ps reset_sweep_width_350ps_ps
+  print reset_sweep_error_120ps_pct reset_sweep_error_200ps_pct reset_sweep_error_350ps_pct reset_sweep_error_pct
+  print reset_sweep_lo_120ps_pct_code0 reset_sweep_lo_200ps_pct_code0 reset_sweep_lo_350ps_pct_code0
+  print reset_sweep_hi_120ps_pct_code0 reset_sweep_hi_200ps_pct_code0 reset_sweep_hi_350ps_pct_code0
+  print reset_sweep_lo_120ps_pct_code31 reset_sweep_lo_200ps_pct_code31 reset_sweep_lo_350ps_pct_code31
+else
+  echo "Error: $&missing measures of the pump deck found nothing"
+end
 .endc
 
 .end

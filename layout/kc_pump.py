@@ -639,7 +639,11 @@ def build(netlist_path, out_path):
         x = x_trunk[net]
         drawing.rect(MET3, x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
 
-    # Port and probe labels, ports in the schematic's order
+    # Port and probe labels, ports in the schematic's order. A port that no
+    # device uses, as in a planted fault that cuts a gate off its port, gets a
+    # pin of its own below the cell, so that LVS still finds every port
+    (x_low, y_low), _ = cell.bounding_box()
+    loose = 0
     for net in ports + PROBED:
         if net in trunk_ys:
             x = x_trunk[net]
@@ -647,8 +651,15 @@ def build(netlist_path, out_path):
                                  layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
             continue
         keys = [key for key in spans if key[1] == net]
+        if not keys and net in ports:
+            x = x_low + 1.0 + 3.0 * loose
+            drawing.rect(MET2, x - 0.5, y_low - 3.5, x + 0.5, y_low - 2.5)
+            cell.add(gdstk.Label(net, (snap(x), snap(y_low - 3.0)), layer=TEXT[MET2][0], texttype=TEXT[MET2][1]))
+            print(f"port {net} reaches no device and is drawn as a pin alone")
+            loose += 1
+            continue
         if not keys:
-            raise SystemExit(f"port {net} is not drawn")
+            raise SystemExit(f"probed net {net} is not drawn")
         band, _ = keys[0]
         low, _ = spans[keys[0]]
         cell.add(gdstk.Label(net, (snap(low), snap(strap_y[keys[0]])),

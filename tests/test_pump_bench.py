@@ -2,6 +2,7 @@
 # test_pump_bench.py  Known-answer runs of the pump deck
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -17,12 +18,12 @@ STANDIN = spice.ROOT / "tests" / "cases" / "pump_standin.sp"
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
-def run_deck(tmp_path, overrides=None, standin=None):
+def run_deck(tmp_path, overrides=None, standin=None, deck=None):
     """Pump deck around the stand-in pump; returns the printed figures."""
     standin = STANDIN.read_text() if standin is None else standin
     for name, value in (overrides or {}).items():
         standin = re.sub(rf"\b{name}=\S+", f"{name}={value}", standin, count=1)
-    deck = DECK.read_text().split("\n", 1)[1]
+    deck = (DECK.read_text() if deck is None else deck).split("\n", 1)[1]
     text = "* pump deck around a stand-in\n.param vdd=1.8\n" + standin + "\n" + deck
     (tmp_path / "deck.sp").write_text(text)
     (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
@@ -88,3 +89,84 @@ def test_garbled_pump_fails(tmp_path):
     figures, log = run_deck(tmp_path, standin=standin)
     assert "charge_error_pct" not in figures or "dummy_error_mv" not in figures
     assert re.search(r"error", log, re.IGNORECASE)
+
+
+# ------------------------------------------------------------------------------
+# Reset width sweep
+# ------------------------------------------------------------------------------
+
+# rst_extra sinks its current until the stand-in's timer reaches 0.1 V of 1 V,
+# 1 ns·ln(1/0.9) after the reset falls
+EXTRA_TIME = 1e-9 * math.log(1 / 0.9)
+SWEEP = ("120ps", "200ps", "350ps")
+
+
+def test_sweep_of_an_exact_pump_reads_no_error(tmp_path):
+    figures, log = run_deck(tmp_path)
+    for width in SWEEP:
+        assert figures[f"reset_sweep_error_{width}_pct"] == pytest.approx(0, abs=2), log[-2000:]
+    # the stand-in's input network narrows each pulse at half of vreg by 8 to 29 ps
+    assert figures["reset_sweep_width_120ps_ps"] == pytest.approx(120, abs=35)
+    assert figures["reset_sweep_width_200ps_ps"] == pytest.approx(200, abs=35)
+    assert figures["reset_sweep_width_350ps_ps"] == pytest.approx(350, abs=35)
+
+
+def test_fixed_extra_charge_falls_with_the_width(tmp_path):
+    figures, _ = run_deck(tmp_path, {"rst_extra": "45u"})
+    extra = 45e-6 * EXTRA_TIME
+    for width in SWEEP:
+        measured = 1e-12 * figures[f"reset_sweep_width_{width}_ps"]
+        expected = 100 * extra / (90e-6 * measured)
+        # code 0 carries the larger share, more charge leaves Cs, so the sign is positive
+        assert figures[f"reset_sweep_error_{width}_pct"] == pytest.approx(expected, rel=0.03)
+        assert figures[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(expected, rel=0.03)
+        assert figures[f"reset_sweep_hi_{width}_pct_code0"] == pytest.approx(expected, rel=0.03)
+        # the grid's own error, about 1.4 points at 120 ps, is the same at both codes
+        assert figures[f"reset_sweep_lo_{width}_pct_code31"] == pytest.approx(expected * 90 / 322.5, abs=1.5)
+    assert figures["reset_sweep_error_pct"] == pytest.approx(figures["reset_sweep_error_120ps_pct"])
+    assert figures["reset_sweep_error_200ps_pct"] == pytest.approx(figures["charge_error_rst_pct_code0"])
+
+
+def test_sweep_worst_code_is_found_in_both_orders(tmp_path):
+    # with the extra charge growing as (code + 12)^2, code 31 reads 43/12 times code 0
+    figures, _ = run_deck(tmp_path, {"rst_extra": "45u", "extra_power": 2})
+    extra = 45e-6 * EXTRA_TIME
+    for width in SWEEP:
+        measured = 1e-12 * figures[f"reset_sweep_width_{width}_ps"]
+        code0 = 100 * extra / (90e-6 * measured)
+        assert figures[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(code0, rel=0.03)
+        assert figures[f"reset_sweep_error_{width}_pct"] == pytest.approx(code0 * 43 / 12, rel=0.03)
+
+
+def test_sweep_worst_level_is_found_in_both_orders(tmp_path):
+    # 30 % more sink current above 1.0 V reaches only the top pump; above 0.6 V
+    # it reaches the DC current too, so the bottom pump reads 1/1.3 of it
+    top, _ = run_deck(tmp_path, {"rst_share": 0.3, "rst_above": 1.0})
+    bottom, _ = run_deck(tmp_path, {"rst_share": 0.3, "rst_above": 0.6})
+    for width in SWEEP:
+        assert top[f"reset_sweep_hi_{width}_pct_code0"] == pytest.approx(30, abs=2)
+        assert top[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(0, abs=2)
+        assert top[f"reset_sweep_error_{width}_pct"] == pytest.approx(30, abs=2)
+        assert bottom[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(100 * (1 / 1.3 - 1), abs=2)
+        assert bottom[f"reset_sweep_hi_{width}_pct_code0"] == pytest.approx(0, abs=2)
+        assert bottom[f"reset_sweep_error_{width}_pct"] == pytest.approx(100 * (1 - 1 / 1.3), abs=2)
+
+
+def test_short_run_withholds_every_figure(tmp_path):
+    # cut both runs before the 350 ps window, whose measures then find nothing
+    deck = DECK.read_text()
+    assert deck.count("tran 2p 145n 0 5p") == 2
+    figures, log = run_deck(tmp_path, deck=deck.replace("tran 2p 145n 0 5p", "tran 2p 125n 0 5p"))
+    assert "charge_error_pct" not in figures
+    assert "reset_sweep_error_pct" not in figures
+    assert re.search(r"Error: \S+ measures of the pump deck found nothing", log)
+
+
+def test_short_second_run_is_not_read_from_the_first(tmp_path):
+    # only the code-31 run is cut, whose failed measures would keep the code-0 values
+    deck = DECK.read_text()
+    first, second = deck.split("tran 2p 145n 0 5p", 1)
+    second = second.replace("tran 2p 145n 0 5p", "tran 2p 125n 0 5p")
+    figures, log = run_deck(tmp_path, deck=first + "tran 2p 145n 0 5p" + second)
+    assert "charge_error_pct" not in figures
+    assert re.search(r"Error: \S+ measures of the pump deck found nothing", log)

@@ -59,15 +59,32 @@ clear      in      vdd level, active high, holds both flip-flops in reset, relea
 3 Bench
 -------
 
-``benches/pfd.sp`` is a plain deck that signoff runs at each corner (bench pfd). Five copies of the
-detector run in one transient, at nominal supplies, at vreg ± 20 mV and at vdd ± 20 mV. Each copy has
-its own kc_bias, which supplies ib_pfd and icp_ref, and its own kc_pump as the load of up and rst, with
-vctrl held at 0.8 V. clear is held low. The reference swings to that copy's vdd and the divider to its
-vreg, each through 1 kOhm with 80 ps edges, and the reference leads by 2 ns, about the lock offset. The
-second reference cycle is measured. t_rst is the width of rst at half of its own vreg, which is where
-the pump's input stage switches. The slopes are the width differences over the 40 mV steps. The reset
-delay runs from the divider's rising edge to the end of up. Power is the vreg current of the detector
-and the ib_pfd current, both counted at vdd. A corner takes about 5 min of CPU.
+``benches/pfd.sp`` is a plain deck that signoff runs at each corner (bench pfd). Seven copies of the
+detector run in one transient: at nominal supplies, at vreg ± 20 mV and at vdd ± 20 mV, one with the
+divider leading, and one that drives the reset alone. Each copy has its own kc_bias, which supplies
+ib_pfd and icp_ref, and its own kc_pump as the load of up and rst, with vctrl held at 0.8 V and trim
+code 1. clear is held low. The reference swings to that copy's vdd and the divider to its vreg, each
+through 1 kOhm with 80 ps edges, and the reference leads by 2 ns, about the lock offset, except in the
+copy where the divider leads. The second reference cycle is measured. t_rst is the width of rst at
+half of its own vreg, which is where the pump's input stage switches. The slopes are the width
+differences over the 40 mV steps. The reset delay runs from the divider's rising edge to the end of
+up. Power is the vreg current of the detector and the ib_pfd current, both counted at vdd.
+
+In the copy for the reset alone, rst drives a pump whose up input is held low and whose vctrl is held
+at 0.45 V, the bottom of the control window, where the pump's charge error is largest. up drives a
+second pump with its own kc_bias, whose reset input is held at vreg and whose Cs is held at 0.8 V by
+a source on its cs node, so that this source carries the sink current Irst between UP pulses. Each
+detector output therefore sees exactly one pump input, as in the loop. The deck prints the reset
+width at the first pump's input (reset_width_ps), Irst (reset_sink_ua), the charge that the pulse
+removes from Cs over the cycle (reset_charge_fc), Irst times the width (reset_charge_ideal_fc), the
+signed difference (reset_charge_error_pct, positive for more charge than ideal) and the pulse's peak
+(reset_peak_v). The charge is read from the vctrl source over 20 to 40 ns with no idle window
+subtracted, as for charge_lead_fc.
+
+Every measure starts from a value that no run can give, and the deck prints no figure and an error
+line when any measure keeps it, because ngspice keeps a failed measure's old value. With the extracted
+pump a corner took 7.0 to 8.1 minutes beside up to five other simulations (2026-12-21), against 5.9
+minutes at tt for the deck without the copy for the reset alone.
 
 4 Measured figures
 ------------------
@@ -274,3 +291,44 @@ The behavioural stand-in (kc_pfd_beh) sets its clear at once and releases it thr
 open while the reference is low. In the hand deck of section 7.3 run on it
 (build/runs/pfdlatch/hand/beh), both releases gave their first UP pulse on the next reference edge,
 2.21 ns wide.
+
+8 Reset charge on the extracted pump
+------------------------------------
+
+The pfd bench now simulates kc_pump from its extracted layout. The table gives its figures at three
+corners, from ``signoff sim signoff/kohlinkclock.toml pfd`` at each corner on the drawn pump
+(2026-12-21, run folders under ``build/runs/pump/pfd``). The detector and kc_bias are schematics.
+fast and slow were not run.
+
+==========================  ==========  ==========  ==========
+Figure                      tt          fast_hot    slow_cold
+==========================  ==========  ==========  ==========
+t_rst_ps                    202.2       128.7       283.6
+trst_sens_vreg_ps_per_mv    +0.050      -0.023      +0.796
+trst_sens_vdd_ps_per_mv     -0.014      -0.013      -0.034
+reset_delay_ps              879.9       767.5       1339.1
+t_up_lead_ps                2573.8      2484.6      2892.2
+power_mw                    0.062       0.069       0.050
+charge_lead_fc              +5.83       +23.38      +5.63
+charge_lag_fc               -11.33      +6.21       -9.23
+rst_peak_v                  1.371       1.104       1.262
+reset_width_ps              191.4       121.2       270.0
+reset_sink_ua               99.8        109.6       82.8
+reset_charge_fc             20.34       0.009       20.09
+reset_charge_ideal_fc       19.10       13.29       22.36
+reset_charge_error_pct      +6.5        -99.9       -10.2
+reset_peak_v                1.289       1.056       1.184
+==========================  ==========  ==========  ==========
+
+At fast_hot the reset pulse reaches the pump's input at 121 to 129 ps with a peak of 1.06 to 1.10 V
+against vreg at 1.43 V, and the pump removes no charge from Cs. With the divider leading by 2 ns the
+net charge a cycle is then +6.2 fC, so the loop has no downward path at fast_hot. At tt and slow_cold
+the pulse peaks 0.13 to 0.24 V below vreg as well. The pump's rst input carries 13.3 fF of drawn
+wiring besides about 17 um of gate (XMra, XMsc_n2 and XMsc_p2). The output inverters XMrb2_n and
+XMrb2_p were sized with the schematic pump, which has no wiring, so they no longer bring a short
+pulse to the rail. The reset width at slow_cold is 284 ps here, against 322 ps with the schematic pump, and its
+slope to vreg has grown to +0.80 ps/mV.
+
+The pump bench's sweep of the reset width (kc_pump note, section 9) shows the same loss with ideal
+pulses: a 120 ps pulse at 0.45 V and code 0 reads +9.7 % at tt, +11.8 % at fast_hot and -100 % at
+slow_cold, and at 1.15 V -55 % (tt) and -37 % (fast_hot).

@@ -54,8 +54,8 @@ Port           Dir     Behaviour
 vdd            supply  1.8 V, current sources and buffer
 vreg           supply  1.5 V, steering and switch gating
 vss            supply  ground
-up             in      vreg level, high steers Icp onto Cs, about 5 fF of gate
-rst            in      vreg level, high steers Irst onto Cs, about 5 fF of gate
+up             in      vreg level, high steers Icp onto Cs, 13.5 um of gate, 10.3 fF of wiring
+rst            in      vreg level, high steers Irst onto Cs, 17 um of gate, 13.3 fF of wiring
 icp_ref        in      6 uA sunk by an in-cell NMOS diode (about 0.65 V)
 trim0..trim4   in      1.8 V logic, trim0 the LSB, Icp = 0.75 uA·(code + 12)
 pump_en        in      1.8 V logic, low turns every pump current off
@@ -75,8 +75,9 @@ steering gates).
 vctrl at 0.45, 0.8 and 1.15 V, the bottom, middle and top of the control window, with ideal sources
 that take the charge. up and rst come from pulse sources with 60 ps edges through 1 kOhm, and icp_ref
 is an ideal 6 uA. Each 20 ns window holds one event: idle, an UP pulse of 2 ns (ten reset widths), a
-reset pulse of 0.2 ns, UP with the reset overlapping its end as in lock, and an UP pulse of 2.5 ns for
-the excursion. The deck runs this train at trim codes 0 and 31, and after each transient three
+reset pulse of 0.2 ns, UP with the reset overlapping its end as in lock, an UP pulse of 2.5 ns for
+the excursion, and the reset alone at 120 and at 350 ps. The deck runs this train at trim codes 0
+and 31, and after each transient three
 operating points on a fourth pump whose Cs is forced: Icp at 0.8 V, Irst at 0.8 V and Icp at the
 window top plus the measured excursion.
 
@@ -88,7 +89,23 @@ every steering phase, at both codes. Between pulses Cs equals vctrl, and a steer
 Cs only from that level, so this is the difference that a steering edge sees. The guards run from
 the switch opening to the Cs gate crossing half of vreg, and from that gate's return to the switch
 closing. Power is the vdd and vreg current of the middle pump over the lock-like window, counted at
-vdd. A corner takes about 9 min of CPU.
+vdd.
+
+The two last windows sweep the reset width over the detector's range (section 9). They follow the
+row's own windows, whose measures stop at 105 ns, so the row's figure is taken as before. Their
+errors are taken against Irst at 0.8 V times each pulse's own width at the pump input, as for the
+0.2 ns reset, and reset_sweep_error_120ps_pct, _200ps_pct and _350ps_pct print the largest over the
+three levels and both codes. The 200 ps point is the row's own reset window. Signed figures at 0.45
+and 1.15 V are printed as reset_sweep_lo_* and reset_sweep_hi_*, positive where more charge leaves Cs
+than Irst times the width.
+
+Every measure of a transient starts from a value that no run can give, and the deck prints no figure
+and an error line when any measure keeps it, because ngspice keeps a failed measure's old value and
+the code-31 run would otherwise reuse the code-0 value. The train is 145 ns long in place of 105 ns.
+On the extracted pump ``signoff sim`` took 6.0 (tt), 5.6 (fast), 5.0 (fast_hot) and 5.5 minutes
+(slow_cold) a corner beside one to five other simulations (2026-12-21). Run by hand from the same
+netlist at tt, each beside four or five other simulations, the deck took 5.2 minutes with the sweep
+and 3.7 minutes without it, so the sweep makes the bench about 40 % longer.
 
 The deck uses the KLU solver. At tt on 2026-12-21 it printed the same figures to every digit as the
 default solver on the schematic (charge error 11.83 %, dummy error 9.40 mV) in 5.6 against 6.2 minutes.
@@ -318,3 +335,52 @@ from vctrl, which has not been analysed yet.
 The table of section 4 gives the same drive on the schematic. There the worst case is the same, the
 reset alone at code 0, at 10.9 to 17.3 %. The extracted layout adds 4.7 to 6.5 points at tt and fast
 and takes 0.6 to 5.1 points off at slow and slow_cold.
+
+9 Reset width
+-------------
+
+The detector gives reset pulses of 121 to 129 ps at fast_hot and 270 to 284 ps at slow_cold into the
+extracted pump (kc_pfd note, section 8), while the row takes 200 ps at every corner. The table gives
+the pump bench's sweep of the reset alone on the extracted layout, from ``signoff sim
+signoff/kc_pump.toml pump`` at four corners (2026-12-21, the cell of section 8, run folders under
+``build/runs/pump/sweep``). The first rows are the largest errors over the three levels and both
+codes, and the others are signed. slow was not run.
+
+==================================  ==========  ==========  ==========  ==========
+Figure                              tt          fast        fast_hot    slow_cold
+==================================  ==========  ==========  ==========  ==========
+width at the pump input (ps)        117.5,      117.6,      117.7,      117.7,
+                                    199.4,      200.5,      200.0,      200.0,
+                                    350.5       350.6       350.9       350.7
+largest error, 120 ps (%)           55.2        39.6        37.4        102.8
+largest error, 200 ps (%)           19.2        22.2        16.3        11.8
+largest error, 350 ps (%)           6.2         7.7         13.0        8.8
+0.45 V, code 0, 120 ps (%)          +9.7        +39.6       +11.8       -100.0
+0.45 V, code 0, 200 ps (%)          +19.2       +22.2       +16.3       +11.7
+0.45 V, code 0, 350 ps (%)          +5.7        +6.1        +3.1        +8.8
+1.15 V, code 0, 120 ps (%)          -55.2       +10.7       -37.4       -100.1
+1.15 V, code 0, 200 ps (%)          +5.3        +11.9       +4.5        -11.8
+1.15 V, code 0, 350 ps (%)          +2.7        +5.2        +2.2        +3.1
+0.45 V, code 31, 120 ps (%)         -5.7        +21.0       -6.3        -100.1
+0.45 V, code 31, 200 ps (%)         +7.0        +8.2        +0.8        +6.1
+0.45 V, code 31, 350 ps (%)         -6.2        -7.7        -13.0       +2.4
+==================================  ==========  ==========  ==========  ==========
+
+The row's figure and every other figure of the bench are as before the sweep (charge error 19.18,
+22.22, 16.33 and 11.80 %, dummy error 8.40, 9.81, 24.93 and 4.18 mV). The reset chain does not carry
+a 120 ps pulse at slow_cold at all, and at tt and fast_hot the top of the window loses 37 to 55 % of
+it, because the Cs gate does not reach the 1.2 V that the Cs-side NMOS needs there. At fast the
+0.45 V pump takes 40 % too much from a 120 ps pulse, the slow fall of the Cs gate being a larger
+share of it. At 350 ps and code 31 the reset step takes Cs from 0.45 to about 0.22 V, where the sink
+leaves saturation (-13.0 % at fast_hot). With the detector's own pulse, the reset alone at 0.45 V
+reads +6.5 % at tt (191 ps) and -10.2 % at slow_cold (270 ps), and at fast_hot the pump removes no
+charge at all (kc_pfd note, section 8).
+
+A sharp fall on the Cs gate was tried once and not kept ("kc_pump: repair attempts", section 6). The
+Cs gate became a NAND of rst_n and the dummy gate, so that it falls fast and only after the dummy
+gate has risen. That moves the end of the window on Cs one gate later, and the trim that takes the
+gate out again shortens the pulse at every corner. The row read 15.3 % at tt and 14.5 % at fast, but
+27.6 % at slow_cold, where the top of the window lost part of the 200 ps pulse, and a 120 ps pulse
+was lost at tt. The cell keeps the drive of section 8. The cause is the speed of the reset chain,
+whose nodes carry 11 to 17 fF of drawn wiring, and the fix needs a chain with fewer gates or less
+wiring, or a wider reset pulse from the detector, before the fall can be made sharp.

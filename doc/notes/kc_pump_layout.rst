@@ -334,6 +334,14 @@ meet the row. No other corner was run on the extracted layout.
   counted from the rows' right edge, which keeps the pulse path as it was drawn.
 - With Cs at the foot of the column, the taller source rows stretched the cs trunk to 109 um and cs
   rose to 66 fF. Cs now sits level with the steering rows, and cs carries 55 fF.
+- The planted fault pump_trim_bit4_gate gates XMs4 by trim3, so no device uses the port trim4, and
+  the script stopped with "port trim4 is not drawn" on the patched cell. The fault's build step draws
+  the layout, so the fault could not be caught. A port that reaches no device now gets a pin of its
+  own, a 1 um square of metal 2 with its label 3 um below the cell, and the script says so. The
+  patched cell draws in 45056 um2, and ``signoff run signoff/kc_pump.toml --only drc,lvs,pex`` in a
+  copy of the project passed DRC and LVS with trim4 as an open port (2026-12-21,
+  ``build/runs/pump/faultcheck``). The unpatched cell draws the same shapes as before, and the fault
+  layout_well_rail is still caught by LVS with the same message.
 
 8 Open items
 ------------

@@ -192,3 +192,116 @@ of tt at 800 MHz in the model's calibration. Read linearly between the bench's t
 draws about 0.62 mW at code 15. The rest is the Icp replica and the sink copy (2·Icp), the fixed 24 uA
 into the dummy node, the buffer's two 12 uA tails, the cascode biases (12 uA), icp_ref and about 16 uA
 of steering drive from vreg. At code 31 the row is out of reach by the sink alone.
+
+6 Charge error on the drawn pump: sharp fall on the Cs gate
+-----------------------------------------------------------
+
+6.1 Change
+..........
+
+On the extracted layout the reset alone at code 0 sets the row at every corner (kc_pump note, section
+8). The Cs-side NMOS XMsr_cs turns off where its gate g_rcs falls through the sink node plus a
+threshold, about 0.85 V with Cs at 0.45 V and 1.2 V with Cs at 1.15 V, and the slow fall of g_rcs
+(XMgr1_n at 1.2 um), which gives make-before-break, turns that into a window that depends on the level
+on Cs. The attempt made that fall sharp and kept make-before-break from the dummy gate instead, in a
+scratch copy of the project (``/work/pumpattempt``, reachable as ``build/runs/pump/attempt``). The
+table gives the change against the cell of the kc_pump note, section 8. Sizes are W in um at L of
+0.15 um.
+
+=========  =================================  ==================================================
+Device     Before                             Attempt
+=========  =================================  ==================================================
+XMgr1_n    g_rcs from rst_n, 1.2              stack of XMgr4_n (gate g_rdm, at g_rcs) and
+                                              XMgr1_n (gate rst_n, at vss), 6 each, so g_rcs
+                                              falls sharply and only once g_rdm has risen
+XMgr4_p    none                               1, gate g_rdm, holds g_rcs high between rst_n's
+                                              rise and g_rdm's rise
+XMgr1_p    8                                  10, g_rcs rise into the stack's drain
+XMgr2_p    8                                  12, g_rdm rise, which now starts the Cs gate's fall
+XMrs_p     6.5                                10, brings the window on Cs back by about one gate
+=========  =================================  ==================================================
+
+The layout script placed the two new devices in the reset drive's chains of the pulse rows. It drew
+124 devices in 202 fingers in 44515 um2, and ``signoff run signoff/kc_pump.toml --only drc,lvs,pex``
+in the scratch copy passed DRC and LVS (2026-12-21).
+
+6.2 Screening
+.............
+
+Each variant was drawn and extracted with ``signoff extract`` in the scratch copy and screened with
+hand decks on its extracted netlist (``build/runs/pump/screen``): three pumps at 0.45, 0.8 and 1.15 V
+at code 0, the reset alone at several widths with the pump bench's stimulus, and errors against Irst
+at 0.8 V times the width at the pump input, as in the bench. The table gives the main variants, at
+0.45, 0.8 and 1.15 V (two figures: 0.45 and 1.15 V).
+
+=========================================  ================  ================  ================  ================
+Variant                                    tt, 200 ps        fast_hot, 200 ps  slow_cold, 200    tt, 150 ps
+=========================================  ================  ================  ================  ================
+cell of section 8                          +18.7 +6.0 +5.5   +15.8 +6.7 +4.6   +11.5 -10.6       +21.6 +0.4 -4.7
+                                                                               -11.7
+g_rcs an inverter of 6, g_rdm a NAND of    -34.5 to -41.1    not run           not run           not run
+rst_s and rst_p (early rise from rst_s)
+g_rcs a NAND of rst_n and g_rdm, stack of  +28.7 +33.1       not run           not run           not run
+6 with rst_n at g_rcs, XMrs_p 6.5          +31.1
+The same, stack of 12, XMrs_p 10           +10.4 -7.7 -13.5  not run           not run           not run
+Stack reversed (g_rdm at g_rcs)            +5.9 +7.0 -5.7    +0.0 +4.4 -0.2    -89.2 -99.9       not run
+                                                                               -99.9
+Attempt as run (section 6.1)               +6.8 +13.1 +13.2  +2.4 +9.7 +13.8   +10.9 -21.5       +4.1 -17.9
+                                                                               -27.5
+As run, g_rdm also a NAND with g_rcs, so   +2.4 -3.6         -1.7 -0.9         -15.5 -83.8       -5.5 -76.3
+it falls only after g_rcs rises                                                -90.3
+=========================================  ================  ================  ================  ================
+
+In the first variant the dummy gate came back two gates before the Cs gate fell, and the dummy side
+was off for the pulse less two gate delays (68 ps of a 200 ps pulse at tt). With the stack's rst_n
+device at g_rcs, rst_n's rise joined g_rcs to the discharged middle node of the stack, and g_rcs sagged
+from 1.58 to 1.37 V at the pulse's end, which starved the Cs side (-13.5 % at 1.15 V). Twelve further
+variants (sizes of the stack, XMgr1_p, XMgr2_p, XMrt_p and XMrs_p, and the stack's lower gate on rst_1)
+read between -2 and +31 % at 200 ps at tt and fast_hot. Every variant that brought the window on Cs
+within 10 % of 200 ps at tt lost most of a 200 ps pulse at slow_cold, or 37 to 76 % of a 150 ps pulse
+at 1.15 V.
+
+6.3 Bench figures
+.................
+
+The table gives the pump bench on the extracted layout of the attempt as run, from ``signoff sim
+signoff/kc_pump.toml pump`` in the scratch copy (2026-12-21, ``build/runs/pump/attempt_runs``),
+against the cell of section 8 from the same bench in the project (``build/runs/pump/sweep``).
+
+==============================  ===============  ===============  ===============
+Figure                          tt               fast             slow_cold
+                                before, attempt  before, attempt  before, attempt
+==============================  ===============  ===============  ===============
+charge_error_pct (%)            19.18, 15.32     22.22, 14.51     11.80, 27.63
+reset, code 0 (%)               19.18, 13.10     22.22, 13.22     11.80, 27.63
+reset, code 31 (%)              7.02, 15.32      10.21, 14.51     6.07, 5.94
+UP, code 0 (%)                  0.89, 0.84       0.82, 1.23       2.02, 2.20
+UP, code 31 (%)                 3.03, 3.23       4.12, 4.31       2.46, 2.96
+dummy_error_mv                  8.40, 8.35       9.81, 9.81       4.18, 4.17
+source_current_top_pct (%)      97.73, 97.73     97.72, 97.72     97.56, 97.56
+guard, opening (ps)             147, 179         112, 135         233, 278
+guard, closing (ps)             1612, 1554       1307, 1257       2744, 2681
+power, code 0 (mW)              0.420, 0.427     0.448, 0.455     0.389, 0.393
+power, code 31 (mW)             0.937, 0.943     0.998, 1.005     0.863, 0.867
+largest error, 120 ps (%)       55.2, 100.1      39.6, 18.1       102.8, 102.8
+largest error, 350 ps (%)       6.2, 11.8        7.7, 15.2        8.8, 16.9
+==============================  ===============  ===============  ===============
+
+The worst case moved to the reset at code 31, at the top of the window at tt and fast, and at
+slow_cold it is the reset at code 0 at 1.15 V (-27.6 %). The steering drive draws about 7 uW more.
+
+6.4 Result
+..........
+
+The attempt was not kept. It lowered the row's figure at tt and fast but raised it at slow_cold from
+11.8 to 27.6 %, where the top of the window lost part of the 200 ps pulse, and it lost the 120 ps
+pulse at tt, which the cell of section 8 carries in part. The cell in the project is that of section
+8, and the layout script holds no part of the attempt.
+
+The interlock puts one more gate into the trailing edge of the window on Cs, and the trim that takes
+it out again (XMrs_p) shortens the pulse by the same gate delay at every corner. The chain from rst
+to g_rcs carries 11 to 17 fF of wiring at every node, and at slow_cold it has no pulse width to spare
+at 200 ps. With the fall sharp, the levels still spread by 6 to 13 points at tt and fast_hot, with
+0.45 V lowest, close to the tail capacitance's share estimated in section 3.3. A sharp fall can meet
+the row only with a faster reset chain, with fewer gates or less wiring on rst_s, rst_n and g_rcs, or
+with a wider pulse from the detector.
