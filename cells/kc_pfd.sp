@@ -114,10 +114,15 @@ XMrst_pa rst_m  both_b vreg  vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=
 XMrst_pb rst_nor trip  rst_m vreg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NOR of both_b and trip
 XMrst_na rst_nor both_b vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip
 XMrst_nb rst_nor trip  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ NOR of both_b and trip, pulse end
-XMrb1_n  rst_b  rst_nor vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ restores the runt
-XMrb1_p  rst_b  rst_nor vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ restores the runt, low threshold
-XMrb2_n  rst    rst_b   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives the pump's reset input
-XMrb2_p  rst    rst_b   vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ drives the pump's reset input
+
+* The runt on rst_nor peaks near 0.95 V at slow_cold, so XMrb1 is skewed low
+* and kept small. Its weak rise is helped by XMrb1_a once trip_b falls, which
+* happens only after the pulse has ended
+XMrb1_n  rst_b  rst_nor vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ restores the runt, light load on rst_nor
+XMrb1_p  rst_b  rst_nor vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ restores the runt, half of XMrb1_n for a low threshold
+XMrb1_a  rst_b  trip_b  vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ pulse end, fast rst_b rise into 12 um of XMrb2
+XMrb2_n  rst    rst_b   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ pulse end into the drawn pump's 13 fF and 23 um of gate
+XMrb2_p  rst    rst_b   vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ brings a 170 ps pulse to vreg on the drawn pump's input
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -120,34 +120,34 @@ XMgr2_p g_rdm   rst_p   vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=
 * The switch opens one gate after either input rises. It stays open while the
 * guard pair still carries a pulse and closes only after both Cs steering gates
 * are off and a further two-gate delay has passed
-XMuo_n  ucs_on  g_ucs   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Cs PMOS on
-XMuo_p  ucs_on  g_ucs   vreg  vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ Cs PMOS on
+XMuo_n  ucs_on  g_ucs   vss   vss  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ Cs PMOS on, fast fall into 18 fF of wiring and the NOR
+XMuo_p  ucs_on  g_ucs   vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ Cs PMOS on, threshold as before
 
 XMqb_p1 qb_m    up_s    vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps
 XMqb_p2 quiet_b rst_s   qb_m  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps
 XMqb_n1 quiet_b up_s    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps, 2 um so the hold comes before the 0.2 ns pulse ends
 XMqb_n2 quiet_b rst_s   vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the late taps, 2 um so the hold comes before the 0.2 ns pulse ends
-XMqc_p1 qc_m    ucs_on  vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the steering states
-XMqc_p2 quiet_c g_rcs   qc_m  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR of the steering states
+XMqc_p1 qc_m    g_rcs   vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NOR of the steering states, early input at the rail, light on g_rcs
+XMqc_p2 quiet_c ucs_on  qc_m  vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NOR of the steering states, late input at the output, 18 fF of wiring
 XMqc_n1 quiet_c ucs_on  vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of the steering states, 2 um for 10 fF of wiring
 XMqc_n2 quiet_c g_rcs   vss   vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NOR of the steering states, light on g_rcs
-XMqd1_n qd1     quiet_c vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ close guard delay, for 10 fF of wiring
+XMqd1_n qd1     quiet_c vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ close guard delay, fall into 17 fF of wiring
 XMqd1_p qd1     quiet_c vreg  vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ close guard delay, for 10 fF of wiring
 XMqd2_n quiet_d qd1     vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ close guard delay, fast fall holds the switch open
-XMqd2_p quiet_d qd1     vreg  vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ close guard delay, slow release
+XMqd2_p quiet_d qd1     vreg  vreg sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ close guard delay, release into 17 fF of wiring
 
 XMnb_p1 sw_nbd  quiet_b vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND, fast rise holds the switch open
 XMnb_p2 sw_nbd  quiet_d vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND, fast rise holds the switch open
-XMnb_n1 sw_nbd  quiet_b nb_m  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
-XMnb_n2 nb_m    quiet_d vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NAND, low once the chain and steering are quiet
-XMsc_p1 sc_m1   up      vreg  vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
-XMsc_p2 sc_m2   rst     sc_m1 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
-XMsc_p3 sw_close sw_nbd sc_m2 vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58    $ NOR3, closes the switch
+XMnb_n1 sw_nbd  quiet_d nb_m  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND, late input at the output, 14 fF of wiring
+XMnb_n2 nb_m    quiet_b vss   vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND, early input at the rail
+XMsc_p1 sc_m1   up      vreg  vreg sky130_fd_pr__pfet_01v8 w=9 l=0.15    ad=2.61 as=2.61 pd=18.58 ps=18.58 $ NOR3, three in series close the switch into 29 fF of wiring
+XMsc_p2 sc_m2   rst     sc_m1 vreg sky130_fd_pr__pfet_01v8 w=9 l=0.15    ad=2.61 as=2.61 pd=18.58 ps=18.58 $ NOR3, three in series close the switch into 29 fF of wiring
+XMsc_p3 sw_close sw_nbd sc_m2 vreg sky130_fd_pr__pfet_01v8 w=9 l=0.15    ad=2.61 as=2.61 pd=18.58 ps=18.58 $ NOR3, three in series close the switch into 29 fF of wiring
 XMsc_n1 sw_close up     vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR3, opens the switch at once into 25 fF of wiring and the switch gates
 XMsc_n2 sw_close rst    vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR3, opens the switch at once into 25 fF of wiring and the switch gates
 XMsc_n3 sw_close sw_nbd vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15    ad=0.29 as=0.29 pd=2.58 ps=2.58    $ NOR3
-XMso_n  sw_open sw_close vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15    ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS gate drive, 21 fF of wiring and XMtg_p
-XMso_p  sw_open sw_close vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15    ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS gate drive, 21 fF of wiring and XMtg_p
+XMso_n  sw_open sw_close vss   vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS gate drive, low threshold so sw_open falls with the sw_close rise
+XMso_p  sw_open sw_close vreg  vreg sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS gate drive, 22 fF of wiring and XMtg_p
 
 * ------------------------------------------------------------------------------
 * Sample capacitor and switch

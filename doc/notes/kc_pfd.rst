@@ -332,3 +332,65 @@ slope to vreg has grown to +0.80 ps/mV.
 The pump bench's sweep of the reset width (kc_pump note, section 9) shows the same loss with ideal
 pulses: a 120 ps pulse at 0.45 V and code 0 reads +9.7 % at tt, +11.8 % at fast_hot and -100 % at
 slow_cold, and at 1.15 V -55 % (tt) and -37 % (fast_hot).
+
+9 Reset drive into the drawn pump
+---------------------------------
+
+9.1 Cause
+.........
+
+The pump's rst input carries 13 fF of drawn wiring and, with the closing chain of the kc_pump note
+(section 10), about 23 um of gate (XMra, XMsc_n2 and XMsc_p2). The output inverters were sized with
+the schematic pump's 5 fF estimate. At fast_hot they brought the 129 ps pulse only to 1.10 V, and the
+pump removed no charge with it (section 8). A hand run of the model bench's detector deck at
+slow_cold (``build/runs/pumpfix/probe_det``) showed a second cause. The slowly rising trip cuts the
+NOR off early, so rst_nor peaks at only 0.95 V there, and an inverter on rst_nor that was widened for
+the drawn load (n 4, p 3 um, with the output stage at n 6, p 12 um) left rst_b at 0.54 V. The pulse at
+the pump then peaked at 0.80 V or was lost. The cell as it stood lost the first pulse of that run in
+the same way (0.95 V peak).
+
+9.2 Fix
+.......
+
+XMrb1 stays small so that rst_nor keeps its height, and it is skewed low (n 2, p 1 um) so that it
+switches on the runt. Its weak rise, which ends the pulse, is helped by XMrb1_a (PMOS, 4 um), gated by
+trip_b. trip_b falls only after the trip has ended the pulse, so XMrb1_a never fights the leading edge.
+The output inverter XMrb2 is now n 4, p 8 um. The wire estimates (Cw lines) are unchanged. Five
+variants of the two inverters were compared in hand runs of that deck at slow_cold and fast_hot, and
+this one gave the narrowest pulse at slow_cold that reached vreg at both corners.
+
+The UP output was checked in the same runs. UP reaches 1.445 V at fast_hot (vreg 1.429 V) with a
+10 to 90 % rise of 288 ps, so its output stage is kept.
+
+9.3 Bench figures
+.................
+
+The table gives the pfd bench with the drawn pump, from ``signoff sim signoff/kohlinkclock.toml pfd``
+at each corner (2026-12-22, run folders ``build/runs/pumpfix/r3_pfd_fast_hot`` and
+``r3_pfd_slow_cold``), against section 8. tt, slow and fast were not run with the new output stage.
+
+==========================  ===============  ===============
+Figure                      fast_hot         slow_cold
+                            before, now      before, now
+==========================  ===============  ===============
+t_rst_ps                    128.7, 171.7     283.6, 366.7
+trst_sens_vreg_ps_per_mv    -0.023, -0.137   +0.796, +0.331
+trst_sens_vdd_ps_per_mv     -0.013, -0.010   -0.034, -0.028
+reset_delay_ps              767.5, 804.0     1339.1, 1380.2
+charge_lead_fc              +23.38, +7.98    +5.63, -2.40
+charge_lag_fc               +6.21, -10.37    -9.23, -17.97
+rst_peak_v                  1.104, 1.394     1.262, 1.476
+reset_width_ps              121.2, 167.0     270.0, 360.2
+reset_charge_error_pct      -99.9, +10.6     -10.2, -3.8
+reset_peak_v                1.056, 1.352     1.184, 1.455
+power_mw                    0.069, 0.074     0.050, 0.054
+==========================  ===============  ===============
+
+The reset now reaches vreg within 5 % at the pump's input at both corners, and with the divider
+leading the net charge is negative, so the loop has its downward path at fast_hot again. A run took
+8.7 minutes at fast_hot and 10.1 at slow_cold, each beside two to four other simulations.
+
+t_rst is now within its budget at fast_hot but 367 ps at slow_cold, against 319 ps with the
+schematic pump (section 4). The earlier 284 ps at slow_cold on the drawn pump was a pulse cut short by
+its own runt. Both slopes to vreg miss their budget (-0.14 and +0.33 ps/mV). At slow_cold the lock
+offset, about 9·t_rst, exceeds the bench's 2 ns lead, so charge_lead_fc is negative there.

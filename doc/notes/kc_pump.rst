@@ -384,3 +384,97 @@ gate out again shortens the pulse at every corner. The row read 15.3 % at tt and
 was lost at tt. The cell keeps the drive of section 8. The cause is the speed of the reset chain,
 whose nodes carry 11 to 17 fF of drawn wiring, and the fix needs a chain with fewer gates or less
 wiring, or a wider reset pulse from the detector, before the fall can be made sharp.
+
+10 Closing chain for the drawn wiring
+-------------------------------------
+
+On the extracted layout the sample switch closed 1.4 to 3.0 ns later than on the schematic. Each
+gate of the closing chain (XMuo, the NOR of the steering states, XMqd2_p, the NAND and the NOR3)
+drives 14 to 29 fF of drawn wiring, against the 1 to 10 fF it was sized for. The NOR3's three
+series PMOS of 3 um raised sw_close over about 1.7 ns, and sw_open, which follows through one
+inverter, fell only once sw_close was most of the way up. For about 0.75 ns the NMOS gate of the
+switch and the PMOS dummy's gate rose with nothing falling against them, which lifted vctrl by
+16 mV at slow before the switch conducted (spur note, section 4.1).
+
+The chain was resized for the drawn wiring, and the late input of each series stack was moved next
+to the output, so that the middle node is already charged when that input switches. The table gives
+the change. Sizes are W in um at L of 0.15 um.
+
+========  ===============================  ==========================================
+Device    Before                           Now
+========  ===============================  ==========================================
+XMuo      n 0.42, p 0.84                   n 2.5, p 3
+XMqc_p1   2, gate ucs_on, at vreg          3, gate g_rcs, at vreg
+XMqc_p2   1, gate g_rcs, at quiet_c        8, gate ucs_on, at quiet_c
+XMqd1_n   1                                4
+XMqd2_p   1                                6
+XMnb_n1   1, gate quiet_b, at sw_nbd       3, gate quiet_d, at sw_nbd
+XMnb_n2   1, gate quiet_d, at vss          3, gate quiet_b, at vss
+XMsc_p1   3                                9
+XMsc_p2   3                                9
+XMsc_p3   3                                9
+XMso      n 2, p 4                         n 6, p 8, skewed low so sw_open falls early
+========  ===============================  ==========================================
+
+The layout script places the wider devices with no edit of its own. The cell is drawn with 122
+devices in 205 fingers (kc_pump_layout note, section 4).
+
+A hand run of the spur bench's deck at slow_cold with the chain's nets saved (an intermediate cell
+with XMuo n 1.5, XMqc_p1 6 at ucs_on, XMqc_p2 3 at g_rcs, XMqd1_n 2, XMqd2_p 3 and XMso n 4,
+``build/runs/pumpfix/probe_sc``) read the following delays after UP ends: 830 ps to g_ucs, then
+260, 310, 180, 210, 130 and 440 ps through ucs_on, quiet_c, qd1, quiet_d, sw_nbd and sw_close,
+and sw_open fell 210 ps after sw_close crossed vreg/2. The steering drive's 830 ps up to g_ucs is
+left as it is, because it sets make-before-break.
+
+The table gives the switch guard from the model bench's detector run, from the later pulse's end to
+sw_open falling through vreg/2. The rows now are from ``signoff sim signoff/kohlinkclock.toml model``
+at fast and ``spur`` at slow and slow_cold, on the extracted pump with the detector of the kc_pfd note,
+section 9 (2026-12-22, run folders ``build/runs/pumpfix/r3_model_fast``, ``r3_spur_slow`` and
+``r3_spur_slow_cold``). The other rows have the earlier detector. At fast and slow_cold they are the
+model bench's runs of 2026-12-21 on the schematic and on the extracted pump (run folders
+``build/runs/extracted/model_fast_schematic_runs``, ``model_slow_cold_schematic_runs``,
+``model_fast_runs`` and ``model_slow_cold_extracted_runs``), and at slow they are the figures of the
+spur note, section 4.1.
+
+=================  ==========  ==========  ==========
+Guard (ps)         fast        slow        slow_cold
+=================  ==========  ==========  ==========
+schematic          820         1400        1729
+extracted, before  2171        3447        4686
+extracted, now     1081        1730        2305
+=================  ==========  ==========  ==========
+
+The switch now closes 0.26 to 0.58 ns later than on the schematic. Most of the rest is the steering
+drive's own delay to g_ucs, which has grown with its wiring.
+
+The table gives the pump bench at tt on the extracted layout, from ``signoff sim signoff/kc_pump.toml
+pump --corner tt`` in the scratch copy (2026-12-22, ``build/runs/pumpfix/r3_pump_tt``, 6.9 minutes
+beside up to four other simulations), against the run of section 9 (``build/runs/pump/sweep``). Other
+corners were not run.
+
+==============================  ==========  ==========
+Figure at tt                    Before      Now
+==============================  ==========  ==========
+charge_error_pct (%)            19.18       19.76
+UP, code 0 (%)                  0.89        0.23
+reset, code 31 (%)              7.02        7.97
+UP, code 31 (%)                 3.03        3.21
+dummy_error_mv                  8.40        8.36
+guard, opening (ps)             147         130
+guard, closing (ps)             1612        636
+power, code 0 (mW)              0.420       0.435
+power, code 31 (mW)             0.937       0.952
+largest error, 120 ps (%)       55.2        69.3
+largest error, 350 ps (%)       6.2         6.5
+==============================  ==========  ==========
+
+The closing guard at tt is back to within 21 ps of the schematic's 615 ps. The row's figure rose by
+0.6 points, and the 120 ps pulse at 1.15 V loses 69 % of its charge against 55 %. The likely cause
+is the added gate load of XMsc_p2 on rst and of XMqc_p1 on g_rcs, which no run has separated.
+
+The model bench on the extracted pump (``signoff sim signoff/kohlinkclock.toml model``, run folders
+``build/runs/pumpfix/r3_model_fast`` and ``r3_model_slow_cold``, 1.9 and 1.6 minutes) reads a
+bandwidth of 4.026 MHz at fast, against 4.045 MHz before and a limit of 4 MHz, and a crossover of
+2.009 MHz at slow_cold, against 1.996 MHz before. The bandwidth at fast is still missed. The model's
+fit of the vctrl node gives C1 285 fF and Cs 552 fF there, against 239 and 479 fF on the schematic,
+and the guard's change moved the bandwidth by only 0.02 MHz.

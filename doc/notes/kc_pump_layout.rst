@@ -189,6 +189,15 @@ in 44515 um2 (154.8 x 287.6 um). ``signoff run signoff/kc_pump.toml --only drc,l
 netlist (2026-12-21) found no DRC violation and matched 122 devices and 15 ports. The tables of this
 note otherwise describe the drawing before that resize, whose pulse-path wiring it keeps.
 
+With the closing chain sized for the drawn wiring (kc_pump note, section 10) the script draws 122
+devices in 205 fingers in 44608 um2 (154.8 x 288.2 um), with no edit of the script.
+``signoff run signoff/kc_pump.toml --only drc,lvs,pex`` in a scratch copy of the project found no
+DRC violation in Magic or the kit's KLayout deck and matched 122 devices and 15 ports (2026-12-22,
+``build/runs/pumpfix/r2_checks.log``). Both planted faults' patches still apply. On the changed nets
+``signoff extract`` reads ucs_on 19.6 fF, quiet_c 17.0 fF, qd1 16.0 fF, quiet_d 16.9 fF, sw_nbd
+15.9 fF, sw_close 31.6 fF, sw_open 23.1 fF, up 10.8 fF and rst 13.1 fF, counting every capacitor
+on the net. ``doc/plots/kc_pump_layout.png`` shows this drawing.
+
 Antenna and density rules are not run by signoff for this block.
 
 5 Wiring loads

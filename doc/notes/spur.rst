@@ -137,6 +137,36 @@ On the extracted pump ``source_at_peak_pct`` reads 144 to 151 % at three corners
 trailing edge lifts Cs by about 4 mV in the last 70 ps before the peak, which falls within the 80 to
 95 % band of the rise, so the figure there is not a reading of the source's current.
 
+2.3 Extracted pump with the resized closing chain and reset drive
+..................................................................
+
+The table gives the spur bench after the closing chain of kc_pump (kc_pump note, section 10) and the
+reset output of kc_pfd (kc_pfd note, section 9) were sized for the drawn wiring. Each column is one
+``signoff sim signoff/kohlinkclock.toml spur`` at that corner on the extracted pump, in a scratch copy
+of the project (2026-12-22, run folders ``build/runs/pumpfix/r3_spur_<corner>``). tt and fast were
+not run.
+
+==============================  ==========  ==========  ==========
+Figure                          slow        slow_cold   fast_hot
+==============================  ==========  ==========  ==========
+ref_spur_dbc                    -36.5       -48.8       -43.1
+ref_spur_dbc_trim_low           -38.6       -49.6       -45.9
+ref_spur_dbc_trim_high          -36.5       -48.8       -43.1
+ripple_first_uv_high            2994        611         1472
+ripple_pp_uv_high               26330       18489       38007
+offset_ps_high                  1713        2532        1081
+cs_excursion_mv                 47.0        60.7        61.7
+guard in the detector run (ps)  1730        2305        1220
+signoff sim, minutes            2.65        2.38        2.68
+==============================  ==========  ==========  ==========
+
+The row is now met at the three corners, and fast_hot runs to the end because the pump balances
+with the reference leading. At slow_cold the first harmonic fell from 2976 to 611 uV. The same
+closing chain with the earlier trial of the reset output, whose pulse was lost in some cycles at
+slow_cold (kc_pfd note, section 9.1), read -32.4 dBc there (``build/runs/pumpfix/r2_spur_slow_cold``),
+so most of the ripple at slow_cold was the reset charge changing from cycle to cycle. Each run shared
+the cores with two to four other simulations.
+
 3 The sample-hold and the spur
 ------------------------------
 
@@ -235,7 +265,7 @@ b: as a, with XMuo 4 times, XMqc_p1 and XMqc_p2 3 times, XMqd2_p 1 to 3    1913 
 
 The fix lies in kc_pump: the closing chain and the NOR3 sized for the drawn wiring, as the steering
 drive was, so that the switch closes within about 1.5 ns of the later pulse at slow and both switch
-gates move together. It has not been made in the cell.
+gates move together. The cell now has it (kc_pump note, section 10), with the figures of section 2.3.
 
 4.2 Reset charge lost at fast_hot
 .................................
@@ -252,4 +282,5 @@ closed loop on the extracted pump cannot lock at fast_hot.
 
 The fix lies in the reset's path through kc_pfd and kc_pump: a wider reset at fast_hot, or a dummy
 gate that falls within a 130 ps pulse. The pfd bench drives the extracted pump with the detector and
-can show the loss; it was not run here.
+can show the loss. The reset output of kc_pfd is now sized for the drawn load (kc_pfd note, section
+9), and the bench runs to the end at fast_hot (section 2.3).
