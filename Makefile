@@ -10,8 +10,9 @@ RUN      = PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS     = $(VENV)/.deps
 
-.PHONY: all deps tables lock test unit signoff pending plots \
-        ring bias regulator pfd pump model divider buffer logic flow datasheet layout layout-plot loop-dev clean
+.PHONY: all deps tables lock lock-corners test unit signoff pending plots \
+        ring bias regulator pfd pump model settle loop spur ripple divider buffer logic flow datasheet \
+        layout layout-plot loop-dev clean
 
 all: lock
 
@@ -31,11 +32,39 @@ tables: $(DEPS)
 	$(RUN) -m kohlinkclock.devtables --corner $(CORNER) --out tables
 
 # ------------------------------------------------------------------------------
-# Main job: transistor loop at the typical corner, N = 16
+# Main job: the two lock runs at the typical corner, extracted pump
 # ------------------------------------------------------------------------------
 
-lock: $(DEPS)
-	$(RUN) benches/loop.py --corner tt --plot doc/plots/lock_transient_tt.png --step-plot doc/plots/step_response_tt.png
+PUMP_NETLIST = build/extracted/kc_pump.spice
+
+lock: $(DEPS) layout
+	signoff extract signoff/kohlinkclock.toml kc_pump
+	$(RUN) benches/settle.py --corner tt --plot doc/plots/lock_transient_tt.png
+	$(RUN) benches/loop.py --corner tt --pump-netlist $(PUMP_NETLIST) --step-plot doc/plots/step_response_tt.png
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop from preset at the five corners, N = 16, outside CI
+# ------------------------------------------------------------------------------
+
+LOCK_CORNERS = tt slow fast slow_cold fast_hot
+LOCK_RUNS    = build/runs/lock-corners
+
+# One process a corner, side by side; each corner's figures and log stay in its own folder
+.PHONY: lock-corners
+lock-corners: $(DEPS) layout
+	signoff extract signoff/kohlinkclock.toml kc_pump
+	@status=0; pids=""; \
+	for corner in $(LOCK_CORNERS); do \
+	  rm -rf $(LOCK_RUNS)/$$corner; mkdir -p $(LOCK_RUNS)/$$corner; \
+	  $(RUN) benches/loop.py --whole --corner $$corner --rundir $(LOCK_RUNS)/$$corner \
+	    --pump-netlist $(PUMP_NETLIST) --plot $(LOCK_RUNS)/$$corner/lock_transient.png \
+	    > $(LOCK_RUNS)/$$corner/figures.txt 2> $(LOCK_RUNS)/$$corner/errors.txt & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LOCK_CORNERS); do \
+	  echo "# $$corner"; cat $(LOCK_RUNS)/$$corner/figures.txt $(LOCK_RUNS)/$$corner/errors.txt; \
+	done | tee $(LOCK_RUNS)/figures.txt; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Block benches, one corner
@@ -44,8 +73,11 @@ lock: $(DEPS)
 ring regulator: $(DEPS)
 	$(RUN) benches/$@.py --corner $(CORNER)
 
-pump pfd model bias divider buffer: $(DEPS)
+pfd model settle loop spur ripple bias divider buffer: $(DEPS) layout
 	signoff sim signoff/kohlinkclock.toml $@ --corner $(CORNER) --samples 0
+
+pump: $(DEPS) layout
+	signoff sim signoff/kc_pump.toml $@ --corner $(CORNER) --samples 0
 
 logic: $(DEPS)
 	$(RUN) benches/logic.py
@@ -86,10 +118,26 @@ layout-plot: layout
 # Tests: unit tests, sign-off of every configuration, open items
 # ------------------------------------------------------------------------------
 
+# The configurations run side by side, each with its own share of the cores and its own log
+SIGNOFF_CORES ?= kohlinkclock=8 kc_pump=2
+
 test: $(DEPS) layout
 	@status=0; \
 	$(RUN) -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cores=$$(for pair in $(SIGNOFF_CORES); do [ "$${pair%%=*}" = "$$name" ] && echo "$${pair#*=}"; done); \
+	  [ -n "$$cores" ] || { echo "no core share for $$name in SIGNOFF_CORES"; exit 1; }; \
+	  echo "signoff run $$config -j $$cores (log build/logs/$$name.log)"; \
+	  ( signoff run $$config -j $$cores > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "----- signoff run $$config -----"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

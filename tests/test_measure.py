@@ -207,3 +207,234 @@ def test_wide_pulses_refuse_a_bad_limit():
     time, value = clock([5e-9], 10e-9, 20e-9)
     with pytest.raises(measure.MeasurementError):
         measure.wide_pulse_starts(time, value, 0.75, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Locked runs
+# ------------------------------------------------------------------------------
+
+def test_paired_offsets_keep_sign_and_order():
+    ref = np.arange(4) * PERIOD
+    offsets = np.array([2e-9, -1e-9, 0.5e-9, 3e-9])
+    assert measure.paired_offsets(ref, ref + offsets) == pytest.approx(offsets)
+    assert measure.paired_offsets(ref, ref + offsets[::-1]) == pytest.approx(offsets[::-1])
+
+
+def test_paired_offsets_catch_a_slip_or_a_double_edge():
+    ref = np.arange(4) * PERIOD
+    div = ref + 2e-9
+    with pytest.raises(measure.MeasurementError):
+        measure.paired_offsets(ref, np.delete(div, 2))
+    with pytest.raises(measure.MeasurementError):
+        measure.paired_offsets(ref, np.sort(np.r_[div, div[1] + 4e-9]))
+    with pytest.raises(measure.MeasurementError):
+        measure.paired_offsets(ref, div[::-1])
+
+
+def test_last_period_of_known_edges():
+    edges = np.array([0.0, 20e-9, 40.1e-9, 60.3e-9])
+    assert measure.last_period(edges, 1) == pytest.approx(20.2e-9)
+    assert measure.last_period(edges, 3) == pytest.approx(20.1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.last_period(edges, 4)
+    with pytest.raises(measure.MeasurementError):
+        measure.last_period(edges[::-1], 1)
+
+
+def test_voltage_for_a_target_frequency():
+    assert measure.interpolate_voltage([0.7, 0.8], [750e6, 810e6], 800e6) == pytest.approx(0.78333333)
+    assert measure.interpolate_voltage([0.8, 0.7], [810e6, 750e6], 800e6) == pytest.approx(0.78333333)
+    with pytest.raises(measure.MeasurementError):
+        measure.interpolate_voltage([0.7, 0.8], [810e6, 750e6], 800e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.interpolate_voltage([0.7, 0.7], [750e6, 810e6], 800e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.interpolate_voltage([0.7], [750e6], 800e6)
+
+
+def test_edges_between_two_runs():
+    low = np.array([10e-9, 30e-9, 50e-9])
+    high = low - np.array([0.0, 1e-9, 2e-9])
+    assert measure.interpolate_edges(low, high, 0.25, 5e-9) == pytest.approx(low - 0.25 * np.array([0, 1e-9, 2e-9]))
+    with pytest.raises(measure.MeasurementError):
+        measure.interpolate_edges(low, high[:2], 0.5, 5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.interpolate_edges(low, high, 0.5, 1.5e-9)
+
+
+def quiet_node(capacitance=0.8e-12, leak=2e-9, pulses=((2e-9, 10e-15), (22e-9, -6e-15), (42e-9, 4e-15))):
+    """A node behind a probe that relaxes by 30 % a cycle, with charge pulses onto it."""
+    time = np.linspace(0, 60e-9, 60001)
+    voltage = np.full(time.size, 0.75)
+    current = np.full(time.size, leak)
+    for start, charge in pulses:
+        late = time >= start
+        step = charge / capacitance
+        decay = np.exp(-(time[late] - start) / 15e-9)
+        voltage[late] += step * decay
+        current[late] += capacitance * step * decay / 15e-9
+    return time, current, voltage
+
+
+def test_quiet_capacitance_is_recovered():
+    time, current, voltage = quiet_node()
+    spans = [(10e-9, 19e-9), (30e-9, 39e-9), (50e-9, 59e-9)]
+    assert measure.quiet_capacitance(time, current, voltage, spans) == pytest.approx(0.8e-12, rel=1e-3)
+    time, current, voltage = quiet_node(capacitance=0.4e-12)
+    assert measure.quiet_capacitance(time, current, voltage, spans) == pytest.approx(0.4e-12, rel=1e-3)
+
+
+def test_quiet_capacitance_needs_moving_voltage_and_spans():
+    time = np.linspace(0, 60e-9, 601)
+    spans = [(10e-9, 19e-9), (30e-9, 39e-9), (50e-9, 59e-9)]
+    with pytest.raises(measure.MeasurementError):
+        measure.quiet_capacitance(time, np.zeros(601), np.full(601, 0.75), spans)
+    time, current, voltage = quiet_node()
+    with pytest.raises(measure.MeasurementError):
+        measure.quiet_capacitance(time, current, voltage, spans[:2])
+    with pytest.raises(measure.MeasurementError):
+        measure.quiet_capacitance(time, current, voltage, [(19e-9, 10e-9)] + spans[1:])
+    with pytest.raises(measure.MeasurementError):
+        measure.quiet_capacitance(time, -current, voltage, spans)
+
+
+def test_delivered_charge_adds_back_the_near_capacitance():
+    time = np.linspace(0, 40e-9, 40001)
+    # 10 fC through the probe in the first cycle and a node that rose by 5 mV on 1 pF
+    current = np.where((time > 2e-9) & (time < 3e-9), 10e-6, 0.0)
+    voltage = 0.75 + 5e-3 * (time > 2.5e-9)
+    charges = measure.delivered_charges(time, current, voltage, [0.0, 20e-9, 40e-9], 1e-12)
+    assert charges == pytest.approx([15e-15, 0.0], abs=2e-17)
+    assert measure.delivered_charges(time, current, voltage, [0.0, 20e-9, 40e-9])[0] == pytest.approx(10e-15, rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.delivered_charges(time, current, voltage, [0.0, 50e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.delivered_charges(time, current, voltage, [20e-9, 0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.delivered_charges(time, current, voltage, [0.0, 20e-9], -1e-12)
+
+
+def test_zero_charge_offset_of_a_known_line():
+    offsets = np.array([1.9e-9, 1.8e-9, 1.0e-9, 1.1e-9])
+    charges = 20e-6 * (offsets - 1.45e-9)
+    zero, slope = measure.zero_charge_offset(offsets, charges)
+    assert zero == pytest.approx(1.45e-9, abs=1e-15)
+    assert slope == pytest.approx(20e-6)
+    assert measure.zero_charge_offset(offsets[::-1], charges[::-1])[0] == pytest.approx(1.45e-9, abs=1e-15)
+
+
+def test_zero_charge_offset_refuses_wrong_sign_or_extrapolation():
+    offsets = np.array([1.9e-9, 1.0e-9, 1.5e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.zero_charge_offset(offsets, -20e-6 * (offsets - 1.45e-9))
+    high = 20e-6 * (offsets - 0.5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.zero_charge_offset(offsets, high)
+    assert measure.zero_charge_offset(offsets, high, bracket=False)[0] == pytest.approx(0.5e-9, abs=1e-15)
+    with pytest.raises(measure.MeasurementError):
+        measure.zero_charge_offset(offsets, [1.0, np.nan, 2.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.zero_charge_offset([1e-9, 1e-9], [1.0, 2.0])
+
+
+def test_half_corrections_count_the_step():
+    # 400 ps falling to 100 ps, then stepped back by 800 ps to -700 ps and falling to -200 ps
+    errors = np.array([400, 300, 220, 160, 120, -700, -500, -380, -300, -240, -200]) * 1e-12
+    errors[5] = 100e-12 - 800e-12
+    first, second = measure.half_corrections(errors, 5, 800e-12)
+    assert first == pytest.approx(300e-12)
+    assert second == pytest.approx(-500e-12)
+    # the step's sign read the wrong way round doubles the first half
+    assert measure.half_corrections(errors, 5, -800e-12)[0] == pytest.approx(1900e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.half_corrections(errors, 10, 800e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.half_corrections(errors[:1], 0, 800e-12)
+
+
+def test_farthest_from_one_by_factor_in_either_order():
+    assert measure.farthest_from_one([0.8, 1.5]) == 1.5
+    assert measure.farthest_from_one([1.5, 0.8]) == 1.5
+    assert measure.farthest_from_one([0.6, 1.5]) == 0.6
+    assert measure.farthest_from_one([1.5, 0.6]) == 0.6
+    assert measure.farthest_from_one([1.01, -0.9]) == -0.9
+    with pytest.raises(measure.MeasurementError):
+        measure.farthest_from_one([])
+    with pytest.raises(measure.MeasurementError):
+        measure.farthest_from_one([1.0, np.inf])
+
+
+def test_correction_ratios_of_known_halves():
+    assert measure.correction_ratios([300e-12, -500e-12], [330e-12, -400e-12]) == pytest.approx([0.90909, 1.25], rel=1e-4)
+    with pytest.raises(measure.MeasurementError):
+        measure.correction_ratios([1.0, 2.0], [1.0, 0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.correction_ratios([1.0], [1.0, 2.0])
+
+
+# ------------------------------------------------------------------------------
+# Power by block
+# ------------------------------------------------------------------------------
+
+CURRENTS = {"bias": 0.1e-3, "regulator": 1.5e-3, "counter": 0.05e-3, "pump": 0.2e-3, "buffer": 0.6e-3,
+            "detector": 0.04e-3, "pump_vreg": 0.03e-3, "buffer_vreg": 0.2e-3}
+
+
+def test_block_powers_of_known_currents():
+    powers = measure.block_powers(1.8, CURRENTS, 2.45e-3)
+    assert powers["regulator"] == pytest.approx(1.8 * 1.28e-3)
+    assert powers["detector"] == pytest.approx(1.8 * 0.04e-3)
+    assert powers["pump"] == pytest.approx(1.8 * 0.23e-3)
+    assert powers["buffer"] == pytest.approx(1.8 * 0.8e-3)
+    assert powers["bias"] == pytest.approx(1.8 * 0.1e-3)
+    assert sum(powers.values()) == pytest.approx(1.8 * 2.45e-3)
+
+
+def test_block_powers_need_every_probe_and_the_whole_supply():
+    with pytest.raises(measure.MeasurementError):
+        measure.block_powers(1.8, {k: v for k, v in CURRENTS.items() if k != "pump_vreg"}, 2.45e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.block_powers(1.8, CURRENTS, 2.6e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.block_powers(1.8, dict(CURRENTS, buffer_vreg=2e-3), 2.45e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.block_powers(1.8, dict(CURRENTS, bias=np.nan), 2.45e-3)
+
+
+def test_output_cycles_ignore_an_edge_at_the_boundary():
+    ref = np.arange(5) * PERIOD
+    # the output falls behind by 30 ps a reference cycle, and one edge crosses r[2]
+    index = np.arange(-2, 4 * 16 + 3)
+    out = index * PERIOD / 16 - 50e-12 + 30e-12 * index / 16
+    assert list(measure.cycle_counts(ref, out)) == [16, 15, 16, 16]
+    cycles = measure.output_cycles(ref, out)
+    assert cycles == pytest.approx(np.full(4, 16 - 30e-12 / (PERIOD / 16 + 30e-12 / 16)), abs=1e-6)
+    assert measure.count_error(np.rint(cycles), 16) == 0
+
+
+def test_output_cycles_catch_a_wrong_modulus():
+    ref = np.arange(5) * PERIOD
+    out = np.arange(-1e-9, 4 * PERIOD + 2e-9, PERIOD / 15)
+    assert measure.count_error(np.rint(measure.output_cycles(ref, out)), 16) == 1
+    assert measure.output_cycles(ref, out) == pytest.approx(np.full(4, 15.0))
+
+
+def test_output_cycles_reject_short_or_garbled_edges():
+    ref = np.arange(5) * PERIOD
+    out = np.arange(-1e-9, 4 * PERIOD + 2e-9, PERIOD / 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.output_cycles(ref, out[out < 3 * PERIOD])
+    with pytest.raises(measure.MeasurementError):
+        measure.output_cycles(ref[::-1], out)
+    with pytest.raises(measure.MeasurementError):
+        measure.output_cycles(ref[:1], out)
+
+
+def test_wide_pulses_take_a_long_last_pulse_only_when_asked():
+    time, value = clock([5e-9, 25e-9, 45e-9], 10e-9, 50e-9)
+    assert measure.wide_pulse_starts(time, value, 0.75, 2e-9).size == 2
+    assert measure.wide_pulse_starts(time, value, 0.75, 2e-9, open_end=True) == pytest.approx(
+        [5.025e-9, 25.025e-9, 45.025e-9], abs=2e-12)
+    # high for under 2 ns at the end of the record
+    time, value = clock([5e-9, 25e-9, 45e-9], 10e-9, 46.5e-9)
+    assert measure.wide_pulse_starts(time, value, 0.75, 2e-9, open_end=True).size == 2

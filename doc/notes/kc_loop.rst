@@ -5,56 +5,304 @@ kc_loop: closed loop
 --------
 
 ``cells/kc_loop.sp`` connects the nine leaf cells as in the block diagram of the README. The loop bench,
-``benches/loop.py``, first runs the model's block runs at the corner (``kohlinkclock/params.py``). They
-give the ring's tuning curves, on which the sequencer's rule in ``kohlinkclock/calibration.py`` picks
-the band and the trim for N = 16, and the loop parameters of the model.
+``benches/loop.py``, runs it in two ways. The sign-off bench ``loop`` runs ten reference cycles on every
+transistor, started in lock, and compares them with the model (section 2). This is the second of the
+specification's two lock runs, beside the settling run of ``benches/settle.py``. The whole loop from
+preset, released with a 1 ns phase error and run until it has settled, is the ``--whole`` mode of the
+same script, which ``make lock-corners`` runs at the five corners outside CI (section 5).
 
-The bench then runs the whole transistor loop twice. A first run of 100 ns holds vctrl at vpreset with
-the pump off, and gives the divider edges and the detector's reset width and reset delay, from which
-the lock offset is estimated as ten reset widths less the reset delay. The detector's clear, which
-kc_loop takes from preset, is tied low in this run alone, so that the detector runs. The second run
-repeats the preset, releases it and enables the pump, with the first reference edge placed 1 ns off
-that estimate. The detector is held cleared until the release, which reaches its flip-flops only
-while the reference is low, so the first edge after it sets UP or DN as the bench placed it.
+Both modes first run the model's block runs at the corner (``kohlinkclock.params.loop_params`` for
+each N). They give the ring's tuning curves, on which the sequencer's rule in
+``kohlinkclock/calibration.py`` picks the band and the trim, and the model's loop parameters. The
+transistor runs use that band and trim.
 
-The release at vmid leaves the ring at its band's frequency at vmid, within about half a band step of
-the target, because the band search keeps the band whose count at vmid lies nearest the target. The
-zero at fc/5 then sets a settling tail of about 13 reference cycles' time constant. The model's own
-acquisition from vmid gives the number of cycles to settle within 5 ps, and the sign of the 1 ns phase
-error that settles sooner. The transistors' lock offset differs from the model's by the pump's charge
-error, so their start error is larger than the model's and their acquisition longer. The run therefore
-lasts the model's cycles plus 25, within 60 to 75 cycles, then ten more for the lock figures, and twenty
-after the reference steps by 0.5 ns. The transient uses trap integration at 50 steps per 800 MHz ring
-cycle, KLU, and one thread. vctrl, the filter's inner node and the pump's Cs and dummy nodes start at
-vmid.
+2 Ten-cycle run
+---------------
 
-The ring starts from a kick on its first stage, as in the ring runs. At slow_cold a noiseless run
-without it held the ring at its balanced DC point, an unstable state that device noise leaves at once,
-and the preset run saw no divider edge.
+2.1 Sequence
+~~~~~~~~~~~~
 
-The reference enters through 200 Ohm with 80 ps edges, and clk_out drives 200 fF. The figures below are
-taken over the ten reference cycles before the step.
+The run of one N takes five ngspice runs after the block runs. The table lists them in order. The
+first three run side by side, and so do the last two. A corner with one N runs at most three at once,
+and a corner with three N shares three slots among its fifteen runs.
 
-==========================  ===================================================================
+====================  ======================================================  ======================
+Run                   Circuit and stimulus                                    Gives
+====================  ======================================================  ======================
+placement             kc_bias, kc_regulator, kc_pfd, kc_pump and kc_filter    the lock offset and
+                      on transistors, a resistor for the ring's load on       the pump's gain
+                      vreg, reference and divider clocks through 200 Ohm,
+                      eight cycles at the model's lock offset ± 0.3 ns in
+                      turn
+preset, low and high  every transistor, detector held cleared, vctrl held     divider edges and the
+                      at the model's lock voltage less and plus 10 mV,        ring frequency at each
+                      70 ns                                                   voltage
+error                 every transistor, released in lock with the             the response
+                      reference late by 0.35 ns for five cycles and early
+                      by 0.35 ns for six
+hold                  as error, with the reference at the lock offset         the transistors' own
+                                                                              lock, cycle by cycle
+====================  ======================================================  ======================
+
+In every run on the whole loop the detector's clear, which kc_loop takes from preset, is held high
+until release, so the detector gives no pulse. The pump is enabled from the start, so its mirrors
+have settled when the first pulse comes, and it delivers nothing while the detector is held. Its
+preset switch is held open (its preset pin tied to vss in the bench's copy of kc_loop), because it
+would pull vctrl to vpreset. vctrl and the filter's inner node start at the start voltage by .ic,
+and the ring starts from a kick on its first stage, as in the ring runs. The reference enters through
+200 Ohm with 80 ps edges, and clk_out drives 200 fF.
+
+The start voltage is the one at which the line through the two preset runs' frequencies reaches N
+times 50 MHz, each frequency taken over the divider's last whole period before 70 ns. The divider
+edges of the error and hold runs are interpolated between those of the two preset runs, which
+follow the same start-up. The hold run's first compared reference edge is placed at the predicted
+divider edge less the lock offset, and release comes a quarter period before it, while the
+reference is low. The error run differs from the hold run only in its reference edges from there
+on, so the two runs are identical up to the first compared edge.
+
+2.2 Phase errors
+~~~~~~~~~~~~~~~~
+
+The error run's reference is 0.35 ns late for cycles 0 to 4 and 0.35 ns early from cycle 5 on, so
+the first half starts with an error of -0.35 ns and the second half with about +0.6 ns. The first
+half takes the side on which the divider nears the reference. That side of the pump's linear range
+ends where the divider leads, one lock offset away, which is as little as about 0.4 ns at fast_hot.
+The other side has no such end, so it takes the larger error.
+
+2.3 Lock offset
+~~~~~~~~~~~~~~~
+
+The error each cycle is the error run's offset less the hold run's offset in the same cycle. The hold
+run carries the transistors' own lock offset, with the pump's charge error in it, and also every slow
+drift that the two runs share: the ring's and the regulator's settling after the kick, and the first
+reset after the detector's clear, which is 8 to 37 % short (section 6). The model's lock offset
+misses the transistors' by 46 to 432 ps (section 3). The error is therefore counted from the hold
+run, because that removes the charge error and the drifts in one, with no capacitance or slope
+taken from elsewhere.
+
+The hold run starts at the offset at which the placement run's detector and pump give no net charge.
+Its charge each cycle is the current through a zero-volt probe into kc_filter, plus the change of
+charge on the capacitance before the probe (Cs, the pump's own and the ring's input). That
+capacitance comes from the quiet second half of each cycle, where only it moves charge through the
+probe (``measure.quiet_capacitance``). The offset alternates about the model's lock offset, because a
+run of one sign walks the pump's dummy node away from vctrl by tens of mV and moves the charge a
+pulse. The bench fails unless the error run's start lies 0.3 to 0.5 ns from this offset.
+
+2.4 Figures
+~~~~~~~~~~~
+
+The figures are defined below. A figure taken over several N is the worst of them, and each N's
+figure is printed beside it with the suffix _n12, _n14 or _n16.
+
+==========================  ===========================================================================
 Figure                      Definition
-==========================  ===================================================================
-phase_wander_ps             peak-to-peak reference-to-divider offset (row lock_typical, lock_every_corner)
-count_error                 largest difference between clk_out rising edges in one reference cycle and N (row lock_count)
-up_reset_ratio              mean UP width over mean reset width (row lock_pulse_ratio)
-power_mw                    mean vdd current times vdd (row power)
-f_out_mhz, vctrl_v          clk_out frequency and mean vctrl, with the window vmid ± 0.25 V
-step_error_pct              largest difference between the transistor loop's and the model's offset change over the twenty cycles after the step, as a share of 0.5 ns (row model_agreement)
-==========================  ===================================================================
+==========================  ===========================================================================
+count_error                 largest difference between N and the output cycles in one reference cycle,
+                            rounded to whole cycles, over the hold run's ten cycles and the error run's
+                            nine that keep their length (row lock_count). The output's phase at each
+                            reference edge is interpolated between clk_out edges (``measure.output_cycles``)
+correction_ratio            phase error removed over each half, transistors over the model started from
+                            the same error, frequency error and reference edges; the ratio farther from
+                            1 by factor, a wrong sign being the farthest (rows lock_correction and
+                            lock_correction_goal)
+step_error_pct              largest difference between the transistors' and the model's error over
+                            cycles 0 to 10, as a share of the 0.35 ns applied (row model_agreement)
+power_mw                    mean vdd current times vdd in the error run's ten cycles (row power)
+power_<block>_mw            the same by block from zero-volt probes: regulator with ring and dividers,
+                            bias, detector, pump and buffer, each vreg current counted at vdd; filter as
+                            vctrl times the probe's current. The vdd probes must carry the supply's
+                            whole current within 0.1 %
+start_frequency_error_ppm   error run's divider frequency over its last period before release
+drift_ps                    that error over ten reference periods; the bench fails if it reaches a
+                            tenth of the phase error
+hold_drift_ps               the hold run's offset change over the ten cycles, which the difference removes
+lock_offset_ps              placement run's zero-charge offset, beside model_lock_offset_ps
+==========================  ===========================================================================
 
-2 Figures
+2.5 Numerics
+~~~~~~~~~~~~
+
+Every transient uses trap integration with trtol=1 and reltol=1e-4, and a largest step of 1/50 of
+the ring's period at N times 50 MHz. The solver's own error control sets the steps at the pulses:
+in the tt run below a 0.2 ns reset pulse held 44 to 45 time points, the longest step inside it
+about 11 ps. After the first reset, the hold run's reset width moved by at most 0.16 ps (tt) to
+0.24 ps (fast) from one cycle to the next, and by up to 3 ps at slow_cold, where the hold run's
+offset moves by 460 ps and the width follows the offset.
+
+The runs with zero-volt probes use ngspice's default solver. KLU failed the first time step of every
+deck that held one (section 6).
+
+2.6 Corners with every N
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+N = 12 and 14 run at the two corners where the model settles slowest from vmid at those N
+(``ALL_N_CORNERS`` in the bench). The table gives the model's settling cycles within 5 ps after a
+release at vmid with a 1 ns error of the sign that settles later
+(``kohlinkclock.model.later_settling_sign``), from the model's block runs with the extracted pump
+(2026-12-21, run folders build/runs/loop/settling/CORNER). The other sign's cycles are in brackets.
+
+==========  =========  =========  =========
+Corner      N = 12     N = 14     N = 16
+==========  =========  =========  =========
+tt          72 (52)    72 (53)    84 (80)
+slow        78 (73)    123 (120)  116 (110)
+fast        49 (35)    56 (48)    51 (31)
+slow_cold   108 (104)  113 (110)  90 (74)
+fast_hot    59 (48)    58 (48)    58 (44)
+==========  =========  =========  =========
+
+At N = 12 and 14 the slow and slow_cold corners settle slowest (78 to 123 cycles against 72 at
+most elsewhere), so they run every N.
+
+3 Figures
 ---------
 
-The table gives the loop bench's figures in the whole sign-off run of ``.ci/run`` on a fresh clone
-(schematic, commit 37bb464 of 2026-12-21). The tt run took 29 minutes and the other four about 24 minutes
-each, side by side with the other benches on 8 cores.
+FIGURES
 
-The loop locks at every corner with the right count. lock_every_corner and model_agreement miss at
-fast only (section 2.3).
+4 Half-step record
+------------------
+
+HALFSTEP
+
+5 Whole loop from preset
+------------------------
+
+``benches/loop.py --whole`` runs the whole transistor loop as the loop bench did before the ten-cycle
+run. A preset run of 100 ns holds vctrl at vpreset with the pump off and the detector running (its
+clear tied low), and gives the divider edges and the estimate of the lock offset, ten reset widths
+less the reset delay. The loop run repeats the preset, releases it at vmid with the first reference
+edge 1 ns off that estimate, of the sign that the model says settles later
+(``model.later_settling_sign``), and runs for the model's settling cycles plus five time constants of
+the filter's zero (R times C2, about 85 cycles), then ten cycles for the lock figures and twenty after
+a 0.5 ns reference step. It uses trap with trtol=1 and reltol=1e-4, KLU, and 50 steps a ring cycle at
+most. Its figures are those of section 7.1.
+
+``make lock-corners`` extracts kc_pump (``signoff extract signoff/kohlinkclock.toml kc_pump``) and
+runs ``--whole`` at the five corners at N = 16 side by side, one process a corner, each with the
+extracted pump (``--pump-netlist build/extracted/kc_pump.spice``) in its own folder
+build/runs/lock-corners/CORNER, where it leaves figures.txt, errors.txt and lock_transient.png. It
+prints every corner's figures and keeps them in build/runs/lock-corners/figures.txt. It has not been
+run in this form. A short pass of the mode at tt, with three settling cycles, a three-cycle window and
+a three-cycle step, ran through to its figures (WHOLE).
+
+6 Design failures met
+---------------------
+
+Each failure below was met while the ten-cycle run was brought up, with its cause and its fix. The
+hand runs of sections 6.1 to 6.6 used the cells of commit e6d9956 and lie in build/runs/loop/exp.
+
+6.1 KLU and zero-volt probes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With KLU, decks that held zero-volt probes stopped in their first picoseconds ("Timestep too small",
+on a probe's branch) in six of the eight variants tried at tt, with probes on the pump's output, the
+filter's return, vreg and the filter's input, at trtol=1 with and without reltol=1e-4. The same decks
+without probes ran, and every variant ran with the default solver. An option that shunts every node
+with 1 TOhm let KLU start but moved the divider by 0.8 ns in 130 ns, so it was not kept. The probed decks use the
+default solver, which took 1.27 times as long as KLU on a 150 ns run at tt. The whole-loop mode has
+no probes and keeps KLU.
+
+6.2 The pump's dummy node at the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first preset runs set the pump's Cs and dummy node to the start voltage by .ic, as the whole-loop
+mode does, where the preset switch ties them. With the switch open the dummy node walked from vctrl
+to 45 mV below it within 20 ns, and vctrl wandered by ±0.7 mV (±500 ppm of ring frequency) with
+currents of tens of nA into the filter. The runs now set only vctrl and the filter's inner node, and
+the dummy node starts at its operating point. vctrl then held within 0.07 mV over 150 ns (tt, hand
+run in build/runs/loop/exp/tt/nodum).
+
+6.3 The ring's settling after its kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vctrl held, the divider's period at tt fell from 20.027 ns in the first period to 19.991 ns
+after 380 ns and was still falling by 0.7 ps a period (hand run of 400 ns, build/runs/loop/exp/tt/long).
+vreg recovered by 5.5 mV from its dip after the ring started, which accounts for about a quarter of
+it, and the band switches' open bottom plates and the ring's common mode settle over the same time.
+In a closed ten-cycle run the model put the tracking error of this drift at -42 ps by cycle 10, a
+tenth of the error applied. A longer preset does not remove it at an affordable length, so the hold
+run shares the drift with the error run and the difference removes it. The hold runs' offsets moved
+by HOLDDRIFT over their ten cycles.
+
+6.4 Charge a pulse and the dummy node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first placement runs held one offset for four cycles and then the other. Within each group the
+charge a cycle moved by 1 to 2 fC (70 ps of Icp) while the dummy node walked by up to 60 mV from
+vctrl. The placement run now alternates the two offsets every cycle, so the dummy node stays near its
+operating point.
+
+6.5 Charge behind the probe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Cs from the model's fit (0.60 pF) added back to the probe's charge, the zero-charge offset moved
+by 9 ps with the position of the charge window, and by 30 ps with 0.4 pF. The capacitance before the
+probe (Cs, the pump's own and the ring's input, 0.75 pF at tt) is now taken from the quiet half of
+each cycle, and the offset then moves by under 2 ps with the window.
+
+6.6 Preset runs and the last divider pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two preset runs at ±25 mV held four and five whole divider pulses, because a pulse still high at
+the end of a run does not count, and the bench stopped. Their edges are now taken from the start as
+far as both reach, the span is ±10 mV, and the ten-cycle runs take a last divider pulse that is still
+high at their end once it has lasted 2 ns (``wide_pulse_starts(..., open_end=True)``).
+
+6.7 Counting across a reference edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast an output edge lay 3 ps before the last reference edge while the loop moved its phase, and
+whole edges counted between reference edges read 15 for that cycle. The count is now the output
+phase at each reference edge, interpolated between clk_out edges, rounded to whole cycles; the
+largest deviation from N before rounding is printed as count_spread.
+
+6.8 Reference crossing
+~~~~~~~~~~~~~~~~~~~~~~
+
+The hold runs started 43 ps below the lock offset at every corner, because the placement took the
+start of the source's 80 ps ramp as the edge, while the detector's input crosses mid-level 40 ps
+later. The ramp now starts half an edge early, and the hold runs start within 5 ps.
+
+6.9 No downward charge at fast_hot (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+FASTHOT
+
+6.10 The ring's control lag (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LAG
+
+6.11 The first reset after the clear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+FIRSTRESET
+
+6.12 Earlier failures of the whole loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Step 5 of the bring-up (section 8) lost lock. The ring draws a different mean current once it
+oscillates than at its DC operating point, and the first regulator slewed its pass gate from a 2 uA
+tail into 130 pF. vreg sagged from 1.50 to 1.26 V over 1.2 us, and at 194 MHz per volt of rail the
+ring fell below the loop's reach. The regulator was redesigned with a 40 uA tail, a small gate node
+and an RC zero, and now settles a 1.0 to 2.5 mA step in 273 ns at tt (see the regulator note).
+
+The whole loop's preset run took the whole divider pulses of its second half, 50 ns, which hold two
+or three at 50 MHz. With the pump's drive sized for the drawn wiring the divider's phase at fast moved
+so that the second half held one whole pulse, and the bench stopped ("preset run gave 1 divider
+edges") in the whole run of commit 0a5223f. Where the second half holds fewer than two whole pulses
+the mode now takes them from the last three reference periods, which hold two at any phase.
+
+7 Earlier whole-loop runs
+-------------------------
+
+7.1 Figures at 50 steps
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the ten-cycle run the loop bench ran the whole loop at 50 steps per 800 MHz ring cycle with
+the default tolerances. The table gives its figures in the whole sign-off run of ``.ci/run`` on a
+fresh clone (schematic, commit 37bb464 of 2026-12-21). The tt run took 29 minutes and the other four
+about 24 minutes each, side by side with the other benches on 8 cores.
 
 ==========  ===========  ======  ======  ======  ========  ========  ===========  =========
 Corner      wander       count   ratio   power   f_out     vctrl     step error   band, trim
@@ -67,67 +315,46 @@ fast_hot    1.9 ps       0       9.50    4.23    800.00    0.720     15.0 %     
 Limit       at most 20   0       8 to 12 14 (tt)                     at most 20 %
 ==========  ===========  ======  ======  ======  ========  ========  ===========  =========
 
-The runs are noiseless, so the wander says only that the loop holds its phase. It is not random jitter.
+The runs are noiseless, so the wander says only that the loop holds its phase. It is not random
+jitter. The step error there is the largest difference over twenty cycles after a 0.5 ns step from
+lock, so it is not the ten-cycle run's figure.
 
-2.1 Runaway with a runt reset
+7.2 Runaway with a runt reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the sign-off run before this one the loop ran away after release at tt, slow, slow_cold and
+In the sign-off run before that one the loop ran away after release at tt, slow, slow_cold and
 fast_hot, with vctrl rising while the divider led. The detector's reset pulse did not reach vreg (peak
 1.03 V at slow_cold and about 1.05 V at fast_hot against 1.42 V), and the pump's reset path lost it, so a
 leading divider gave a net UP charge. The cause, the hand runs and the fix (two inverters that restore
-the pulse to the rail) are in the kc_pfd note, section 6. Development runs of this bench with the fix
-(``signoff sim signoff/kohlinkclock.toml loop``, schematic, 2026-12-21, settling as the model's cycles,
-at most 70) locked at tt, slow and slow_cold with wanders of 1.4, 12.8 and 9.7 ps, a count error of 0,
-pulse ratios of 10.4, 10.1 and 10.1 and model agreement of 11.4, 16.0 and 8.6 %.
+the pulse to the rail) are in the kc_pfd note, section 6.
 
-2.2 Acquisition
-~~~~~~~~~~~~~~~
+7.3 Acquisition and the time grid at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The band search keeps the band whose count at vmid lies nearer the target (kc_control note), so the
 ring starts within about half a band step of it. The unipolar pump still slews vctrl down slowly: with
 the divider leading, the net charge a cycle is at most one reset pulse of Irst less the shortest UP
-pulse, while the other way it can reach a whole period of Icp. At fast a development run that settled
-for the model's 33 cycles slipped one cycle after release, and its window fell in the settling tail
-(wander 1314 ps). The transistors' lock offset exceeds the model's by the pump's charge error (1.72 to
-1.86 ns against 1.56 ns at fast), so their start error is larger. The bench now runs the model's cycles
-plus 25, within 60 to 75.
+pulse, while the other way it can reach a whole period of Icp. The transistors' lock offset exceeds the
+model's by the pump's charge error, so their start error was larger than the model's, and the bench
+then ran the model's cycles plus 25, within 60 to 75.
 
-2.3 Time grid at fast
-~~~~~~~~~~~~~~~~~~~~~
+With 60 cycles of settling the fast corner locked with a count error of 0 and a pulse ratio of 10.9,
+but the offset still moved by 40 to 70 ps over the lock window, and the reset width alternated
+between 193 and 203 ps from cycle to cycle on the 50-step grid. A start-up pulse of the divider also
+left the detector holding DN, so the loop slipped a whole reference cycle after release. The record,
+the mechanism and the attempts are in "loop_fast: attempts". The detector is now held cleared while
+preset is high and releases its clear only while the reference is low (kc_pfd note, section 7), and
+the whole-loop mode uses trtol=1.
 
-With 60 cycles of settling the fast corner locked with a count error of 0 and a pulse ratio of 10.9, but
-the offset still moved by 40 to 70 ps over the lock window (68 ps in the sign-off run), and the reset
-width in the run alternated between 193 and 203 ps from cycle to cycle. A 200 ps pulse spans eight steps of the 50-step grid at
-800 MHz, so the reset charge is quantised by the grid.
-
-The half-step run (``--steps 100``, schematic, cells of commit 37bb464, 2026-12-21) read 52.6 ps and
-16.1 % at fast, with the reset width within 201.5 to 203.5 ps. The grid sets the reset width's spread,
-but most of the wander has another cause. A start-up pulse of the divider leaves the detector holding
-DN, the loop slips a whole reference cycle after release, and the lock window falls in the settling
-tail. With one more reference pulse before release, which clears the detector, the fast run read
-42.3 ps and 19.8 % at 50 steps and 0.10 ps and 12.4 % at 100 steps. The record, the mechanism and the
-attempts are in "loop_fast: attempts".
-
-The detector is now held cleared while preset is high (kc_pfd note, section 7). With it the loop
-bench at fast started with the reference leading by 2.67 ns, 1.01 ns off the lock offset, and reached
-the lock offset within 22 cycles without a slip. It read 34.6 ps and 18.2 % at 50 steps, where single
-reset pulses of 193 ps still kick the offset, and 4.6 ps and 11.6 % with trtol=1 (attempts 4 and 5 of
-the record). With the clear latched on the reference, so that a release just after a reference edge
-is held until the reference falls (kc_pfd note, section 7.2), the bench with trtol=1 read 2.4, 3.4,
-9.3, 5.1 and 8.4 ps of wander and 10.5, 12.3, 16.5, 6.7 and 15.4 % of step error at tt, fast, slow,
-slow_cold and fast_hot, with a count error of 0 at each (attempt 6 of the record).
-
-2.4 Divider crossings at fast_hot
+7.4 Divider crossings at fast_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A development run at fast_hot locked (the detector's UP pulses settled at 1.51 ns against 158 ps of
-reset, vctrl steady at 0.720 V, f_out 800.01 MHz), yet read a wander of 7.5 ns. The divider waveform held
-single rows of the simulator's output that jumped across the threshold at breakpoints, which read as
-rising edges of zero width. The bench now takes only divider pulses at least 2 ns wide
-(``measure.wide_pulse_starts``, with its test), in the preset run and in the lock window alike.
+A development run at fast_hot locked yet read a wander of 7.5 ns. The divider waveform held single
+rows of the simulator's output that jumped across the threshold at breakpoints, which read as rising
+edges of zero width. Both modes take only divider pulses at least 2 ns wide
+(``measure.wide_pulse_starts``, with its test).
 
-3 Bring-up record
+8 Bring-up record
 -----------------
 
 The loop was first closed with every block behavioural (``benches/dev/behavioural.sp``, run by
@@ -151,22 +378,3 @@ Step   Transistor blocks                              Run length   Result
 
 The behavioural-only loop run at 150 cycles gave a wander of 13.8 ps, so the slow settling tail of the
 zero at fc/5 sets the run length.
-
-4 Design failures met
----------------------
-
-Step 5 lost lock. The ring draws a different mean current once it oscillates than at its DC operating
-point, and the first regulator slewed its pass gate from a 2 uA tail into 130 pF. vreg sagged from 1.50 to
-1.26 V over 1.2 us, and at 194 MHz per volt of rail the ring fell below the loop's reach. The regulator
-was redesigned with a 40 uA tail, a small gate node and an RC zero, and now settles a 1.0 to 2.5 mA step
-in 273 ns at tt (see the regulator note). Step 7 locked with it. The ring's rail sensitivity, five times
-its budget, is still open.
-
-The preset run, with the pump off, gives the divider edges from which the bench places the reference
-and the lock offset that the detector will settle to. It took the whole divider pulses of its second
-half, 50 ns, which hold two or three at 50 MHz, and a pulse still high when the run ends does not
-count. With the pump's drive sized for the drawn wiring the divider's phase at fast moved so that the
-second half held one whole pulse, and the bench stopped ("preset run gave 1 divider edges") in the
-whole run of commit 0a5223f. Where the second half holds fewer than two whole pulses the bench now
-takes them from the last three reference periods, which hold two at any phase. The other corners
-keep the second half, so their figures stay as in that run.
