@@ -246,3 +246,112 @@ items stand in signoff/pending with their figures.
      - ``benches/loop.py`` in the sign-off run of commit 37bb464: 29 minutes at tt and about 24 minutes
        at each other corner, side by side with every other bench, within a third of the 120 minutes
        allowed. The plan's 20 minutes a corner is missed (loop-bench-time).
+4 Review of the drawn pump's landing
+------------------------------------
+
+The loop as it stood once the drawn pump was signed off on its own was reviewed again from its
+netlists, benches, figures and pending list. The findings RV-11 to RV-15 and RV-20 are repaired by the
+two lock runs, the extracted pump in every bench and the detector's clear, and their figures below are
+from the development runs named in each row. RV-16 to RV-19 and RV-21 to RV-26 are not repaired yet
+and stand in signoff/pending under their own keys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 26 8 22 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - RV-11
+     - The lock figure sat below the loop bench's numerical resolution: on 50 steps a ring cycle the
+       reset width scattered by up to a step, ten times over in UP width, and the window fell inside
+       the zero's settling tail (23.5 ps at fast on a locked loop).
+     - serious
+     - The settling run: bias, regulator, detector, extracted pump and filter on transistors, the
+       oscillator and dividers behavioural and fitted at the corner, trap with trtol=1 and
+       reltol=1e-4, the window after the model's settling plus five time constants of the zero.
+     - ``benches/settle.py`` (rows lock_typical, lock_every_corner, lock_pulse_ratio) at N = 12, 14
+       and 16. Development runs by signoff sim on the extracted pump: worst wander 0.109 ps (tt),
+       0.156 ps (fast), 0.186 ps (fast_hot), reset width steady within 0.05 ps; pulse ratio 9.42 to
+       10.30. slow and slow_cold in the whole run. Half-step record in the settling run's note.
+   * - RV-12
+     - A converged whole loop did not fit CI: the loop bench took 8 to 37 minutes a corner at 50 steps,
+       trtol=1 costs 1.7 times that, and every N three times the runs.
+     - serious
+     - Ten reference cycles on every transistor, started in lock with an error of each sign, in place
+       of the whole loop; the whole loop from preset as ``make lock-corners`` outside CI; the two
+       configurations side by side in ``make test``.
+     - ``benches/loop.py`` (rows lock_count, lock_correction, model_agreement, power). Development
+       runs on the extracted pump: count error 0, correction ratio 0.85 (tt), 0.86 (fast), 0.79
+       (fast_hot), power 3.86 mW at tt, 8 to 10 minutes a corner beside other runs. model_agreement
+       reads 21 to 32 % against 20 and is pending (see RV-16). ``make lock-corners`` was started once
+       and stopped unfinished (lock-corners in signoff/pending). The whole CI time is in the README.
+   * - RV-13
+     - Every loop figure came from a pump that was not the drawn one.
+     - serious
+     - kc_pump's layout key in the PLL's configuration, so every bench that lists it simulates the
+       extraction. The extracted pump lost the detector's reset at fast_hot and closed its switch 1.4
+       to 3.0 ns late, so the detector's reset output and the pump's closing chain were sized for the
+       drawn wiring (kc_pfd note, section 9; kc_pump note, section 10).
+     - settle, loop, model, spur, ripple and pfd benches at every corner in the whole run. Development
+       runs after the repair: spur -44.8 (tt), -36.5 (slow), -52.3 (fast), -48.8 (slow_cold), -43.1 dBc
+       (fast_hot); loop bandwidth 4.026 MHz at fast and ripple at 100 MHz 33.9 ps at slow_cold are
+       pending.
+   * - RV-14
+     - The pump was judged only with an ideal 200 ps reset, while the detector gives 130 to 322 ps.
+     - serious
+     - The pfd bench drives the extracted pump and prints the charge that each reset removes from Cs
+       against the sink current times the measured width; the pump bench sweeps the reset from 120 to
+       350 ps. One attempt with a sharp fall on the Cs gate was made and not kept.
+     - ``benches/pfd.sp`` (reset_charge_error_pct: +6.5 % at tt, +10.6 % at fast_hot and -3.8 % at
+       slow_cold after the reset output repair), ``benches/pump.sp`` sweep (37 to 103 % at 120 ps, 6
+       to 13 % at 350 ps). pump_charge_error stays pending; the attempt is in
+       doc/notes/attempts/pump.rst, section 6.
+   * - RV-15
+     - The detector had no clear, so a divider start-up pulse left DN held and the loop slipped a
+       cycle at fast; the loop bench started from the sign that settles sooner.
+     - serious
+     - kc_pfd's appended clear port holds both flip-flops while preset is high and releases them while
+       the reference is low; the settling run starts from the sign that the model says settles later.
+     - settle bench at every corner and N from the later-settling sign; kc_pfd note, section 7.
+   * - RV-16
+     - The model is loosely tied to the transistors' charge per pulse and loop gain.
+     - serious
+     - Not repaired yet.
+     - Pending (rv-16). The ten-cycle run's correction ratio of 0.79 to 0.91 is the first measure.
+   * - RV-17, RV-21
+     - The jitter estimate leaves out the detector's and divider's edge noise and treats the ring's
+       devices as one source.
+     - serious
+     - Not repaired yet.
+     - Pending (rv-17, rv-21).
+   * - RV-18
+     - Crossover and bandwidth met by about 1 %.
+     - moderate
+     - Not repaired yet. With the extracted pump the bandwidth misses at fast.
+     - Pending (rv-18, and the row loop_bandwidth).
+   * - RV-19
+     - Documents disagree with the runs.
+     - moderate
+     - Power by block is now measured by the ten-cycle run; the datasheet does not read it yet.
+     - Pending (rv-19).
+   * - RV-20
+     - N = 12 and 14 were never run on transistors, and their held-out runs read up to five times the
+       lock limit on the 50-step grid.
+     - serious
+     - The settling run at N = 12, 14 and 16 at every corner; the ten-cycle run at N = 12 and 14 at
+       the two corners where the model settles slowest (slow and slow_cold).
+     - settle and loop benches in the whole run.
+   * - RV-22
+     - The ripple bench's detector run saw a regulator with almost no load.
+     - moderate
+     - The detector run loads vreg with the ring, the prescaler, the counter and the buffer.
+     - ``benches/ripple.py``: 11.0 and 33.9 ps at slow_cold (100 MHz pending), 8.8 and 13.6 ps at
+       fast_hot, development runs on the extracted pump.
+   * - RV-23 to RV-26
+     - The logic's lock detection, restart and count checks.
+     - serious, moderate
+     - Not repaired yet.
+     - Pending (rv-23 to rv-26).

@@ -44,61 +44,67 @@ finding, are in `doc/design_review.rst`.
 
 ## 2 Results
 
-The table holds one row for each row of the specification. "Schematic" figures come from transistor
-netlists with no wire loads, "extracted" figures from the drawn pump's netlist as signoff extracts it,
-and "model" figures from the phase-domain model with parameters from schematic block runs at the same
-corner. The pump is drawn and signed off in its own configuration (section 4), but the loop, model,
-spur and ripple benches still simulate the schematic pump. Rows that are not met, and every part not
-built yet, are listed in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives
-every row's figure at each corner.
+The table holds one row for each row of the specification. "Extracted" figures come from benches that
+simulate the drawn pump from its extraction (every bench that lists kc_pump), with the other blocks
+as schematics with estimated wire loads, "schematic" figures from benches without the pump, and
+"model" figures from the phase-domain model with its parameters from block runs at the same corner.
+Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The figures are from the whole `signoff run signoff/kohlinkclock.toml` of `.ci/run` on a fresh clone of
-commit fc12372 (2026-12-21), on the five corners tt, slow, fast, slow_cold and fast_hot, with the worst
-corner named. It ended SIGNOFF OPEN: the one row that misses, lock_every_corner at fast, is in the
-pending list, and the three planted faults were caught. The whole `.ci/run`, with the drawn pump's
-configuration first, took 46 minutes on this machine's 8 cores with nothing else running. The
-run of commit f7fadf7, with the pump's first drive, took 100 minutes, of which three more simulations
-shared the cores for the first 38.
+The pump is simulated from its extraction since commit e6d9956. Its drawing lost the detector's reset
+pulse at fast_hot and closed the sample switch late, so the detector's reset output and the pump's
+closing chain were sized for the drawn wiring in commit 54fe830 (kc_pfd note, section 9; kc_pump note,
+section 10). The figures with the extracted pump are from development runs of each bench by
+`signoff sim` on the cells of commit 54fe830 (2026-12-22), as the last column says, and those of the
+ring, buffer and logic, which the pump does not touch, from the whole sign-off run of commit fc12372.
+A whole `.ci/run` on a fresh clone of commit 6bbd391 was started after those runs. Lock is shown by the
+specification's two runs (section 3): the settling run for the wander and pulse ratio, and ten
+reference cycles on every transistor for the count, the correction against the model and the power.
 
 | Row | Limit | Figure (worst corner) | Source, bench | Status |
 |---|---|---|---|---|
-| ring_fmin | at most 570 MHz | 356 MHz at fast (range 172 to 356) | schematic, ring | met |
-| ring_fmax | at least 840 MHz | 978 MHz at slow (range 978 to 1555) | schematic, ring | met |
-| ring_overlap | at least 5 MHz | 69.6 MHz at slow (range 69.6 to 147) | schematic, ring | met |
-| ring_reach | at least 50 mV | 205 mV at slow (range 205 to 229) | schematic, ring | met |
-| band_hold | at least 50 mV | 161 mV at fast (range 161 to 205) | schematic, ring | met |
-| loop_bandwidth | 2 to 4 MHz | 3.88 MHz at fast (range 3.46 to 3.88) | model | met |
-| loop_crossover | 2 to 4 MHz | 2.02 MHz at slow_cold (range 2.02 to 2.46) | model | met |
-| phase_margin | at least 50 deg | 61.5 deg at slow_cold (range 61.5 to 63.1) | model | met |
-| relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model | met |
-| jitter | at most 15 ps | 12.03 ps at slow_cold (range 6.98 to 12.03) | model (estimate from device noise) | met |
-| jitter_stretch | at most 12 ps | 12.03 ps at slow_cold (range 6.98 to 12.03) | model (estimate from device noise) | stretch, missed |
-| reference_spur | at most -35 dBc | -37.4 dBc at slow (range -54.5 to -37.4) | schematic and model, spur | met |
-| ripple_5mhz | at most 30 ps | 9.88 ps at slow_cold (range 5.59 to 9.88) | schematic and model, ripple | met |
-| ripple_100mhz | at most 30 ps | 24.1 ps at slow (range 2.69 to 24.1) | schematic and model, ripple | met |
-| power | at most 14 mW | 3.77 mW at tt | schematic, loop | met |
-| duty | 45 to 55 % | 47.4 % at slow_cold (range 47.4 to 51.5) | schematic, buffer | met |
-| duty_mismatch | 45 to 55 %, 30 samples | 53.4 % at slow sample 24 (range 47.3 to 53.4) | schematic, buffer | met |
-| lock_typical | at most 20 ps | 13.8 ps at tt | schematic, loop | met |
-| lock_every_corner | at most 20 ps | 23.5 ps at fast (range 0.045 to 23.5) | schematic, loop | missed (pending) |
-| lock_count | at most 0 | 0 at tt (range 0 to 0) | schematic, loop | met |
-| lock_pulse_ratio | 8 to 12 | 10.7 at fast_hot (range 10.1 to 10.7) | schematic, loop | met |
-| model_agreement | at most 20 % | 18.7 % at slow (range 10.3 to 18.7) | model and schematic, loop | met |
-| logic_failures | at most 0 | 0 | RTL in Icarus, logic | met |
-| logic_unknowns | at most 0 | 0 | RTL in Icarus, logic | met |
-| logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic | met |
-| flow_violations | at most 0 | 0 (routing, antenna and DRC after the flow) | routed layout, flow | met |
-| flow_setup_slack | at least 0 ns | 1.40 ns at slow, with 5 % derate | routed layout, flow | met |
-| flow_hold_slack | at least 0 ns | 0.115 ns at fast, with 5 % derate | routed layout, flow | met |
-| regulator_psrr_5mhz | printed | 21.2 to 24.8 dB | schematic, regulator | printed |
-| regulator_psrr_100mhz | printed | 35.8 to 37.2 dB | schematic, regulator | printed |
-| regulator_load_step | printed | 206 to 292 mV | schematic, regulator | printed |
-| pump_area | printed | not measured in this run, whose kc_pump has no layout key; 44515 um2 in the drawn pump's own configuration (section 4) | drawn layout | printed |
+| ring_fmin | at most 570 MHz | 356 MHz at fast (range 172 to 356) | schematic, ring, run of fc12372 | met |
+| ring_fmax | at least 840 MHz | 978 MHz at slow (range 978 to 1555) | schematic, ring, run of fc12372 | met |
+| ring_overlap | at least 5 MHz | 69.6 MHz at slow (range 69.6 to 147) | schematic, ring, run of fc12372 | met |
+| ring_reach | at least 50 mV | 205 mV at slow (range 205 to 229) | schematic, ring, run of fc12372 | met |
+| band_hold | at least 50 mV | 161 mV at fast (range 161 to 205) | schematic, ring, run of fc12372 | met |
+| loop_bandwidth | 2 to 4 MHz | 4.026 MHz at fast (range 3.46 to 4.026) | model, extracted pump, five development runs | missed (pending) |
+| loop_crossover | 2 to 4 MHz | 2.009 MHz at slow_cold (range 2.009 to 2.488) | model, extracted pump | met |
+| phase_margin | at least 50 deg | 59.2 deg at slow_cold (range 59.2 to 61.6) | model, extracted pump | met |
+| relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model, extracted pump | met |
+| jitter | at most 15 ps | 12.13 ps at slow_cold (range 6.80 to 12.13) | model (estimate from device noise), extracted pump | met |
+| jitter_stretch | at most 12 ps | 12.13 ps at slow_cold | model (estimate from device noise), extracted pump | stretch, missed |
+| reference_spur | at most -35 dBc | -36.5 dBc at slow (range -52.3 to -36.5) | extracted pump and model, spur | met |
+| ripple_5mhz | at most 30 ps | 11.0 ps at slow_cold (range 8.5 to 11.0; slow 8.7, fast 9.4, fast_hot 8.8) | extracted pump and model, ripple | met |
+| ripple_100mhz | at most 30 ps | 33.9 ps at slow_cold (fast_hot 13.6; tt, slow and fast 9.1 to 14.8 before the reset repair) | extracted pump and model, ripple | missed (pending) |
+| power | at most 14 mW | 3.86 mW at tt | extracted pump, ten-cycle loop run | met |
+| duty | 45 to 55 % | 47.4 % at slow_cold (range 47.4 to 51.5) | schematic, buffer, run of fc12372 | met |
+| duty_mismatch | 45 to 55 %, 30 samples | 53.4 % at slow sample 24 (range 47.3 to 53.4) | schematic, buffer, run of fc12372 | met |
+| lock_typical | at most 20 ps | 0.109 ps at tt | settling run, extracted pump | met |
+| lock_every_corner | at most 20 ps | 0.186 ps at fast_hot (tt 0.109, fast 0.156; slow and slow_cold in the whole run) | settling run, extracted pump | met at three corners |
+| lock_pulse_ratio | 8 to 12 | 9.42 at tt (range 9.42 to 10.30) | settling run, extracted pump | met |
+| lock_count | at most 0 | 0 at tt, fast and fast_hot | ten-cycle run, extracted pump | met |
+| lock_correction | 0.5 to 2 | 0.79 at fast_hot (tt 0.85, fast 0.86) | ten-cycle run and model, extracted pump | met |
+| lock_correction_goal | 0.9 to 1.1 | 0.79 at fast_hot | ten-cycle run and model | stretch, missed |
+| model_agreement | at most 20 % | 31.7 % at fast_hot (tt 23.0, fast 21.4) | ten-cycle run and model, extracted pump | missed (pending) |
+| logic_failures | at most 0 | 0 | RTL in Icarus, logic, run of fc12372 | met |
+| logic_unknowns | at most 0 | 0 | RTL in Icarus, logic, run of fc12372 | met |
+| logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic, run of fc12372 | met |
+| flow_violations | at most 0 | 0 (routing, antenna and DRC after the flow) | routed layout, flow, run of fc12372 | met |
+| flow_setup_slack | at least 0 ns | 1.40 ns at slow, with 5 % derate | routed layout, flow, run of fc12372 | met |
+| flow_hold_slack | at least 0 ns | 0.115 ns at fast, with 5 % derate | routed layout, flow, run of fc12372 | met |
+| regulator_psrr_5mhz | printed | 21.2 to 24.8 dB | schematic, regulator, run of fc12372 | printed |
+| regulator_psrr_100mhz | printed | 35.8 to 37.2 dB | schematic, regulator, run of fc12372 | printed |
+| regulator_load_step | printed | 206 to 292 mV | schematic, regulator, run of fc12372 | printed |
+| pump_area | printed | 44608 um2 (154.8 x 288.2 um) | drawn layout, commit 54fe830 | printed |
 
-The loop wander comes from noiseless runs, so it shows that the loop holds its phase and is not random
-jitter. The jitter row is an estimate from device noise through the model, as the model note says.
+The settling run's wander comes from a noiseless run, so it shows that the loop holds its phase and is
+not random jitter. The jitter row is an estimate from device noise through the model, as the model
+note says. The model's crossover at slow_cold and bandwidth at fast now share a window under 1 %
+wide, which the pending list names (rv-18).
 
-The logic's flow figures are from the flow bench in the same run. In a development run of the same flow (doc/notes/flow.rst) kc_control took 1139 cells and 11661 um2, and OpenSTA estimated 0.85 mW at slow and 1.24 mW at fast with both clocks at 50 MHz and its default activity.
+The logic's flow figures are from the flow bench in the run of commit fc12372. In a development run of
+the same flow (doc/notes/flow.rst) kc_control took 1139 cells and 11661 um2, and OpenSTA estimated
+0.85 mW at slow and 1.24 mW at fast with both clocks at 50 MHz and its default activity.
 
 ## 3 Set-up and commands
 
@@ -109,8 +115,9 @@ Makefile and of signoff's command benches goes through that environment.
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. Runs the whole transistor loop at the typical corner at N = 16, prints its figures and writes `doc/plots/lock_transient_tt.png` and `doc/plots/step_response_tt.png`. |
-| `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. |
+| `make lock` | The main job. Runs the two lock runs at the typical corner with the extracted pump: the settling run at N = 12, 14 and 16, which writes `doc/plots/lock_transient_tt.png`, and the ten-cycle run on every transistor, which writes `doc/plots/step_response_tt.png`. Each plot's title names its run. |
+| `make lock-corners` | The whole transistor loop from preset with the extracted pump, trtol=1 and reltol=1e-4, at the five corners and N = 16, side by side, outside CI. Its figures go to `build/runs/lock-corners/` and are recorded in `doc/notes/kc_loop.rst`. |
+| `make test` | Unit tests, then `signoff run` on both configurations in `signoff/` side by side (`signoff/kohlinkclock.toml` on 8 cores and `signoff/kc_pump.toml` on 2, each with its log in `build/logs/`), then prints `signoff/pending`. |
 | `make flow` | Takes kc_control through the stock OpenROAD flow at slow and fast with 5 % derates (about 15 minutes on one thread). |
 | `make layout` | Draws kc_pump into `build/gds/kc_pump.gds`; `make layout-plot` renders `doc/plots/kc_pump_layout.png` with KLayout's Python module. |
 | `make datasheet` | Writes the datasheet's generated tables, `doc/datasheet_electrical.rst`, from the reports of the last whole sign-off run, with COMMIT and DATE of that run. |
@@ -121,22 +128,32 @@ SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is
 
 Other tools used: ngspice 45 and the sky130A kit under `PDK_ROOT`, Icarus Verilog (installed by
 `.ci/run` where missing). Block benches run one at a time with `make ring`, `make regulator`, `make pump`,
-`make pfd`, `make model`, `make buffer`, `make bias`, `make divider` and so on, at the corner given by `CORNER=tt|slow|fast|slow_cold|fast_hot`, and
+`make pfd`, `make model`, `make settle`, `make loop`, `make spur`, `make ripple`, `make buffer`, `make bias`, `make divider` and so on, at the corner given by `CORNER=tt|slow|fast|slow_cold|fast_hot`, and
 `make logic` runs the logic bench. `make tables` rebuilds the device tables in `tables/`, which are
 generated by `kohlinkclock/devtables.py` and committed.
 
-The loop bench is the longest run. It takes the band and trim from the model's block runs, releases
-the preset after 100 ns with a 1 ns phase error, runs the reference cycles the model needs to settle
-plus 25 (60 to 75), ten more for the lock figures, and twenty after a 0.5 ns reference step. It is
-allowed 120 minutes in sign-off, a third of which is 40. In the run of commit f7fadf7 it took 30
-minutes at tt and about 25 minutes at each other corner, side by side with the other benches and three
-more simulations. signoff starts the runs in the order of the specification's rows, so the loop's
-other four corners wait for the buffer bench's 95 runs (five corners and 30 mismatch samples at each of
-tt, slow and fast, up to 2.5 minutes each), and they end the run. The longest runs of the other benches
-there were 19.7 minutes (ring, ripple and spur), 17.5 (flow) and 9.6 (model). The model and ring
-benches passed a third of their minutes there, so they are now allowed 30 and 60 minutes, and the
-ripple, spur and flow benches, close to a third, 75. The whole run of commit fc12372 took 46 minutes
-with no other load.
+Lock is shown by two runs, as the specification allows where the whole transistor loop takes over 30
+minutes a corner. The settling run (`benches/settle.py`, design note `doc/notes/settle.rst`) keeps the
+bias, regulator, detector, extracted pump and filter on transistors and makes the oscillator and
+dividers one behavioural phase integrator fitted to ring and divider runs at the corner, so that the
+reset width is resolved to about 0.1 ps. It starts from preset with a 1 ns phase error of the sign that
+settles later, at N = 12, 14 and 16, and runs as long as the model settles plus five time constants
+of the filter's zero. The ten-cycle run (`benches/loop.py`, design note `doc/notes/kc_loop.rst`) has
+every block on transistors, starts in lock with a 0.35 ns error and steps the reference back by twice
+that after five cycles. Both use trap with trtol=1 and reltol=1e-4. In development runs beside three
+to six other simulations the settling run took 13 to 20 minutes a corner for its three N side by side
+(about 30 minutes of CPU), and the ten-cycle run 8 to 10 minutes a corner at N = 16. They are allowed
+75 and 60 minutes. Each runs its N side by side as three ngspice processes, which signoff counts as
+one of its cores.
+
+A whole `.ci/run` on a fresh clone of commit 6bbd391 (empty HOME, ../shared beside it) was started at
+01:30 on 2026-12-22 while four development simulations still shared the 8 cores. Its unit tests passed
+(297), and the drawn pump's DRC, LVS and extraction passed. After 35 minutes it had finished the ring,
+model and spur benches at the five corners and was in the buffer bench's mismatch samples and the first
+loop corner, so it was stopped unfinished. Its model and spur figures equal the development runs in
+section 2. The whole run's time is therefore not known yet, and the settling and ten-cycle runs, at
+about 30 and 15 minutes of CPU a corner, make it longer than the 45 minutes aimed at (ci-time in
+`signoff/pending`).
 
 ## 4 Drawn pump
 
@@ -149,21 +166,24 @@ corners, and a planted layout fault (`faults/layout_well_rail.patch`, the UP ste
 to vdd instead of vreg), which LVS catches. The layout's floorplan, matching and wiring loads are in
 `doc/notes/kc_pump_layout.rst`.
 
-The drawing puts 7 to 24 fF of wiring on each node of the steering drive, where the first drive was
-sized for 1 fF, and on the extracted layout that drive lost the 0.2 ns reset pulse at four corners.
-The drive is now sized for the drawn wiring, and the reset's true phase comes from an inverter in
-place of a pass gate (`doc/notes/kc_pump.rst`, section 8). The table sets the pump's figures on the
-schematic and on the extracted layout side by side.
+The drawing puts 7 to 24 fF of wiring on each node of the steering drive, which was sized for it in
+commit 0a5223f (`doc/notes/kc_pump.rst`, section 8). In the closed loop the extracted pump then lost
+the detector's reset pulse at fast_hot and closed its sample switch 1.4 to 3.0 ns late, so the
+detector's reset output and the pump's closing chain were sized for the drawn wiring in commit 54fe830
+(`doc/notes/kc_pfd.rst`, section 9, and `doc/notes/kc_pump.rst`, section 10). The pump bench also sweeps
+the reset alone from 120 to 350 ps, and the pfd bench measures the charge that the detector's own reset
+removes from Cs. The table gives the pump's figures on the extracted layout.
 
-| Figure | Limit | Schematic | Extracted | Runs |
-|---|---|---|---|---|
-| pump_charge_error | at most 10 % | 14.5 (tt), 11.6 (slow), 15.8 (fast), 17.3 (slow_cold), 10.9 % (fast_hot) | 19.2, 11.1, 22.2, 11.8, 16.3 % | schematic: pump bench of `signoff/kohlinkclock.toml` by `signoff sim` on the cells of commit 0a5223f; extracted: whole sign-off run of commit fc12372 |
-| pump_area | printed | | 44515 um2 (154.8 x 287.6 um) | drawn checks in the whole sign-off run of commit fc12372 |
-| devices | | 109 MOS | 200 fingers, 122 devices after LVS merges them | layout script and LVS |
+| Figure | Limit | Extracted | Runs |
+|---|---|---|---|
+| pump_charge_error | at most 10 % | 19.8 % at tt (19.2, 11.1, 22.2, 11.8, 16.3 % at tt, slow, fast, slow_cold, fast_hot before the closing chain was resized) | `signoff sim signoff/kc_pump.toml pump` on commit 54fe830; whole sign-off run of commit fc12372 |
+| reset sweep, worst | printed | 37 to 103 % at 120 ps, 6 to 13 % at 350 ps | pump bench, development runs before commit 54fe830 |
+| reset charge from the detector's pulse | printed | +6.5 % (tt), +10.6 % (fast_hot), -3.8 % (slow_cold) against Irst times the width | pfd bench, development runs |
+| pump_area | printed | 44608 um2 (154.8 x 288.2 um) | drawn checks, commit 54fe830 |
+| devices | | 205 fingers, 122 devices after LVS merges them | layout script and LVS |
 
-The charge error misses its limit on both netlists and is pending with its figures. The extracted
-pump has not yet been run in the closed loop, so `signoff/kohlinkclock.toml` gives kc_pump no layout
-key and its rows keep the schematic pump (layout-config in `signoff/pending`).
+The charge error misses its limit and is pending with its figures. `signoff/kc_pump.toml` runs the
+pump bench, so `signoff/kohlinkclock.toml` does not run it again on the same extracted netlist.
 
 ## 5 Layout of the repository
 
