@@ -38,8 +38,8 @@ MAIN_N = 16
 
 # The first half starts with the reference late, so the divider nears it, and the second
 # half, whose error is nearly twice as large, with the reference early. The pump's linear
-# range ends where the divider leads, which is only the lock offset away (0.46 ns at
-# fast_hot), while the other side has no such limit
+# range ends where the divider leads, which is only the lock offset away, while the other
+# side has no such limit
 PHASE_ERROR = 0.35e-9
 PHASE_ERROR_RANGE = (0.3e-9, 0.5e-9)
 HALF_CYCLES = 5
@@ -63,8 +63,7 @@ QUIET_END = 1e-9
 
 # The detector and pump alone give the lock offset, at which the hold run starts. The
 # offset alternates about the model's lock offset, because a run of one sign walks the
-# pump's dummy node away from vctrl, and that moves the charge a pulse. At fast_hot the
-# reset charge vanishes 0.3 ns below the lock offset, so the span stays inside that
+# pump's dummy node away from vctrl, and that moves the charge a pulse
 PLACEMENT_OFFSETS = (0.3e-9, -0.3e-9)
 PLACEMENT_CYCLES = 8
 PLACEMENT_SKIPPED = 2

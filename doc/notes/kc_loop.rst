@@ -66,8 +66,8 @@ on, so the two runs are identical up to the first compared edge.
 The error run's reference is 0.35 ns late for cycles 0 to 4 and 0.35 ns early from cycle 5 on, so
 the first half starts with an error of -0.35 ns and the second half with about +0.6 ns. The first
 half takes the side on which the divider nears the reference. That side of the pump's linear range
-ends where the divider leads, one lock offset away, which is as little as about 0.4 ns at fast_hot.
-The other side has no such end, so it takes the larger error.
+ends where the divider leads, one lock offset away, which was as little as 0.4 ns at fast_hot on the
+cells of commit e6d9956 (section 6.9). The other side has no such end, so it takes the larger error.
 
 2.3 Lock offset
 ~~~~~~~~~~~~~~~
@@ -75,8 +75,8 @@ The other side has no such end, so it takes the larger error.
 The error each cycle is the error run's offset less the hold run's offset in the same cycle. The hold
 run carries the transistors' own lock offset, with the pump's charge error in it, and also every slow
 drift that the two runs share: the ring's and the regulator's settling after the kick, and the first
-reset after the detector's clear, which is 8 to 37 % short (section 6). The model's lock offset
-misses the transistors' by 46 to 432 ps (section 3). The error is therefore counted from the hold
+reset after the detector's clear, which is up to 22 % short (section 6.11). The model's lock offset
+misses the transistors' by 45 to 416 ps (section 3). The error is therefore counted from the hold
 run, because that removes the charge error and the drifts in one, with no capacitance or slope
 taken from elsewhere.
 
@@ -123,14 +123,14 @@ lock_offset_ps              placement run's zero-charge offset, beside model_loc
 ~~~~~~~~~~~~
 
 Every transient uses trap integration with trtol=1 and reltol=1e-4, and a largest step of 1/50 of
-the ring's period at N times 50 MHz. The solver's own error control sets the steps at the pulses:
-in the tt run below a 0.2 ns reset pulse held 44 to 45 time points, the longest step inside it
-about 11 ps. After the first reset, the hold run's reset width moved by at most 0.16 ps (tt) to
-0.24 ps (fast) from one cycle to the next, and by up to 3 ps at slow_cold, where the hold run's
-offset moves by 460 ps and the width follows the offset.
+the ring's period at N times 50 MHz. The solver's own error control sets the steps at the pulses: in
+the hold run at tt (section 3) each 252 ps reset pulse held 46 or 47 time points, the longest step
+inside it 7.5 to 9.3 ps. After the first reset the hold run's reset width moved by at most 0.11 ps
+from one cycle to the next at tt and fast, 0.15 ps at fast_hot, 0.27 ps at slow and 0.83 ps at
+slow_cold, where the hold run's offset moves by up to 277 ps and the width follows it.
 
-The runs with zero-volt probes use ngspice's default solver. KLU failed the first time step of every
-deck that held one (section 6).
+The runs with zero-volt probes use ngspice's default solver, because KLU failed the first time steps
+of most decks that held one (section 6.1).
 
 2.6 Corners with every N
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,7 +157,75 @@ most elsewhere), so they run every N.
 3 Figures
 ---------
 
-FIGURES
+The table gives the ten-cycle run's figures at each corner and N, on the cells of commit 54fe830 with
+the extracted pump (kc_pump drawn by ``make layout`` and extracted by signoff). tt was run as
+``make lock`` runs it (``benches/loop.py --corner tt --pump-netlist build/extracted/kc_pump.spice``,
+run folder build/runs/loop/final/tt). The other four ran through ``signoff sim
+signoff/kohlinkclock.toml loop`` with two ngspice slots (``LOOP_PROCESSES=2``), in
+build/runs/loop/final/sim_CORNER. The ratio column gives the first half's and the second half's
+correction over the model's, and the lock offsets are the detector and pump's zero-charge offset
+beside the model's.
+
+=========  ==  =====  ===============  ======  ======  =======  =====  =======  ===========
+Corner     N   count  ratio            step    power   start    drift  hold     lock offset
+                      (first, second)  error   (mW)    (ppm)    (ps)   drift    (model)
+                                                                       (ps)     (ps)
+=========  ==  =====  ===============  ======  ======  =======  =====  =======  ===========
+tt         16  0      0.917, 0.857     22.7 %  3.86    -52      10.4   -80      1881 (1926)
+fast       16  0      0.922, 0.864     21.4 %  4.74    -40      8.1    -41      1774 (1728)
+fast_hot   16  0      0.887, 0.792     31.7 %  4.31    -18      3.6    -64      1260 (1209)
+slow       12  0      0.864, 0.741     29.8 %  3.03    -49      9.8    -85      2175 (2267)
+slow       14  0      0.846, 0.714     31.2 %  3.24    -47      9.3    -115     2144 (2265)
+slow       16  0      0.851, 0.724     29.7 %  3.35    -41      8.2    -153     2155 (2265)
+slow_cold  12  0      0.924, 0.878     12.5 %  2.76    -80      15.9   -161     2360 (2776)
+slow_cold  14  0      0.923, 0.873     14.1 %  2.92    -77      15.5   -183     2366 (2775)
+slow_cold  16  0      0.928, 0.884     12.9 %  2.97    -81      16.1   -277     2397 (2776)
+Limit          0      0.5 to 2         20 %    14 (tt)         35
+=========  ==  =====  ===============  ======  ======  =======  =====  =======  ===========
+
+Every run holds the right count, with output cycles within 0.12 of N in every reference cycle before
+rounding, and corrects with the right sign, by 0.71 to 0.93 of the model's correction. Rows lock_count,
+lock_correction and power are met at every corner they cover. model_agreement is met at slow_cold
+only (12.5 to 14.1 %) and misses at tt, fast, fast_hot and slow (21.4 to 31.7 %), and
+lock_correction_goal misses at every corner, because the ring's frequency lags vctrl (section 6.10).
+Every start lay 352 to 354 ps from the lock offset, and every hold run started within 3.2 ps of it.
+
+The power by block at tt, N = 16, over the error run's ten cycles is given below. The vdd probes carry
+the supply's whole current, and the regulator's share holds the ring and dividers.
+
+==================================  ========
+Block                               Power
+==================================  ========
+Regulator with ring and dividers    1.891 mW
+Buffer                              1.079 mW
+Pump                                0.694 mW
+Bias                                0.149 mW
+Detector                            0.048 mW
+Filter                              0.06 uW
+Total                               3.861 mW
+==================================  ========
+
+The run times below are wall times of the bench (block runs, preset runs and ten-cycle runs). The
+machine carried five whole-loop runs and other benches' runs beside these, 5 to 8.5 processes on
+average over its 8 cores, so the times are longer than alone.
+
+=========  ==============  =======  ===========  ===========  =========
+Corner     N               Block    Preset runs  Ten-cycle    Bench
+                           runs                  runs
+=========  ==============  =======  ===========  ===========  =========
+tt         16              0.6 min  2.2 min      5.5 min      8.4 min
+fast       16              0.6 min  2.5 min      7.1 min      10.2 min
+fast_hot   16              0.6 min  2.0 min      5.0 min      7.6 min
+slow       12, 14, 16      0.6 min  1.8-5.3 min  7.7-13.9     20.3 min
+slow_cold  12, 14, 16      0.7 min  1.8-5.5 min  8.0-15.2     22.0 min
+=========  ==============  =======  ===========  ===========  =========
+
+One N takes two preset runs of 70 ns and two ten-cycle runs of about 260 ns on the whole loop, beside
+the placement run of 210 ns on five blocks, about 14 CPU minutes, and a three-N corner three times as
+much. With the bench's own three slots the three N at slow took 13.1 minutes beside seven other
+simulations (cells of commit e6d9956). The whole CI at five corners therefore carries about 130 CPU
+minutes of this bench, more than the 6 minutes a corner and N aimed at. The hold run doubles the
+ten-cycle runs' share, and the default solver, which the probes need, adds about a quarter.
 
 4 Half-step record
 ------------------
@@ -181,8 +249,8 @@ most. Its figures are those of section 7.1.
 runs ``--whole`` at the five corners at N = 16 side by side, one process a corner, each with the
 extracted pump (``--pump-netlist build/extracted/kc_pump.spice``) in its own folder
 build/runs/lock-corners/CORNER, where it leaves figures.txt, errors.txt and lock_transient.png. It
-prints every corner's figures and keeps them in build/runs/lock-corners/figures.txt. It has not been
-run in this form. A short pass of the mode at tt, with three settling cycles, a three-cycle window and
+prints every corner's figures and keeps them in build/runs/lock-corners/figures.txt. This note holds
+no run of the target. A short pass of the mode at tt, with three settling cycles, a three-cycle window and
 a three-cycle step, ran through to its figures (WHOLE).
 
 6 Design failures met
@@ -221,8 +289,8 @@ vreg recovered by 5.5 mV from its dip after the ring started, which accounts for
 it, and the band switches' open bottom plates and the ring's common mode settle over the same time.
 In a closed ten-cycle run the model put the tracking error of this drift at -42 ps by cycle 10, a
 tenth of the error applied. A longer preset does not remove it at an affordable length, so the hold
-run shares the drift with the error run and the difference removes it. The hold runs' offsets moved
-by HOLDDRIFT over their ten cycles.
+run shares the drift with the error run and the difference removes it. The hold runs' offsets moved by 41 to
+277 ps over their ten cycles (section 3).
 
 6.4 Charge a pulse and the dummy node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -263,20 +331,51 @@ The hold runs started 43 ps below the lock offset at every corner, because the p
 start of the source's 80 ps ramp as the edge, while the detector's input crosses mid-level 40 ps
 later. The ramp now starts half an edge early, and the hold runs start within 5 ps.
 
-6.9 No downward charge at fast_hot (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+6.9 No downward charge at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-FASTHOT
+On the cells of commit e6d9956 the loop ran away at fast_hot from either start. Once the divider came
+within about 0.1 ns of the reference, or led it, the detector's reset narrowed from 131 ps in lock to
+115 ps and the pump delivered none of its reset charge. The net charge a cycle was then +15 fC, that of
+the 0.51 to 0.56 ns UP pulse alone, so vctrl rose while the ring was already fast, and the offset
+fell by about 200 ps a cycle. The error run with the reference early first ran away in its second
+half (-0.63 ns), and the one with the reference late first ran away from its -0.35 ns start at an
+offset of 63 ps (runs build/runs/loop/fast_hot_reference_early_first and build/runs/loop/fast_hot,
+extracted pump). The detector and pump's zero-charge offset there, 275 ps against about 390 ps in the
+hold run, was pulled down by the same loss. This is the runt reset that the design review's finding
+RV-14 foresaw. The detector's reset output has since been sized for the drawn pump's input (kc_pfd
+note), which gives a 173 ps reset at fast_hot on the cells of commit 54fe830, and there the run
+corrects with the right sign (section 3).
 
 6.10 The ring's control lag (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-LAG
+The transistors correct more slowly than the model at every corner (section 3). The error run less
+the hold run shows why. When the first charge lands, vctrl steps by about 8 mV within 1 ns, as in the
+model, but the ring's frequency follows it with a first-order lag of 7.5 ns at tt (5.8 ns at fast and
+10.3 ns at slow on the cells of commit e6d9956), fitted to the clk_out periods over the first 1.5
+cycles (rms misfit 360 ppm with the lag against 1980 ppm without, at tt). The ring's mirror node
+(sum) is the likely pole: it carries the gates of the 240/0.8 mirror input and the 1800/0.8 output,
+about 14 pF by hand from their areas. The model takes the ring's frequency from its static tuning
+curve, so it removes about 30 ps more than the transistors in the first cycle, and its error leads
+the transistors' by up to 23 % of the error applied at tt. The pump's gain measured by the placement run
+also differs from the model's Icp, by -9 to +8 %. At the 2.35 MHz crossover a 7.5 to 10 ns lag adds 6 to 9 degrees of
+phase lag that the model's phase margin leaves out.
+
+The fix lies outside this bench: either the model takes the ring's lag from a vctrl step run at the
+corner, or the mirror node is made faster. Until then model_agreement misses at tt, fast, fast_hot and
+slow, and lock_correction_goal at every corner.
 
 6.11 The first reset after the clear
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-FIRSTRESET
+The first reset after the detector's clear is released is shorter than the later ones: 240 against
+252 ps at tt, 210 against 219 ps at fast, 298 against 305 ps at slow and 278 to 286 against 362 ps
+at slow_cold, with none at fast_hot (hold runs of section 3). The first cycle after release
+therefore delivers more net charge than its offset asks, about 12 fC at slow_cold (the charge of
+0.8 ns of UP) and 2.6 fC at tt, and kicks vctrl. The hold
+run shares the kick, so the ten-cycle figures leave it out, but the sequencer's release meets it. On
+the cells of commit e6d9956 it was 37 % short at slow_cold. It is not analysed further here.
 
 6.12 Earlier failures of the whole loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

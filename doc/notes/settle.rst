@@ -117,7 +117,7 @@ The charge tolerance is the run's own. At ngspice's default of 1e-14 C the charg
 and pump's small devices fall below it, and their steps are set loosely. At slow_cold the reset width
 then scattered by 0.36 to 0.39 ps from cycle to cycle, it sat 0.6 ps short of the converged value, and
 the wander read 1.66 ps at N = 12. With chgtol=1e-15 the same run read 0.07 ps, with a reset spread of
-0.14 ps, at about 1.7 times the run time. The record is in section 6.
+0.14 ps, on 1.75 times the time points. The record is in section 7.4.
 
 The reset widths of the window are read one by one before the wander is believed. Their spread is
 printed as reset_spread_ps.
@@ -150,14 +150,31 @@ start_error_ps         offset at the release's reference edge less the model's l
 
 The table gives the worst figures of the signoff runs, with the extracted pump.
 
-FIGURES_TABLE
+==========  ===============  ==============  =================  ===================  ==============================
+Corner      Wander (ps)      Pulse ratio     Lock offset (ps)   Model's offset (ps)  Run folder
+==========  ===============  ==============  =================  ===================  ==============================
+tt          0.109 (N = 12)   9.42 (N = 14)   1336 (N = 14)      1444                 build/runs/settle/final_tt
+slow        0.178 (N = 12)   9.56 (N = 14)                                           build/runs/settle/final_slow
+fast        0.156 (N = 12)   10.30 (N = 14)  1803 (N = 14)      1729                 build/runs/settle/final_fast
+slow_cold   1.66 (N = 12)    8.27 (N = 12)                                           build/runs/settle/sim_slow_cold
+fast_hot    0.186 (N = 16)   10.23 (N = 12)  1265 (N = 12)      1210                 build/runs/settle/final_fast_hot
+==========  ===============  ==============  =================  ===================  ==============================
 
-RUNS_TEXT
+The runs were made by ``signoff sim`` on the cells of commit 54fe830, with the three N side by side
+beside four to fifteen other simulations on the 8 cores. They took 12.9 (tt), 31.3 (slow), 20.3 (fast)
+and 19.1 minutes (fast_hot) of wall time, and 29 to 48 minutes of CPU a corner. The slow_cold figures
+are from an earlier run of the same bench (17.7 minutes), before the last change to its measurements;
+the final run at slow_cold had not finished when this note was written. The lock offset is printed
+for the N farthest from the model, and blank cells were not read from those runs.
 
 6 Half-step record
 ------------------
 
-HALF_STEP_TEXT
+The half-step run was made at slow_cold and N = 12, where the wander is largest. At the full step it
+read 0.071 ps of wander and a pulse ratio of 8.2647, and at half the maximum step 0.062 ps and 8.2652
+(build/runs/settle/sim_slow_cold_n12 and sim_slow_cold_n12_half), so the wander moved by 0.009 ps,
+under the 2 ps asked for. The 1.66 ps at slow_cold in the table comes from the earlier run of the whole
+bench named above, and the difference from the N = 12 runs has not been traced.
 
 7 Design failures met
 ---------------------

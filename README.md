@@ -80,12 +80,12 @@ reference cycles on every transistor for the count, the correction against the m
 | duty | 45 to 55 % | 47.4 % at slow_cold (range 47.4 to 51.5) | schematic, buffer, run of fc12372 | met |
 | duty_mismatch | 45 to 55 %, 30 samples | 53.4 % at slow sample 24 (range 47.3 to 53.4) | schematic, buffer, run of fc12372 | met |
 | lock_typical | at most 20 ps | 0.109 ps at tt | settling run, extracted pump | met |
-| lock_every_corner | at most 20 ps | 0.186 ps at fast_hot (tt 0.109, fast 0.156; slow and slow_cold in the whole run) | settling run, extracted pump | met at three corners |
+| lock_every_corner | at most 20 ps | 0.186 ps at fast_hot (tt 0.109, slow 0.178, fast 0.156; slow_cold 1.66 on an earlier version of the bench) | settling run, extracted pump | met |
 | lock_pulse_ratio | 8 to 12 | 9.42 at tt (range 9.42 to 10.30) | settling run, extracted pump | met |
-| lock_count | at most 0 | 0 at tt, fast and fast_hot | ten-cycle run, extracted pump | met |
-| lock_correction | 0.5 to 2 | 0.79 at fast_hot (tt 0.85, fast 0.86) | ten-cycle run and model, extracted pump | met |
-| lock_correction_goal | 0.9 to 1.1 | 0.79 at fast_hot | ten-cycle run and model | stretch, missed |
-| model_agreement | at most 20 % | 31.7 % at fast_hot (tt 23.0, fast 21.4) | ten-cycle run and model, extracted pump | missed (pending) |
+| lock_count | at most 0 | 0 at every corner (N = 12, 14 and 16 at slow and slow_cold) | ten-cycle run, extracted pump | met |
+| lock_correction | 0.5 to 2 | 0.71 at slow (range 0.71 to 0.87) | ten-cycle run and model, extracted pump | met |
+| lock_correction_goal | 0.9 to 1.1 | 0.71 at slow | ten-cycle run and model | stretch, missed |
+| model_agreement | at most 20 % | 31.7 % at fast_hot (tt 23.0, slow 31.2, fast 21.4, slow_cold 14.1) | ten-cycle run and model, extracted pump | missed (pending) |
 | logic_failures | at most 0 | 0 | RTL in Icarus, logic, run of fc12372 | met |
 | logic_unknowns | at most 0 | 0 | RTL in Icarus, logic, run of fc12372 | met |
 | logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic, run of fc12372 | met |
@@ -116,7 +116,7 @@ Makefile and of signoff's command benches goes through that environment.
 | Command | What it does |
 |---|---|
 | `make lock` | The main job. Runs the two lock runs at the typical corner with the extracted pump: the settling run at N = 12, 14 and 16, which writes `doc/plots/lock_transient_tt.png`, and the ten-cycle run on every transistor, which writes `doc/plots/step_response_tt.png`. Each plot's title names its run. |
-| `make lock-corners` | The whole transistor loop from preset with the extracted pump, trtol=1 and reltol=1e-4, at the five corners and N = 16, side by side, outside CI. Its figures go to `build/runs/lock-corners/` and are recorded in `doc/notes/kc_loop.rst`. |
+| `make lock-corners` | The whole transistor loop from preset with the extracted pump, trtol=1 and reltol=1e-4, at the five corners and N = 16, side by side, outside CI. Its figures go to `build/runs/lock-corners/` and are recorded in `doc/notes/lock_corners.rst`. |
 | `make test` | Unit tests, then `signoff run` on both configurations in `signoff/` side by side (`signoff/kohlinkclock.toml` on 8 cores and `signoff/kc_pump.toml` on 2, each with its log in `build/logs/`), then prints `signoff/pending`. |
 | `make flow` | Takes kc_control through the stock OpenROAD flow at slow and fast with 5 % derates (about 15 minutes on one thread). |
 | `make layout` | Draws kc_pump into `build/gds/kc_pump.gds`; `make layout-plot` renders `doc/plots/kc_pump_layout.png` with KLayout's Python module. |
