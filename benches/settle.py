@@ -176,11 +176,11 @@ def reference_edges(count):
 
 
 def start_state(loop, tuning, edges, sign, preset_v):
-    """Grid origin and the lead at time zero that put the divider edge of the release's reference
+    """Grid origin and the phase lead at time zero that put the divider edge of the release's reference
     edge PHASE_ERROR of the given sign off the model's lock offset.
 
-    The lead is zero where the divider sits at the model's lock offset. Before release
-    vctrl is held at the preset voltage, so the lead runs at the band's frequency error there.
+    The phase lead is zero where the divider sits at the model's lock offset. Before release
+    vctrl is held at the preset voltage, so the phase lead runs at the band's frequency error there.
     """
     # The reference crosses mid-rail halfway up its ramp
     lock = loop.lock_offset_s + REFERENCE_EDGE / 2

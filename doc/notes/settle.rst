@@ -40,7 +40,7 @@ vreg load           the mean current of the ring, prescaler, counter and buffer 
                     with the ring's current slope against vctrl
 ==================  ==============================================================================
 
-The lead stays within about a nanosecond of zero near lock, so reltol·|lead| + vntol is a few tens of
+The phase lead stays within about a nanosecond of zero near lock, so reltol·|lead| + vntol is a few tens of
 femtoseconds. The divider's delay sets only where the divider edge sits against the ring's own phase,
 which no figure of this run reads. It is fitted so that the subcircuit describes the dividers.
 
@@ -96,7 +96,7 @@ that the detector takes.
 The divider edge of the release's reference edge is placed 1 ns off the model's lock offset, with the
 sign that ``kohlinkclock.model.later_settling_sign`` gives, the sign that settles later from vmid. With
 a one-sided pump the downward charge a cycle saturates, so a ring that starts too fast recovers about
-ten times more weakly. The lead at time zero allows for the band's frequency error at the preset
+ten times more weakly. The phase lead at time zero allows for the band's frequency error at the preset
 voltage over the two preset cycles, and for the reference's mid-rail crossing 40 ps into its 80 ps
 ramp. Release moves vctrl by 10 to 15 mV with the charge of the preset switch and the pump's enable,
 so the detector's first cycle sees a different error, printed as first_cycle_error_ps.
