@@ -98,7 +98,6 @@ PUMP_PRESET_PORT = 12
 
 RELEASE = 100e-9
 WHOLE_PHASE_ERROR = 1e-9
-SETTLED_WITHIN = 5e-12
 ZERO_TIME_CONSTANTS = 5
 WINDOW_CYCLES = 10
 STEP_CYCLES = 20
@@ -973,6 +972,8 @@ def main():
     parser.add_argument("--processes", type=int, default=int(os.environ.get("LOOP_PROCESSES", MAX_PROCESSES)),
                         help="ngspice runs at once (default 3, or $LOOP_PROCESSES)")
     args = parser.parse_args()
+    if args.plot and not args.whole:
+        parser.error("--plot draws the whole-loop run; the ten-cycle run takes --step-plot")
     default = ROOT / "build" / "runs" / ("lock-corners" if args.whole else "loop") / args.corner
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR") or default)
     say = lambda text: print(f"# {text}", flush=True)

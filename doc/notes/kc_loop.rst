@@ -100,7 +100,8 @@ Figure                      Definition
 count_error                 largest difference between N and the output cycles in one reference cycle,
                             rounded to whole cycles, over the hold run's ten cycles and the error run's
                             nine that keep their length (row lock_count). The output's phase at each
-                            reference edge is interpolated between clk_out edges (``measure.output_cycles``)
+                            reference edge is interpolated between clk_out edges
+                            (``measure.output_cycles``)
 correction_ratio            phase error removed over each half, transistors over the model started from
                             the same error, frequency error and reference edges; the ratio farther from
                             1 by factor, a wrong sign being the farthest (rows lock_correction and
@@ -115,7 +116,8 @@ power_<block>_mw            the same by block from zero-volt probes: regulator w
 start_frequency_error_ppm   error run's divider frequency over its last period before release
 drift_ps                    that error over ten reference periods; the bench fails if it reaches a
                             tenth of the phase error
-hold_drift_ps               the hold run's offset change over the ten cycles, which the difference removes
+hold_drift_ps               the hold run's offset change over the ten cycles, which the difference
+                            removes
 lock_offset_ps              placement run's zero-charge offset, beside model_lock_offset_ps
 ==========================  ===========================================================================
 
@@ -166,22 +168,22 @@ build/runs/loop/final/sim_CORNER. The ratio column gives the first half's and th
 correction over the model's, and the lock offsets are the detector and pump's zero-charge offset
 beside the model's.
 
-=========  ==  =====  ===============  ======  ======  =======  =====  =======  ===========
-Corner     N   count  ratio            step    power   start    drift  hold     lock offset
-                      (first, second)  error   (mW)    (ppm)    (ps)   drift    (model)
-                                                                       (ps)     (ps)
-=========  ==  =====  ===============  ======  ======  =======  =====  =======  ===========
-tt         16  0      0.917, 0.857     22.7 %  3.86    -52      10.4   -80      1881 (1926)
-fast       16  0      0.922, 0.864     21.4 %  4.74    -40      8.1    -41      1774 (1728)
-fast_hot   16  0      0.887, 0.792     31.7 %  4.31    -18      3.6    -64      1260 (1209)
-slow       12  0      0.864, 0.741     29.8 %  3.03    -49      9.8    -85      2175 (2267)
-slow       14  0      0.846, 0.714     31.2 %  3.24    -47      9.3    -115     2144 (2265)
-slow       16  0      0.851, 0.724     29.7 %  3.35    -41      8.2    -153     2155 (2265)
-slow_cold  12  0      0.924, 0.878     12.5 %  2.76    -80      15.9   -161     2360 (2776)
-slow_cold  14  0      0.923, 0.873     14.1 %  2.92    -77      15.5   -183     2366 (2775)
-slow_cold  16  0      0.928, 0.884     12.9 %  2.97    -81      16.1   -277     2397 (2776)
+=========  ==  =====  ===============  ======  =======  =====  =====  =====  ===========
+Corner     N   count  ratio            step    power    start  drift  hold   lock offset
+                      (first, second)  error   (mW)     (ppm)  (ps)   drift  (model)
+                                                                      (ps)   (ps)
+=========  ==  =====  ===============  ======  =======  =====  =====  =====  ===========
+tt         16  0      0.917, 0.857     22.7 %  3.86     -52    10.4   -80    1881 (1926)
+fast       16  0      0.922, 0.864     21.4 %  4.74     -40    8.1    -41    1774 (1728)
+fast_hot   16  0      0.887, 0.792     31.7 %  4.31     -18    3.6    -64    1260 (1209)
+slow       12  0      0.864, 0.741     29.8 %  3.03     -49    9.8    -85    2175 (2267)
+slow       14  0      0.846, 0.714     31.2 %  3.24     -47    9.3    -115   2144 (2265)
+slow       16  0      0.851, 0.724     29.7 %  3.35     -41    8.2    -153   2155 (2265)
+slow_cold  12  0      0.924, 0.878     12.5 %  2.76     -80    15.9   -161   2360 (2776)
+slow_cold  14  0      0.923, 0.873     14.1 %  2.92     -77    15.5   -183   2366 (2775)
+slow_cold  16  0      0.928, 0.884     12.9 %  2.97     -81    16.1   -277   2397 (2776)
 Limit          0      0.5 to 2         20 %    14 (tt)         35
-=========  ==  =====  ===============  ======  ======  =======  =====  =======  ===========
+=========  ==  =====  ===============  ======  =======  =====  =====  =====  ===========
 
 Every run holds the right count, with output cycles within 0.12 of N in every reference cycle before
 rounding, and corrects with the right sign, by 0.71 to 0.93 of the model's correction. Rows lock_count,
@@ -230,7 +232,26 @@ ten-cycle runs' share, and the default solver, which the probes need, adds about
 4 Half-step record
 ------------------
 
-HALFSTEP
+The error control sets nearly every step, so halving the largest step from 25 ps to 12.5 ps
+(``--steps 100``) added only 1.4 % of time points. The recorded half-step run therefore halves the
+mean step: ``--steps 350`` caps it at 3.57 ps against the mean of 7.3 ps that the error control gave,
+and doubles the time points (71,400 against 34,700 in the error run). Both runs are at tt, N = 16,
+extracted pump, cells of commit 54fe830. The table sets their figures side by side.
+
+============================  ===============================  ===============================
+Figure                        50 steps (final/tt)              350 steps (final/tt_half_avg)
+============================  ===============================  ===============================
+correction_ratio              0.8570                           0.8590 (+0.23 %)
+step_error_pct                22.73                            22.67 (-0.27 %)
+correction_ratio_first        0.9172                           0.9179
+hold_drift_ps                 -79.9                            -79.6
+reset_width_ps                251.97                           251.95
+reset_width_step_ps           0.111                            0.065
+ten-cycle runs                5.5 min                          8.4 min
+============================  ===============================  ===============================
+
+Both figures move by under 0.3 %, against the 2 % allowed. The run at 100 steps (final/tt_half)
+read 0.8575 and 22.69 %.
 
 5 Whole loop from preset
 ------------------------
@@ -245,30 +266,33 @@ the filter's zero (R times C2, about 85 cycles), then ten cycles for the lock fi
 a 0.5 ns reference step. It uses trap with trtol=1 and reltol=1e-4, KLU, and 50 steps a ring cycle at
 most. Its figures are those of section 7.1.
 
-``make lock-corners`` extracts kc_pump (``signoff extract signoff/kohlinkclock.toml kc_pump``) and
-runs ``--whole`` at the five corners at N = 16 side by side, one process a corner, each with the
-extracted pump (``--pump-netlist build/extracted/kc_pump.spice``) in its own folder
+``make lock-corners`` extracts kc_pump (``signoff extract signoff/kohlinkclock.toml kc_pump``) and runs
+``--whole`` at the five corners at N = 16 side by side, one process a corner, each with the extracted
+pump (``--pump-netlist build/extracted/kc_pump.spice``) in its own folder
 build/runs/lock-corners/CORNER, where it leaves figures.txt, errors.txt and lock_transient.png. It
-prints every corner's figures and keeps them in build/runs/lock-corners/figures.txt. This note holds
-no run of the target. A short pass of the mode at tt, with three settling cycles, a three-cycle window and
-a three-cycle step, ran through to its figures (WHOLE).
+prints every corner's figures and keeps them in build/runs/lock-corners/figures.txt. Its runs are
+recorded in "Whole loop from preset at the five corners". A short pass of the mode at tt, with three
+settling cycles, a three-cycle window and a three-cycle step in place of the model's, ran through to
+its figures in 9.5 minutes (build/runs/loop/exp/whole_tt, cells of commit 54fe830, extracted pump). Its
+figures say nothing of lock, because it stops long before the loop settles. The model asks 85 cycles at
+tt, N = 16, so the full run lasts about 200 reference cycles.
 
 6 Design failures met
 ---------------------
 
 Each failure below was met while the ten-cycle run was brought up, with its cause and its fix. The
-hand runs of sections 6.1 to 6.6 used the cells of commit e6d9956 and lie in build/runs/loop/exp.
+hand runs of sections 6.1 to 6.8 used the cells of commit e6d9956 and lie in build/runs/loop/exp.
 
 6.1 KLU and zero-volt probes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With KLU, decks that held zero-volt probes stopped in their first picoseconds ("Timestep too small",
-on a probe's branch) in six of the eight variants tried at tt, with probes on the pump's output, the
+With KLU, decks that held zero-volt probes stopped in their first picoseconds ("Timestep too small", on
+a probe's branch) in six of the eight variants tried at tt, with probes on the pump's output, the
 filter's return, vreg and the filter's input, at trtol=1 with and without reltol=1e-4. The same decks
 without probes ran, and every variant ran with the default solver. An option that shunts every node
-with 1 TOhm let KLU start but moved the divider by 0.8 ns in 130 ns, so it was not kept. The probed decks use the
-default solver, which took 1.27 times as long as KLU on a 150 ns run at tt. The whole-loop mode has
-no probes and keeps KLU.
+with 1 TOhm let KLU start but moved the divider by 0.8 ns in 130 ns, so it was not kept. The probed
+decks use the default solver, which took 1.27 times as long as KLU on a 150 ns run at tt. The
+whole-loop mode has no probes and keeps KLU.
 
 6.2 The pump's dummy node at the start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -283,14 +307,14 @@ run in build/runs/loop/exp/tt/nodum).
 6.3 The ring's settling after its kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With vctrl held, the divider's period at tt fell from 20.027 ns in the first period to 19.991 ns
-after 380 ns and was still falling by 0.7 ps a period (hand run of 400 ns, build/runs/loop/exp/tt/long).
-vreg recovered by 5.5 mV from its dip after the ring started, which accounts for about a quarter of
-it, and the band switches' open bottom plates and the ring's common mode settle over the same time.
-In a closed ten-cycle run the model put the tracking error of this drift at -42 ps by cycle 10, a
-tenth of the error applied. A longer preset does not remove it at an affordable length, so the hold
-run shares the drift with the error run and the difference removes it. The hold runs' offsets moved by 41 to
-277 ps over their ten cycles (section 3).
+With vctrl held, the divider's period at tt fell from 20.027 ns in the first period to 19.991 ns after
+380 ns and was still falling by 0.7 ps a period (hand run of 400 ns, build/runs/loop/exp/tt/long). vreg
+recovered by 5.5 mV from its dip after the ring started, which accounts for about a quarter of it, and
+the band switches' open bottom plates and the ring's common mode settle over the same time. In a closed
+ten-cycle run the model put the tracking error of this drift at -42 ps by cycle 10, a tenth of the
+error applied. A longer preset does not remove it at an affordable length, so the hold run shares the
+drift with the error run and the difference removes it. The hold runs' offsets moved by 41 to 277 ps
+over their ten cycles (section 3).
 
 6.4 Charge a pulse and the dummy node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -350,17 +374,17 @@ corrects with the right sign (section 3).
 6.10 The ring's control lag (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transistors correct more slowly than the model at every corner (section 3). The error run less
-the hold run shows why. When the first charge lands, vctrl steps by about 8 mV within 1 ns, as in the
+The transistors correct more slowly than the model at every corner (section 3). The error run less the
+hold run shows why. When the first charge lands, vctrl steps by about 8 mV within 1 ns, as in the
 model, but the ring's frequency follows it with a first-order lag of 7.5 ns at tt (5.8 ns at fast and
 10.3 ns at slow on the cells of commit e6d9956), fitted to the clk_out periods over the first 1.5
-cycles (rms misfit 360 ppm with the lag against 1980 ppm without, at tt). The ring's mirror node
-(sum) is the likely pole: it carries the gates of the 240/0.8 mirror input and the 1800/0.8 output,
-about 14 pF by hand from their areas. The model takes the ring's frequency from its static tuning
-curve, so it removes about 30 ps more than the transistors in the first cycle, and its error leads
-the transistors' by up to 23 % of the error applied at tt. The pump's gain measured by the placement run
-also differs from the model's Icp, by -9 to +8 %. At the 2.35 MHz crossover a 7.5 to 10 ns lag adds 6 to 9 degrees of
-phase lag that the model's phase margin leaves out.
+cycles (rms misfit 360 ppm with the lag against 1980 ppm without, at tt). The ring's mirror node (sum)
+is the likely pole: it carries the gates of the 240/0.8 mirror input and the 1800/0.8 output, about 14
+pF by hand from their areas. The model takes the ring's frequency from its static tuning curve, so it
+removes about 30 ps more than the transistors in the first cycle, and its error leads the transistors'
+by up to 23 % of the error applied at tt. The pump's gain measured by the placement run also differs
+from the model's Icp, by -9 to +8 %. At the 2.35 MHz crossover a 7.5 to 10 ns lag adds 6 to 9 degrees
+of phase lag that the model's phase margin leaves out.
 
 The fix lies outside this bench: either the model takes the ring's lag from a vctrl step run at the
 corner, or the mirror node is made faster. Until then model_agreement misses at tt, fast, fast_hot and
@@ -371,7 +395,7 @@ slow, and lock_correction_goal at every corner.
 
 The first reset after the detector's clear is released is shorter than the later ones: 240 against
 252 ps at tt, 210 against 219 ps at fast, 298 against 305 ps at slow and 278 to 286 against 362 ps
-at slow_cold, with none at fast_hot (hold runs of section 3). The first cycle after release
+at slow_cold, with no difference at fast_hot (hold runs of section 3). The first cycle after release
 therefore delivers more net charge than its offset asks, about 12 fC at slow_cold (the charge of
 0.8 ns of UP) and 2.6 fC at tt, and kicks vctrl. The hold
 run shares the kick, so the ten-cycle figures leave it out, but the sequencer's release meets it. On
@@ -403,16 +427,16 @@ the default tolerances. The table gives its figures in the whole sign-off run of
 fresh clone (schematic, commit 37bb464 of 2026-12-21). The tt run took 29 minutes and the other four
 about 24 minutes each, side by side with the other benches on 8 cores.
 
-==========  ===========  ======  ======  ======  ========  ========  ===========  =========
-Corner      wander       count   ratio   power   f_out     vctrl     step error   band, trim
-==========  ===========  ======  ======  ======  ========  ========  ===========  =========
-tt          7.0 ps       0       10.27   3.77    799.99    0.745     12.5 %       4, 16
-slow        7.0 ps       0       10.08   3.28    800.03    0.780     18.0 %       1, 19
-fast        68.4 ps      0       10.92   4.62    800.37    0.807     32.4 %       10, 15
-slow_cold   0.4 ps       0       10.07   2.86    800.00    0.793     8.7 %        1, 11
-fast_hot    1.9 ps       0       9.50    4.23    800.00    0.720     15.0 %       7, 22
-Limit       at most 20   0       8 to 12 14 (tt)                     at most 20 %
-==========  ===========  ======  ======  ======  ========  ========  ===========  =========
+=========  ==========  =====  =======  =======  ======  =====  ============  ==========
+Corner     wander      count  ratio    power    f_out   vctrl  step error    band, trim
+=========  ==========  =====  =======  =======  ======  =====  ============  ==========
+tt         7.0 ps      0      10.27    3.77     799.99  0.745  12.5 %        4, 16
+slow       7.0 ps      0      10.08    3.28     800.03  0.780  18.0 %        1, 19
+fast       68.4 ps     0      10.92    4.62     800.37  0.807  32.4 %        10, 15
+slow_cold  0.4 ps      0      10.07    2.86     800.00  0.793  8.7 %         1, 11
+fast_hot   1.9 ps      0      9.50     4.23     800.00  0.720  15.0 %        7, 22
+Limit      at most 20  0      8 to 12  14 (tt)                 at most 20 %
+=========  ==========  =====  =======  =======  ======  =====  ============  ==========
 
 The runs are noiseless, so the wander says only that the loop holds its phase. It is not random
 jitter. The step error there is the largest difference over twenty cycles after a 0.5 ns step from
@@ -423,9 +447,9 @@ lock, so it is not the ten-cycle run's figure.
 
 In the sign-off run before that one the loop ran away after release at tt, slow, slow_cold and
 fast_hot, with vctrl rising while the divider led. The detector's reset pulse did not reach vreg (peak
-1.03 V at slow_cold and about 1.05 V at fast_hot against 1.42 V), and the pump's reset path lost it, so a
-leading divider gave a net UP charge. The cause, the hand runs and the fix (two inverters that restore
-the pulse to the rail) are in the kc_pfd note, section 6.
+1.03 V at slow_cold and about 1.05 V at fast_hot against 1.42 V), and the pump's reset path lost it, so
+a leading divider gave a net UP charge. The cause, the hand runs and the fix (two inverters that
+restore the pulse to the rail) are in the kc_pfd note, section 6.
 
 7.3 Acquisition and the time grid at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
