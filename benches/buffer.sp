@@ -129,59 +129,93 @@ foreach target 600e6 800e6
   set tag = "$&tag"
 
 * Control voltage: one step on a gain of 0.8 of f per volt, then secant steps,
-* each held inside vmid +- 0.25 V
-  let x = 1/(50*$target)
-  set step = "$&x"
-  let x = 9/$target
-  set stop = "$&x"
-  let x = 5.5/$target
-  set settle = "$&x"
+* each held inside vmid +- 0.25 V. The first run at vmid is a short one, and so is
+* the second where the first reads over 2 % off, because the fixed gain's step
+* may then miss. Every other run is a whole duty run, whose ring frequency over
+* its 16 cycles is the search's reading, so the run that meets the target gives
+* the figures and no further run repeats it. A short run that meets the target is
+* followed by one duty run at its vctrl, and after four readings that miss, a
+* duty run at the last step gives the figures.
   set vnow = $vmid
   set vlast = 0
   set flast = 0
   let pass = 0
-  while pass < 4
+  let long_run = 0
+  let take_next = 0
+  let done = 0
+  while done eq 0 and pass < 6
     alter vctrl dc=$vnow
-    tran $step $stop 0 $step
-    let vdiff = v(outp) - v(outn)
-    let ta = -1
-    let tb = -1
-    meas tran ta when vdiff=0 rise=1 td=$settle
-    meas tran tb when vdiff=0 rise=3 td=$settle
-    if ta < 0 or tb < 0
-      echo "Error: ring does not oscillate in band $band"
-    end
-    let fnow = 2/(tb - ta)
-    if abs(fnow/$target - 1) < 0.005
-      let pass = 4
-    else
-      if pass eq 0
-        let x = $vnow + ($target - fnow)/(0.8*$target)
-      else
-        let x = $vnow + ($target - fnow)*($vnow - $vlast)/(fnow - $flast)
+    if long_run eq 0
+      let x = 1/(50*$target)
+      set step = "$&x"
+      let x = 9/$target
+      set stop = "$&x"
+      let x = 5.5/$target
+      set settle = "$&x"
+      tran $step $stop 0 $step
+      let vdiff = v(outp) - v(outn)
+      let ta = -1
+      let tb = -1
+      meas tran ta when vdiff=0 rise=1 td=$settle
+      meas tran tb when vdiff=0 rise=3 td=$settle
+      if ta < 0 or tb < 0
+        echo "Error: ring does not oscillate in band $band"
       end
-      let x = max($vmid - 0.25, min($vmid + 0.25, x))
-      set vlast = $vnow
-      let y = fnow
-      set flast = "$&y"
-      set vnow = "$&x"
-      let pass = pass + 1
-    end
-    destroy all
-  end
+      let fnow = 2/(tb - ta)
+    else
 
 * Duty over 16 whole output cycles after 6 cycles of settling, crossings at
 * half of vdd, each crossing checked; two cycles spare for the ring's count
-  alter vctrl dc=$vnow
-  let x = 1/(100*$target)
-  set step = "$&x"
-  let x = 24/$target
-  set stop = "$&x"
-  let x = 6/$target
-  set settle = "$&x"
-  tran $step $stop 0 $step
+      let x = 1/(100*$target)
+      set step = "$&x"
+      let x = 24/$target
+      set stop = "$&x"
+      let x = 6/$target
+      set settle = "$&x"
+      tran $step $stop 0 $step
+      let vdiff = v(outp) - v(outn)
+      let ta = -1
+      let tb = -1
+      meas tran ta when vdiff=0 rise=1 td=$settle
+      meas tran tb when vdiff=0 rise=17 td=$settle
+      let fnow = 0
+      if ta > 0 and tb > ta
+        let fnow = 16/(tb - ta)
+      end
+    end
+    let hit = abs(fnow/$target - 1) lt 0.005
+    if long_run and (hit or take_next or pass ge 4)
+      let done = 1
+    else
+      let long_run = 1
+      if hit
+        let take_next = 1
+      else
+        if pass eq 0
+          if abs(fnow/$target - 1) gt 0.02
+            let long_run = 0
+          end
+          let x = $vnow + ($target - fnow)/(0.8*$target)
+        else
+          let x = $vnow + ($target - fnow)*($vnow - $vlast)/(fnow - $flast)
+        end
+        let x = max($vmid - 0.25, min($vmid + 0.25, x))
+        set vlast = $vnow
+        let y = fnow
+        set flast = "$&y"
+        set vnow = "$&x"
+      end
+      let pass = pass + 1
+      destroy all
+    end
+  end
+
+* Duty run's crossings
   let half = $vddv/2
   let missing = 0
+  if ta < 0 or tb < 0
+    let missing = missing + 1
+  end
   let r1 = -1
   meas tran r1 when v(clk_out)=half rise=1 td=$settle
   if r1 < 0
@@ -205,14 +239,6 @@ foreach target 600e6 800e6
     end
     let high = high + fk - rk
     let k = k + 1
-  end
-  let vdiff = v(outp) - v(outn)
-  let ta = -1
-  let tb = -1
-  meas tran ta when vdiff=0 rise=1 td=$settle
-  meas tran tb when vdiff=0 rise=17 td=$settle
-  if ta < 0 or tb < 0
-    let missing = missing + 1
   end
 
 * Edges 20 to 80 %, and buffer power with ib_buf over the duty window

@@ -27,16 +27,17 @@ Ven      en      0 {vdd}
 Vpreset  preset  0 0
 Vvpreset vpreset 0 0.8
 
-* Pulse train, 20 ns a window: idle, UP alone, reset alone, UP with the reset at
-* its end as in lock, long UP for the excursion, then the reset alone at the
-* detector's shortest and longest widths
-Vup_src  up_src  0 PWL(0 0 26n 0 {26n+edge} {vregv} {26n+t_up} {vregv} {26n+t_up+edge} 0
-+                        66n 0 {66n+edge} {vregv} {66n+t_up+t_rst} {vregv} {66n+t_up+t_rst+edge} 0
-+                        86n 0 {86n+edge} {vregv} {86n+t_long} {vregv} {86n+t_long+edge} 0)
-Vrst_src rst_src 0 PWL(0 0 46n 0 {46n+edge} {vregv} {46n+t_rst} {vregv} {46n+t_rst+edge} 0
-+                        {66n+t_up} 0 {66n+t_up+edge} {vregv} {66n+t_up+t_rst} {vregv} {66n+t_up+t_rst+edge} 0
-+                        106n 0 {106n+edge} {vregv} {106n+t_short} {vregv} {106n+t_short+edge} 0
-+                        126n 0 {126n+edge} {vregv} {126n+t_wide} {vregv} {126n+t_wide+edge} 0)
+* Pulse train, 20 ns a window after a 10 ns idle window: UP alone, reset alone,
+* UP with the reset at its end as in lock, long UP for the excursion, then the
+* reset alone at the detector's shortest and longest widths. The idle current is
+* steady, so twice the idle window's charge stands for 20 ns of it.
+Vup_src  up_src  0 PWL(0 0 16n 0 {16n+edge} {vregv} {16n+t_up} {vregv} {16n+t_up+edge} 0
++                        56n 0 {56n+edge} {vregv} {56n+t_up+t_rst} {vregv} {56n+t_up+t_rst+edge} 0
++                        76n 0 {76n+edge} {vregv} {76n+t_long} {vregv} {76n+t_long+edge} 0)
+Vrst_src rst_src 0 PWL(0 0 36n 0 {36n+edge} {vregv} {36n+t_rst} {vregv} {36n+t_rst+edge} 0
++                        {56n+t_up} 0 {56n+t_up+edge} {vregv} {56n+t_up+t_rst} {vregv} {56n+t_up+t_rst+edge} 0
++                        96n 0 {96n+edge} {vregv} {96n+t_short} {vregv} {96n+t_short+edge} 0
++                        116n 0 {116n+edge} {vregv} {116n+t_wide} {vregv} {116n+t_wide+edge} 0)
 
 * ------------------------------------------------------------------------------
 * Pumps at the bottom, middle and top of the control window
@@ -50,8 +51,10 @@ Iicp_lo  vdd     icp_lo  6u
 Xp_lo    vdd vreg 0 up_lo rst_lo icp_lo trim trim trim trim trim en preset vpreset vc_lo kc_pump
 Vc_lo    vc_lo   0 {v_lo}
 
-Rup_mid  up_src  up_mid  1k
-Rrst_mid rst_src rst_mid 1k
+Vup_dc   up_src_mid  up_src  0
+Vrst_dc  rst_src_mid rst_src 0
+Rup_mid  up_src_mid  up_mid  1k
+Rrst_mid rst_src_mid rst_mid 1k
 Iicp_mid vdd_mid icp_mid 6u
 Xp_mid   vdd_mid vreg_mid 0 up_mid rst_mid icp_mid trim trim trim trim trim en preset vpreset vc_mid kc_pump
 Vc_mid   vc_mid  0 {v_mid}
@@ -63,15 +66,15 @@ Xp_hi    vdd vreg 0 up_hi rst_hi icp_hi trim trim trim trim trim en preset vpres
 Vc_hi    vc_hi   0 {v_hi}
 
 * ------------------------------------------------------------------------------
-* DC currents with Cs forced
+* DC currents of the middle pump with Cs forced
 * ------------------------------------------------------------------------------
 
-Vup_dc   up_dc   0 0
-Vrst_dc  rst_dc  0 0
-Iicp_dc  vdd     icp_dc  6u
-Xp_dc    vdd vreg 0 up_dc rst_dc icp_dc trim trim trim trim trim en preset vpreset vc_dc kc_pump
-Vc_dc    vc_dc   0 {v_mid}
-Vcs_dc   xp_dc.cs 0 {v_mid}
+* The operating points drive the middle pump's inputs through Vup_dc and Vrst_dc
+* and force its Cs through Rforce at 1 mOhm. Rforce is 1e15 Ohm in the
+* transients, where it moves Cs by under 1e-22 C a window. A fourth pump for the
+* operating points alone would cost a quarter of every transient step.
+Rforce   xp_mid.cs cs_force 1e15
+Vforce   cs_force 0 {v_mid}
 
 .option method=trap reltol=1e-4 klu
 
@@ -94,46 +97,46 @@ set measures = ( m_dlo m_dmid m_dhi m_tup m_trst m_tshort m_twide m_q0lo m_q0mid
 * ------------------------------------------------------------------------------
 
 alter vtrim dc=0
-tran 2p 145n 0 5p
+tran 2p 135n 0 5p
 foreach name $measures
   let $name = 1e30
 end
 let dlo  = abs(v(xp_lo.dummy) - v(vc_lo))
 let dmid = abs(v(xp_mid.dummy) - v(vc_mid))
 let dhi  = abs(v(xp_hi.dummy) - v(vc_hi))
-meas tran m_dlo  max dlo  from=5n to=105n
-meas tran m_dmid max dmid from=5n to=105n
-meas tran m_dhi  max dhi  from=5n to=105n
+meas tran m_dlo  max dlo  from=5n to=95n
+meas tran m_dmid max dmid from=5n to=95n
+meas tran m_dhi  max dhi  from=5n to=95n
 meas tran m_tup  trig v(up_mid)  val=half rise=1 targ v(up_mid)  val=half fall=1
 meas tran m_trst trig v(rst_mid) val=half rise=1 targ v(rst_mid) val=half fall=1
-meas tran m_tshort trig v(rst_mid) val=half td=105n rise=1 targ v(rst_mid) val=half td=105n fall=1
-meas tran m_twide  trig v(rst_mid) val=half td=125n rise=1 targ v(rst_mid) val=half td=125n fall=1
-meas tran m_q0lo  integ i(vc_lo)  from=5n  to=25n
-meas tran m_q0mid integ i(vc_mid) from=5n  to=25n
-meas tran m_q0hi  integ i(vc_hi)  from=5n  to=25n
-meas tran m_qulo  integ i(vc_lo)  from=25n to=45n
-meas tran m_qumid integ i(vc_mid) from=25n to=45n
-meas tran m_quhi  integ i(vc_hi)  from=25n to=45n
-meas tran m_qrlo  integ i(vc_lo)  from=45n to=65n
-meas tran m_qrmid integ i(vc_mid) from=45n to=65n
-meas tran m_qrhi  integ i(vc_hi)  from=45n to=65n
-meas tran m_qslo  integ i(vc_lo)  from=105n to=125n
-meas tran m_qsmid integ i(vc_mid) from=105n to=125n
-meas tran m_qshi  integ i(vc_hi)  from=105n to=125n
-meas tran m_qwlo  integ i(vc_lo)  from=125n to=145n
-meas tran m_qwmid integ i(vc_mid) from=125n to=145n
-meas tran m_qwhi  integ i(vc_hi)  from=125n to=145n
-meas tran m_csmax max v(xp_mid.cs) from=85n to=105n
-meas tran m_ivdd  avg i(vdd_mid)  from=65n to=85n
-meas tran m_ivreg avg i(vreg_mid) from=65n to=85n
-meas tran m_uopen  when v(xp_mid.sw_close)=half fall=1 td=25n
-meas tran m_uon    when v(xp_mid.g_ucs)=half    fall=1 td=25n
-meas tran m_uoff   when v(xp_mid.g_ucs)=half    rise=1 td=25n
-meas tran m_uclose when v(xp_mid.sw_close)=half rise=1 td=25n
-meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=45n
-meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=45n
-meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=45n
-meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=45n
+meas tran m_tshort trig v(rst_mid) val=half td=95n rise=1 targ v(rst_mid) val=half td=95n fall=1
+meas tran m_twide  trig v(rst_mid) val=half td=115n rise=1 targ v(rst_mid) val=half td=115n fall=1
+meas tran m_q0lo  integ i(vc_lo)  from=5n  to=15n
+meas tran m_q0mid integ i(vc_mid) from=5n  to=15n
+meas tran m_q0hi  integ i(vc_hi)  from=5n  to=15n
+meas tran m_qulo  integ i(vc_lo)  from=15n to=35n
+meas tran m_qumid integ i(vc_mid) from=15n to=35n
+meas tran m_quhi  integ i(vc_hi)  from=15n to=35n
+meas tran m_qrlo  integ i(vc_lo)  from=35n to=55n
+meas tran m_qrmid integ i(vc_mid) from=35n to=55n
+meas tran m_qrhi  integ i(vc_hi)  from=35n to=55n
+meas tran m_qslo  integ i(vc_lo)  from=95n to=115n
+meas tran m_qsmid integ i(vc_mid) from=95n to=115n
+meas tran m_qshi  integ i(vc_hi)  from=95n to=115n
+meas tran m_qwlo  integ i(vc_lo)  from=115n to=135n
+meas tran m_qwmid integ i(vc_mid) from=115n to=135n
+meas tran m_qwhi  integ i(vc_hi)  from=115n to=135n
+meas tran m_csmax max v(xp_mid.cs) from=75n to=95n
+meas tran m_ivdd  avg i(vdd_mid)  from=55n to=75n
+meas tran m_ivreg avg i(vreg_mid) from=55n to=75n
+meas tran m_uopen  when v(xp_mid.sw_close)=half fall=1 td=15n
+meas tran m_uon    when v(xp_mid.g_ucs)=half    fall=1 td=15n
+meas tran m_uoff   when v(xp_mid.g_ucs)=half    rise=1 td=15n
+meas tran m_uclose when v(xp_mid.sw_close)=half rise=1 td=15n
+meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=35n
+meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=35n
+meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=35n
+meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=35n
 let missing = 0
 foreach name $measures
   let missing = missing + ($name gt 1e29)
@@ -149,101 +152,104 @@ let x = min(m_uon - m_uopen, m_ron - m_ropen)
 set gopen0 = "$&x"
 let x = min(m_uclose - m_uoff, m_rclose - m_roff)
 set gclose0 = "$&x"
-let x = m_qulo - m_q0lo
+let x = m_qulo - 2*m_q0lo
 set qulo0 = "$&x"
-let x = m_qumid - m_q0mid
+let x = m_qumid - 2*m_q0mid
 set qumid0 = "$&x"
-let x = m_quhi - m_q0hi
+let x = m_quhi - 2*m_q0hi
 set quhi0 = "$&x"
-let x = m_qrlo - m_q0lo
+let x = m_qrlo - 2*m_q0lo
 set qrlo0 = "$&x"
-let x = m_qrmid - m_q0mid
+let x = m_qrmid - 2*m_q0mid
 set qrmid0 = "$&x"
-let x = m_qrhi - m_q0hi
+let x = m_qrhi - 2*m_q0hi
 set qrhi0 = "$&x"
-let x = m_qslo - m_q0lo
+let x = m_qslo - 2*m_q0lo
 set qslo0 = "$&x"
-let x = m_qsmid - m_q0mid
+let x = m_qsmid - 2*m_q0mid
 set qsmid0 = "$&x"
-let x = m_qshi - m_q0hi
+let x = m_qshi - 2*m_q0hi
 set qshi0 = "$&x"
-let x = m_qwlo - m_q0lo
+let x = m_qwlo - 2*m_q0lo
 set qwlo0 = "$&x"
-let x = m_qwmid - m_q0mid
+let x = m_qwmid - 2*m_q0mid
 set qwmid0 = "$&x"
-let x = m_qwhi - m_q0hi
+let x = m_qwhi - 2*m_q0hi
 set qwhi0 = "$&x"
 set tup0 = "$&m_tup"
 set trst0 = "$&m_trst"
 set tshort0 = "$&m_tshort"
 set twide0 = "$&m_twide"
 
-alter vcs_dc dc=0.8
+alter rforce = 1e-3
+alter vforce dc=0.8
 alter vup_dc dc=$&vr
 alter vrst_dc dc=0
 op
-let x = i(vcs_dc)
+let x = i(vforce)
 set icp0 = "$&x"
 alter vup_dc dc=0
 alter vrst_dc dc=$&vr
 op
-let x = -i(vcs_dc)
+let x = -i(vforce)
 set irst0 = "$&x"
 let top = vhi + $excursion0
-alter vcs_dc dc=$&top
+alter vforce dc=$&top
 alter vup_dc dc=$&vr
 alter vrst_dc dc=0
 op
-let x = i(vcs_dc)
+let x = i(vforce)
 set itop0 = "$&x"
 alter vrst_dc dc=0
 alter vup_dc dc=0
+alter vforce dc=0.8
+alter rforce = 1e15
 
 * ------------------------------------------------------------------------------
 * Code 31
 * ------------------------------------------------------------------------------
 
 alter vtrim dc=$&vddv
-tran 2p 145n 0 5p
+tran 2p 135n 0 5p
 foreach name $measures
   let $name = 1e30
 end
 let dlo  = abs(v(xp_lo.dummy) - v(vc_lo))
 let dmid = abs(v(xp_mid.dummy) - v(vc_mid))
 let dhi  = abs(v(xp_hi.dummy) - v(vc_hi))
-meas tran m_dlo  max dlo  from=5n to=105n
-meas tran m_dmid max dmid from=5n to=105n
-meas tran m_dhi  max dhi  from=5n to=105n
+meas tran m_dlo  max dlo  from=5n to=95n
+meas tran m_dmid max dmid from=5n to=95n
+meas tran m_dhi  max dhi  from=5n to=95n
 meas tran m_tup  trig v(up_mid)  val=half rise=1 targ v(up_mid)  val=half fall=1
 meas tran m_trst trig v(rst_mid) val=half rise=1 targ v(rst_mid) val=half fall=1
-meas tran m_tshort trig v(rst_mid) val=half td=105n rise=1 targ v(rst_mid) val=half td=105n fall=1
-meas tran m_twide  trig v(rst_mid) val=half td=125n rise=1 targ v(rst_mid) val=half td=125n fall=1
-meas tran m_q0lo  integ i(vc_lo)  from=5n  to=25n
-meas tran m_q0mid integ i(vc_mid) from=5n  to=25n
-meas tran m_q0hi  integ i(vc_hi)  from=5n  to=25n
-meas tran m_qulo  integ i(vc_lo)  from=25n to=45n
-meas tran m_qumid integ i(vc_mid) from=25n to=45n
-meas tran m_quhi  integ i(vc_hi)  from=25n to=45n
-meas tran m_qrlo  integ i(vc_lo)  from=45n to=65n
-meas tran m_qrmid integ i(vc_mid) from=45n to=65n
-meas tran m_qrhi  integ i(vc_hi)  from=45n to=65n
-meas tran m_qslo  integ i(vc_lo)  from=105n to=125n
-meas tran m_qsmid integ i(vc_mid) from=105n to=125n
-meas tran m_qshi  integ i(vc_hi)  from=105n to=125n
-meas tran m_qwlo  integ i(vc_lo)  from=125n to=145n
-meas tran m_qwmid integ i(vc_mid) from=125n to=145n
-meas tran m_qwhi  integ i(vc_hi)  from=125n to=145n
-meas tran m_csmax max v(xp_mid.cs) from=85n to=105n
-meas tran m_ivdd  avg i(vdd_mid)  from=65n to=85n
-meas tran m_ivreg avg i(vreg_mid) from=65n to=85n
-meas tran m_uopen  when v(xp_mid.sw_close)=half fall=1 td=25n
-meas tran m_uon    when v(xp_mid.g_ucs)=half    fall=1 td=25n
-meas tran m_uoff   when v(xp_mid.g_ucs)=half    rise=1 td=25n
-meas tran m_uclose when v(xp_mid.sw_close)=half rise=1 td=25n
-meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=45n
-meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=45n
-meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=45n
-meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=45n
+meas tran m_tshort trig v(rst_mid) val=half td=95n rise=1 targ v(rst_mid) val=half td=95n fall=1
+meas tran m_twide  trig v(rst_mid) val=half td=115n rise=1 targ v(rst_mid) val=half td=115n fall=1
+meas tran m_q0lo  integ i(vc_lo)  from=5n  to=15n
+meas tran m_q0mid integ i(vc_mid) from=5n  to=15n
+meas tran m_q0hi  integ i(vc_hi)  from=5n  to=15n
+meas tran m_qulo  integ i(vc_lo)  from=15n to=35n
+meas tran m_qumid integ i(vc_mid) from=15n to=35n
+meas tran m_quhi  integ i(vc_hi)  from=15n to=35n
+meas tran m_qrlo  integ i(vc_lo)  from=35n to=55n
+meas tran m_qrmid integ i(vc_mid) from=35n to=55n
+meas tran m_qrhi  integ i(vc_hi)  from=35n to=55n
+meas tran m_qslo  integ i(vc_lo)  from=95n to=115n
+meas tran m_qsmid integ i(vc_mid) from=95n to=115n
+meas tran m_qshi  integ i(vc_hi)  from=95n to=115n
+meas tran m_qwlo  integ i(vc_lo)  from=115n to=135n
+meas tran m_qwmid integ i(vc_mid) from=115n to=135n
+meas tran m_qwhi  integ i(vc_hi)  from=115n to=135n
+meas tran m_csmax max v(xp_mid.cs) from=75n to=95n
+meas tran m_ivdd  avg i(vdd_mid)  from=55n to=75n
+meas tran m_ivreg avg i(vreg_mid) from=55n to=75n
+meas tran m_uopen  when v(xp_mid.sw_close)=half fall=1 td=15n
+meas tran m_uon    when v(xp_mid.g_ucs)=half    fall=1 td=15n
+meas tran m_uoff   when v(xp_mid.g_ucs)=half    rise=1 td=15n
+meas tran m_uclose when v(xp_mid.sw_close)=half rise=1 td=15n
+meas tran m_ropen  when v(xp_mid.sw_close)=half fall=1 td=35n
+meas tran m_ron    when v(xp_mid.g_rcs)=half    rise=1 td=35n
+meas tran m_roff   when v(xp_mid.g_rcs)=half    fall=1 td=35n
+meas tran m_rclose when v(xp_mid.sw_close)=half rise=1 td=35n
 let missing = 0
 foreach name $measures
   let missing = missing + ($name gt 1e29)
@@ -259,55 +265,58 @@ let x = min(m_uon - m_uopen, m_ron - m_ropen)
 set gopen31 = "$&x"
 let x = min(m_uclose - m_uoff, m_rclose - m_roff)
 set gclose31 = "$&x"
-let x = m_qulo - m_q0lo
+let x = m_qulo - 2*m_q0lo
 set qulo31 = "$&x"
-let x = m_qumid - m_q0mid
+let x = m_qumid - 2*m_q0mid
 set qumid31 = "$&x"
-let x = m_quhi - m_q0hi
+let x = m_quhi - 2*m_q0hi
 set quhi31 = "$&x"
-let x = m_qrlo - m_q0lo
+let x = m_qrlo - 2*m_q0lo
 set qrlo31 = "$&x"
-let x = m_qrmid - m_q0mid
+let x = m_qrmid - 2*m_q0mid
 set qrmid31 = "$&x"
-let x = m_qrhi - m_q0hi
+let x = m_qrhi - 2*m_q0hi
 set qrhi31 = "$&x"
-let x = m_qslo - m_q0lo
+let x = m_qslo - 2*m_q0lo
 set qslo31 = "$&x"
-let x = m_qsmid - m_q0mid
+let x = m_qsmid - 2*m_q0mid
 set qsmid31 = "$&x"
-let x = m_qshi - m_q0hi
+let x = m_qshi - 2*m_q0hi
 set qshi31 = "$&x"
-let x = m_qwlo - m_q0lo
+let x = m_qwlo - 2*m_q0lo
 set qwlo31 = "$&x"
-let x = m_qwmid - m_q0mid
+let x = m_qwmid - 2*m_q0mid
 set qwmid31 = "$&x"
-let x = m_qwhi - m_q0hi
+let x = m_qwhi - 2*m_q0hi
 set qwhi31 = "$&x"
 set tup31 = "$&m_tup"
 set trst31 = "$&m_trst"
 set tshort31 = "$&m_tshort"
 set twide31 = "$&m_twide"
 
-alter vcs_dc dc=0.8
+alter rforce = 1e-3
+alter vforce dc=0.8
 alter vup_dc dc=$&vr
 alter vrst_dc dc=0
 op
-let x = i(vcs_dc)
+let x = i(vforce)
 set icp31 = "$&x"
 alter vup_dc dc=0
 alter vrst_dc dc=$&vr
 op
-let x = -i(vcs_dc)
+let x = -i(vforce)
 set irst31 = "$&x"
 let top = vhi + $excursion31
-alter vcs_dc dc=$&top
+alter vforce dc=$&top
 alter vup_dc dc=$&vr
 alter vrst_dc dc=0
 op
-let x = i(vcs_dc)
+let x = i(vforce)
 set itop31 = "$&x"
 alter vrst_dc dc=0
 alter vup_dc dc=0
+alter vforce dc=0.8
+alter rforce = 1e15
 
 * ------------------------------------------------------------------------------
 * Figures: each charge against its current times its width at the pump input

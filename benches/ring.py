@@ -35,13 +35,16 @@ TEMPERATURES = (-40, 125)
 
 def reach_figures(cache, low, high):
     """Best band and margin for each target, from bands whose window spans it."""
-    reaches = {}
+    spans = {}
     for n, target in TARGETS_MHZ.items():
         spanning = [b for b in BANDS if low[b] <= target <= high[b]]
         if not spanning:
             spanning = [min(BANDS, key=lambda b: min(abs(low[b] - target), abs(high[b] - target)))]
-        cache.ensure([(b, 0.0) for b in spanning], "reach")
-        curves = {b: cache.curve(b, CURVE) for b in spanning}
+        spans[n] = spanning
+    cache.ensure([(b, 0.0) for n in MODULI for b in spans[n]], "reach")
+    reaches = {}
+    for n, target in TARGETS_MHZ.items():
+        curves = {b: cache.curve(b, CURVE) for b in spans[n]}
         reaches[n] = best_band(curves, CURVE, target, WINDOW)
     return reaches
 

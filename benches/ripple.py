@@ -9,7 +9,6 @@ import os
 import sys
 import time as clock
 import traceback
-from concurrent import futures
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -41,16 +40,13 @@ def run(corner, rundir, n):
     say(f"N = {n}: band {loop.band}, trim {loop.trim}, lock at {vctrl:.3f} V, "
         f"offset {loop.lock_offset_s * 1e9:.3f} ns, Icp {loop.icp_a * 1e6:.2f} uA")
 
-    # The two runs share nothing, so they go side by side
+    # One run at a time, because signoff counts a command bench as one core
     names = list(TONES_HZ)
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        ring_run = pool.submit(supply.ring_ripple, corner, rundir / "ring", loop.band, vctrl, loop.vco_hz,
-                               [TONES_HZ[name] for name in names], RING_SPAN_S)
-        detector_run = pool.submit(supply.detector_ripple, corner, rundir / "detector", loop.trim, loop.icp_a,
-                                   loop.irst_a * loop.t_rst_s, vctrl, loop.lock_offset_s,
-                                   [DETECTOR_TONES_HZ[name] for name in names], DETECTOR_CYCLES,
-                                   band=loop.band, n=n)
-        ring, detector = ring_run.result(), detector_run.result()
+    ring = supply.ring_ripple(corner, rundir / "ring", loop.band, vctrl, loop.vco_hz,
+                              [TONES_HZ[name] for name in names], RING_SPAN_S)
+    detector = supply.detector_ripple(corner, rundir / "detector", loop.trim, loop.icp_a, loop.irst_a * loop.t_rst_s,
+                                      vctrl, loop.lock_offset_s, [DETECTOR_TONES_HZ[name] for name in names],
+                                      DETECTOR_CYCLES, band=loop.band, n=n)
     say(f"ring at {ring['carrier_hz'] / 1e6:.1f} MHz over {ring['edges']} edges, buffer delay "
         f"{ring['buffer_delay_s'] * 1e12:.0f} ps; detector over {detector['cycles']} cycles, mean charge "
         f"{detector['charge_mean_c'] * 1e15:.2f} fC a cycle")

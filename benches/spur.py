@@ -8,7 +8,6 @@ import os
 import sys
 import time as clock
 import traceback
-from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -72,7 +71,7 @@ def deck(header, cells, vdd, loop, vctrl, offset, stop, hold_closed=False):
     lines += [
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f} v(xpump.cs)={vctrl:.5f} v(xpump.dummy)={vctrl:.5f}",
         ".ic v(xring.p1)=0 v(xring.n1)=1",
-        ".option method=trap",
+        params.TRAN_OPTIONS,
     ]
     step = 1 / (STEPS_PER_RING_CYCLE * loop.vco_hz * 1.1)
     lines += [".control", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
@@ -156,22 +155,19 @@ def run_cases(corner, rundir, picks, hold_closed, say):
     unique = {}
     for name, loop in picks.items():
         unique.setdefault(id(loop), (name, loop))
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_offset, corner, rundir / name / "offset0", loop, model.lock_vctrl(loop),
-                                  loop.lock_offset_s, hold_closed) for name, loop in unique.values()}
-        first = {name: job.result() for name, job in jobs.items()}
-        offsets = {}
-        for name, loop in unique.values():
-            wave, edges = first[name]
-            start = float(edges[SETTLE_CYCLES])
-            grid, run = uniform(wave, start - T_REF / 4, start + (WINDOW_CYCLES + 0.25) * T_REF)
-            slope = spur.drift(grid, run["vctrl"], start, T_REF, WINDOW_CYCLES)
-            total = loop.c1_f + loop.cs_f + loop.c2_f
-            offsets[name] = spur.lock_offset_estimate(loop.lock_offset_s, slope, T_REF, total, loop.icp_a,
-                                                      OFFSET_STEP)
-        jobs = {name: pool.submit(run_offset, corner, rundir / name / "offset1", loop, model.lock_vctrl(loop),
-                                  offsets[name], hold_closed) for name, loop in unique.values()}
-        second = {name: job.result() for name, job in jobs.items()}
+
+    # One run at a time, because signoff counts a command bench as one core
+    first, second, offsets = {}, {}, {}
+    for name, loop in unique.values():
+        vctrl = model.lock_vctrl(loop)
+        first[name] = run_offset(corner, rundir / name / "offset0", loop, vctrl, loop.lock_offset_s, hold_closed)
+        wave, edges = first[name]
+        start = float(edges[SETTLE_CYCLES])
+        grid, run = uniform(wave, start - T_REF / 4, start + (WINDOW_CYCLES + 0.25) * T_REF)
+        slope = spur.drift(grid, run["vctrl"], start, T_REF, WINDOW_CYCLES)
+        total = loop.c1_f + loop.cs_f + loop.c2_f
+        offsets[name] = spur.lock_offset_estimate(loop.lock_offset_s, slope, T_REF, total, loop.icp_a, OFFSET_STEP)
+        second[name] = run_offset(corner, rundir / name / "offset1", loop, vctrl, offsets[name], hold_closed)
 
     results = {}
     for name, loop in unique.values():

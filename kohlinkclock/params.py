@@ -34,6 +34,11 @@ DIV_LAG_S = 2e-9
 # Holding resistor for AC and noise runs: far above the filter's impedance at 10 kHz
 HOLD_OHM = 1e9
 
+# Transient decks use KLU, which gives the default solver's figures within their numerical
+# noise in about four fifths of the time. Noise and AC decks keep the default, because KLU
+# breaks .noise
+TRAN_OPTIONS = ".option method=trap klu"
+
 
 # ------------------------------------------------------------------------------
 # Deck pieces
@@ -176,10 +181,15 @@ def ring_tuning(corner, rundir, ns=NS, extra_bands=()):
     currents = {}
     codes = {n: 0 for n in ns}
     hits = set()
+
+    # One operating point at the first trial starts every later ring run's operating point
+    start = ringsim.start_state(corner, rundir / "start", (1 << (calibration.BAND_BITS - 1), vmid), vdd)
+
     for bit in reversed(range(calibration.BAND_BITS)):
         trials = sorted({codes[n] | (1 << bit) for n in ns} - set(tuning.at_vmid))
         if trials:
-            results = ringsim.run_points(corner, rundir / "search", [(b, vmid) for b in trials], f"search{bit}", vdd)
+            results = ringsim.run_points(corner, rundir / "search", [(b, vmid) for b in trials], f"search{bit}", vdd,
+                                         start=start)
             for band, result in zip(trials, results):
                 tuning.at_vmid[band] = result["f_mhz"] * 1e6
                 currents[(band, vmid)] = result["current_ma"] * 1e-3
@@ -194,7 +204,8 @@ def ring_tuning(corner, rundir, ns=NS, extra_bands=()):
     checks = {min(codes[n] + 1, calibration.BANDS - 1) if n in hits else 0 for n in ns}
     checks = sorted(checks - set(tuning.at_vmid))
     if checks:
-        results = ringsim.run_points(corner, rundir / "search", [(b, vmid) for b in checks], "check", vdd)
+        results = ringsim.run_points(corner, rundir / "search", [(b, vmid) for b in checks], "check", vdd,
+                                     start=start)
         for band, result in zip(checks, results):
             tuning.at_vmid[band] = result["f_mhz"] * 1e6
             currents[(band, vmid)] = result["current_ma"] * 1e-3
@@ -205,7 +216,7 @@ def ring_tuning(corner, rundir, ns=NS, extra_bands=()):
     chosen = sorted(set(codes.values()) | set(extra_bands))
     points = [(band, vmid + offset) for band in chosen for offset in CURVE_OFFSETS_V]
     points += [(band, vmid) for band in chosen if band not in tuning.at_vmid]
-    results = ringsim.run_points(corner, rundir / "curves", points, "curves", vdd)
+    results = ringsim.run_points(corner, rundir / "curves", points, "curves", vdd, start=start)
     measured = {(band, round(v, 6)): r for (band, v), r in zip(points, results)}
     for (band, v), result in measured.items():
         currents[(band, v)] = result["current_ma"] * 1e-3
@@ -280,7 +291,7 @@ def detector_timing(corner, rundir, code, vctrl):
         _pump_line("pump", "up", "rst", trim_nodes, "vctrl"),
         "Xfilter vctrl 0 kc_filter",
         f".ic v(vctrl)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f} v(xpump.cs)={vctrl:.5f} v(xpump.dummy)={vctrl:.5f}",
-        ".option method=trap",
+        TRAN_OPTIONS,
     ]
     control = [f"tran 8p {stop:.4e} 0 12p",
                "wrdata detector.txt v(ref) v(div) v(up) v(rst) v(xpump.sw_open) v(vreg)"]
@@ -648,7 +659,7 @@ def ring_isf(corner, rundir, band, vctrl, rail_v, f_hz):
         f"vctrl vctrl 0 {vctrl:.5f}",
         _kick_source(kicks),
         ".ic v(xring.p1)=0 v(xring.n1)=1 v(xringq.p1)=0 v(xringq.n1)=1",
-        ".option method=trap",
+        TRAN_OPTIONS,
     ]
     quiet_nodes = [n.replace("xring.", "xringq.") if n.startswith("xring.") else n + "_q" for n in RING_NODES]
     probes = ["v(outp)", "v(outn)", "v(outp_q)", "v(outn_q)", "v(xringq.p1)"] + \

@@ -9,6 +9,7 @@ import numpy as np
 from kohlinkclock import spice
 
 SETTLE = 4e-9
+GUESSED_CYCLES = 3.7
 CELLS = ["kc_bias", "kc_ring", "kc_prescaler", "kc_buffer", "kc_regulator"]
 
 
@@ -64,27 +65,29 @@ def band_frequency_guess(band):
 
 
 def tran_line(band, guess_mhz=None):
-    """About 50 steps a cycle at the top of the expected range, and 4.5 cycles after settling at its bottom.
+    """About 50 steps a cycle at the top of the expected range, and enough cycles after settling.
 
-    Without a guess the range is the band's over every corner and the window, about three to one.
-    A guess from an earlier run of the same corner narrows it to 1.15 either way.
+    Without a guess the range is the band's over every corner and the window, about three to one,
+    with 4.5 cycles at its bottom. A guess from an earlier run of the same corner narrows it to 1.15
+    either way, and the run then holds four rising crossings for a ring up to 6 % slower than its
+    guess. A slower ring is run again without the guess (run_points).
     """
     if guess_mhz is None:
         high = band_frequency_guess(band) * 1e6
-        low = high / 3.2
+        stop = SETTLE + 4.5 * 3.2 / high
     else:
         high = 1.15 * guess_mhz * 1e6
-        low = guess_mhz * 1e6 / 1.15
+        stop = SETTLE + GUESSED_CYCLES * 1.15 / (guess_mhz * 1e6)
     step = 1 / (50 * high)
-    stop = SETTLE + 4.5 / low
     return f"tran {step:.3e} {stop:.3e} 0 {step:.3e}"
 
 
-def sweep_deck(header, cells, vdd, points, ideal_vreg=None, guesses=None):
+def sweep_deck(header, cells, vdd, points, ideal_vreg=None, guesses=None, start=None):
     """One deck running every (band, vctrl) point as its own transient."""
     lines = ["* ring sweep", f".include {header}", f".include {cells}"]
     lines += supply_lines(vdd, ideal_vreg)
     lines += ring_lines()
+    lines += list(start or []) + [".option klu"]
     lines += [".control"]
     for index, (band, vctrl) in enumerate(points):
         for k in range(5):
@@ -101,6 +104,10 @@ def sweep_deck(header, cells, vdd, points, ideal_vreg=None, guesses=None):
 # Measurement
 # ------------------------------------------------------------------------------
 
+class ShortRun(spice.SimulationError):
+    """Fewer than four rising crossings after settling."""
+
+
 def oscillation(path):
     """Frequency, swing, common mode and ring current after the settling time."""
     data = spice.read_wrdata(path, ["outp", "outn", "current"])
@@ -110,7 +117,7 @@ def oscillation(path):
     diff = data["outp"][keep] - data["outn"][keep]
     rising = np.where((diff[:-1] < 0) & (diff[1:] >= 0))[0]
     if len(rising) < 4:
-        raise spice.SimulationError(f"{path}: ring did not oscillate ({len(rising)} edges)")
+        raise ShortRun(f"{path}: ring did not oscillate ({len(rising)} edges)")
     crossings = t[rising] - diff[rising] * (t[rising + 1] - t[rising]) / (diff[rising + 1] - diff[rising])
     periods = np.diff(crossings)
     if periods.max() > 1.05 * periods.min():
@@ -128,18 +135,85 @@ def oscillation(path):
     }
 
 
-def run_points(corner, rundir, points, name, vdd, ideal_vreg=None, temp=None, guesses=None):
-    """Oscillation figures at each (band, vctrl) point, in one ngspice run."""
+def read_start(path):
+    """Node voltages at the first point of an ASCII raw file, as .nodeset lines.
+
+    Nodes inside a device model (names with #) are left out, because a nodeset cannot
+    reach them.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no start state {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()[1:count + 1]
+        values = [float(v) for v in values]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"{path}: garbled raw file ({error})") from None
+    if len(values) != count or names[0] != "time":
+        raise spice.SimulationError(f"{path}: garbled raw file")
+    nodes = [f".nodeset {n}={v:.9g}" for n, v in zip(names, values)
+             if n.startswith("v(") and "#" not in n and np.isfinite(v)]
+    if not nodes:
+        raise spice.SimulationError(f"{path}: no node voltages")
+    return nodes
+
+
+def start_state(corner, rundir, point, vdd, ideal_vreg=None, temp=None):
+    """Operating point of the kicked ring at one point, for the nodesets of later decks.
+
+    The kick holds the first stage apart, which leaves the prescaler's dynamic nodes without
+    a DC path, so every transient's operating point otherwise needs about 700 iterations of
+    gmin stepping. Started from this state it takes about 50, and reaches the same point.
+    """
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     header = spice.corner_header(rundir, corner, temp=temp)
     cells = spice.cells_netlist(rundir, CELLS)
-    spice.run(sweep_deck(header, cells, vdd, points, ideal_vreg, guesses), rundir, name)
+    deck = sweep_deck(header, cells, vdd, [point], ideal_vreg).splitlines()
+    at = next(k for k, line in enumerate(deck) if line.startswith("tran "))
+    deck[at:at + 2] = ["tran 1e-13 1e-13 0 1e-13", "set filetype=ascii", "write start.raw"]
+    path = rundir / "start.raw"
+    path.unlink(missing_ok=True)
+    spice.run("\n".join(deck) + "\n", rundir, "start")
+    return read_start(path)
+
+
+def run_points(corner, rundir, points, name, vdd, ideal_vreg=None, temp=None, guesses=None, start=None):
+    """Oscillation figures at each (band, vctrl) point, in one ngspice run.
+
+    start holds nodesets from start_state. Without them, a batch of three or more points
+    finds its own first.
+    """
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    if start is None and len(points) >= 3:
+        start = start_state(corner, rundir, points[0], vdd, ideal_vreg, temp)
+    header = spice.corner_header(rundir, corner, temp=temp)
+    cells = spice.cells_netlist(rundir, CELLS)
+    spice.run(sweep_deck(header, cells, vdd, points, ideal_vreg, guesses, start), rundir, name)
     results = []
+    again = []
     for index in range(len(points)):
         path = rundir / f"wave{index}.txt"
-        results.append(oscillation(path))
+        try:
+            results.append(oscillation(path))
+        except ShortRun:
+            if guesses is None or guesses[index] is None:
+                raise
+            again.append(index)
+            results.append(None)
         path.unlink()
+
+    # Points slower than their guess, without it
+    if again:
+        retried = run_points(corner, rundir / "again", [points[k] for k in again], f"{name}_again", vdd,
+                             ideal_vreg, temp, start=start or [])
+        for index, item in zip(again, retried):
+            results[index] = item
     return results
 
 
@@ -220,6 +294,7 @@ class PointCache:
         self.temp = temp
         self.results = {}
         self.batches = 0
+        self.start = None
 
     @staticmethod
     def key(band, offset):
@@ -253,8 +328,10 @@ class PointCache:
         guesses = [self.guess(b, o) for b, o in missing]
         points = [(b, self.vmid + o) for b, o in missing]
         self.batches += 1
+        if self.start is None:
+            self.start = start_state(self.corner, self.rundir / "start", points[0], self.vdd, temp=self.temp)
         results = run_points(self.corner, self.rundir / f"{name}{self.batches}", points, name, self.vdd,
-                             temp=self.temp, guesses=guesses)
+                             temp=self.temp, guesses=guesses, start=self.start)
         for key, item in zip(missing, results):
             self.results[key] = item
 

@@ -205,7 +205,7 @@ def ring_deck(header, cells, vdd, band, vctrl, freqs, stop, step):
     lines = ["* ring under supply ripple", f".include {header}", f".include {cells}"]
     lines += twin_lines("ripple_ring", [], body, vdd, freqs)
     lines += [".ic " + " ".join(f"v(x{twin}.xring.p1)=0 v(x{twin}.xring.n1)=1" for twin in TWINS),
-              ".option method=trap"]
+              params.TRAN_OPTIONS]
     probes = [f"v(x{twin}.{node})" for twin in TWINS for node in ("outp", "outn", "clk_out")]
     lines += [".control", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               "wrdata ring.txt " + " ".join(probes) + " v(vdd_rippled)", ".endc", ".end"]
@@ -323,11 +323,24 @@ def detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, of
         lines.append(f"vhold_{twin} vctrl_{twin} 0 {vctrl:.5f}")
         nodes += [f"v(x{twin}.xfilter.zero)={vctrl:.5f}", f"v(x{twin}.xpump.cs)={vctrl:.5f}",
                   f"v(x{twin}.xpump.dummy)={vctrl:.5f}", f"v(x{twin}.xring.p1)=0", f"v(x{twin}.xring.n1)=1"]
-    lines += [".ic " + " ".join(nodes), ".option method=trap",
+    lines += [".ic " + " ".join(nodes), params.TRAN_OPTIONS,
               ".control", f"tran {PUMP_STEP_S / 2:.4e} {stop:.4e} 0 {PUMP_STEP_S:.4e}",
               "wrdata detector.txt v(ref_src) " + " ".join(f"i(vhold_{twin})" for twin in TWINS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def detector_stop(ref_edges, cycles):
+    """End of the detector run: half a period after the last reference edge of its window.
+
+    The window's last edge opens the sample switch, so the run goes on to the reference's
+    fall rather than ending inside that switching.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    window = ref_edges[ref_edges > SETTLE_S - REF_PERIOD_S / 2]
+    if cycles < 1 or window.size < cycles + 1:
+        raise RippleError(f"{window.size} reference edges after settling cannot bound {cycles} cycles")
+    return float(window[cycles]) + REF_PERIOD_S / 2
 
 
 def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s, freqs, cycles, *, band, n):
@@ -344,7 +357,7 @@ def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s
     first = 5e-9
     count = int(math.ceil((SETTLE_S - first) / REF_PERIOD_S)) + cycles + 2
     ref_edges = first + REF_PERIOD_S * np.arange(count)
-    stop = ref_edges[-1] + REF_PERIOD_S / 2
+    stop = detector_stop(ref_edges, cycles)
     deck = detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, offset_s, stop)
     spice.run(deck, rundir, "detector")
     wave = spice.read_wrdata(rundir / "detector.txt", ["ref", "rippled", "quiet"])

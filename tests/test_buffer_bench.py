@@ -87,6 +87,24 @@ def test_search_follows_another_ring(tmp_path):
     assert figures["ring_800_mhz"][0] == pytest.approx(800, rel=0.005)
 
 
+def test_search_hit_at_vmid_keeps_vmid(tmp_path):
+    # band 10 gives 602.4 MHz at vm, inside the search's 0.5 %
+    figures, _ = run_deck(tmp_path)
+    assert figures["vctrl_600_v"] == [pytest.approx(0.78, abs=1e-6)]
+    assert figures["ring_600_mhz"][0] == pytest.approx(1e3 / 1.66, rel=2e-3)
+
+
+def test_search_that_cannot_reach_takes_its_last_step(tmp_path):
+    # a ring that barely tunes leaves 800 MHz out of reach in band 4 (814 MHz at vm), so the
+    # search ends at the window's bottom and the duty is still read there
+    figures, log = run_deck(tmp_path, {"kv": 0.01})
+    assert figures["band_800"] == [4]
+    assert figures["vctrl_800_v"] == [pytest.approx(0.78 - 0.25, abs=1e-6)]
+    assert figures["ring_800_mhz"][0] == pytest.approx(1e3 / 1.228 * (1 - 0.0025), rel=2e-3)
+    assert figures["duty_800_pct"][0] == pytest.approx(50, abs=0.1)
+    assert log.count("Initial Transient Solution") <= 2 + 2 * 5
+
+
 # ------------------------------------------------------------------------------
 # Missing signals
 # ------------------------------------------------------------------------------

@@ -294,3 +294,12 @@ def test_cell_views_fail_on_a_missing_or_short_netlist(tmp_path):
         params.cell_views(path)
     with pytest.raises(spice.SimulationError):
         params.view_words({})
+
+
+# ------------------------------------------------------------------------------
+# Solver of the transient decks
+# ------------------------------------------------------------------------------
+
+def test_transient_options_use_klu_and_trap():
+    words = params.TRAN_OPTIONS.split()
+    assert words[0] == ".option" and "klu" in words and "method=trap" in words

@@ -77,6 +77,16 @@ def test_worst_level_is_found_in_both_orders(tmp_path):
     assert low["charge_error_pct"] == pytest.approx(100 * (1 - 0.91 / 0.98), rel=0.03)
 
 
+def test_steady_leak_is_taken_off_over_the_whole_window(tmp_path):
+    # 1 uA into vctrl adds 20 fC to every 20 ns window, about a reset's charge at code 0,
+    # and the 10 ns idle window must stand for twice its own charge
+    standin = STANDIN.read_text().replace("Ricp  icp_ref vss 1meg", "Ricp  icp_ref vss 1meg\nIleak vss vctrl 1u")
+    assert "Ileak" in standin
+    figures, log = run_deck(tmp_path, standin=standin)
+    assert figures["charge_error_pct"] == pytest.approx(0, abs=2), log[-2000:]
+    assert figures["charge_error_up_pct_code0"] == pytest.approx(0, abs=0.1)
+
+
 def test_dummy_offset_is_read_with_its_size(tmp_path):
     figures, _ = run_deck(tmp_path, {"offset": "-3m"})
     assert figures["dummy_error_mv"] == pytest.approx(3.0, abs=0.05)
@@ -155,8 +165,8 @@ def test_sweep_worst_level_is_found_in_both_orders(tmp_path):
 def test_short_run_withholds_every_figure(tmp_path):
     # cut both runs before the 350 ps window, whose measures then find nothing
     deck = DECK.read_text()
-    assert deck.count("tran 2p 145n 0 5p") == 2
-    figures, log = run_deck(tmp_path, deck=deck.replace("tran 2p 145n 0 5p", "tran 2p 125n 0 5p"))
+    assert deck.count("tran 2p 135n 0 5p") == 2
+    figures, log = run_deck(tmp_path, deck=deck.replace("tran 2p 135n 0 5p", "tran 2p 115n 0 5p"))
     assert "charge_error_pct" not in figures
     assert "reset_sweep_error_pct" not in figures
     assert re.search(r"Error: \S+ measures of the pump deck found nothing", log)
@@ -165,8 +175,8 @@ def test_short_run_withholds_every_figure(tmp_path):
 def test_short_second_run_is_not_read_from_the_first(tmp_path):
     # only the code-31 run is cut, whose failed measures would keep the code-0 values
     deck = DECK.read_text()
-    first, second = deck.split("tran 2p 145n 0 5p", 1)
-    second = second.replace("tran 2p 145n 0 5p", "tran 2p 125n 0 5p")
-    figures, log = run_deck(tmp_path, deck=first + "tran 2p 145n 0 5p" + second)
+    first, second = deck.split("tran 2p 135n 0 5p", 1)
+    second = second.replace("tran 2p 135n 0 5p", "tran 2p 115n 0 5p")
+    figures, log = run_deck(tmp_path, deck=first + "tran 2p 135n 0 5p" + second)
     assert "charge_error_pct" not in figures
     assert re.search(r"Error: \S+ measures of the pump deck found nothing", log)

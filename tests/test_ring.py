@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -57,9 +58,110 @@ def test_oscillation_fails_while_the_period_moves(tmp_path):
 def test_time_step_follows_the_guess():
     step, stop = (float(x) for x in ringsim.tran_line(4, 1000.0).split()[1:3])
     assert step == pytest.approx(1 / (50 * 1.15e9), rel=1e-3)
-    assert (stop - ringsim.SETTLE) * 1e9 / 1.15 == pytest.approx(4.5, rel=1e-3)
-    step_generic = float(ringsim.tran_line(4).split()[1])
-    assert step_generic == pytest.approx(1 / (50 * ringsim.band_frequency_guess(4) * 1e6), rel=1e-3)
+    # 3.7 cycles at 1000/1.15 MHz, so a ring 6 % slower than its guess still gives four crossings
+    assert (stop - ringsim.SETTLE) * 1e9 == pytest.approx(3.7 * 1.15, rel=1e-3)
+    assert (stop - ringsim.SETTLE) * 0.945e9 > 4
+    step_generic, stop_generic = (float(x) for x in ringsim.tran_line(4).split()[1:3])
+    high = ringsim.band_frequency_guess(4) * 1e6
+    assert step_generic == pytest.approx(1 / (50 * high), rel=1e-3)
+    assert (stop_generic - ringsim.SETTLE) * high / 3.2 == pytest.approx(4.5, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Start state and retries
+# ------------------------------------------------------------------------------
+
+RAW = """Title: * ring sweep
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(outp)\tvoltage
+\t2\tv(xring.vring)\tvoltage
+\t3\tv(m.xring.xi1pn.msky130_fd_pr__nfet_01v8_lvt#body)\tvoltage
+\t4\ti(vmeter)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.250000000000000e-01
+\t9.810000000000000e-01
+\t1.000000000000000e-03
+\t-8.700000000000000e-04
+
+ 1\t1.000000000000000e-13
+\t1.300000000000000e-01
+\t9.800000000000000e-01
+\t1.000000000000000e-03
+\t-8.700000000000000e-04
+"""
+
+
+def test_start_state_reads_the_first_point(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW)
+    lines = ringsim.read_start(tmp_path / "start.raw")
+    assert lines == [".nodeset v(outp)=0.125", ".nodeset v(xring.vring)=0.981"]
+
+
+def test_start_state_fails_without_a_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        ringsim.read_start(tmp_path / "start.raw")
+
+
+def test_start_state_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW.replace("No. Variables: 5", "No. Variables: 9"))
+    with pytest.raises(spice.SimulationError):
+        ringsim.read_start(tmp_path / "start.raw")
+    (tmp_path / "start.raw").write_text(RAW.split("Values:")[0])
+    with pytest.raises(spice.SimulationError):
+        ringsim.read_start(tmp_path / "start.raw")
+
+
+@pytest.fixture
+def fake_decks(monkeypatch):
+    """spice.run stand-in writing each point's waveform; the frequencies are given per deck."""
+    decks = []
+    plans = []
+
+    def run(deck, rundir, name="run"):
+        decks.append(deck)
+        plan = plans.pop(0)
+        for index, (freq, stop) in enumerate(plan):
+            write_wave(Path(rundir) / f"wave{index}.txt", freq, stop=stop)
+        return ""
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "corner_header", lambda rundir, corner, temp=None: Path(rundir) / "header.spice")
+    monkeypatch.setattr(spice, "cells_netlist", lambda rundir, names: Path(rundir) / "cells.spice")
+    return decks, plans
+
+
+def test_slow_point_runs_again_without_its_guess(fake_decks, tmp_path):
+    decks, plans = fake_decks
+    # the first point's run ends after three periods, the second's after many
+    plans.append([(300e6, ringsim.SETTLE + 3.2 / 300e6), (700e6, 30e-9)])
+    plans.append([(300e6, 40e-9)])
+    results = ringsim.run_points("tt", tmp_path, [(20, 0.8), (8, 0.8)], "sweep", 1.8,
+                                 guesses=[330.0, 700.0], start=[])
+    assert [round(r["f_mhz"]) for r in results] == [300, 700]
+    assert len(decks) == 2
+    retry = [line for line in decks[1].splitlines() if line.startswith("tran ")]
+    assert retry == [ringsim.tran_line(20)]
+
+
+def test_slow_point_without_a_guess_fails(fake_decks, tmp_path):
+    _, plans = fake_decks
+    plans.append([(300e6, ringsim.SETTLE + 3.2 / 300e6)])
+    with pytest.raises(spice.SimulationError):
+        ringsim.run_points("tt", tmp_path, [(20, 0.8)], "sweep", 1.8, start=[])
+
+
+def test_start_state_goes_into_every_deck(fake_decks, tmp_path):
+    decks, plans = fake_decks
+    plans.append([(700e6, 30e-9)])
+    ringsim.run_points("tt", tmp_path, [(8, 0.8)], "sweep", 1.8, start=[".nodeset v(outp)=0.125"])
+    lines = decks[0].splitlines()
+    assert lines.index(".nodeset v(outp)=0.125") < lines.index(".control")
 
 
 # ------------------------------------------------------------------------------
@@ -148,11 +250,12 @@ def synthetic_ring(band, vctrl, vmid=0.8):
 def fake_runs(monkeypatch):
     calls = []
 
-    def run_points(corner, rundir, points, name, vdd, ideal_vreg=None, temp=None, guesses=None):
+    def run_points(corner, rundir, points, name, vdd, ideal_vreg=None, temp=None, guesses=None, start=None):
         calls.append((points, guesses))
         return [{"f_mhz": synthetic_ring(b, v), "high_v": 1.0, "low_v": 0.0, "cm_v": 0.5, "current_ma": 0.8}
                 for b, v in points]
     monkeypatch.setattr(ringsim, "run_points", run_points)
+    monkeypatch.setattr(ringsim, "start_state", lambda *args, **kwargs: [])
     return calls
 
 

@@ -216,3 +216,24 @@ def test_rail_loads_follow_n_and_refuse_an_unknown_one():
     assert "vnsel1 nsel1 0 0" in supply.rail_loads(0, 14, 1.8)
     with pytest.raises(supply.RippleError):
         supply.rail_loads(0, 13, 1.8)
+
+
+def test_ripple_decks_use_klu_with_trap():
+    edges = 5e-9 + 20e-9 * np.arange(3)
+    detector = supply.detector_deck("header.spice", "cells.spice", 1.8, 19, 5, 16, 0.78, [5e6], edges, 1.8e-9, 60e-9)
+    ring = supply.ring_deck("header.spice", "cells.spice", 1.8, 5, 0.78, [5e6], 220e-9, 25e-12)
+    for deck in (detector, ring):
+        options = [line for line in deck.splitlines() if line.startswith(".option")]
+        assert options == [".option method=trap klu"]
+
+
+def test_detector_run_stops_just_after_its_window():
+    edges = 5e-9 + 20e-9 * np.arange(23)
+    assert supply.detector_stop(edges, 20) == pytest.approx(435e-9)
+    assert supply.detector_stop(edges, 10) == pytest.approx(235e-9)
+    # the edge at 5 ns falls in the settling time, so it never opens the window
+    assert supply.detector_stop(edges[1:], 20) == pytest.approx(435e-9)
+    with pytest.raises(supply.RippleError):
+        supply.detector_stop(edges[:21], 20)
+    with pytest.raises(supply.RippleError):
+        supply.detector_stop(edges, 0)

@@ -137,3 +137,72 @@ def test_source_slope_ratio_reads_the_current_drop():
         spur.source_slope_ratio(time, 0.8 - 0 * time, 0.0, peak)
     with pytest.raises(spur.SpurError):
         spur.source_slope_ratio(time, cs, peak, up_start)
+
+
+# ------------------------------------------------------------------------------
+# Bench deck and run order
+# ------------------------------------------------------------------------------
+
+def spur_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "spur.py"
+    spec = importlib.util.spec_from_file_location("spur_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_spur_deck_uses_klu_at_fifty_steps_a_ring_cycle():
+    from kohlinkclock import model
+
+    bench = spur_bench()
+    loop = model.LoopParams.nominal(16)
+    text, edges = bench.deck("header.spice", "cells.spice", 1.8, loop, 0.8, 1.5e-9, 195e-9)
+    assert [line for line in text.splitlines() if line.startswith(".option")] == [".option method=trap klu"]
+    tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
+    step = 1 / (50 * 1.1 * loop.vco_hz)
+    assert float(tran[1]) == pytest.approx(step, rel=1e-3)
+    assert float(tran[4]) == pytest.approx(step, rel=1e-3)
+    assert edges[1] - edges[0] == pytest.approx(PERIOD)
+
+
+def test_spur_cases_run_in_turn_and_follow_the_first_drift(monkeypatch, tmp_path):
+    from kohlinkclock import model
+
+    bench = spur_bench()
+    slopes = {"low": 2e3, "high": -3e3}
+    calls = []
+
+    def fake_run(corner, rundir, loop, vctrl, offset, hold_closed):
+        case, run = rundir.parts[-2:]
+        calls.append((case, run, offset))
+        time = np.arange(0, 196e-9, 10e-12)
+        phase = (time - bench.FIRST_EDGE) % PERIOD
+        ref = np.where((time >= bench.FIRST_EDGE) & (phase < PERIOD / 2), 1.8, 0.0)
+        vctrl = 0.75 + slopes[case] * time * (1 if run == "offset0" else -1)
+        wave = {"time": time, "ref": ref, "up": ref, "vctrl": vctrl, "cs": vctrl, "vreg": np.full(time.size, 1.5)}
+        edges = bench.FIRST_EDGE + PERIOD * np.arange(10)
+        return wave, edges
+
+    def fake_figures(loop, waves, offsets, window_start):
+        return {"offset_ps": offsets[1] * 1e12, "model_offset_ps": offsets[0] * 1e12, "ref_spur_dbc": -50.0,
+                "harmonic": 1}, np.zeros(3)
+
+    monkeypatch.setattr(bench, "run_offset", fake_run)
+    monkeypatch.setattr(bench, "case_figures", fake_figures)
+    picks = {"low": model.LoopParams.nominal(12, trim=15), "high": model.LoopParams.nominal(16, trim=16)}
+    results = bench.run_cases("tt", tmp_path, picks, False, lambda text: None)
+
+    assert [(case, run) for case, run, _ in calls] == [("low", "offset0"), ("low", "offset1"),
+                                                       ("high", "offset0"), ("high", "offset1")]
+    for case, loop in picks.items():
+        total = loop.c1_f + loop.cs_f + loop.c2_f
+        expected = spur.lock_offset_estimate(loop.lock_offset_s, slopes[case], PERIOD, total, loop.icp_a, 100e-12)
+        second = next(offset for name, run, offset in calls if name == case and run == "offset1")
+        assert second == pytest.approx(expected, rel=1e-6)
+        assert results[case]["offset_ps"] == pytest.approx(expected * 1e12, rel=1e-6)
+    # a rising drift asks for a shorter UP pulse, a falling one for a longer
+    assert calls[1][2] < picks["low"].lock_offset_s
+    assert calls[3][2] > picks["high"].lock_offset_s

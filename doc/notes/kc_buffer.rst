@@ -48,13 +48,18 @@ its own control section, from the ring it is simulating.
 2. Two short runs at vmid, in bands 2 and 14, give the line of ring period against band code.
    The period is close to linear in the code, so the line places each target within about half
    a band step.
-3. In the band nearest each target, short runs move vctrl, first by a gain of 0.8 of the target
-   per volt and then by secant steps, until the ring lies within 0.5 % of the target. vctrl stays
-   inside vmid ± 0.25 V.
-4. A duty run at that band and vctrl lasts 24 output cycles at 100 steps a cycle. After six cycles
-   of settling, the deck times the first 17 rising crossings of out through half of vdd and the
-   first falling crossing after each of the first 16 rising ones. The duty is the sum of the 16
-   high times over the span of the 16 whole cycles.
+3. In the band nearest each target, a short run at vmid (9 cycles at 50 steps a cycle) gives the
+   ring frequency there. vctrl then moves, first by a gain of 0.8 of the target per volt and then
+   by secant steps, until the ring lies within 0.5 % of the target. vctrl stays inside vmid ±
+   0.25 V.
+4. Every later run is a whole duty run, 24 output cycles at 100 steps a cycle, except a second
+   short run where the first reads over 2 % off. A duty run's ring frequency over its 16 measured
+   cycles is the search's reading, so the run that lands within 0.5 % gives the figures. A short
+   run that lands is followed by one duty run at its vctrl, and after four readings that miss, a
+   duty run at the last step gives the figures. After six cycles of settling, the deck times the
+   first 17 rising crossings of out through half of vdd and the first falling crossing after each
+   of the first 16 rising ones. The duty is the sum of the 16 high times over the span of the 16
+   whole cycles.
 
 Each measure is first set to -1, and the deck checks that every one has found its crossing. A
 missing crossing prints a line beginning ``Error:`` in place of the figures, which voids the
@@ -76,19 +81,25 @@ fall_600_ps           80 to 20 % fall of out
 power_600_mw          vdd times the buffer's vdd, vreg and ib_buf currents
 ===================== ==================================================================
 
-The 800 MHz figures carry the same names with 800. A run holds one operating point and seven to
-nine transients. In the runs of section 3 a run took 51 to 109 s, about 80 s as a median, with one
-ngspice thread and two runs side by side on a shared machine of eight cores. The deck now uses the
-KLU solver. At tt on 2026-12-21 (schematic) it printed the same figures to every digit and ran in 54
-against 63 s alone. Two shorter duty runs were tried on 2026-12-21. At 8 cycles and 50 steps a cycle the deck took a third fewer time steps and moved the
-schematic's duty by 0.02 points at tt, but the deck's test read 49.84 % against 50 % for an even
-buffer at 600 MHz. At 8 cycles and 100 steps its test with a comparator offset read 43.17 % against
-43.59 % at 800 MHz, since the stand-in has not fully settled after six cycles and a shorter window
-averages less of it away. The deck keeps 16 cycles at 100 steps a cycle.
+The 800 MHz figures carry the same names with 800. A run holds one operating point and six to eight
+transients, two for the band line and two or three for each frequency. Until 2026-12-22 every search
+step was a short run and the duty run followed the step that landed, so a run held seven to nine.
+The duty run at the landing step is the same run in both, so the figures agree to every printed
+digit where both searches land at the same step (section 5).
+
+The deck uses the KLU solver. At tt on 2026-12-21 (schematic) it printed the same figures to every
+digit and ran in 54 against 63 s alone. Two shorter duty runs were tried on 2026-12-21. At 8 cycles
+and 50 steps a cycle the deck took a third fewer time steps and moved the schematic's duty by 0.02
+points at tt, but the deck's test read 49.84 % against 50 % for an even buffer at 600 MHz. At 8
+cycles and 100 steps its test with a comparator offset read 43.17 % against 43.59 % at 800 MHz,
+since the stand-in has not fully settled after six cycles and a shorter window averages less of it
+away. The deck keeps 16 cycles at 100 steps a cycle.
 
 ``tests/test_buffer_bench.py`` runs the deck around ideal cells (``tests/cases/buffer_standin.sp``)
 whose duty is known from the buffer's comparator offset and from unequal rising and falling
-delays, and checks that a stopped output or a still ring fails.
+delays, and checks that a stopped output or a still ring fails, that a ring landing at vmid keeps
+vmid, and that a search that cannot reach its target ends at the window's edge within five runs
+a frequency.
 
 3 Measured figures
 ------------------
@@ -151,3 +162,51 @@ stage, which delays the output's rise. In hand decks at the band and vctrl that 
 (800 MHz), this lowered the duty by 1.2 to 1.9 points, most at slow, and narrowed the spread
 between slow and slow_cold from 4.8 to 4.2 points. Narrowing Pd3 from 25 to 18 um lowered the duty
 as much but widened that spread to 5.2 points, and was not taken.
+
+5 Run time
+----------
+
+The deck's time goes to the transients, and each transient's operating point takes about 700
+iterations of gmin stepping, because the kick leaves the prescaler's dynamic nodes without a DC
+path (about 0.3 s of CPU each at tt). In the run of the previous deck by hand at tt the two band-line
+runs took 5.2 s, the short search runs 1.0 to 1.4 s each and each duty run 4.0 to 4.5 s, of 19 s in
+all. The change of section 2 (2026-12-22) drops the short search run whose step is then repeated by
+the duty run, wherever the first step is likely to land. It saves nothing where the short run at vmid
+already lands or where the first reading is over 2 % off, so the saving depends on the corner and
+sample.
+
+The table gives the CPU time and the transients of the deck before and after that change, run by
+hand from the header and cells of one ``signoff sim`` run (``build/runs/decks_speed/ab_buffer``) on
+the schematic, beside about ten other simulations on the 8 cores. The CPU time of one deck varied by
+up to 1.7 times between such runs, so the times carry some tens of percent of noise. The transients
+give the saving more reliably, since a duty run costs about four short runs.
+
+================ ============== ============== =========== =========== ==============================
+Run              CPU before (s) CPU after (s)  Transients  Transients  Figures
+                                               before      after
+================ ============== ============== =========== =========== ==============================
+tt               19.3           15.9           8           7           equal to every printed digit
+slow             23.8           22.5           7           7           equal to every printed digit
+slow, sample 1   16.1           13.7           9           7           equal to every printed digit
+slow, sample 2   20.2           18.4           8           7           equal to every printed digit
+================ ============== ============== =========== =========== ==============================
+
+``signoff sim`` of bench buffer with the changed deck printed duty_pct 49.891 and 49.714 % at tt
+(``build/runs/decks_speed/buffer_after2_tt``) and 51.395 and 51.535 % at slow, with samples 1 and 2
+between 50.426 and 50.720 % (``buffer_after2_slow``), the same as before. A version that made every
+run after the first a duty run landed at the same step in three of these four runs, but in slow
+sample 1 it needed two duty runs at 800 MHz and ended at another step of the search (800.03 against
+799.85 MHz, duty 50.4269 against 50.4265 %), and it cost as much as before there. The 2 % threshold
+came from that run.
+
+The band line's two runs, about a quarter of a run, were left as they are. With steps of 18 and
+32 ps in place of 12 and 20 ps (about 50 a cycle at fast) they would take about 10 % off a run, but
+they lengthened both periods by 0.03 % at tt and at slow (1080.15 to 1080.52 ps and 1945.37 to
+1945.98 ps at tt, ``band_fine_tt`` and ``band_coarse_tt`` in ``ab_buffer``). That moves each target's
+band value by about 0.007, so about one band choice in 140 would change, and with it that run's
+figures by more than noise. A shorter settling time there would move the periods by more (the ring is
+within 0.1 % of its settled period only about 6 ns after its kick, kc_ring design note, section 10).
+
+A first cut of the changed deck never ended its search. ngspice read ``let hit = abs(...) < 0.005``
+as an input redirection from a file named 0.005, so hit never existed and the loop never met its
+exit test. The comparison is written with ``lt``, and the loop is also bounded by its run count.

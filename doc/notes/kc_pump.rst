@@ -74,17 +74,21 @@ steering gates).
 ``benches/pump.sp`` is a plain deck that signoff runs at each corner (bench pump). Three pumps hold
 vctrl at 0.45, 0.8 and 1.15 V, the bottom, middle and top of the control window, with ideal sources
 that take the charge. up and rst come from pulse sources with 60 ps edges through 1 kOhm, and icp_ref
-is an ideal 6 uA. Each 20 ns window holds one event: idle, an UP pulse of 2 ns (ten reset widths), a
-reset pulse of 0.2 ns, UP with the reset overlapping its end as in lock, an UP pulse of 2.5 ns for
-the excursion, and the reset alone at 120 and at 350 ps. The deck runs this train at trim codes 0
-and 31, and after each transient three
-operating points on a fourth pump whose Cs is forced: Icp at 0.8 V, Irst at 0.8 V and Icp at the
-window top plus the measured excursion.
+is an ideal 6 uA. A 10 ns idle window is followed by 20 ns windows that each hold one event: an UP
+pulse of 2 ns (ten reset widths), a reset pulse of 0.2 ns, UP with the reset overlapping its end as
+in lock, an UP pulse of 2.5 ns for the excursion, and the reset alone at 120 and at 350 ps. The deck
+runs this train at trim codes 0 and 31, and after each transient three operating points on the
+middle pump with its Cs forced: Icp at 0.8 V, Irst at 0.8 V and Icp at the window top plus the
+measured excursion. For these operating points two 0 V sources in the middle pump's input path
+raise up or rst, and Rforce ties Cs to a source at 1 mOhm. Rforce is 1e15 Ohm in the transients,
+where it moves under 1e-22 C a window.
 
-The charge of a pulse is the integral of the vctrl source current over its window, less the idle
-window's. Its error is taken against Icp or Irst times the pulse width at the pump input, at half of
-vreg, and the largest of the three levels and both pulse types is printed as charge_error_pct. The
-dummy error is the largest difference between the dummy node and vctrl over the whole train, through
+The charge of a pulse is the integral of the vctrl source current over its window, less twice the
+idle window's, because the idle current is steady (at tt the idle charge from 5 to 15 ns is half of
+that from 5 to 25 ns to four digits). Its error is taken against Icp or Irst times the pulse width at
+the pump input, at half of vreg, and the largest of the three levels and both pulse types is printed
+as charge_error_pct.
+The dummy error is the largest difference between the dummy node and vctrl over the whole train, through
 every steering phase, at both codes. Between pulses Cs equals vctrl, and a steered current returns to
 Cs only from that level, so this is the difference that a steering edge sees. The guards run from
 the switch opening to the Cs gate crossing half of vreg, and from that gate's return to the switch
@@ -92,7 +96,7 @@ closing. Power is the vdd and vreg current of the middle pump over the lock-like
 vdd.
 
 The two last windows sweep the reset width over the detector's range (section 9). They follow the
-row's own windows, whose measures stop at 105 ns, so the row's figure is taken as before. Their
+row's own windows, whose measures stop at 95 ns, so the row's figure is taken as before. Their
 errors are taken against Irst at 0.8 V times each pulse's own width at the pump input, as for the
 0.2 ns reset, and reset_sweep_error_120ps_pct, _200ps_pct and _350ps_pct print the largest over the
 three levels and both codes. The 200 ps point is the row's own reset window. Signed figures at 0.45
@@ -101,11 +105,8 @@ than Irst times the width.
 
 Every measure of a transient starts from a value that no run can give, and the deck prints no figure
 and an error line when any measure keeps it, because ngspice keeps a failed measure's old value and
-the code-31 run would otherwise reuse the code-0 value. The train is 145 ns long in place of 105 ns.
-On the extracted pump ``signoff sim`` took 6.0 (tt), 5.6 (fast), 5.0 (fast_hot) and 5.5 minutes
-(slow_cold) a corner beside one to five other simulations (2026-12-21). Run by hand from the same
-netlist at tt, each beside four or five other simulations, the deck took 5.2 minutes with the sweep
-and 3.7 minutes without it, so the sweep makes the bench about 40 % longer.
+the code-31 run would otherwise reuse the code-0 value. The train is 135 ns long, and the time step
+is at most 5 ps throughout. Run times are given in section 11.
 
 The deck uses the KLU solver. At tt on 2026-12-21 it printed the same figures to every digit as the
 default solver on the schematic (charge error 11.83 %, dummy error 9.40 mV) in 5.6 against 6.2 minutes.
@@ -478,3 +479,61 @@ bandwidth of 4.026 MHz at fast, against 4.045 MHz before and a limit of 4 MHz, a
 2.009 MHz at slow_cold, against 1.996 MHz before. The bandwidth at fast is still missed. The model's
 fit of the vctrl node gives C1 285 fF and Cs 552 fF there, against 239 and 479 fF on the schematic,
 and the guard's change moved the bandwidth by only 0.02 MHz.
+
+11 Run time
+-----------
+
+The deck's time goes to its two transients. The time step is held at 5 ps, so a 145 ns train took
+29087 time points with no step rejected (code 0, tt, ``build/runs/decks_speed/prof_pump``), and each
+step costs about as much as the pumps in the netlist. On 2026-12-22 the fourth pump, which served only
+the operating points, was removed and its operating points moved to the middle pump (section 3), and
+the idle window was shortened to 10 ns. Three pumps and a 135 ns train leave every transient pump's
+circuit and time grid as before.
+
+The table compares the deck before and after that change on the extracted pump, beside about ten
+other simulations on the 8 cores. The two runs at slow ran at the same time, and the run at slow
+before ran the previous deck by hand with the same header and extracted netlist as ``signoff sim``.
+The run at tt before started on a nearly idle machine.
+
+=========================== ============ ============ ============ ============
+Figure                      tt, before   tt, after    slow, before slow, after
+=========================== ============ ============ ============ ============
+charge_error_pct (%)        19.7556      19.7556      11.5989      11.5989
+dummy_error_mv              8.36454      8.36454      8.91412      8.91412
+reset_sweep_error_pct (%)   69.3273      69.3273      100.120      100.120
+CPU time (min)              8.1          4.2          8.3          5.6
+wall time (min)             8.3          5.2          10.2         6.7
+=========================== ============ ============ ============ ============
+
+The run folders are ``build/runs/decks_speed/pump_before_tt``, ``pump_after2_tt``,
+``pump_before_slow`` and ``pump_after2_slow``. Every printed figure is equal to its printed digits,
+except two signed reset-sweep figures at slow that moved by 0.0005 points. The final deck, whose only
+change since is the names of the two 0 V sources, printed the same figures at tt in 5.5 minutes of
+CPU (``pump_after3_tt``), so the CPU times on this loaded machine carry about 30 % of noise.
+
+The runs below were tried at tt and not taken, because they moved the row's figure by more than the
+deck's own numerical error. Steps of at most 5, 10 and 25 ps gave 19.756, 19.848 and 20.396 % for the
+reset error at code 0, close to the square of the step, so the 5 ps figure lies about 0.03 points from
+a converged one.
+
+===================================================== ============ ============ ============
+Run (``build/runs/decks_speed/...``)                  Reset error, UP error,    CPU time
+                                                      code 0 (%)   code 0 (%)   (min)
+===================================================== ============ ============ ============
+5 ps steps, the deck (``pump_before_tt``)             19.756       0.228        8.1
+10 ps steps (``prof_pump/t_10p``, code 0 only)        19.848       0.525
+25 ps steps (``prof_pump/t_25p``)                     20.396       0.206        2.6
+50 ps steps with trtol=1 (``prof_pump/t_50p_tr1``)    19.443       0.284        2.1
+10 ns windows, lock window 20 ns (``pump_after1_tt``) 19.849       0.260        5.6
+===================================================== ============ ============ ============
+
+The 10 ns windows cut off the slow tail of each pulse's charge. A pump still moves 0.3 to 1.2e-18 C
+a nanosecond onto vctrl 10 to 12 ns after a pulse, so the charge in a 10 ns window differs from that
+in the 20 ns reference cycle by up to 2.4e-17 C, 0.1 to 0.2 points of error. The 120 ps
+reset error moved from 69.33 to 68.27 % at 10 ps steps, so the sweep's short pulse is the figure most
+sensitive to the step.
+
+The deck stays above the 2.5 minutes a corner alone that the time budget of the whole sign-off run
+aims at, with 4.2 minutes of CPU at tt and 5.6 at slow beside about ten other simulations. The two windows of the
+reset-width sweep take about 30 % of it. On 2026-12-21, by hand at tt on the extracted pump, the deck
+took 5.2 minutes with the sweep and 3.7 minutes without it.

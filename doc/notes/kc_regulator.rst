@@ -175,7 +175,12 @@ comp      0.788 V   0.846 V   0.786 V   0.549 V    0.907 V
 ========  ========  ========  ========  =========  ========
 
 The bench takes 29 to 38 s a corner with two corners running side by side on
-a loaded machine, against 10 minutes allowed.
+a loaded machine, against 10 minutes allowed. In ``signoff sim`` runs of
+2026-12-22 at tt and slow, side by side and beside about ten other
+simulations, it took 28 and 21 s of CPU (34 and 28 s of wall time, run
+folders ``build/runs/decks_speed/regulator_tt`` and ``regulator_slow``). That
+is well inside the 2 minutes a corner alone that the time budget of the whole
+sign-off run aims at, so the bench was left as it is.
 
 5 Limitations
 -------------

@@ -62,9 +62,18 @@ tt, so vctrl reaches the ring current through a pole near 30 MHz (an estimate fr
 ``benches/ring.py`` (bench ring) runs at one corner. The ring runs from kc_regulator (enabled, ss 11,
 biased by kc_bias), and its outputs drive kc_prescaler and kc_buffer, whose output carries 200 fF. vmid
 comes from kc_bias at psel 00. Every point is a transient that starts from a kick and measures at least
-three periods after 4 ns of settling, with trap integration and about 50 steps a cycle. Points are run in
-batches, one ngspice deck each, and after the first batch each point's time step and length come from a
-fit of 1/f against the band code, within 1.15 either way.
+three periods after 4 ns of settling, with trap integration, the KLU solver and about 50 steps a cycle.
+Points are run in batches, one ngspice deck each, and after the first batch each point's time step and
+length come from a fit of 1/f against the band code, within 1.15 either way. A guessed point runs for
+3.7 cycles at its lowest frequency after the settling time, which holds four rising crossings for a ring
+up to 6 % slower than its guess, and a point with fewer crossings is run again without its guess.
+
+The kick holds the first stage's outputs apart in the operating point, which leaves the prescaler's
+dynamic nodes without a DC path, so each point's operating point took about 700 iterations of gmin
+stepping. Each temperature's first batch is therefore preceded by one such operating point, whose node
+voltages become nodesets in every later deck of that temperature. Started from them the operating point
+takes about 50 iterations and reaches the same state (the largest node difference is 11 uV, on a
+floating node of the prescaler's stack).
 
 The bench runs the steps below.
 
@@ -85,9 +94,7 @@ The bench runs the steps below.
    tuning runs.
 
 ``--bands-only N`` runs ``find_band``, the sequencer's whole calibration for one N, as the loop bench
-uses it. A corner takes 96 to 118 points and 5.5 to 10.1 minutes on one core, with three ring corners
-and other benches running on the 8 cores (section 4). That is more than a third of the bench's
-20 minutes at tt, slow, fast and fast_hot.
+uses it. A corner takes 96 to 118 points. Run times are given in section 10.
 
 4 Measured figures
 ------------------
@@ -317,3 +324,44 @@ of xfix, xmin and xmout (section 9.1), which no filter on the reference reaches.
 needs longer reference units with the DC shift of attempts 5 to 8 put back, or a mirror with less
 transconductance for its current, which the headroom at slow_cold does not leave room for. Neither was
 run through the benches.
+
+10 Run time
+-----------
+
+Three changes of 2026-12-22 make the bench cheaper without changing what it measures: the nodesets
+from one operating point a temperature (section 3), the KLU solver, and guessed points that run 3.7
+cycles at their lowest frequency in place of 4.5. The reach points of the three targets also share
+one deck. The table compares the bench before and after them, both by ``signoff sim`` of bench ring
+on the schematic, except the slow_cold run before, which ran the same script by hand from the
+previous commit's files with the same header and cells. The tt run before started on a nearly idle
+machine, and the others shared the 8 cores with about ten other simulations (load average 10 to 12),
+so the CPU times carry some tens of percent of noise.
+
+=============================== ============= ============= ============= =============
+Figure                          tt, before    tt, after     slow_cold,    slow_cold,
+                                                            before        after
+=============================== ============= ============= ============= =============
+fmin (MHz)                      262.973       262.970       171.946       171.939
+fmax (MHz)                      1239.24       1239.48       1072.02       1072.27
+smallest band overlap (MHz)     102.337       102.336       83.395        83.397
+reach margin (mV)               216.27        215.90        211.91        212.23
+drift margin (mV)               195.54        195.96        204.65        205.47
+gain at vmid (MHz/V)            570.90        570.52        680.30        679.97
+rail sensitivity (MHz/V)        33.97         33.96         48.08         47.88
+points                          117           117           96            96
+CPU time (s)                    168           123           124           91
+wall time (min)                 2.95          2.38          2.54          1.95
+=============================== ============= ============= ============= =============
+
+The run folders are ``build/runs/decks_speed/ring_before_tt``, ``ring_after1_tt``,
+``ring_before_slow_cold`` and ``ring_after1_slow_cold``. Frequencies moved by at most 0.02 %, and the
+margins by under 1 mV. A point read 4 ns after its kick still runs 0.01 to 0.1 % away from its
+settled frequency (a 60 ns probe at band 16, vmid, tt), so these moves lie inside the bench's own
+resolution. In both runs after the change no point was run again, and no operating point after the
+first of each temperature needed gmin stepping.
+
+A 12-point deck at tt (bands 0, 7, 16 and 31 at vmid and vmid ± 0.25 V, without guesses) read the
+same frequencies to 1e-6 with the previous code and with the nodesets, in 29.4 s of CPU before and
+24.7 s with the nodesets and KLU (22.5 s with the nodesets alone, so KLU gained nothing measurable on
+this loaded machine; ``build/runs/decks_speed/ring_check``). The edges batch of 64 points now takes
+about 1 s a point, of which the operating point is about 0.05 s.

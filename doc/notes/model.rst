@@ -54,15 +54,17 @@ and the trim from the counts at vmid ∓ 0.15 V, run on the ring's own curves fo
 ----------------------------
 
 ``kohlinkclock/params.py`` makes every parameter from a block run at the corner, each time the bench
-runs, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a signoff run. Noise runs use the default
-solver. The table lists the runs.
+runs, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in a signoff run. Transient runs use KLU as
+the solver, and noise and AC runs the default, because KLU breaks .noise. Every ring run of the band
+search and the tuning curves starts its operating point from one operating point of the ring at band
+16 and vmid (``ringsim.start_state``). The table lists the runs.
 
 =========================  ===================================================================  ==========
 Parameter                  Run                                                                  Analysis
 =========================  ===================================================================  ==========
 vmid, vreg                 kc_bias and kc_regulator (``ringsim.measure_vmid``)                  op
 Band search                one ring run per search step, every N's trial band in one deck       tran
-Tuning curve, Kvco         chosen bands at vmid, vmid ∓ 0.05 and vmid ∓ 0.15 V, PCHIP between   tran
+Tuning curve, Kvco         chosen bands at vmid and vmid ∓ 0.15 V, PCHIP between                tran
 Icp, Irst                  kc_pump at each trim code, UP or RST held on, Cs held at vmid        op
 t_rst, d, guard            kc_pfd driving kc_pump and kc_filter, reference through 200 Ω,       tran
                            divider 2 ns late; d is UP's width at zero offset
@@ -205,6 +207,42 @@ The model reads fast_hot as met, while the spur and ripple benches show that the
 almost no reset charge from Cs there (spur note, section 4.2). The model takes the reset charge as the
 sink's current at its operating point times the detector's reset width, so it cannot see a reset
 that the pump's steering loses.
+
+3.2 Run time
+^^^^^^^^^^^^
+
+The block runs' transient decks now take KLU as their solver, and the ring runs of the band search
+and tuning curves start their operating points from one stored operating point (section 2). The
+table gives the figures before and after at tt and slow_cold, each from one ``signoff sim
+signoff/kohlinkclock.toml model`` at that corner on the cells of commit 54fe830 with the extracted
+pump (run folders ``build/runs/supply_speed/base_model_<corner>`` before and
+``final_model_<corner>`` after). The N with the least margin is in brackets and did not change.
+
+=============================  ============  ============  ============  ============
+Figure                         tt,           tt,           slow_cold,    slow_cold,
+                               before        after         before        after
+=============================  ============  ============  ============  ============
+bw_mhz                         3.78158 (16)  3.78129 (16)  3.54861 (14)  3.54846 (14)
+crossover_mhz                  2.25731 (12)  2.25711 (12)  2.00935 (16)  2.00939 (16)
+pm_deg                         61.2386 (16)  61.2390 (16)  59.2159 (14)  59.2206 (14)
+relock_us                      1.09091 (12)  1.09091 (12)  1.37374 (12)  1.37374 (12)
+jitter_rms_ps                  9.13374 (12)  9.13377 (12)  12.1295 (12)  12.1309 (12)
+ring_l1mhz_dbc                 -95.317       -95.317       -93.932       -93.932
+rail_sensitivity_mhz_per_v     32.745        32.745        47.167        47.166
+signoff sim, minutes           1.48          1.55          1.45          1.45
+CPU, minutes                                 1.35                        1.42
+=============================  ============  ============  ============  ============
+
+Every printed figure moved by under 2.4e-4 of its value. The largest moves are in the pump's jitter
+share at slow_cold, where the detector run's reset delay moved from 891 to 889 ps with the solver, and
+in the ring's gain at tt (1.3e-4), which follows the ring runs' new starting point. The runs before the
+change had a load average of 1 to 4 on the machine's 8 cores and those after 10 to 12, so their minutes
+are not comparable. Run a few minutes apart at a load average of 12, the bench before the change (a copy
+of the package at commit f3678c2 run by hand on the same header and cells, run folder
+``build/runs/supply_speed/ab_orig_model_tt``) took 1.40 CPU minutes at tt against 1.35 after. KLU took
+15 to 22 % off the twin ring's impulse run, the tuning curves and the detector run in hand runs one
+after the other (run folders under ``build/runs/supply_speed/prof``), but these make up about half of
+the bench, and a corner takes about 1.4 minutes alone either way.
 
 4 Noise
 -------

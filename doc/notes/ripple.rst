@@ -14,7 +14,8 @@ outside the loop and adds its delay modulation unchanged.
 
 The bench calibrates the loop for N = 16 by ``params.loop_params`` on block runs at the corner, as
 the model bench does. This gives the band, the trim code, the lock voltage, Icp, the lock offset and
-H(f). Two transistor runs then follow, side by side.
+H(f). Two transistor runs then follow, one after the other, because signoff counts a command bench as
+one core. Both use KLU as the solver.
 
 ======================  ==========================================================================
 Run                     Content
@@ -25,7 +26,8 @@ Ring                    kc_bias, kc_regulator, kc_ring with kc_prescaler and kc_
 Detector                kc_bias, kc_regulator, kc_pfd, kc_pump at the calibrated trim and
                         kc_filter, reference through 200 Ω at a fixed 1.8 V swing, divider edges
                         at the lock offset on the rail of the counter, vctrl held at the lock
-                        voltage, 20 reference cycles after 20 ns, 25 ps largest step, trap; vreg
+                        voltage, 20 reference cycles after 20 ns, 25 ps largest step, trap, the
+                        run stopped half a period after the window's last reference edge; vreg
                         loaded by kc_ring at the calibrated band with kc_prescaler, kc_buffer
                         (200 fF) and kc_counter at N, the ring on the held vctrl
 ======================  ==========================================================================
@@ -153,6 +155,52 @@ simulations of other work on the machine's 8 cores. The detector run with the ri
 the bench's time at about 7 minutes a corner, against about 3 without it, because the rings' edges
 set its time steps.
 
+2.3 Run time
+............
+
+The bench's two transistor runs went side by side until they were put one after the other, because
+signoff counts a command bench as one core. Every transient deck of the bench and of its block runs
+now takes KLU as its solver, the calibration's ring runs start their operating points from one stored
+operating point (model note, section 2), and the detector run stops half a period after its window's
+last reference edge, 20 ns earlier than before. The table gives the figures for N = 16 before and
+after at tt and slow_cold, each from one ``signoff sim signoff/kohlinkclock.toml ripple`` at that
+corner on the cells of commit 54fe830 with the extracted pump. The run folders are
+``build/runs/supply_speed/base_ripple_tt`` and ``final_ripple_tt`` at tt, and
+``build/runs/development/ripple_slow_cold`` (the same bench and cells) and
+``build/runs/supply_speed/final_ripple_slow_cold`` at slow_cold.
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          tt,         tt,         slow_cold,  slow_cold,
+                                before      after       before      after
+==============================  ==========  ==========  ==========  ==========
+jitter_pp_5mhz_ps               9.234       9.220       11.030      10.918
+ring_pp_5mhz_ps                 1.969       1.969       3.145       3.145
+detector_pp_5mhz_ps             6.871       6.857       6.342       6.231
+buffer_pp_5mhz_ps               0.394       0.394       1.542       1.542
+jitter_pp_100mhz_ps             3.837       3.770       33.867      32.426
+detector_pp_100mhz_ps           3.495       3.429       32.797      31.355
+offset_pp_5mhz_ps               13.060      13.035      15.016      14.752
+offset_pp_100mhz_ps             2.997       2.940       28.166      26.929
+charge_mean_fc                  0.723       0.729       6.003       6.008
+lock offset (ns)                1.926       1.926       2.776       2.780
+minutes                         12.0        9.4         14.5        9.2
+detector run, minutes           11.3        7.4
+CPU, minutes                                8.7                     8.5
+==============================  ==========  ==========  ==========  ==========
+
+The ring's and the buffer's shares are the same to the digits printed. The detector's figures moved
+by 0.2 % at tt and 5 MHz, by 1.9 % at tt and 100 MHz, and by 1.8 and 4.4 % at slow_cold, where the
+lock offset that the model's detector run gives moved by 4 ps with the solver. These are the
+detector run's own numerical noise (section 4.4). The minutes are those the bench prints, with other
+work on the machine's 8 cores (a load average of 11 to 12 for the runs in build/runs/supply_speed, not
+recorded for the run in build/runs/development), and the detector run is its ``detector.sp`` deck alone.
+Started together under the same load, the detector deck at slow_cold had reached 386 ns with KLU when
+it had reached 266 ns with the default solver (run folders ``build/runs/supply_speed/prof/rdsc_klu`` and
+``rdsc_trim``). The detector run, 20 reference cycles with two copies of every block, still sets the
+bench's time. Scaling the development runs' 7 minutes alone before the change by the times here gives
+an estimate of about 5.5 minutes a corner alone; the bench alone was not timed. A shorter window or a larger step would need the
+figures' noise removed first (sections 4.3 and 4.4).
+
 3 Left out
 ----------
 
@@ -234,3 +282,31 @@ slow_cold (schematic, 2026-12-21). In the pump bench at slow it took the charge 
 dummy node from 8.3 to 11.3 mV off vctrl, and the narrower cascodes lose a further 0.8 % of Icp across
 the window at slow and code 19, and 1.3 % at code 31. The pfd and loop benches were not run with it
 before the sign-off run. The loop's peaking (1.1 to 1.3 dB) and N are not at fault.
+
+4.3 Larger time step in the detector run
+........................................
+
+A 50 ps step cap in the detector run was tried to shorten the bench, on the deck of the run at
+slow_cold in ``build/runs/development/ripple_slow_cold`` (extracted pump, run by hand in
+``build/runs/supply_speed/prof/rdsc_step50``). It kept 10834 time points against 19203, but the quiet
+twin's charge a cycle then jumped between 0.9 and 11.0 fC from cycle to cycle, against 5.0 to 7.6 fC
+at 25 ps, and the open-loop offset modulation read 34.3 and 83.1 ps at 5 and 100 MHz against 15.0
+and 28.2 ps. The cap stays at 25 ps.
+
+4.4 Numerical noise of the 100 MHz figure
+.........................................
+
+The deck of the run at slow_cold in ``build/runs/development/ripple_slow_cold`` was rerun with KLU in place of
+the default solver and stopped 1 ns or 10 ns after the window's last reference edge (run folders
+``build/runs/supply_speed/prof/rdsc_klu`` and ``rdsc_klu435``, identical charges). The first 19
+cycles gave the same charges to 0.01 fC. In the last cycle the charge that reached the holding source
+when the sample switch closed was 0.7 fC smaller in both twins, and their difference moved by
+0.033 fC. The fit then read the open-loop offset modulation as 23.4 ps at 100 MHz against 28.2 ps, and
+16.0 ps at 5 MHz against 15.0 ps. The charge that the closing switch moves in a cycle thus depends on
+the time steps about the closing by tenths of a femtocoulomb, and the 100 MHz tone's alias at 2.5 MHz
+spans the window once beside a quadratic trend, so a single end sample weighs heavily in the fit.
+
+The row ripple_100mhz at slow_cold (33.9 ps against 30 ps) therefore carries several picoseconds of
+numerical noise, and the 4 ps move of the lock offset that KLU brought to the model's detector run
+took it from 33.9 to 32.4 ps (section 2.3). A window of more cycles, or a tone whose alias spans the window
+more than once, would weigh each cycle less. Neither has been made, because both move the figures.

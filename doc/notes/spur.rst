@@ -24,12 +24,14 @@ model's offset. Its drift over the window, times the whole node capacitance (C1,
 model's fit) over Icp, gives the offset of the second run, at least 100 ps away. The pump's charge is
 linear in the UP width over that step and the filter is linear, so the weighted sum of the two runs
 whose drift over the window is zero is the run at lock. The weight must lie between −2 and 3, or the
-bench fails. The cases run two at a time. A first version stepped a fixed 100 ps, and at slow the lock
-fell at 6.8 steps, where the bench failed, so the second run now follows the first's drift.
+bench fails. A first version stepped a fixed 100 ps, and at slow the lock fell at 6.8 steps, where
+the bench failed, so the second run now follows the first's drift. The four runs go one at a time,
+because signoff counts a command bench as one core.
 
 Each run lasts 9 reference cycles from the release of the .ic at the lock voltage, 50 steps a ring
-cycle, trap. The last 6 cycles are the window. The line through vctrl once a cycle is removed, a Hann
-window is applied, and the first ten harmonics of 50 MHz are read at their bins.
+cycle, trap, with KLU as the solver. The last 6 cycles are the window. The line through vctrl once a
+cycle is removed, a Hann window is applied, and the first ten harmonics of 50 MHz are read at their
+bins.
 
 The equations are listed below with their sources.
 
@@ -167,6 +169,40 @@ slow_cold (kc_pfd note, section 9.1), read -32.4 dBc there (``build/runs/pumpfix
 so most of the ripple at slow_cold was the reset charge changing from cycle to cycle. Each run shared
 the cores with two to four other simulations.
 
+2.4 Run time
+............
+
+The bench's four transistor runs went two at a time until they were put one after the other, because
+signoff counts a command bench as one core. At the same time every transient deck of the bench and of
+its block runs took KLU as its solver, and the calibration's ring runs start their operating points
+from one stored operating point (model note, section 2). The table gives the figures before and
+after at tt and slow_cold, each from one ``signoff sim signoff/kohlinkclock.toml spur`` at that corner
+on the cells of commit 54fe830 with the extracted pump (run folders
+``build/runs/supply_speed/base_spur_<corner>`` before and ``final_spur_<corner>`` after).
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          tt,         tt,         slow_cold,  slow_cold,
+                                before      after       before      after
+==============================  ==========  ==========  ==========  ==========
+ref_spur_dbc                    -44.795     -44.800     -48.798     -48.792
+ref_spur_dbc_trim_low           -46.923     -46.923     -49.599     -49.595
+ref_spur_dbc_trim_high          -44.795     -44.800     -48.798     -48.792
+ripple_first_uv_high            1011.1      1010.5      610.9       611.3
+offset_ps_high                  1707.6      1707.7      2531.9      2532.2
+cs_excursion_mv                 62.39       62.39       60.68       60.67
+source_at_peak_pct              122.37      122.36      122.18      122.20
+signoff sim, minutes            3.07        4.75        3.65        4.58
+CPU, minutes                                4.10                    3.99
+==============================  ==========  ==========  ==========  ==========
+
+Every figure moved by under 0.01 dB or 0.2 %, which is the solver's own numerical noise. The minutes
+are wall times with other work on the machine's 8 cores, at a load average of 3 to 11 before and 11 to
+12 after the change, so they show the load more than the bench. At that load the CPU time of a run
+after the change varied from 3.2 minutes (tt, run folder ``after_spur_tt``, before the stored
+operating point) to 4.1 minutes, and the bench alone was not timed. Run side by side under the same
+load, a 50 ns cut of the high case's deck at tt took 19.1 s of analysis with KLU against 22.4 s with
+the default solver (run folders ``build/runs/supply_speed/prof/s_ru_klu`` and ``prof/s_ru``).
+
 3 The sample-hold and the spur
 ------------------------------
 
@@ -284,3 +320,14 @@ The fix lies in the reset's path through kc_pfd and kc_pump: a wider reset at fa
 gate that falls within a 130 ps pulse. The pfd bench drives the extracted pump with the detector and
 can show the loss. The reset output of kc_pfd is now sized for the drawn load (kc_pfd note, section
 9), and the bench runs to the end at fast_hot (section 2.3).
+
+4.3 Larger time step
+....................
+
+A larger step cap was tried to shorten the bench. The high case's first run at tt (deck of run folder
+``build/runs/supply_speed/base_spur_tt``, extracted pump) was rerun by hand with the step cap doubled
+to 25 steps a ring cycle (run folder ``build/runs/supply_speed/prof/s_step2``). The first harmonic of
+vctrl read 2707 µV against 737 µV, and the drift over the window 0.73 against 0.28 mV a cycle. The
+pump's charge a cycle is resolved by the step cap and not by the solver's error control, so the cap
+stays at 50 steps a ring cycle. Device bypass (``.option bypass=1``) in a 50 ns cut of the same deck
+left vreg 1.18 V from its value, and is not used either.
