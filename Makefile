@@ -118,8 +118,9 @@ layout-plot: layout
 # Tests: unit tests, sign-off of every configuration, open items
 # ------------------------------------------------------------------------------
 
-# The configurations run side by side, each with its own share of the cores and its own log
-SIGNOFF_CORES ?= kohlinkclock=8 kc_pump=2
+# The configurations run side by side, each with its own share of the 8 cores and its own log.
+# Every bench runs one ngspice at a time, so a share is the number of simulations at once
+SIGNOFF_CORES ?= kohlinkclock=7 kc_pump=1
 
 test: $(DEPS) layout
 	@status=0; \
