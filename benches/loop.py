@@ -69,16 +69,25 @@ PLACEMENT_CYCLES = 8
 PLACEMENT_SKIPPED = 2
 PLACEMENT_START = 45e-9
 
-MAX_PROCESSES = 3
+# Sign-off counts a command bench as one core, so its runs go one at a time
+PROCESSES = 1
 SOURCE_OHM = 200
-# KLU failed the first time step of every deck with a zero-volt probe in it, at several
-# tolerances, so the probed decks use the default solver
-NUMERICS = ".option method=trap trtol=1 reltol=1e-4"
+NUMERICS = ".option method=trap trtol=1 reltol=1e-4 klu"
 WHOLE_NUMERICS = ".option method=trap klu trtol=1 reltol=1e-4"
 
-# Zero-volt probes, each positive into its block: instance, port index, net the port is
-# tied to, probe name. The filter's probe sits on vctrl, where it also carries the pump's
-# charge; on the pump's side of vctrl a probe stopped KLU's first time step
+# The ten cycles' error control sets a mean step of about 7 ps. A 10 ps cap in place of 1/50
+# of the ring's period rejected a quarter fewer time points and saved 5 % of the iterations.
+# The preset runs keep the ten cycles' numerics. The ring's frequency moves by tens of ppm
+# with the numerics, and the model takes the start frequency error as it is read
+TEN_CYCLE_MAX_STEP = 10e-12
+
+# Probes: instance, port index, net the port is tied to, probe name. A vdd pin takes a
+# source of its own at the supply's voltage, and the others a zero-volt source in series,
+# positive into the block. KLU took about ten times the Newton iterations a time point with
+# a zero-volt source between vdd and a block. On the pump's side of vctrl a probe stopped
+# KLU's first time step, so the filter's probe sits on vctrl, where it also carries the
+# pump's charge
+SUPPLY_NET = "vdd"
 PROBES = (
     ("Xbias", 0, "vdd", "bias"),
     ("Xregulator", 0, "vdd", "regulator"),
@@ -148,20 +157,40 @@ def rewire(text, instance, port, expected, net):
     return "\n".join(lines) + "\n"
 
 
-def probed_loop(text):
-    """kc_loop with zero-volt probes on the block supplies and the filter's input, and the
-    pump's preset switch held open, so vctrl keeps its initial value until release."""
-    sources = []
-    for instance, port, net, name in PROBES:
-        inner = f"{net}_{name}"
-        text = rewire(text, instance, port, net, inner)
-        sources.append(f"Vp_{name} {net} {inner} 0")
+def held_loop(text):
+    """kc_loop with the pump's preset switch held open, so vctrl keeps its initial value
+    until release."""
     text = rewire(text, "Xpump", PUMP_PRESET_PORT, "preset", "vss")
     if DETECTOR_CLEAR not in text:
         raise ValueError(f"kc_loop has no detector line with {DETECTOR_CLEAR!r}")
     if text.count(".ends kc_loop") != 1:
         raise ValueError("kc_loop text has no single .ends")
-    return text.replace(".ends kc_loop", "* Zero-volt probes\n" + "\n".join(sources) + "\n.ends kc_loop")
+    return text
+
+
+def probed_loop(text, vdd):
+    """Held kc_loop with a source on each vdd pin and zero-volt probes on the vreg pins and
+    the filter's input."""
+    if not vdd > 0:
+        raise ValueError(f"supply must be positive, not {vdd}")
+    sources = []
+    for instance, port, net, name in PROBES:
+        inner = f"{net}_{name}"
+        text = rewire(text, instance, port, net, inner)
+        if net == SUPPLY_NET:
+            sources.append(f"Vp_{name} {inner} vss {vdd}")
+        else:
+            sources.append(f"Vp_{name} {net} {inner} 0")
+    text = held_loop(text)
+    return text.replace(".ends kc_loop", "* Supply sources and probes\n" + "\n".join(sources) + "\n.ends kc_loop")
+
+
+def drawn_currents(wave):
+    """Current into each block from its probe's waveform, drawn positive."""
+    missing = [name for _, _, _, name in PROBES if name not in wave]
+    if missing:
+        raise measure.MeasurementError(f"no waveform for the probes {', '.join(missing)}")
+    return {name: -wave[name] if net == SUPPLY_NET else wave[name] for _, _, net, name in PROBES}
 
 
 def pump_source(cells):
@@ -226,22 +255,30 @@ def tran_step(ring_hz, steps):
     return 1 / (ring_hz * steps)
 
 
+def ten_cycle_step(ring_hz, steps):
+    return min(TEN_CYCLE_MAX_STEP, tran_step(ring_hz, steps))
+
+
 # ------------------------------------------------------------------------------
 # Ten-cycle run: decks
 # ------------------------------------------------------------------------------
 
-TEN_WAVES = ["ref", "div", "up", "rst", "vctrl", "vreg", "clk_out", "isupply"] + [name for _, _, _, name in PROBES]
+PRESET_WAVES = ["ref", "div", "up", "rst", "vctrl", "vreg", "clk_out", "isupply"]
+TEN_WAVES = PRESET_WAVES + [name for _, _, _, name in PROBES]
 
 
-def ten_cycle_deck(header, cells, loop_text, vdd, n, band, trim, vstart, edges, stop, ring_hz,
-                   release=None, steps=STEPS_PER_RING_CYCLE):
-    """The whole loop held with its detector cleared, released at release if given."""
-    step = tran_step(ring_hz, steps)
+def ten_cycle_deck(header, cells, loop_text, vdd, n, band, trim, vstart, edges, stop, step,
+                   release=None, numerics=NUMERICS):
+    """The whole loop held with its detector cleared, released at release if given. The
+    probes' currents are saved where loop_text holds them."""
     if release is None:
         preset = f"Vpreset preset_src 0 {vdd}"
     else:
         preset = f"Vpreset preset_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)"
-    probes = " ".join(f"i(v.xloop.vp_{name})" for _, _, _, name in PROBES)
+    probed = [name for _, _, _, name in PROBES if f"Vp_{name} " in loop_text]
+    if probed and len(probed) != len(PROBES):
+        raise ValueError(f"kc_loop text holds {len(probed)} of the {len(PROBES)} probes")
+    probes = " ".join(f"i(v.xloop.vp_{name})" for name in probed)
     nodes = "v(ref) v(xloop.div) v(xloop.up) v(xloop.rst) v(xloop.vctrl) v(xloop.vreg) v(clk_out) i(vsupply)"
     lines = [
         ".title Kohlinkclock loop on every transistor, started in lock",
@@ -268,11 +305,11 @@ def ten_cycle_deck(header, cells, loop_text, vdd, n, band, trim, vstart, edges, 
         f".ic v(xloop.vctrl)={vstart:.6f} v(xloop.xfilter.zero)={vstart:.6f}",
         # A noiseless ring can hold its balanced DC point, so it starts from a kick
         ".ic v(xloop.xring.p1)=0 v(xloop.xring.n1)=1",
-        NUMERICS,
-        f".save {nodes} {probes}",
+        numerics,
+        f".save {nodes} {probes}".rstrip(),
         ".control",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        f"wrdata loop.txt {nodes} {probes}",
+        f"wrdata loop.txt {nodes} {probes}".rstrip(),
         ".endc",
         ".end",
     ]
@@ -377,13 +414,13 @@ def placement_offset(setup, loop_params, ring_load, vctrl, rundir):
     return zero, slope
 
 
-def preset_edges(setup, loop_text, n, band, trim, vctrl, ring_hz, rundir, name):
+def preset_edges(setup, n, band, trim, vctrl, rundir, name):
     """Divider edges with the detector held cleared and vctrl held at a value."""
     edges = reference_edges(5e-9, PRESET_STOP)
-    text = ten_cycle_deck(setup.header, setup.cells, loop_text, setup.vdd, n, band, trim, vctrl, edges,
-                          PRESET_STOP, ring_hz, steps=setup.steps)
+    text = ten_cycle_deck(setup.header, setup.cells, held_loop(loop_netlist()), setup.vdd, n, band, trim, vctrl,
+                          edges, PRESET_STOP, ten_cycle_step(n * F_REF, setup.steps))
     simulate(setup, text, rundir, name)
-    wave = spice.read_wrdata(Path(rundir) / "loop.txt", TEN_WAVES)
+    wave = spice.read_wrdata(Path(rundir) / "loop.txt", PRESET_WAVES)
     vreg = float(np.median(wave["vreg"][wave["time"] > SETTLED_AFTER]))
     return measure.wide_pulse_starts(wave["time"], wave["div"], vreg / 2, DIVIDER_HIGH_MIN)
 
@@ -402,7 +439,7 @@ class Plan:
     stop: float
 
 
-def plan_run(setup, loop_params, ring_load, loop_text, n, rundir):
+def plan_run(setup, loop_params, ring_load, n, rundir):
     """Start voltage from two preset runs, the divider's edges there, and the reference's
     edges of the two ten-cycle runs."""
     from kohlinkclock import model
@@ -411,8 +448,8 @@ def plan_run(setup, loop_params, ring_load, loop_text, n, rundir):
     volts = (lock_v - PRESET_SPAN_V, lock_v + PRESET_SPAN_V)
     band, trim = loop_params.band, loop_params.trim
     jobs = [lambda: placement_offset(setup, loop_params, ring_load, lock_v, rundir / "placement")]
-    jobs += [lambda v=v, k=k: preset_edges(setup, loop_text, n, band, trim, v, n * F_REF, rundir / f"preset{k}",
-                                           f"preset{k}") for k, v in enumerate(volts)]
+    jobs += [lambda v=v, k=k: preset_edges(setup, n, band, trim, v, rundir / f"preset{k}", f"preset{k}")
+             for k, v in enumerate(volts)]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         (placement, gain), low, high = [job.result() for job in [pool.submit(job) for job in jobs]]
 
@@ -474,6 +511,21 @@ def run_edges(wave, vdd, release):
     return refs, divs, outs, vreg
 
 
+def supply_powers(wave, vdd, start, stop):
+    """Mean power from vdd and power by block between start and stop."""
+    time = wave["time"]
+    mean = lambda current: measure.mean_power(time, current, 1.0, start, stop)
+    drawn = drawn_currents(wave)
+
+    # The vdd pins' own sources carry the blocks' current, so vsupply keeps only what no
+    # probe sees, and the balance in block_powers holds that under 0.1 %
+    total = mean(-wave["isupply"] + sum(drawn[name] for name in measure.VDD_PROBES))
+    names = measure.VDD_PROBES + measure.VREG_PROBES
+    powers = measure.block_powers(vdd, {name: mean(drawn[name]) for name in names}, total)
+    powers["filter"] = mean(drawn["filter"] * wave["vctrl"])
+    return vdd * total, powers
+
+
 def ten_cycle_figures(error_wave, hold_wave, vdd, plan, loop_params):
     """Figures of the error run against the hold run, which shares its start and every
     slow drift of the transistors, so their offsets' difference is the response to the
@@ -515,13 +567,7 @@ def ten_cycle_figures(error_wave, hold_wave, vdd, plan, loop_params):
                    measure.output_cycles(hold_refs, hold_outs)]
     counts = np.rint(cycles).astype(int)
 
-    time = error_wave["time"]
-    start, stop = refs[0], refs[CYCLES]
-    mean = lambda name: measure.mean_power(time, error_wave[name], 1.0, start, stop)
-    total = measure.mean_power(time, -error_wave["isupply"], 1.0, start, stop)
-    names = measure.VDD_PROBES + measure.VREG_PROBES
-    powers = measure.block_powers(vdd, {name: mean(name) for name in names}, total)
-    powers["filter"] = measure.mean_power(time, error_wave["filter"] * error_wave["vctrl"], 1.0, start, stop)
+    power, powers = supply_powers(error_wave, vdd, refs[0], refs[CYCLES])
 
     # The first reset after the clear is short in both runs, so the numerical check takes
     # the cycle-to-cycle change of the later ones
@@ -535,7 +581,7 @@ def ten_cycle_figures(error_wave, hold_wave, vdd, plan, loop_params):
         "count_error": measure.count_error(counts, n),
         "correction_ratio": measure.farthest_from_one(ratios),
         "step_error_pct": measure.step_error(errors, predicted, errors[0]) * 100,
-        "power_mw": vdd * total * 1e3,
+        "power_mw": power * 1e3,
     }
     values.update({f"power_{block}_mw": power * 1e3 for block, power in powers.items()})
     values.update({
@@ -615,9 +661,9 @@ def block_runs(setup, n, say):
 
 def ten_cycles(setup, n, loop_params, ring_load, say):
     rundir = setup.rundir / f"n{n}"
-    loop_text = probed_loop(loop_netlist())
+    loop_text = probed_loop(loop_netlist(), setup.vdd)
     started = clock.time()
-    plan = plan_run(setup, loop_params, ring_load, loop_text, n, rundir)
+    plan = plan_run(setup, loop_params, ring_load, n, rundir)
     say(f"N = {n}: {plan.ring_hz[0] / 1e6:.3f} and {plan.ring_hz[1] / 1e6:.3f} MHz at {plan.volts[0]:.4f} and "
         f"{plan.volts[1]:.4f} V, start at {plan.vstart:.4f} V, detector and pump zero charge at "
         f"{plan.placement_s * 1e12:.1f} ps, preset runs {(clock.time() - started) / 60:.1f} min")
@@ -627,7 +673,8 @@ def ten_cycles(setup, n, loop_params, ring_load, say):
 
     def run(name):
         text = ten_cycle_deck(setup.header, setup.cells, loop_text, setup.vdd, n, loop_params.band, loop_params.trim,
-                              plan.vstart, runs[name], plan.stop, n * F_REF, release=plan.release, steps=setup.steps)
+                              plan.vstart, runs[name], plan.stop, ten_cycle_step(n * F_REF, setup.steps),
+                              release=plan.release)
         simulate(setup, text, rundir / name, name)
         return spice.read_wrdata(rundir / name / "loop.txt", TEN_WAVES)
 
@@ -639,7 +686,7 @@ def ten_cycles(setup, n, loop_params, ring_load, say):
 
 
 def run_ten_cycles(corner, rundir, ns=None, steps=STEPS_PER_RING_CYCLE, plot_path=None, say=None,
-                   processes=MAX_PROCESSES):
+                   processes=PROCESSES):
     say = say or (lambda text: None)
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -964,16 +1011,19 @@ def main():
     parser.add_argument("--n", type=int, action="append", choices=sorted(calibration.MODULI),
                         help="run these N in place of the corner's own")
     parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE,
-                        help="largest time step as a fraction of the ring cycle (the sign-off run uses the default)")
+                        help="largest time step as a fraction of the ring cycle, and 10 ps at most in the ten-cycle "
+                             "runs (the sign-off run uses the default)")
     parser.add_argument("--step-plot", help="PNG of the ten cycles, transistors against the model")
     parser.add_argument("--whole", action="store_true", help="the whole loop from preset, at N = 16")
     parser.add_argument("--plot", help="with --whole, PNG of vctrl and the offset over the run")
     parser.add_argument("--pump-netlist", help="kc_pump from this netlist (an extraction) in place of cells/")
-    parser.add_argument("--processes", type=int, default=int(os.environ.get("LOOP_PROCESSES", MAX_PROCESSES)),
-                        help="ngspice runs at once (default 3, or $LOOP_PROCESSES)")
+    parser.add_argument("--processes", type=int, default=int(os.environ.get("LOOP_PROCESSES", PROCESSES)),
+                        help=f"ngspice runs at once (default {PROCESSES}, or $LOOP_PROCESSES)")
     args = parser.parse_args()
     if args.plot and not args.whole:
         parser.error("--plot draws the whole-loop run; the ten-cycle run takes --step-plot")
+    if args.processes < 1:
+        parser.error(f"--processes must be at least 1, not {args.processes}")
     default = ROOT / "build" / "runs" / ("lock-corners" if args.whole else "loop") / args.corner
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR") or default)
     say = lambda text: print(f"# {text}", flush=True)

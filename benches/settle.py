@@ -40,10 +40,17 @@ SETTLED_WITHIN = 20e-12
 
 # Numerics. At the default chgtol of 1e-14 C the charges of the detector's and pump's small
 # devices fall below it and set their own time steps loosely: at slow_cold the reset width then
-# scattered by 0.4 ps from cycle to cycle and sat 0.6 ps short
-MAX_STEP = 100e-12
-CHARGE_TOLERANCE = 1e-15
-DIVIDER_HIGH_MIN = 2e-9
+# scattered by 0.4 ps from cycle to cycle and sat 0.6 ps short. 3e-15 C keeps the scatter within
+# 0.07 ps on about 0.7 of the time points of 1e-15 C
+MAX_STEP             = 400e-12
+CHARGE_TOLERANCE     = 3e-15
+TRUNCATION_TOLERANCE = 1
+DIVIDER_HIGH_MIN     = 2e-9
+
+# The half-step run halves the maximum step and cuts trtol to a quarter, because the error
+# control sets most steps and trap's truncation error grows as the step cubed. At slow_cold it
+# took 1.6 times the time points of the full step
+HALF_STEP_TRUNCATION = 0.25
 
 # Divider fit: the ring, prescaler and counter on transistors, the detector as the counter's load
 FIT_STOP = 85e-9
@@ -154,6 +161,21 @@ def ring_current_slope(currents, band):
     return slope
 
 
+def cells_with_pump(rundir, pump_path):
+    """Cell netlist of cells/ with kc_pump taken from another netlist (an extraction)."""
+    pump_path = Path(pump_path)
+    if not pump_path.is_file():
+        raise BenchError(f"no pump netlist {pump_path}")
+    pump = pump_path.read_text()
+    if ".subckt kc_pump " not in pump.lower():
+        raise BenchError(f"{pump_path} holds no kc_pump")
+    names = [name for name in params.CELLS if name != "kc_pump"]
+    path = Path(rundir).resolve() / "cells_pump.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("* cells\n" + "".join((ROOT / "cells" / f"{name}.sp").read_text() + "\n" for name in names) + pump)
+    return path
+
+
 # ------------------------------------------------------------------------------
 # Settling deck
 # ------------------------------------------------------------------------------
@@ -208,7 +230,8 @@ def oscillator_lines(loop, fit, tuning, divider_grid, held):
     ]
 
 
-def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step, preset_v=None):
+def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step, preset_v=None,
+                trtol=TRUNCATION_TOLERANCE):
     """The settling run's deck; without a preset voltage, the operating point before release alone."""
     release = edges[PRESET_CYCLES] + RELEASE_DELAY
     held = preset_v is None
@@ -247,7 +270,7 @@ def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_st
         # The preset voltages are the operating point's, as the sequencer's long preset leaves them
         f".ic v(xosc.lead)={lead:.9f}",
         # KLU solves this matrix faster than the default; the run has no .noise
-        f".option method=trap trtol=1 reltol=1e-4 chgtol={CHARGE_TOLERANCE:g} klu",
+        f".option method=trap trtol={trtol:g} reltol=1e-4 chgtol={CHARGE_TOLERANCE:g} klu",
         ".save v(ref) v(div) v(up) v(rst) v(vctrl) v(vreg) v(xosc.lead)",
         ".control",
         f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
@@ -281,7 +304,7 @@ def settle_figures(wave, vdd, loop, edges, release, window_first):
 # One N: fit, then the settling run
 # ------------------------------------------------------------------------------
 
-def run_n(loop, extras, header, cells, vdd, rundir, max_step, say):
+def run_n(loop, extras, header, cells, vdd, rundir, max_step, trtol, say):
     started = clock.time()
     rundir = Path(rundir)
     sign, model_cycles = model.later_settling_sign(loop, PHASE_ERROR)
@@ -304,7 +327,8 @@ def run_n(loop, extras, header, cells, vdd, rundir, max_step, say):
     text, _ = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step)
     log = spice.run(text, rundir / "preset", "preset")
     preset_v = params._printed(log, ["preset_vctrl"])["preset_vctrl"]
-    text, release = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step, preset_v)
+    text, release = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step, preset_v,
+                                trtol)
     started_run = clock.time()
     spice.run(text, rundir, "settle")
     run_minutes = (clock.time() - started_run) / 60
@@ -324,6 +348,7 @@ def run_n(loop, extras, header, cells, vdd, rundir, max_step, say):
         "fit_vreg_load_ma": fit["load_a"] * 1e3, "fit_ring_ma": fit["ring_a"] * 1e3,
         "fit_dividers_ma": fit["dividers_a"] * 1e3, "fit_buffer_ma": fit["buffer_a"] * 1e3,
         "preset_vctrl_v": preset_v, "fit_minutes": fit_minutes, "run_minutes": run_minutes,
+        "time_points": wave["time"].size,
     })
     say(f"N = {loop.n}: band {loop.band}, trim {loop.trim}, start {sign:+d} ns, {settle_cycles} cycles "
         f"({model_cycles} model, {zero_cycles} zero) and {WINDOW_CYCLES} in the window; "
@@ -390,7 +415,7 @@ def plot(wave, record, path, title):
 # Run
 # ------------------------------------------------------------------------------
 
-def run(corner, rundir, ns=NS, plot_path=None, half_step=False, jobs=len(NS)):
+def run(corner, rundir, ns=NS, plot_path=None, half_step=False, jobs=1):
     started = clock.time()
     say = lambda text: print(f"# {text}", flush=True)
     rundir = Path(rundir).resolve()
@@ -404,8 +429,10 @@ def run(corner, rundir, ns=NS, plot_path=None, half_step=False, jobs=len(NS)):
     header = spice.corner_header(rundir, corner)
     cells = spice.cells_netlist(rundir, params.CELLS)
     max_step = MAX_STEP / 2 if half_step else MAX_STEP
+    trtol = HALF_STEP_TRUNCATION if half_step else TRUNCATION_TOLERANCE
     with futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(ns)))) as pool:
-        pending = {n: pool.submit(run_n, loops[n], extras, header, cells, vdd, rundir / f"n{n}", max_step, say)
+        pending = {n: pool.submit(run_n, loops[n], extras, header, cells, vdd, rundir / f"n{n}", max_step,
+                               trtol, say)
                    for n in ns}
         futures.wait(pending.values())
 
@@ -424,6 +451,7 @@ def run(corner, rundir, ns=NS, plot_path=None, half_step=False, jobs=len(NS)):
         # The worst of the N that ran is not the worst of all, so only their own figures are printed
         values = {name: value for name, value in values.items() if name[-4:] in ("_n12", "_n14", "_n16")}
     values["max_step_ps"] = max_step * 1e12
+    values["trtol"] = trtol
     values["calibration_minutes"] = calibration_minutes
     values["minutes"] = (clock.time() - started) / 60
     # A signoff run passes no options, so it leaves its plot in its own folder
@@ -447,13 +475,17 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
     parser.add_argument("--rundir")
     parser.add_argument("--plot", help="PNG of the lock transient at N = 16")
-    parser.add_argument("--half-step", action="store_true", help="half the maximum time step")
+    parser.add_argument("--half-step", action="store_true", help="half the maximum step and a quarter of trtol")
     parser.add_argument("--n", type=int, choices=NS, help="one N only")
-    parser.add_argument("--jobs", type=int, default=len(NS), help="settling runs side by side, one ngspice each")
+    parser.add_argument("--jobs", type=int, default=1, help="settling runs side by side, one ngspice each")
+    parser.add_argument("--pump-netlist", help="kc_pump from this netlist (an extraction) in place of cells/")
     # signoff passes no options to a command bench, so hand runs under signoff sim give them here
     args = parser.parse_args(sys.argv[1:] + shlex.split(os.environ.get("SETTLE_OPTIONS", "")))
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "settle" / args.corner)
     try:
+        if args.pump_netlist:
+            # Every deck of the run, the calibration's block runs too, reads the cells from here
+            os.environ["SIGNOFF_NETLIST"] = str(cells_with_pump(rundir, args.pump_netlist))
         values, failures = run(args.corner, rundir, (args.n,) if args.n else NS, args.plot, args.half_step,
                                args.jobs)
     except FAILURES as error:

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_loop.py  Loop bench deck edits, charges and model start
+# test_loop.py  Loop bench decks, power by block, charges and model start
 # ------------------------------------------------------------------------------
 
 import sys
@@ -28,7 +28,7 @@ def instance(text, name):
 # ------------------------------------------------------------------------------
 
 def test_probes_sit_on_the_named_pins():
-    text = loop.probed_loop(loop.loop_netlist())
+    text = loop.probed_loop(loop.loop_netlist(), 1.71)
     assert instance(text, "Xbias")[1] == "vdd_bias"
     assert instance(text, "Xpfd")[1] == "vreg_detector"
     pump = instance(text, "Xpump")
@@ -40,8 +40,17 @@ def test_probes_sit_on_the_named_pins():
     assert instance(text, "Xfilter")[1:3] == ["vctrl_filter", "vss"]
     assert loop.DETECTOR_CLEAR in text
     for _, _, net, name in loop.PROBES:
-        assert f"Vp_{name} {net} {net}_{name} 0" in text
+        if net == "vdd":
+            assert f"Vp_{name} vdd_{name} vss 1.71" in text
+        else:
+            assert f"Vp_{name} {net} {net}_{name} 0" in text
     assert text.index("Vp_filter") < text.index(".ends kc_loop")
+    assert sorted(name for _, _, net, name in loop.PROBES if net == "vdd") == sorted(measure.VDD_PROBES)
+
+
+def test_probed_loop_refuses_a_supply_of_zero():
+    with pytest.raises(ValueError):
+        loop.probed_loop(loop.loop_netlist(), 0.0)
 
 
 def test_rewire_refuses_an_unexpected_net():
@@ -63,6 +72,100 @@ def test_pump_source_reads_the_netlist(tmp_path):
     none.write_text("* cells\n.subckt kc_ring vreg\n.ends kc_ring\n")
     with pytest.raises(Exception):
         loop.pump_source(none)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck(loop_text, numerics=loop.NUMERICS, step=25e-12):
+    edges = loop.reference_edges(5e-9, 60e-9)
+    return loop.ten_cycle_deck("header.spice", "cells.spice", loop_text, 1.8, 16, 4, 16, 0.75, edges, 60e-9,
+                               step, numerics=numerics)
+
+
+def test_ten_cycle_deck_saves_every_probe_with_klu():
+    text = deck(loop.probed_loop(loop.loop_netlist(), 1.8))
+    assert ".option method=trap trtol=1 reltol=1e-4 klu" in text
+    wrdata = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()
+    assert wrdata[2:] == ["v(ref)", "v(xloop.div)", "v(xloop.up)", "v(xloop.rst)", "v(xloop.vctrl)",
+                          "v(xloop.vreg)", "v(clk_out)", "i(vsupply)"] + [f"i(v.xloop.vp_{name})"
+                                                                          for _, _, _, name in loop.PROBES]
+    assert len(wrdata) - 2 == len(loop.TEN_WAVES)
+    assert "tran 2.5e-11 6e-08 0 2.5e-11" in text
+
+
+def test_preset_deck_is_unprobed():
+    text = deck(loop.held_loop(loop.loop_netlist()))
+    assert ".option method=trap trtol=1 reltol=1e-4 klu" in text
+    assert "vp_" not in text.lower()
+    wrdata = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()
+    assert len(wrdata) - 2 == len(loop.PRESET_WAVES)
+
+
+def test_ten_cycle_step_is_capped_at_ten_picoseconds():
+    assert loop.ten_cycle_step(800e6, loop.STEPS_PER_RING_CYCLE) == pytest.approx(10e-12)
+    assert loop.ten_cycle_step(600e6, loop.STEPS_PER_RING_CYCLE) == pytest.approx(10e-12)
+    assert loop.ten_cycle_step(800e6, 350) == pytest.approx(1 / (800e6 * 350))
+    assert loop.ten_cycle_step(800e6, 100) == pytest.approx(10e-12)
+
+
+def test_ten_cycle_deck_refuses_a_partly_probed_loop():
+    text = loop.probed_loop(loop.loop_netlist(), 1.8).replace("Vp_filter vctrl vctrl_filter 0\n", "")
+    with pytest.raises(ValueError):
+        deck(text)
+
+
+def test_processes_below_one_fail(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--processes", "0"])
+    with pytest.raises(SystemExit):
+        loop.main()
+    assert loop.PROCESSES == 1
+
+
+# ------------------------------------------------------------------------------
+# Power by block
+# ------------------------------------------------------------------------------
+
+DRAWN = {"bias": 80e-6, "regulator": 1.1e-3, "counter": 40e-6, "pump": 300e-6, "buffer": 500e-6,
+         "detector": 25e-6, "pump_vreg": 90e-6, "buffer_vreg": 120e-6, "filter": 2e-9}
+
+
+def supply_wave(rest=0.0):
+    time = np.linspace(0, 100e-9, 1001)
+    wave = {"time": time, "vctrl": np.full(time.size, 0.8), "isupply": np.full(time.size, -rest)}
+    for _, _, net, name in loop.PROBES:
+        wave[name] = np.full(time.size, -DRAWN[name] if net == "vdd" else DRAWN[name])
+    return wave
+
+
+def test_supply_powers_add_each_block_at_vdd():
+    power, powers = loop.supply_powers(supply_wave(), 1.8, 10e-9, 90e-9)
+    total = sum(DRAWN[name] for name in measure.VDD_PROBES)
+    assert power == pytest.approx(1.8 * total, rel=1e-9)
+    assert powers["bias"] == pytest.approx(1.8 * 80e-6, rel=1e-9)
+    assert powers["pump"] == pytest.approx(1.8 * 390e-6, rel=1e-9)
+    assert powers["buffer"] == pytest.approx(1.8 * 620e-6, rel=1e-9)
+    assert powers["detector"] == pytest.approx(1.8 * 25e-6, rel=1e-9)
+    assert powers["regulator"] == pytest.approx(1.8 * (1.14e-3 - 235e-6), rel=1e-9)
+    assert powers["filter"] == pytest.approx(0.8 * 2e-9, rel=1e-9)
+    assert sum(v for k, v in powers.items() if k != "filter") == pytest.approx(power, rel=1e-9)
+
+
+def test_supply_powers_fail_on_current_no_probe_sees():
+    total = sum(DRAWN[name] for name in measure.VDD_PROBES)
+    loop.supply_powers(supply_wave(rest=0.5e-3 * total), 1.8, 10e-9, 90e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.supply_powers(supply_wave(rest=0.02 * total), 1.8, 10e-9, 90e-9)
+
+
+def test_supply_powers_fail_on_a_missing_probe():
+    wave = supply_wave()
+    del wave["counter"]
+    with pytest.raises(measure.MeasurementError):
+        loop.supply_powers(wave, 1.8, 10e-9, 90e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.supply_powers(supply_wave(), 1.8, 10e-9, 120e-9)
 
 
 # ------------------------------------------------------------------------------

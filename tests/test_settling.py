@@ -2,7 +2,11 @@
 # test_settling.py  Known-answer tests of the settling run's fits and figures
 # ------------------------------------------------------------------------------
 
+import inspect
 import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -302,3 +306,81 @@ def test_lock_figures_fail_on_a_missing_edge_or_a_short_run():
     short = {name: values[wave["time"] < schedule.edges[-2]] for name, values in wave.items()}
     with pytest.raises(measure.MeasurementError):
         settling.lock_figures(short, 0.9, 1.5, schedule, LOCK, 0.55, 1.05, 20e-12)
+
+
+# ------------------------------------------------------------------------------
+# Bench deck and pump netlist
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import settle  # noqa: E402
+
+
+def bench_inputs():
+    loop = SimpleNamespace(n=16, band=4, trim=16, lock_offset_s=1.4e-9)
+    fit = {"input_f": 31e-15, "load_a": 1.2e-3, "load_slope": 0.9e-3, "vctrl_v": 0.75, "rise_s": 57e-12,
+           "high_s": 10.1e-9, "delay_s": 0.6e-9}
+    tuning = (0.78, 817e6, 571e6, 22e6)
+    edges = settle.reference_edges(20)
+    return loop, fit, tuning, edges
+
+
+def option_words(text):
+    line = next(line for line in text.splitlines() if line.startswith(".option"))
+    return dict(word.split("=") for word in line.split()[1:] if "=" in word)
+
+
+def test_settle_deck_keeps_the_numerics_and_the_given_step():
+    loop, fit, tuning, edges = bench_inputs()
+    text, release = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1,
+                                       edges[-1], 400e-12, 0.7775)
+    options = option_words(text)
+    assert options["method"] == "trap"
+    assert float(options["trtol"]) == 1
+    assert float(options["reltol"]) == pytest.approx(1e-4)
+    assert float(options["chgtol"]) == pytest.approx(settle.CHARGE_TOLERANCE)
+    assert 1e-15 <= settle.CHARGE_TOLERANCE < 1e-14
+    tran = next(line for line in text.splitlines() if line.startswith("tran ")).split()
+    assert float(tran[1]) == pytest.approx(400e-12) and float(tran[4]) == pytest.approx(400e-12)
+    assert float(tran[2]) == pytest.approx(edges[-1])
+    assert release == pytest.approx(edges[settle.PRESET_CYCLES] + settle.RELEASE_DELAY)
+
+
+def test_preset_deck_is_an_operating_point_alone():
+    loop, fit, tuning, edges = bench_inputs()
+    text, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, 1, edges[-1], 400e-12)
+    assert "\nop\n" in text and "tran " not in text and "settle_oscillator_held" in text
+
+
+def test_bench_runs_one_ngspice_at_a_time_by_default():
+    assert inspect.signature(settle.run).parameters["jobs"].default == 1
+
+
+def test_cells_with_pump_takes_the_pump_from_the_netlist(tmp_path):
+    extracted = tmp_path / "kc_pump.spice"
+    extracted.write_text(".subckt kc_pump vdd vreg vss\nRdrawn vdd vss 1k\n.ends kc_pump\n")
+    text = settle.cells_with_pump(tmp_path / "run", extracted).read_text()
+    assert text.count(".subckt kc_pump ") == 1 and "Rdrawn" in text
+    for name in ("kc_bias", "kc_regulator", "kc_pfd", "kc_filter"):
+        assert f".subckt {name} " in text
+
+
+def test_cells_with_pump_fails_on_a_missing_or_wrong_netlist(tmp_path):
+    with pytest.raises(settle.BenchError):
+        settle.cells_with_pump(tmp_path / "run", tmp_path / "missing.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt kc_filter vctrl vss\n.ends kc_filter\n")
+    with pytest.raises(settle.BenchError):
+        settle.cells_with_pump(tmp_path / "run", other)
+
+
+def test_half_step_deck_cuts_trtol_only():
+    loop, fit, tuning, edges = bench_inputs()
+    full, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, edges[-1],
+                                 400e-12, 0.7775)
+    half, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, edges[-1],
+                                 200e-12, 0.7775, settle.HALF_STEP_TRUNCATION)
+    assert float(option_words(half)["trtol"]) == pytest.approx(0.25)
+    assert {key: value for key, value in option_words(half).items() if key != "trtol"} == \
+        {key: value for key, value in option_words(full).items() if key != "trtol"}

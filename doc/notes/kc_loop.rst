@@ -22,9 +22,9 @@ transistor runs use that band and trim.
 2.1 Sequence
 ~~~~~~~~~~~~
 
-The run of one N takes five ngspice runs after the block runs. The table lists them in order. The
-first three run side by side, and so do the last two. A corner with one N runs at most three at once,
-and a corner with three N shares three slots among its fifteen runs.
+The run of one N takes five ngspice runs after the block runs, and they run one at a time, because
+sign-off counts a command bench as one core. A hand run can take more at once with ``--processes``
+or ``LOOP_PROCESSES``. The table lists the runs in order.
 
 ====================  ======================================================  ======================
 Run                   Circuit and stimulus                                    Gives
@@ -50,7 +50,10 @@ have settled when the first pulse comes, and it delivers nothing while the detec
 preset switch is held open (its preset pin tied to vss in the bench's copy of kc_loop), because it
 would pull vctrl to vpreset. vctrl and the filter's inner node start at the start voltage by .ic,
 and the ring starts from a kick on its first stage, as in the ring runs. The reference enters through
-200 Ohm with 80 ps edges, and clk_out drives 200 fF.
+200 Ohm with 80 ps edges, and clk_out drives 200 fF. In the error and hold runs each vdd pin of
+kc_loop takes its own source at the supply's voltage, and the vreg pins of the detector, pump and
+buffer and the filter's input take zero-volt probes in series (section 2.4). The preset runs carry
+no probes.
 
 The start voltage is the one at which the line through the two preset runs' frequencies reaches N
 times 50 MHz, each frequency taken over the divider's last whole period before 70 ns. The divider
@@ -109,10 +112,10 @@ correction_ratio            phase error removed over each half, transistors over
 step_error_pct              largest difference between the transistors' and the model's error over
                             cycles 0 to 10, as a share of the 0.35 ns applied (row model_agreement)
 power_mw                    mean vdd current times vdd in the error run's ten cycles (row power)
-power_<block>_mw            the same by block from zero-volt probes: regulator with ring and dividers,
-                            bias, detector, pump and buffer, each vreg current counted at vdd; filter as
-                            vctrl times the probe's current. The vdd probes must carry the supply's
-                            whole current within 0.1 %
+power_<block>_mw            the same by block: regulator with ring and dividers, bias, detector, pump
+                            and buffer, each vreg current counted at vdd; filter as vctrl times the
+                            probe's current. Each vdd pin's own source gives its block's current, and
+                            vsupply, which feeds no pin, must carry under 0.1 % of the total
 start_frequency_error_ppm   error run's divider frequency over its last period before release
 drift_ps                    that error over ten reference periods; the bench fails if it reaches a
                             tenth of the phase error
@@ -124,15 +127,19 @@ lock_offset_ps              placement run's zero-charge offset, beside model_loc
 2.5 Numerics
 ~~~~~~~~~~~~
 
-Every transient uses trap integration with trtol=1 and reltol=1e-4, and a largest step of 1/50 of
-the ring's period at N times 50 MHz. The solver's own error control sets the steps at the pulses: in
-the hold run at tt (section 3) each 252 ps reset pulse held 46 or 47 time points, the longest step
-inside it 7.5 to 9.3 ps. After the first reset the hold run's reset width moved by at most 0.11 ps
-from one cycle to the next at tt and fast, 0.15 ps at fast_hot, 0.27 ps at slow and 0.83 ps at
-slow_cold, where the hold run's offset moves by up to 277 ps and the width follows it.
+Every transient uses trap integration with trtol=1 and reltol=1e-4, and KLU. The largest step of
+the preset, error and hold runs is 10 ps, or 1/50 of the ring's period where that is shorter
+(``--steps``), and the placement run's is 25 ps. The solver's own error control sets the steps at
+the pulses, with a mean step of about 7 ps over a run. In the hold run at tt on the earlier numerics
+(default solver, 25 ps cap, section 3) each 252 ps reset pulse held 46 or 47 time points, the
+longest step inside it 7.5 to 9.3 ps. After the first reset the hold run's reset width moved by at
+most 0.11 ps from one cycle to the next at tt and fast, 0.15 ps at fast_hot, 0.27 ps at slow and
+0.83 ps at slow_cold, where the hold run's offset moves by up to 277 ps and the width follows it.
+The present numerics' figures are in section 3.1.
 
-The runs with zero-volt probes use ngspice's default solver, because KLU failed the first time steps
-of most decks that held one (section 6.1).
+The preset runs keep the ten cycles' numerics although they only place the start. The ring's
+frequency moves by tens of ppm with the step cap, and the model takes the start frequency error as
+it is read, so preset runs on other numerics moved the figures (section 6.13).
 
 2.6 Corners with every N
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -164,9 +171,11 @@ the extracted pump (kc_pump drawn by ``make layout`` and extracted by signoff). 
 ``make lock`` runs it (``benches/loop.py --corner tt --pump-netlist build/extracted/kc_pump.spice``,
 run folder build/runs/loop/final/tt). The other four ran through ``signoff sim
 signoff/kohlinkclock.toml loop`` with two ngspice slots (``LOOP_PROCESSES=2``), in
-build/runs/loop/final/sim_CORNER. The ratio column gives the first half's and the second half's
-correction over the model's, and the lock offsets are the detector and pump's zero-charge offset
-beside the model's.
+build/runs/loop/final/sim_CORNER. These runs used the bench's earlier numerics: the default solver
+in the runs with probes, a step cap of 1/50 of the ring's period, and up to three ngspice processes.
+Section 3.1 sets them beside the present numerics at tt and slow. The ratio column gives the first
+half's and the second half's correction over the model's, and the lock offsets are the detector and
+pump's zero-charge offset beside the model's.
 
 =========  ==  =====  ===============  ======  =======  =====  =====  =====  ===========
 Corner     N   count  ratio            step    power    start  drift  hold   lock offset
@@ -207,9 +216,9 @@ Filter                              0.06 uW
 Total                               3.861 mW
 ==================================  ========
 
-The run times below are wall times of the bench (block runs, preset runs and ten-cycle runs). The
-machine carried five whole-loop runs and other benches' runs beside these, 5 to 8.5 processes on
-average over its 8 cores, so the times are longer than alone.
+The run times below are wall times of the bench on its earlier numerics (block runs, preset runs
+and ten-cycle runs). The machine carried five whole-loop runs and other benches' runs beside these,
+5 to 8.5 processes on average over its 8 cores, so the times are longer than alone.
 
 =========  ==============  =======  ===========  ===========  =========
 Corner     N               Block    Preset runs  Ten-cycle    Bench
@@ -227,31 +236,142 @@ the placement run of 210 ns on five blocks, about 14 CPU minutes, and a three-N 
 much. With the bench's own three slots the three N at slow took 13.1 minutes beside seven other
 simulations (cells of commit e6d9956). The whole CI at five corners therefore carries about 130 CPU
 minutes of this bench, more than the 6 minutes a corner and N aimed at. The hold run doubles the
-ten-cycle runs' share, and the default solver, which the probes need, adds about a quarter.
+ten-cycle runs' share, and the default solver, which the probes then needed, added about a quarter.
+
+3.1 Present numerics
+~~~~~~~~~~~~~~~~~~~~
+
+The bench now runs one ngspice process at a time, with KLU in the placement, preset, error and hold
+runs, each vdd pin of kc_loop on its own source (section 6.1), and a 10 ps step cap in the preset,
+error and hold runs (section 2.5). The table sets the figures of the bench before these changes
+(section 3, build/runs/loop/final) beside those after, on the same cells (commit 54fe830) and the
+extracted pump. The runs after are ``signoff sim signoff/kohlinkclock.toml loop`` in
+build/runs/loop_speed/tt_e and build/runs/loop_speed/slow_e.
+
+=========  ==  ======  =====  ===============  =======  =======  =====  =====  =====
+Corner     N   Bench   count  ratio            step     power    start  drift  hold
+                              (first, second)  error    (mW)     (ppm)  (ps)   drift
+                                                                               (ps)
+=========  ==  ======  =====  ===============  =======  =======  =====  =====  =====
+tt         16  before  0      0.9172, 0.8570   22.73 %  3.8611   -52    10.4   -79.9
+tt         16  after   0      0.9184, 0.8581   22.77 %  3.8609   -53    10.6   -78.7
+slow       12  before  0      0.8645, 0.7409   29.79 %  3.0321   -49    9.8    -84.7
+slow       12  after   0      0.8627, 0.7390   29.85 %  3.0318   -55    11.0   -83.3
+slow       14  before  0      0.8464, 0.7144   31.15 %  3.2419   -47    9.3    -114.5
+slow       14  after   0      0.8452, 0.7134   31.10 %  3.2417   -41    8.3    -113.7
+slow       16  before  0      0.8513, 0.7238   29.67 %  3.3543   -41    8.2    -153.1
+slow       16  after   0      0.8513, 0.7251   29.50 %  3.3542   -46    9.2    -152.3
+=========  ==  ======  =====  ===============  =======  =======  =====  =====  =====
+
+The bench's figures move by under 0.6 % of their values: correction_ratio by 0.13 % at tt and by
+0.14 % at slow (0.7144 to 0.7134, the worst of the three N), step_error_pct by 0.2 % at tt and by at
+most 0.6 % at slow, power_mw by under 0.01 %. The count stays 0. The start frequency error moves by
+1 to 6 ppm, about as far as between the earlier half-step runs (4 ppm, section 4). The power by block at tt
+moves by under 0.1 % in every block (regulator 1.8910, buffer 1.0789, pump 0.6940, bias 0.1487 and
+detector 0.0484 mW), and vsupply carries under 0.1 % of the supply's current in every run.
+
+3.2 Run time
+~~~~~~~~~~~~
+
+The table gives the wall time of each run of the bench after the changes at tt, N = 16 (run tt_e),
+one run at a time. The machine carried 9 to 13 processes on its 8 cores beside it (load average 9.3
+to 11.4), so every time is longer than alone, which was not measured. The bench took 13.9 minutes
+and 13.1 minutes of CPU.
+
+=============  =========  ===========================================================
+Run            Wall time  Length
+=============  =========  ===========================================================
+block runs     0.7 min    the model's ring, pump, detector and node runs
+placement      0.7 min    206 ns on five blocks
+preset, low    1.8 min    70 ns on every transistor
+preset, high   1.3 min    70 ns on every transistor
+error          4.7 min    253 ns on every transistor, released at 42.9 ns
+hold           4.4 min    253 ns on every transistor
+=============  =========  ===========================================================
+
+At slow, with N = 12, 14 and 16 one after another (run slow_e), the bench took 32.5 minutes and
+31.8 minutes of CPU beside 9 to 12 other processes. Each N's block runs took 0.6 to 0.7 minutes,
+its placement run 0.5 to 0.6, its preset runs 1.0 to 1.2 each, and its error and hold runs 3.4 to
+4.3 each. The earlier bench, with three processes, took 8.4 minutes at tt and 20.3 minutes at slow
+beside 5 to 8.5 other processes (section 3). Run one process at a time at tt beside 8 to 10 other
+processes, it took 16.1 minutes and 16.0 minutes of CPU (build/runs/loop_speed/tt_old, the bench of
+commit f3678c2 with ``LOOP_PROCESSES=1``), against the present bench's 13.9 and 13.1 minutes, so the
+changes save about a fifth of the bench's CPU time at tt.
+
+The error run's deck at tt, run by hand one after the other beside 8 to 10 other processes, took
+236 s and 165,146 Newton iterations on the present numerics, and 327 s and 173,727 iterations on the
+earlier ones (runs e and o in build/runs/loop_speed/probe/err), 1.38 times as long.
+
+The error and hold runs take two thirds of the bench, and their ten cycles, 210 ns from release to
+the end of each, more than half. The ten cycles keep trap with trtol=1 and reltol=1e-4, which sets a
+mean step of about 7 ps and about 650 Newton iterations a nanosecond, each of which evaluates every
+transistor of the loop. Neither run can be shortened without changing what the figures mean: the
+error is counted against the hold run cycle by cycle, and the hold run's offset drifts by 41 to 277
+ps over the ten cycles (section 3). The changes below were tried on cuts of the error run's deck at
+tt from build/runs/loop/final/tt (release at 42.9 ns), in build/runs/loop_speed/probe, beside 5 to
+12 other processes.
+
+==============================================  ======  ======================================  ====
+Change                                          Length  Result                                  Kept
+==============================================  ======  ======================================  ====
+none (default solver, 25 ps cap; run base)      110 ns  74,643 iterations, 179 s
+KLU with the vdd probes in series (k1)          3 ns    38 iterations a time point, 84 s        no
+KLU with each vdd pin on its own source         110 ns  74,695 iterations, 137 s; clk_out       yes
+(k3long)                                                within 0.16 ps of base
+10 ps step cap (f10)                            110 ns  70,972 iterations                       yes
+8 and 12.5 ps caps (t2, t1)                     40 ns   25,112 and 25,224 iterations            no
+abstol=1e-10, also vntol=1e-5 (a1, a2)          40 ns   25,618 and 25,050 iterations            no
+bypass=1 (byp)                                  110 ns  ring never started                      no
+default tolerances, 10 ps cap, for the preset   70 ns   23,610 iterations, ring period 9 ppm    no
+runs (c10)                                              off (section 6.13)
+default tolerances until 22 ns, then the ten    110 ns  64,596 iterations; divider edges moved  no
+cycles' (option changed at a pause; pa)                 by up to 2.6 ps
+snapshot at 10 ns, default solver into a KLU    20 ns   clk_out within 0.02 ps of an unbroken   no
+deck (snsave and snload; spreS, sloadS)                 run; KLU into KLU crashed
+placement run with KLU (p1 against p0)          206 ns  39,495 against 39,472 iterations, 39    yes
+                                                        against 68 s; zero-charge offset within
+                                                        0.2 ps
+==============================================  ======  ======================================  ====
+
+A snapshot would let the error and hold runs share their start before release (42.9 ns at tt), but
+only from the default solver, and that saves about 5 % of an N. The pause that changes the options
+prints a non-convergence message, and a coarse start changes the start frequency that the model
+takes (sections 6.13 and 6.14). Neither was kept. An earlier release needs the start frequency read
+earlier, which moved step_error_pct by 3 % at tt (section 6.14), so the preset before release keeps
+its length.
+
+At 13 minutes of CPU a corner and N beside other runs, the bench stays above the 6 minutes aimed at,
+and the ten cycles of the error and hold runs alone took about 7.6 of them at tt.
 
 4 Half-step record
 ------------------
 
-The error control sets nearly every step, so halving the largest step from 25 ps to 12.5 ps
-(``--steps 100``) added only 1.4 % of time points. The recorded half-step run therefore halves the
-mean step: ``--steps 350`` caps it at 3.57 ps against the mean of 7.3 ps that the error control gave,
-and doubles the time points (71,400 against 34,700 in the error run). Both runs are at tt, N = 16,
-extracted pump, cells of commit 54fe830. The table sets their figures side by side.
+The error control sets nearly every step, so a finer cap alone adds few time points. The recorded
+half-step run therefore halves the mean step: ``--steps 350`` caps the preset, error and hold runs
+at 3.57 ps against the mean of about 7 ps that the error control gives under the 10 ps cap, and
+nearly doubles the time points (71,367 against 36,706 in the error run). Both runs use the present
+numerics otherwise and were run at tt, N = 16, with the extracted pump on the cells of commit
+54fe830: ``signoff sim`` in build/runs/loop_speed/tt_e, and ``benches/loop.py --steps 350`` with
+the same header and netlist in build/runs/loop_speed/tt_half. The table sets their figures side by
+side.
 
 ============================  ===============================  ===============================
-Figure                        50 steps (final/tt)              350 steps (final/tt_half_avg)
+Figure                        10 ps cap (tt_e)                 3.57 ps cap (tt_half)
 ============================  ===============================  ===============================
-correction_ratio              0.8570                           0.8590 (+0.23 %)
-step_error_pct                22.73                            22.67 (-0.27 %)
-correction_ratio_first        0.9172                           0.9179
-hold_drift_ps                 -79.9                            -79.6
-reset_width_ps                251.97                           251.95
-reset_width_step_ps           0.111                            0.065
-ten-cycle runs                5.5 min                          8.4 min
+correction_ratio              0.8581                           0.8590 (+0.10 %)
+step_error_pct                22.77                            22.68 (-0.39 %)
+correction_ratio_first        0.9184                           0.9180
+start_frequency_error_ppm     -53.1                            -55.1
+hold_drift_ps                 -78.7                            -79.2
+reset_width_ps                251.96                           251.95
+reset_width_step_ps           0.156                            0.066
+bench, beside about 10 others 13.9 min                         17.6 min
 ============================  ===============================  ===============================
 
-Both figures move by under 0.3 %, against the 2 % allowed. The run at 100 steps (final/tt_half)
-read 0.8575 and 22.69 %.
+Both figures move by under 0.4 %, against the 2 % allowed. The earlier record, on the earlier
+numerics (default solver, 1/50 of the ring's period as the cap), moved correction_ratio from 0.8570
+to 0.8590 and step_error_pct from 22.73 to 22.67 % at 350 steps (build/runs/loop/final/tt and
+tt_half_avg), and 100 steps read 0.8575 and 22.69 % (tt_half).
 
 5 Whole loop from preset
 ------------------------
@@ -290,9 +410,17 @@ With KLU, decks that held zero-volt probes stopped in their first picoseconds ("
 a probe's branch) in six of the eight variants tried at tt, with probes on the pump's output, the
 filter's return, vreg and the filter's input, at trtol=1 with and without reltol=1e-4. The same decks
 without probes ran, and every variant ran with the default solver. An option that shunts every node
-with 1 TOhm let KLU start but moved the divider by 0.8 ns in 130 ns, so it was not kept. The probed
-decks use the default solver, which took 1.27 times as long as KLU on a 150 ns run at tt. The
-whole-loop mode has no probes and keeps KLU.
+with 1 TOhm let KLU start but moved the divider by 0.8 ns in 130 ns, so it was not kept, and the
+probed decks used the default solver until the changes of section 3.1.
+
+The cause is a zero-volt source between vdd and a block's supply pin. On the error run's deck at tt,
+KLU needed 38 Newton iterations a time point with the five vdd probes in series (3 ns in 84 s). With
+each vdd pin fed by its own source at the supply's voltage and the vreg and filter probes left in
+series, it took 3.5 iterations a time point, as the default solver does, and ran 110 ns in 137 s
+against the default solver's 179 s with the same 74,700 iterations. Its clk_out edges lay within
+0.16 ps, and its reset widths within 0.04 ps, of the default solver's (hand runs k1, k3 and k3long
+against base in build/runs/loop_speed/probe). The vdd pins are fed that way now, and vsupply, which
+then feeds no pin, carries the current no probe sees.
 
 6.2 The pump's dummy node at the start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,6 +543,39 @@ or three at 50 MHz. With the pump's drive sized for the drawn wiring the divider
 so that the second half held one whole pulse, and the bench stopped ("preset run gave 1 divider
 edges") in the whole run of commit 0a5223f. Where the second half holds fewer than two whole pulses
 the mode now takes them from the last three reference periods, which hold two at any phase.
+
+6.13 Preset runs at the default tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preset runs only place the start, so they were tried at ngspice's default tolerances (reltol
+1e-3, trtol 7) with KLU. Under the ring's 25 ps step cap the ring's period over 30 to 68 ns at tt
+differed by 500 ppm from the ten-cycle numerics, which would drift the start by 100 ps over the ten
+cycles, because the cap set nearly every step. Under a 10 ps cap the difference fell to 9 ppm at
+337 Newton iterations a nanosecond against about 680 (66 ppm under a 7 ps cap), in hand runs
+coarse, c10 and c7 against k3long in build/runs/loop_speed/probe.
+
+In the bench those preset runs did not keep the figures. With the ten cycles at a 25 ps cap the
+start frequency error at tt, N = 16 read -61 ppm against -52 ppm before, and the figures held
+(correction_ratio 0.857, step_error_pct 22.66 %; run tt_a in build/runs/loop_speed). With the ten
+cycles at the 10 ps cap of section 2.5 it read -9 ppm, and step_error_pct rose to 23.41 % and the
+first half's ratio from 0.917 to 0.925, while the transistors' corrections moved by under 1 ps
+(-308.45 and 511.36 ps against -308.24 and 510.55 ps; run tt_d). The ring's frequency moves by
+tens of ppm with the step cap, so a preset run on other numerics places the start that far off, and
+the model, which takes the start frequency error as a constant offset of the ring, moves with it
+(section 6.14). The preset runs therefore keep the ten cycles' numerics.
+
+6.14 Start frequency read before release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To release earlier, the start frequency was read from clk_out over the 10 ns before release, in the
+preset runs and the error run alike, in place of the divider's last period before the first
+compared edge. At tt, N = 16 the start frequency error moved from -9 to +32 ppm and step_error_pct
+from 23.41 to 24.07 %, while the transistors' corrections stayed within 0.4 ps (runs tt_d and tt_c
+in build/runs/loop_speed, both with the preset runs of section 6.13 and the 10 ps cap). The model
+takes the start frequency error as a constant offset of the ring, whereas the hold run removes the
+ring's own drift from the transistors' error, so the model's prediction follows the window in which
+that error is read. The divider's last period was kept, and release stays where the preset runs'
+divider edges put it.
 
 7 Earlier whole-loop runs
 -------------------------

@@ -40,7 +40,7 @@ vreg load           the mean current of the ring, prescaler, counter and buffer 
                     with the ring's current slope against vctrl
 ==================  ==============================================================================
 
-The phase lead stays within about a nanosecond of zero near lock, so reltol·|lead| + vntol is a few tens of
+The phase lead stays within about a nanosecond of zero near lock, so reltol·\|lead\| + vntol is a few tens of
 femtoseconds. The divider's delay sets only where the divider edge sits against the ring's own phase,
 which no figure of this run reads. It is fitted so that the subcircuit describes the dividers.
 
@@ -62,23 +62,24 @@ Every value is simulated at the corner in the bench's own run folder each time i
    those periods, and the currents are means over them. An AC run at the operating point gives the
    ring's input capacitance at 10 MHz.
 
-The fitted values of the signoff run at tt are given in the table below.
+The table gives the fitted values of the signoff run at tt (``build/runs/settle_speed/final_tt``).
 
-==========================================  ==========  ==========  ==========
-Value                                       N = 12      N = 14      N = 16
-==========================================  ==========  ==========  ==========
-Band, trim                                  10, 15      7, 16       4, 16
-Ring at vmid (0.7775 V)                     603.5 MHz   695.9 MHz   816.9 MHz
-Gain at vmid                                432.1 MHz/V 494.6 MHz/V 570.8 MHz/V
-Curvature                                   28.6 MHz/V² 25.6 MHz/V² 21.7 MHz/V²
-Model's lock voltage                        0.7694 V    0.7858 V    0.7478 V
-Divider run's ring at that voltage          599.90 MHz  700.08 MHz  799.23 MHz
-Divider delay                               641 ps      620 ps      605 ps
-div rise, 10 to 90 %                        57.4 ps     57.7 ps     57.6 ps
-div high time                               10.13 ns    8.70 ns     10.14 ns
-Ring input capacitance                      31.1 fF     30.7 fF     31.6 fF
-vreg load (ring, dividers, buffer)          1.154 mA    1.197 mA    1.185 mA
-==========================================  ==========  ==========  ==========
+==========================================  ===========  ===========  ===========
+Value                                       N = 12       N = 14       N = 16
+==========================================  ===========  ===========  ===========
+Band, trim                                  10, 15       7, 16        4, 16
+Ring at vmid (0.7775 V)                     603.5 MHz    695.9 MHz    816.9 MHz
+Gain at vmid                                432.1 MHz/V  494.6 MHz/V  570.8 MHz/V
+Curvature                                   28.3 MHz/V²  25.3 MHz/V²  21.2 MHz/V²
+Model's lock voltage                        0.7694 V     0.7858 V     0.7478 V
+Divider run's ring at that voltage          599.90 MHz   700.08 MHz   799.23 MHz
+Divider delay                               641 ps       620 ps       605 ps
+div rise, 10 to 90 %                        57.4 ps      57.7 ps      57.6 ps
+div high time                               10.13 ns     8.70 ns      10.14 ns
+Ring input capacitance                      31.1 fF      30.7 fF      31.6 fF
+vreg load (ring, dividers, buffer)          1.154 mA     1.197 mA     1.185 mA
+==========================================  ===========  ===========  ===========
+
 
 The transistor ring of the divider run runs within 0.12 % of the fitted curve at the lock voltage, about
 2 mV of vctrl. The curve is kept as the ring runs give it.
@@ -108,24 +109,101 @@ reference cycles. There is no cap on the length.
 4 Numerics
 ----------
 
-The transient uses trap with trtol=1, reltol=1e-4 and chgtol=1e-15, KLU, one thread, and a maximum
-step of 100 ps. The solver's error control takes steps of 0.2 to 10 ps through the reference edge,
-the UP and reset pulses and the switch closing, and the maximum step elsewhere. ``--half-step``
-halves the maximum step.
+The transient uses trap with trtol=1, reltol=1e-4 and chgtol=3e-15, KLU, one thread, and a maximum
+step of 400 ps. The solver's error control takes steps of 2 to 25 ps through the reference edge, the
+UP and reset pulses, the switch closing and the falling edges of ref and div, and longer steps between
+them. ``--half-step`` halves the maximum step and sets trtol to 0.25, because the error control sets
+most steps and trap's truncation error grows as the cube of the step. At slow_cold it took 1.6 times
+the time points of the full step (section 6).
 
-The charge tolerance is the run's own. At ngspice's default of 1e-14 C the charges of the detector's
-and pump's small devices fall below it, and their steps are set loosely. At slow_cold the reset width
-then scattered by 0.36 to 0.39 ps from cycle to cycle, it sat 0.6 ps short of the converged value, and
-the wander read 1.66 ps at N = 12. With chgtol=1e-15 the same run read 0.07 ps, with a reset spread of
-0.14 ps, on 1.75 times the time points. The record is in section 7.4.
+The charge tolerance sets the time steps of the detector's and pump's small devices, whose charges fall
+below it. At ngspice's default of 1e-14 C the reset width at slow_cold scattered by 0.36 to 0.39 ps from
+cycle to cycle, sat 0.6 ps short, and the wander read 1.66 ps at N = 12 (section 7.4). 1e-15 C resolves
+the reset width but costs 1.75 times the time points of 1e-14. The bench uses 3e-15 C, which was
+chosen by the probes of section 4.1. Against 1e-15 it takes about 0.78 of the Newton iterations. In the
+whole runs of section 5.1 the reset widths of the window scatter by 0.02 to 0.07 ps against 0.01 to
+0.03 ps, and the reset width is set 0.03 to 0.04 ps (tt) and 0.24 to 0.27 ps (slow_cold) short, which
+moves the lock offset by 0.3 to 2.9 ps.
+
+The maximum step matters only between the pulses. At tt the steps reach it there, and 400 ps in place
+of 100 ps saves about one tenth of the time points. At slow_cold the error control holds the steps
+between the pulses mostly to 10 to 25 ps, so the maximum step sets few of them there.
 
 The reset widths of the window are read one by one before the wander is believed. Their spread is
 printed as reset_spread_ps.
 
-The three N run side by side by default, one ngspice process each, after the calibration. signoff
-passes no options to a command bench, so a hand run under ``signoff sim`` takes them from
-``SETTLE_OPTIONS`` (for example ``SETTLE_OPTIONS="--jobs 2"`` or ``SETTLE_OPTIONS="--n 12 --half-step"``).
-A signoff run leaves the lock transient of N = 16 in its run folder as ``lock_transient.png``.
+The calibration, and then for each N in turn its divider fit, its preset operating point and its
+settling run, run one after another, so the bench holds one ngspice process at a time, which is how
+signoff counts a command bench. ``--jobs`` runs that many N side by side in a hand run. ``--pump-netlist``
+takes kc_pump from another netlist (``build/extracted/kc_pump.spice`` from ``signoff extract``) in place
+of the schematic, for every deck of the run, the calibration's too. signoff passes no options to a
+command bench, so a hand run under ``signoff sim`` takes them from ``SETTLE_OPTIONS`` (for example
+``SETTLE_OPTIONS="--n 12 --half-step"``). A signoff run leaves the lock transient of N = 16 in its run
+folder as ``lock_transient.png``.
+
+4.1 Cost of the numerics
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settings were compared on the settling decks of the signoff runs cut to 1 us (50 reference
+cycles), tt at N = 16 and slow_cold at N = 12, with the extracted pump, in
+``build/runs/settle_speed/cut`` and ``build/runs/settle_speed/sc``. Each ran as one ngspice
+process beside eight to eleven other simulations on the 8 cores, so their wall times are not
+compared. The Newton iterations, which set the time because the device evaluation takes seven tenths
+of it, are compared instead. The reset width is the mean over cycles 41 to 50 and the offset that of
+the last divider edge, each less the first row's of its corner.
+
+The table gives the probes that were kept for the choice.
+
+==========  ==========  ========  ==========  ==========  ==========  ===========  ===========
+Corner      chgtol (C)  Max step  Time        Newton      Reset       Reset p-p,   Offset
+                                  points      iterations  width (ps)  41 to 50     (ps)
+==========  ==========  ========  ==========  ==========  ==========  ===========  ===========
+tt          1e-15       100 ps    51,949      209,733     202.645     0.042        1288.27
+tt          1e-15       400 ps    47,301      200,328     −0.002      0.042        −0.13
+tt          3e-15       100 ps    40,113      166,780     −0.062      0.036        −0.62
+tt          3e-15       1 ns      34,493      155,612     −0.053      0.118        −0.40
+tt          1e-14       100 ps    30,219      133,596     −0.108      0.154        +1.61
+tt          1e-14       400 ps    25,318      120,181     −0.077      0.178        +1.45
+slow_cold   1e-15       100 ps    59,738      250,927     366.957     0.091        2568.13
+slow_cold   3e-15       400 ps    42,886      196,552     −0.227      0.055        −2.49
+slow_cold   5e-15       400 ps    37,420      176,567     −0.273      0.063        −3.76
+==========  ==========  ========  ==========  ==========  ==========  ===========  ===========
+
+Of each cycle's 1,100 to 1,250 time points at chgtol=1e-15, about 800 fall within 5.5 ns of the
+reference edge, where the reference's rise, the UP pulse's slow edges, the reset delay's ramp, the reset
+pulse and the switch closing follow one another, and 150 to 190 at the falling edges of ref and div.
+The steps there are 2 to 7 ps, set by the error control on those edges themselves. The settings that
+were tried and not kept are in section 7.6.
+
+4.2 Run time
+~~~~~~~~~~~~
+
+The table gives the run times. The first run used the detector before commit 54fe830, and its three
+N ran side by side beside four to fifteen other simulations. The runs of ``before_tt`` are the
+settling decks of ``final_tt`` alone, with chgtol=1e-15 and a 100 ps maximum step, run by hand one
+after another. Every other run was made by ``signoff sim`` beside eight to thirteen other simulations
+on the 8 cores (load average 9 to 12), so the minutes are longer than alone and follow the load.
+
+==========================================  ==============  ==========  ==================  ===========  ===========
+Run folder                                  Numerics        N at once   Runs of N = 12,     Bench wall   Bench CPU
+                                                                        14, 16 (min)        (min)        (min)
+==========================================  ==============  ==========  ==================  ===========  ===========
+build/runs/settle/final_tt                  1e-15, 100 ps   3           10.8, 10.4, 11.3    12.8         33.3
+build/runs/settle_speed/before_tt           1e-15, 100 ps   1           12.0, 11.4, 12.8
+build/runs/settle_speed/final_tt            3e-15, 400 ps   1           11.7, 9.7, 10.4     34.8         33.0
+build/runs/settle/final_slow_cold           1e-15, 100 ps   2, then 1   16.2, 17.3, 16.3    34.5         52.3
+build/runs/settle_speed/final_slow_cold     3e-15, 400 ps   1           16.2, 16.2, 15.0    50.5         45.1
+build/runs/settle_speed/half_slow_cold_n12  half step       1           22.8                24.5         21.0
+build/runs/settle_speed/half_slow_cold_n14  half step       1           20.8                22.4         22.2
+==========================================  ==============  ==========  ==================  ===========  ===========
+
+With the numerics of section 4 each N took 0.68 to 0.69 of the time points of the earlier numerics
+on the same decks at tt (136,878 to 148,184 against 201,092 to 215,988), and 0.72 of them at
+slow_cold (184,522 to 203,958 against 256,013 to 284,957). One N took 9.7 to 11.7 minutes at tt,
+against 11.4 to 12.8 for the same decks with the earlier numerics beside a similar load, and 15.0 to
+16.2 minutes at slow_cold. The bench's CPU time at slow_cold fell from 52.3 to 45.1 minutes, and its
+wall time rose from 34.5 to 50.5 minutes because its N no longer run side by side. No run was made on
+idle cores.
 
 5 Figures
 ---------
@@ -133,7 +211,8 @@ A signoff run leaves the lock transient of N = 16 in its run folder as ``lock_tr
 The bench prints each figure for every N with the suffix _n12, _n14 or _n16, and without a suffix the
 worst of the three, with its N under the suffix _n. The worst is the least margin for a figure that has
 a row, and otherwise as the table says. Where any N fails, the bench prints the figures of the others
-with their suffixes, no worst, and exits with an error.
+with their suffixes, no worst, and exits with an error. It also prints each N's time points, fit and
+run minutes, and the run's maximum step and trtol.
 
 =====================  ==========================================================================  ======================
 Figure                 Definition                                                                  Worst of the N
@@ -150,31 +229,124 @@ start_error_ps         offset at the release's reference edge less the model's l
 
 The table gives the worst figures of the signoff runs, with the extracted pump.
 
-==========  ===============  ==============  =================  ===================  ==============================
+==========  ===============  ==============  =================  ===================  ======================================
 Corner      Wander (ps)      Pulse ratio     Lock offset (ps)   Model's offset (ps)  Run folder
-==========  ===============  ==============  =================  ===================  ==============================
-tt          0.109 (N = 12)   9.42 (N = 14)   1336 (N = 14)      1444                 build/runs/settle/final_tt
+==========  ===============  ==============  =================  ===================  ======================================
+tt          0.328 (N = 14)   9.69 (N = 14)   1854 (N = 14)      1926                 build/runs/settle_speed/final_tt
 slow        0.178 (N = 12)   9.56 (N = 14)                                           build/runs/settle/final_slow
 fast        0.156 (N = 12)   10.30 (N = 14)  1803 (N = 14)      1729                 build/runs/settle/final_fast
-slow_cold   1.66 (N = 12)    8.27 (N = 12)                                           build/runs/settle/sim_slow_cold
+slow_cold   0.386 (N = 14)   8.93 (N = 12)   2377 (N = 12)      2780                 build/runs/settle_speed/final_slow_cold
 fast_hot    0.186 (N = 16)   10.23 (N = 12)  1265 (N = 12)      1210                 build/runs/settle/final_fast_hot
-==========  ===============  ==============  =================  ===================  ==============================
+==========  ===============  ==============  =================  ===================  ======================================
 
-The runs were made by ``signoff sim`` on the cells of commit 54fe830, with the three N side by side
-beside four to fifteen other simulations on the 8 cores. They took 12.9 (tt), 31.3 (slow), 20.3 (fast)
-and 19.1 minutes (fast_hot) of wall time, and 29 to 48 minutes of CPU a corner. The slow_cold figures
-are from an earlier run of the same bench (17.7 minutes), before the last change to its measurements;
-the final run at slow_cold had not finished when this note was written. The lock offset is printed
-for the N farthest from the model, and blank cells were not read from those runs.
+The tt and slow_cold runs were made by ``signoff sim`` with the numerics of section 4 on the cells of
+commit 54fe830. The slow, fast and fast_hot runs were made on the same cells with the earlier numerics
+(chgtol=1e-15 and a 100 ps maximum step, the three N side by side) and were not repeated. The lock
+offset is printed for the N farthest from the model, and blank cells were not read from those runs.
+The tt figures of the earlier version of this note (0.109 ps of wander, a pulse ratio of 9.42, from
+``build/runs/settle/final_tt``) came from the detector before commit 54fe830, whose reset pulse was
+202.6 ps at tt against 251.1 ps now.
+
+5.1 Figures before and after the change of numerics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of each N is given below at tt and slow_cold, before (chgtol=1e-15, 100 ps maximum step)
+and after (chgtol=3e-15, 400 ps). At slow_cold the earlier run is the signoff run
+``build/runs/settle/final_slow_cold`` on the same cells. At tt the earlier numerics were run by hand on
+the decks of ``build/runs/settle_speed/final_tt`` with only the option and tran lines changed
+(``build/runs/settle_speed/before_tt``), and measured by the bench's own figures. The model's lock
+offset at slow_cold moved by 3.5 ps between the two runs because the model's block runs changed in the
+working tree in between, so the start placement moved by as much. The fits and the preset voltage
+agree to the printed digits.
+
+The table gives the slow_cold figures.
+
+======================  =========  =========  =========  =========  =========  =========
+Figure                  12 before  12 after   14 before  14 after   16 before  16 after
+======================  =========  =========  =========  =========  =========  =========
+phase_wander_ps         0.568      0.098      0.077      0.386      0.018      0.076
+up_reset_ratio          8.9318     8.9304     8.9553     8.9544     8.9701     8.9683
+drift_ps_per_cycle      0.0707     0.0074     0.0070     −0.0427    0.0008     −0.0016
+lock_offset_ps          2379.82    2377.28    2388.29    2385.77    2393.61    2390.72
+model_lock_offset_ps    2776.1     2779.7     2775.3     2778.8     2776.1     2779.7
+vctrl_margin_mv         222.19     222.15     211.86     211.82     242.56     242.59
+settle_us               1.682      1.662      1.762      1.762      1.342      1.342
+vctrl_v                 0.8308     0.8308     0.8411     0.8411     0.7955     0.7955
+reset_ps                366.962    366.727    366.950    366.700    366.952    366.684
+reset_spread_ps         0.031      0.020      0.028      0.071      0.010      0.069
+up_ps                   3277.63    3275.02    3286.14    3283.59    3291.58    3288.54
+start_error_ps          −1013.8    −1013.9    −1013.6    −1013.6    970.1      970.1
+first_cycle_error_ps    −607.9     −607.9     −430.8     −430.8     777.5      777.5
+div_rise_ps             80.00      80.16      79.85      80.04      80.49      80.54
+preset_vctrl_v          0.8019     0.8019     0.8019     0.8019     0.8019     0.8019
+model_settle_cycles     108        108        113        113        90         90
+cycles_run              224        224        229        229        206        206
+======================  =========  =========  =========  =========  =========  =========
+
+The table gives the tt figures.
+
+======================  =========  =========  =========  =========  =========  =========
+Figure                  12 before  12 after   14 before  14 after   16 before  16 after
+======================  =========  =========  =========  =========  =========  =========
+phase_wander_ps         0.053      0.183      0.077      0.328      0.106      0.237
+up_reset_ratio          9.7339     9.7334     9.6850     9.6853     9.8130     9.8133
+drift_ps_per_cycle      0.0040     0.0201     0.0037     −0.0035    −0.0071    −0.0157
+lock_offset_ps          1866.80    1866.33    1854.61    1854.34    1886.69    1886.30
+model_lock_offset_ps    1926.2     1926.2     1925.6     1925.6     1925.6     1925.6
+vctrl_margin_mv         242.28     242.29     241.21     241.18     220.62     220.64
+settle_us               0.981      1.001      1.121      1.121      1.261      1.261
+vctrl_v                 0.7697     0.7697     0.7862     0.7863     0.7481     0.7481
+reset_ps                251.133    251.107    251.158    251.127    251.144    251.101
+reset_spread_ps         0.022      0.049      0.024      0.051      0.030      0.035
+up_ps                   2444.51    2444.12    2432.45    2432.24    2464.47    2464.13
+start_error_ps          981.8      981.8      −1002.6    −1002.6    981.9      981.9
+first_cycle_error_ps    830.9      830.9      −930.1     −930.1     531.2      531.2
+div_rise_ps             57.49      57.75      57.85      58.11      57.90      57.94
+preset_vctrl_v          0.7738     0.7738     0.7738     0.7738     0.7738     0.7738
+model_settle_cycles     72         72         72         72         85         85
+cycles_run              169        169        169        169        182        182
+======================  =========  =========  =========  =========  =========  =========
+
+The reset width is set 0.24 to 0.27 ps short at slow_cold and 0.03 to 0.04 ps short at tt, as the
+probes of section 4.1 showed, and the lock offset follows it by 2.5 to 3.0 ps at slow_cold and 0.3 to
+0.5 ps at tt. The pulse ratio moves in its fourth digit. The wander rose at five of the six N, by 0.06
+to 0.31 ps, and fell at slow_cold and N = 12 from 0.57 to 0.10 ps. The window falls in the tail of the
+filter zero's settling, where the offset still drifts by up to 0.07 ps a cycle, so the wander of one
+run is mostly that run's drift over nine cycles. The half-step runs of section 6 read 0.013 and
+0.033 ps, so the wander of these runs is numerical. Every wander stays below 0.4 ps against the rows'
+20 ps, and the reset widths of the window scatter by 0.02 to 0.07 ps.
 
 6 Half-step record
 ------------------
 
-The half-step run was made at slow_cold and N = 12, where the wander is largest. At the full step it
-read 0.071 ps of wander and a pulse ratio of 8.2647, and at half the maximum step 0.062 ps and 8.2652
-(build/runs/settle/sim_slow_cold_n12 and sim_slow_cold_n12_half), so the wander moved by 0.009 ps,
-under the 2 ps asked for. The 1.66 ps at slow_cold in the table comes from the earlier run of the whole
-bench named above, and the difference from the N = 12 runs has not been traced.
+The half-step runs were made at slow_cold, where the wander was largest of the two corners run again,
+at N = 12 (the largest with the earlier numerics) and N = 14 (the largest with those of section 4), both by ``signoff sim`` with the
+extracted pump. The half step halves the maximum step to 200 ps and sets trtol to 0.25. The full-step
+figures are those of ``build/runs/settle_speed/final_slow_cold``, and the half-step runs are
+``build/runs/settle_speed/half_slow_cold_n12`` and ``half_slow_cold_n14``.
+
+The table gives the figures of both N at both steps.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 12 full     12 half     14 full     14 half
+=====================  ==========  ==========  ==========  ==========
+phase_wander_ps        0.0983      0.0132      0.3855      0.0329
+drift_ps_per_cycle     0.00743     0.00096     −0.04271    −0.00369
+lock_offset_ps         2377.28     2378.44     2385.77     2387.18
+reset_ps               366.727     366.833     366.700     366.841
+reset_spread_ps        0.0201      0.0026      0.0707      0.0090
+up_ps                  3275.02     3276.17     3283.59     3284.97
+up_reset_ratio         8.93040     8.93097     8.95442     8.95477
+settle_us              1.662       1.682       1.762       1.762
+time_points            200826      315097      203958      320966
+=====================  ==========  ==========  ==========  ==========
+
+The wander moved by 0.085 ps at N = 12 and 0.353 ps at N = 14 between full and half step, under
+the 2 ps that RV-11 of the design review allows. The reset width rose by about 0.1 ps at the half step, about half of the shift
+that chgtol=3e-15 gives against 1e-15 (section 4.1). The earlier record, with chgtol=1e-15 and a 100 ps
+maximum step, read 0.071 ps of wander at the full step and 0.062 ps at half the maximum step
+(``build/runs/settle/sim_slow_cold_n12`` and ``sim_slow_cold_n12_half``, on an earlier version of the
+bench).
 
 7 Design failures met
 ---------------------
@@ -216,7 +388,8 @@ cells of commit e6d9956, ``build/runs/settle/sim_slow_cold``). Three 35-cycle ru
 deck (``build/runs/settle/dev/tol``) compared the charge tolerance. The offset after 35 cycles read
 2003.07, 2007.32 and 2007.27 ps with chgtol at 1e-14, 1e-15 and 1e-16 C, and the reset width rose
 smoothly as the loop settled at 1e-15 and 1e-16 where it jittered by 0.3 ps at 1e-14. The last two runs
-held 1.75 and 2.7 times the first one's time points. The bench uses 1e-15.
+held 1.75 and 2.7 times the first one's time points. The bench then used 1e-15, and uses 3e-15 since
+the change of section 7.6.
 
 7.5 Runaway at fast_hot with the earlier detector output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -232,6 +405,27 @@ window. N = 14 locked, with a 131.5 ps reset and 888 ps of UP, a pulse ratio of 
 reset output of commit 54fe830, sized for the drawn pump's input, gives 172 ps at fast_hot, and the
 loop locks there at every N (section 5).
 
+7.6 Cost of the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With chgtol=1e-15 and a 100 ps maximum step the run cost 29 to 52 minutes of CPU a corner, and it ran
+its three N as three ngspice processes where signoff counts one core (``build/runs/settle/final_tt``
+and ``final_slow_cold``). The first 1 us at tt took 158 s alone, seven tenths of it in device
+evaluation, on 51,949 accepted and 17,536 rejected time points (section 4.1). Trap's ringing was
+suspected first, because the BSIM4 body nodes of several pump PFETs (xpump.x81, x128 and others)
+alternated by ±170 uV from step to step near the pulses. Gear of order 2 took 70,468 time points on
+the same deck and trap with xmu=0.3 took 52,521, so the ringing does not set the steps, and xmu=0.45
+moved the offset by 5.5 ps. Device bypass (bypass=1) cut the time points by a fifth but moved the
+offset by 1.4 ns and the reset width by 4.3 ps. vntol=1e-5 with abstol=1e-10 saved 5 % of the Newton
+iterations while the reset widths scattered by 0.15 ps. None of these was kept.
+
+The fix is the charge tolerance of 3e-15 C, the 400 ps maximum step and one ngspice process at a time
+(section 4). They take 0.68 to 0.72 of the time points and about 0.78 of the Newton iterations, and
+the bench now holds one core. On the shared cores one N took 9.7 to 11.7 minutes at tt and 15.0 to 16.2
+at slow_cold (section 4.2). The 4 minutes a corner and N aimed at (6 at slow_cold) were not
+reached. A larger saving needs fewer time points at the pulses, which trtol=1 and reltol=1e-4 fix, or
+fewer devices, which the extracted pump and the blocks on transistors fix.
+
 8 Not run
 ---------
 
@@ -240,4 +434,5 @@ vctrl to the ring's current through the VCR, its mirror and the bias filters, so
 vctrl at once. The divider's delay does not move with frequency or vreg. The runs are noiseless, so the
 wander says that the loop holds its phase and is not random jitter. Soft start and the band search are
 not in the run, which starts from their result. No mismatch sample and no run with passives against
-transistors was made. The half-step run was made at one corner and N only.
+transistors was made. The half-step runs were made at slow_cold only, and slow, fast and fast_hot
+were not run again with the numerics of section 4.
