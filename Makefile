@@ -39,7 +39,7 @@ PUMP_NETLIST = build/extracted/kc_pump.spice
 
 lock: $(DEPS) layout
 	signoff extract signoff/kohlinkclock.toml kc_pump
-	$(RUN) benches/settle.py --corner tt --plot doc/plots/lock_transient_tt.png
+	$(RUN) benches/settle.py --corner tt --pump-netlist $(PUMP_NETLIST) --plot doc/plots/lock_transient_tt.png
 	$(RUN) benches/loop.py --corner tt --pump-netlist $(PUMP_NETLIST) --step-plot doc/plots/step_response_tt.png
 
 # ------------------------------------------------------------------------------
