@@ -118,9 +118,10 @@ layout-plot: layout
 # Tests: unit tests, sign-off of every configuration, open items
 # ------------------------------------------------------------------------------
 
-# The configurations run side by side, each with its own share of the 8 cores and its own log.
-# Every bench runs one ngspice at a time, so a share is the number of simulations at once
-SIGNOFF_CORES ?= kohlinkclock=7 kc_pump=1
+# The configurations run side by side, each with its own log. Every bench runs one ngspice at a
+# time, so a share is the number of simulations at once. The drawn pump's configuration ends within
+# about 25 minutes, so the PLL's takes all 8 cores and the two share one until then
+SIGNOFF_CORES ?= kohlinkclock=8 kc_pump=1
 
 test: $(DEPS) layout
 	@status=0; \
