@@ -119,9 +119,8 @@ layout-plot: layout
 # ------------------------------------------------------------------------------
 
 # The configurations run side by side, each with its own log. Every bench runs one ngspice at a
-# time, so a share is the number of simulations at once. The drawn pump's configuration ends within
-# about 25 minutes, so the PLL's takes all 8 cores and the two share one until then
-SIGNOFF_CORES ?= kohlinkclock=8 kc_pump=1
+# time, so a share is the number of simulations at once, and the shares add up to the 8 cores
+SIGNOFF_CORES ?= kohlinkclock=7 kc_pump=1
 
 test: $(DEPS) layout
 	@status=0; \

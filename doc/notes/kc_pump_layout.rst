@@ -351,6 +351,11 @@ meet the row. No other corner was run on the extracted layout.
   copy of the project passed DRC and LVS with trim4 as an open port (2026-12-21,
   ``build/runs/pump/faultcheck``). The unpatched cell draws the same shapes as before, and the fault
   layout_well_rail is still caught by LVS with the same message.
+- With the pump extracted in every bench, the fault pump_trim_bit4_gate was judged on
+  loop_bandwidth, which already misses at fast without it (4.025 MHz in the whole run of commit
+  705df91), so its failing row could not tell the fault from the design. Cause: the fault named a row
+  that is open. Fix: it is judged on loop_crossover, which the fault moves to 1.08 MHz at tt and which
+  passes without it; the faults check passed in the whole run of commit 705df91.
 
 8 Open items
 ------------

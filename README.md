@@ -117,7 +117,7 @@ Makefile and of signoff's command benches goes through that environment.
 |---|---|
 | `make lock` | The main job. Runs the two lock runs at the typical corner with the extracted pump: the settling run at N = 12, 14 and 16, which writes `doc/plots/lock_transient_tt.png`, and the ten-cycle run on every transistor, which writes `doc/plots/step_response_tt.png`. Each plot's title names its run. |
 | `make lock-corners` | The whole transistor loop from preset with the extracted pump, trtol=1 and reltol=1e-4, at the five corners and N = 16, side by side, outside CI. Its figures go to `build/runs/lock-corners/` and are recorded in `doc/notes/lock_corners.rst`. |
-| `make test` | Unit tests, then `signoff run` on both configurations in `signoff/` side by side (`signoff/kohlinkclock.toml` on 8 cores and `signoff/kc_pump.toml` on 2, each with its log in `build/logs/`), then prints `signoff/pending`. |
+| `make test` | Unit tests, then `signoff run` on both configurations in `signoff/` side by side (`signoff/kohlinkclock.toml` on 7 cores and `signoff/kc_pump.toml` on 1, each with its log in `build/logs/`), then prints `signoff/pending`. |
 | `make flow` | Takes kc_control through the stock OpenROAD flow at slow and fast with 5 % derates (about 15 minutes on one thread). |
 | `make layout` | Draws kc_pump into `build/gds/kc_pump.gds`; `make layout-plot` renders `doc/plots/kc_pump_layout.png` with KLayout's Python module. |
 | `make datasheet` | Writes the datasheet's generated tables, `doc/datasheet_electrical.rst`, from the reports of the last whole sign-off run, with COMMIT and DATE of that run. |
@@ -140,20 +140,31 @@ reset width is resolved to about 0.1 ps. It starts from preset with a 1 ns phase
 settles later, at N = 12, 14 and 16, and runs as long as the model settles plus five time constants
 of the filter's zero. The ten-cycle run (`benches/loop.py`, design note `doc/notes/kc_loop.rst`) has
 every block on transistors, starts in lock with a 0.35 ns error and steps the reference back by twice
-that after five cycles. Both use trap with trtol=1 and reltol=1e-4. In development runs beside three
-to six other simulations the settling run took 13 to 20 minutes a corner for its three N side by side
-(about 30 minutes of CPU), and the ten-cycle run 8 to 10 minutes a corner at N = 16. They are allowed
-75 and 60 minutes. Each runs its N side by side as three ngspice processes, which signoff counts as
-one of its cores.
+that after five cycles. Both use trap with trtol=1 and reltol=1e-4, and each runs its N one ngspice
+after another, so that signoff's count of one core a bench holds.
 
-A whole `.ci/run` on a fresh clone of commit 6bbd391 (empty HOME, ../shared beside it) was started at
-01:30 on 2026-12-22 while four development simulations still shared the 8 cores. Its unit tests passed
-(297), and the drawn pump's DRC, LVS and extraction passed. After 35 minutes it had finished the ring,
-model and spur benches at the five corners and was in the buffer bench's mismatch samples and the first
-loop corner, so it was stopped unfinished. Its model and spur figures equal the development runs in
-section 2. The whole run's time is therefore not known yet, and the settling and ten-cycle runs, at
-about 30 and 15 minutes of CPU a corner, make it longer than the 45 minutes aimed at (ci-time in
-`signoff/pending`).
+The whole `.ci/run` on a fresh clone of commit 705df91 (2026-12-22, empty HOME, ../shared beside it,
+alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its unit
+tests and ended SIGNOFF OPEN for both configurations, in 72.5 minutes against the 45 allowed
+(ci-time in `signoff/pending`). Minutes a corner in that run, on the extracted pump, against each
+bench's minutes:
+
+| Bench | tt | slow | fast | slow_cold | fast_hot | minutes |
+|---|---|---|---|---|---|---|
+| settle (three N) | 34.1 | 42.9 | 28.0 | 45.2 | 24.1 | 150 |
+| loop (N = 16; three N at slow and slow_cold) | 11.9 | 34.6 | 15.9 | 34.4 | 13.1 | 110 |
+| ripple | 6.8 | 7.1 | 7.9 | 7.5 | 6.8 | 30 |
+| spur | 2.9 | 3.0 | 3.4 | 3.1 | 3.1 | 15 |
+| ring | 1.9 | 1.4 | 1.8 | 1.4 | 1.7 | 8 |
+| model | 1.5 | 1.4 | 1.5 | 1.2 | 1.2 | 6 |
+| regulator | 0.6 | 0.4 | 0.5 | 0.4 | 0.5 | 3 |
+| buffer (a run, 95 runs) | 0.3 | 0.3 | 0.3 | 0.2 | 0.2 | 3 |
+| pump (drawn pump's configuration) | 3.8 to 10.4 | | | | | 32 |
+
+The logic bench took 0.3 minutes and the flow 7.1 at tt. The PLL's benches add up to about 390
+minutes of CPU, so 7 cores need 56 minutes even when always busy; the settling and ten-cycle runs
+hold 284 of them, and their slow corners, which signoff starts after the rows before them, end the
+run.
 
 ## 4 Drawn pump
 
