@@ -352,10 +352,12 @@ meet the row. No other corner was run on the extracted layout.
   ``build/runs/pump/faultcheck``). The unpatched cell draws the same shapes as before, and the fault
   layout_well_rail is still caught by LVS with the same message.
 - With the pump extracted in every bench, the fault pump_trim_bit4_gate was judged on
-  loop_bandwidth, which already misses at fast without it (4.025 MHz in the whole run of commit
-  705df91), so its failing row could not tell the fault from the design. Cause: the fault named a row
-  that is open. Fix: it is judged on loop_crossover, which the fault moves to 1.08 MHz at tt and which
-  passes without it; the faults check passed in the whole run of commit 705df91.
+  loop_bandwidth, which already misses at fast without it (model bench on the extracted pump, 4.026
+  MHz in the development run of commit 54fe830), so its failing row could not tell the fault from the
+  design. Cause: the fault named a row that is open. Fix: it is judged on loop_crossover, which passes
+  without it. In the whole run of commit 705df91 the fault's model runs on the extracted, patched pump
+  put the crossover outside 2 to 4 MHz at 3 of the 5 corners, worst 1.056 MHz at slow, and the faults
+  check passed.
 
 8 Open items
 ------------

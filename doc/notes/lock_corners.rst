@@ -27,7 +27,7 @@ Date        Cells                            Result
                                              3.66, 2.67 and 3.33 us, so they have no figures
 ==========  ===============================  ===================================================
 
-The run planned 3.06 us (fast) to 5.36 us (slow) of simulated time. When it was stopped it had
+The first run planned 3.06 us (fast) to 5.36 us (slow) of simulated time. When it was stopped it had
 reached 1.33 us (tt), 1.61 us (slow), 1.20 us (fast), 1.44 us (slow_cold) and 1.52 us (fast_hot), so
 no figure was measured. At that rate a corner needs 75 to 110 minutes beside other runs, because the
 ring's own time steps set the pace at these tolerances for the whole settling span. The run must be
