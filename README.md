@@ -143,28 +143,30 @@ every block on transistors, starts in lock with a 0.35 ns error and steps the re
 that after five cycles. Both use trap with trtol=1 and reltol=1e-4, and each runs its N one ngspice
 after another, so that signoff's count of one core a bench holds.
 
-The whole `.ci/run` on a fresh clone of commit 705df91 (2026-12-22, empty HOME, ../shared beside it,
+The whole `.ci/run` on a fresh clone of commit 3dda5cd (2026-12-22, empty HOME, ../shared beside it,
 alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its unit
-tests and ended SIGNOFF OPEN for both configurations, in 72.5 minutes against the 45 allowed
-(ci-time in `signoff/pending`). Minutes a corner in that run, on the extracted pump, against each
-bench's minutes:
+tests and ended SIGNOFF OPEN for both configurations, with exit 0, in 76.3 minutes against the 45
+allowed (ci-time in `signoff/pending`); the run of commit 705df91 before it took 72.5. Minutes a corner
+in the run of 3dda5cd, on the extracted pump, against each bench's minutes:
 
 | Bench | tt | slow | fast | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|---|---|
-| settle (three N) | 34.1 | 42.9 | 28.0 | 45.2 | 24.1 | 150 |
-| loop (N = 16; three N at slow and slow_cold) | 11.9 | 34.6 | 15.9 | 34.4 | 13.1 | 110 |
-| ripple | 6.8 | 7.1 | 7.9 | 7.5 | 6.8 | 30 |
-| spur | 2.9 | 3.0 | 3.4 | 3.1 | 3.1 | 15 |
-| ring | 1.9 | 1.4 | 1.8 | 1.4 | 1.7 | 8 |
-| model | 1.5 | 1.4 | 1.5 | 1.2 | 1.2 | 6 |
-| regulator | 0.6 | 0.4 | 0.5 | 0.4 | 0.5 | 3 |
-| buffer (a run, 95 runs) | 0.3 | 0.3 | 0.3 | 0.2 | 0.2 | 3 |
-| pump (drawn pump's configuration) | 3.8 to 10.4 | | | | | 32 |
+| settle (three N) | 35.0 | 42.1 | 29.8 | 45.9 | 27.1 | 150 |
+| loop (N = 16; three N at slow and slow_cold) | 16.2 | 32.8 | 17.0 | 30.0 | 10.3 | 110 |
+| ripple | 9.9 | 9.1 | 9.9 | 9.3 | 7.7 | 30 |
+| spur | 4.8 | 4.9 | 5.3 | 4.9 | 4.2 | 16 |
+| ring | 2.5 | 1.7 | 2.1 | 1.9 | 1.9 | 8 |
+| model | 1.7 | 1.5 | 1.9 | 1.9 | 2.0 | 6 |
+| regulator | 0.5 | 0.3 | 0.4 | 0.4 | 0.3 | 3 |
+| buffer (a run; 95 runs, the longest 0.5) | 0.4 | 0.3 | 0.4 | 0.3 | 0.3 | 3 |
+| pump (drawn pump's configuration) | 6.9 | 12.6 | 11.5 | 12.9 | 13.0 | 39 |
 
-The logic bench took 0.3 minutes and the flow 7.1 at tt. The PLL's benches add up to about 390
-minutes of CPU, so 7 cores need 56 minutes even when always busy; the settling and ten-cycle runs
-hold 284 of them, and their slow corners, which signoff starts after the rows before them, end the
-run.
+The logic bench took 0.3 minutes and the flow 6.1 at tt. In that run the spur bench (5.3 minutes at
+fast against 15) and the pump bench (13.0 at fast_hot against 32) took more than a third of their
+minutes, which were then raised to 16 and 39; no whole run has used those minutes yet. The PLL's
+benches add up to about 415 minutes of CPU, so 7 cores need 59 minutes even when always busy; the
+settling and ten-cycle runs hold 286 of them, and their slow corners, which signoff starts after the
+rows before them, end the run.
 
 ## 4 Drawn pump
 
