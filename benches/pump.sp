@@ -66,6 +66,63 @@ Xp_hi    vdd vreg 0 up_hi rst_hi icp_hi trim trim trim trim trim en preset vpres
 Vc_hi    vc_hi   0 {v_hi}
 
 * ------------------------------------------------------------------------------
+* Time-step pacer
+* ------------------------------------------------------------------------------
+
+* Three 1 fF capacitors on phased sines hold the step near 5 ps while pace_fine
+* is high and near 20 ps while pace_med is high, through their truncation error
+* at this deck's reltol and trtol. The fine windows cover each input edge until
+* the sample switch has closed, the medium ones the charge sharing after it, and
+* elsewhere the step follows the circuit up to 200 ps.
+.param f_fine  = 28.5g
+.param f_med   = 7g
+.param lead    = 0.1n
+.param ramp    = 50p
+.param t_rise  = 1n
+.param t_fine  = 1.5n
+.param t_med   = 4n
+.param e_up    = {16n+t_up+edge}
+.param e_rst   = {36n+t_rst+edge}
+.param e_lock  = {56n+t_up+t_rst+edge}
+.param e_long  = {76n+t_long+edge}
+.param e_short = {96n+t_short+edge}
+.param e_wide  = {116n+t_wide+edge}
+
+Vpace_fine pace_fine 0 PWL(0 0
++   {16n-lead-ramp} 0 {16n-lead} 1 {16n+t_rise} 1 {16n+t_rise+ramp} 0
++   {e_up-lead-ramp} 0 {e_up-lead} 1 {e_up+t_fine} 1 {e_up+t_fine+ramp} 0
++   {36n-lead-ramp} 0 {36n-lead} 1 {e_rst+t_fine} 1 {e_rst+t_fine+ramp} 0
++   {56n-lead-ramp} 0 {56n-lead} 1 {56n+t_rise} 1 {56n+t_rise+ramp} 0
++   {56n+t_up-lead-ramp} 0 {56n+t_up-lead} 1 {e_lock+t_fine} 1 {e_lock+t_fine+ramp} 0
++   {76n-lead-ramp} 0 {76n-lead} 1 {76n+t_rise} 1 {76n+t_rise+ramp} 0
++   {e_long-lead-ramp} 0 {e_long-lead} 1 {e_long+t_fine} 1 {e_long+t_fine+ramp} 0
++   {96n-lead-ramp} 0 {96n-lead} 1 {e_short+t_fine} 1 {e_short+t_fine+ramp} 0
++   {116n-lead-ramp} 0 {116n-lead} 1 {e_wide+t_fine} 1 {e_wide+t_fine+ramp} 0)
+Vpace_med  pace_med  0 PWL(0 0
++   {16n+t_rise} 0 {16n+t_rise+ramp} 1 {e_up-lead-ramp} 1 {e_up-lead} 0
++   {e_up+t_fine} 0 {e_up+t_fine+ramp} 1 {e_up+t_med} 1 {e_up+t_med+ramp} 0
++   {e_rst+t_fine} 0 {e_rst+t_fine+ramp} 1 {e_rst+t_med} 1 {e_rst+t_med+ramp} 0
++   {56n+t_rise} 0 {56n+t_rise+ramp} 1 {56n+t_up-lead-ramp} 1 {56n+t_up-lead} 0
++   {e_lock+t_fine} 0 {e_lock+t_fine+ramp} 1 {e_lock+t_med} 1 {e_lock+t_med+ramp} 0
++   {76n+t_rise} 0 {76n+t_rise+ramp} 1 {e_long-lead-ramp} 1 {e_long-lead} 0
++   {e_long+t_fine} 0 {e_long+t_fine+ramp} 1 {e_long+t_med} 1 {e_long+t_med+ramp} 0
++   {e_short+t_fine} 0 {e_short+t_fine+ramp} 1 {e_short+t_med} 1 {e_short+t_med+ramp} 0
++   {e_wide+t_fine} 0 {e_wide+t_fine+ramp} 1 {e_wide+t_med} 1 {e_wide+t_med+ramp} 0)
+
+Bpf0 pf0 0 V = v(pace_fine)*sin(2*pi*f_fine*time)
+Bpf1 pf1 0 V = v(pace_fine)*sin(2*pi*f_fine*time + 2*pi/3)
+Bpf2 pf2 0 V = v(pace_fine)*sin(2*pi*f_fine*time + 4*pi/3)
+Cpf0 pf0 0 1f
+Cpf1 pf1 0 1f
+Cpf2 pf2 0 1f
+Bpm0 pm0 0 V = v(pace_med)*sin(2*pi*f_med*time)
+Bpm1 pm1 0 V = v(pace_med)*sin(2*pi*f_med*time + 2*pi/3)
+Bpm2 pm2 0 V = v(pace_med)*sin(2*pi*f_med*time + 4*pi/3)
+Cpm0 pm0 0 1f
+Cpm1 pm1 0 1f
+Cpm2 pm2 0 1f
+
+* ------------------------------------------------------------------------------
 * DC currents of the middle pump with Cs forced
 * ------------------------------------------------------------------------------
 
@@ -97,7 +154,7 @@ set measures = ( m_dlo m_dmid m_dhi m_tup m_trst m_tshort m_twide m_q0lo m_q0mid
 * ------------------------------------------------------------------------------
 
 alter vtrim dc=0
-tran 2p 135n 0 5p
+tran 5p 135n 0 200p
 foreach name $measures
   let $name = 1e30
 end
@@ -142,12 +199,24 @@ foreach name $measures
   let missing = missing + ($name gt 1e29)
 end
 set missing0 = "$&missing"
+
+* Steps inside the windows
+let last = length(time) - 1
+let prev = last - 1
+let step = time[1,$&last] - time[0,$&prev]
+let fine = v(pace_fine)
+let med = v(pace_med)
+let in_fine = (fine[1,$&last] gt 0.999)*(fine[0,$&prev] gt 0.999)
+let in_med = (med[1,$&last] gt 0.999)*(med[0,$&prev] gt 0.999)
+let x = 1e12*vecmax(step*in_fine)
+set step_fine0 = "$&x"
+let x = 1e12*vecmax(step*in_med)
+set step_med0 = "$&x"
+
 let x = 1e3*max(m_dlo, max(m_dmid, m_dhi))
 set dummy0 = "$&x"
 let x = -1e3*(m_ivdd + m_ivreg)*vddv
 set power0 = "$&x"
-let x = m_csmax - vmid
-set excursion0 = "$&x"
 let x = min(m_uon - m_uopen, m_ron - m_ropen)
 set gopen0 = "$&x"
 let x = min(m_uclose - m_uoff, m_rclose - m_roff)
@@ -193,16 +262,7 @@ alter vrst_dc dc=$&vr
 op
 let x = -i(vforce)
 set irst0 = "$&x"
-let top = vhi + $excursion0
-alter vforce dc=$&top
-alter vup_dc dc=$&vr
 alter vrst_dc dc=0
-op
-let x = i(vforce)
-set itop0 = "$&x"
-alter vrst_dc dc=0
-alter vup_dc dc=0
-alter vforce dc=0.8
 alter rforce = 1e15
 
 * ------------------------------------------------------------------------------
@@ -210,7 +270,7 @@ alter rforce = 1e15
 * ------------------------------------------------------------------------------
 
 alter vtrim dc=$&vddv
-tran 2p 135n 0 5p
+tran 5p 135n 0 200p
 foreach name $measures
   let $name = 1e30
 end
@@ -255,6 +315,20 @@ foreach name $measures
   let missing = missing + ($name gt 1e29)
 end
 set missing31 = "$&missing"
+
+* Steps inside the windows
+let last = length(time) - 1
+let prev = last - 1
+let step = time[1,$&last] - time[0,$&prev]
+let fine = v(pace_fine)
+let med = v(pace_med)
+let in_fine = (fine[1,$&last] gt 0.999)*(fine[0,$&prev] gt 0.999)
+let in_med = (med[1,$&last] gt 0.999)*(med[0,$&prev] gt 0.999)
+let x = 1e12*vecmax(step*in_fine)
+set step_fine31 = "$&x"
+let x = 1e12*vecmax(step*in_med)
+set step_med31 = "$&x"
+
 let x = 1e3*max(m_dlo, max(m_dmid, m_dhi))
 set dummy31 = "$&x"
 let x = -1e3*(m_ivdd + m_ivreg)*vddv
@@ -322,8 +396,14 @@ alter rforce = 1e15
 * Figures: each charge against its current times its width at the pump input
 * ------------------------------------------------------------------------------
 
+* A grid coarser than the pacer's withholds every figure, because 10 ps steps
+* at the edges move the reset error by about 0.1 point
 let missing = $missing0 + $missing31
-if missing eq 0
+let step_fine = max($step_fine0, $step_fine31)
+let step_med = max($step_med0, $step_med31)
+let coarse = (step_fine gt 5.25) + (step_med gt 21)
+let failed = missing + coarse
+if failed eq 0
   let q_up0  = $icp0*$tup0
   let q_rst0 = $irst0*$trst0
   let q_up31  = $icp31*$tup31
@@ -393,8 +473,12 @@ if missing eq 0
   print reset_sweep_lo_120ps_pct_code0 reset_sweep_lo_200ps_pct_code0 reset_sweep_lo_350ps_pct_code0
   print reset_sweep_hi_120ps_pct_code0 reset_sweep_hi_200ps_pct_code0 reset_sweep_hi_350ps_pct_code0
   print reset_sweep_lo_120ps_pct_code31 reset_sweep_lo_200ps_pct_code31 reset_sweep_lo_350ps_pct_code31
-else
+end
+if missing gt 0
   echo "Error: $&missing measures of the pump deck found nothing"
+end
+if coarse gt 0
+  echo "Error: pump deck steps of $&step_fine ps in the fine windows and $&step_med ps in the medium ones"
 end
 .endc
 

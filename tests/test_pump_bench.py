@@ -14,6 +14,8 @@ from kohlinkclock import spice
 
 DECK = spice.ROOT / "benches" / "pump.sp"
 STANDIN = spice.ROOT / "tests" / "cases" / "pump_standin.sp"
+RUN = "tran 5p 135n 0 200p"
+SHORT_RUN = "tran 5p 115n 0 200p"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -108,6 +110,9 @@ def test_garbled_pump_fails(tmp_path):
 # rst_extra sinks its current until the stand-in's timer reaches 0.1 V of 1 V,
 # 1 ns·ln(1/0.9) after the reset falls
 EXTRA_TIME = 1e-9 * math.log(1 / 0.9)
+# Irst and the extra current each stop between time points of about 5 ps, and
+# half a step of Irst is up to 5 % of the extra charge
+EXTRA_REL = 0.06
 SWEEP = ("120ps", "200ps", "350ps")
 
 
@@ -128,9 +133,9 @@ def test_fixed_extra_charge_falls_with_the_width(tmp_path):
         measured = 1e-12 * figures[f"reset_sweep_width_{width}_ps"]
         expected = 100 * extra / (90e-6 * measured)
         # code 0 carries the larger share, more charge leaves Cs, so the sign is positive
-        assert figures[f"reset_sweep_error_{width}_pct"] == pytest.approx(expected, rel=0.03)
-        assert figures[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(expected, rel=0.03)
-        assert figures[f"reset_sweep_hi_{width}_pct_code0"] == pytest.approx(expected, rel=0.03)
+        assert figures[f"reset_sweep_error_{width}_pct"] == pytest.approx(expected, rel=EXTRA_REL)
+        assert figures[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(expected, rel=EXTRA_REL)
+        assert figures[f"reset_sweep_hi_{width}_pct_code0"] == pytest.approx(expected, rel=EXTRA_REL)
         # the grid's own error, about 1.4 points at 120 ps, is the same at both codes
         assert figures[f"reset_sweep_lo_{width}_pct_code31"] == pytest.approx(expected * 90 / 322.5, abs=1.5)
     assert figures["reset_sweep_error_pct"] == pytest.approx(figures["reset_sweep_error_120ps_pct"])
@@ -144,8 +149,8 @@ def test_sweep_worst_code_is_found_in_both_orders(tmp_path):
     for width in SWEEP:
         measured = 1e-12 * figures[f"reset_sweep_width_{width}_ps"]
         code0 = 100 * extra / (90e-6 * measured)
-        assert figures[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(code0, rel=0.03)
-        assert figures[f"reset_sweep_error_{width}_pct"] == pytest.approx(code0 * 43 / 12, rel=0.03)
+        assert figures[f"reset_sweep_lo_{width}_pct_code0"] == pytest.approx(code0, rel=EXTRA_REL)
+        assert figures[f"reset_sweep_error_{width}_pct"] == pytest.approx(code0 * 43 / 12, rel=EXTRA_REL)
 
 
 def test_sweep_worst_level_is_found_in_both_orders(tmp_path):
@@ -165,8 +170,8 @@ def test_sweep_worst_level_is_found_in_both_orders(tmp_path):
 def test_short_run_withholds_every_figure(tmp_path):
     # cut both runs before the 350 ps window, whose measures then find nothing
     deck = DECK.read_text()
-    assert deck.count("tran 2p 135n 0 5p") == 2
-    figures, log = run_deck(tmp_path, deck=deck.replace("tran 2p 135n 0 5p", "tran 2p 115n 0 5p"))
+    assert deck.count(RUN) == 2
+    figures, log = run_deck(tmp_path, deck=deck.replace(RUN, SHORT_RUN))
     assert "charge_error_pct" not in figures
     assert "reset_sweep_error_pct" not in figures
     assert re.search(r"Error: \S+ measures of the pump deck found nothing", log)
@@ -175,8 +180,32 @@ def test_short_run_withholds_every_figure(tmp_path):
 def test_short_second_run_is_not_read_from_the_first(tmp_path):
     # only the code-31 run is cut, whose failed measures would keep the code-0 values
     deck = DECK.read_text()
-    first, second = deck.split("tran 2p 135n 0 5p", 1)
-    second = second.replace("tran 2p 135n 0 5p", "tran 2p 115n 0 5p")
-    figures, log = run_deck(tmp_path, deck=first + "tran 2p 135n 0 5p" + second)
+    first, second = deck.split(RUN, 1)
+    second = second.replace(RUN, SHORT_RUN)
+    figures, log = run_deck(tmp_path, deck=first + RUN + second)
     assert "charge_error_pct" not in figures
     assert re.search(r"Error: \S+ measures of the pump deck found nothing", log)
+
+
+# ------------------------------------------------------------------------------
+# Time-step pacer
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, window", [
+    (".param f_fine  = 28.5g", ".param f_fine  = 14g", "fine"),
+    (".param f_med   = 7g", ".param f_med   = 3.5g", "medium"),
+])
+def test_slow_pacer_withholds_every_figure(tmp_path, old, new, window):
+    # half the pacer frequency doubles the step in its windows
+    deck = DECK.read_text()
+    assert deck.count(old) == 1
+    figures, log = run_deck(tmp_path, deck=deck.replace(old, new))
+    assert "charge_error_pct" not in figures
+    assert "reset_sweep_error_pct" not in figures
+    match = re.search(r"Error: pump deck steps of (\S+) ps in the fine windows and (\S+) ps in the medium ones", log)
+    assert match, log[-2000:]
+    fine, medium = float(match.group(1)), float(match.group(2))
+    if window == "fine":
+        assert fine == pytest.approx(10, rel=0.1) and medium < 21
+    else:
+        assert medium == pytest.approx(40, rel=0.1) and fine < 5.25
