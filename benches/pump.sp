@@ -71,9 +71,9 @@ Vc_hi    vc_hi   0 {v_hi}
 
 * Three 1 fF capacitors on phased sines hold the step near 5 ps while pace_fine
 * is high and near 20 ps while pace_med is high, through their truncation error
-* at this deck's reltol and trtol. The fine windows cover each input edge until
-* the sample switch has closed, the medium ones the charge sharing after it, and
-* elsewhere the step follows the circuit up to 200 ps.
+* at this deck's reltol and trtol. The fine windows run from each input edge to
+* 1.5 ns after the pulse, the medium ones on to 4 ns through the switch closing
+* and the charge sharing, and elsewhere the step follows the circuit up to 200 ps.
 .param f_fine  = 28.5g
 .param f_med   = 7g
 .param lead    = 0.1n
