@@ -105,15 +105,19 @@ than Irst times the width.
 
 Every measure of a transient starts from a value that no run can give, and the deck prints no figure
 and an error line when any measure keeps it, because ngspice keeps a failed measure's old value and
-the code-31 run would otherwise reuse the code-0 value. The train is 135 ns long, and the time step
-is at most 5 ps throughout. Run times are given in section 11.
+the code-31 run would otherwise reuse the code-0 value. The train is 135 ns long. The time step is
+held near 5 ps from 0.1 ns before each input edge to 1.5 ns after each pulse's end, and near 20 ps
+through the middle of the long UP pulses and the charge sharing that follows each pulse. Elsewhere
+ngspice sets it, up to 200 ps. The deck reads its own grid after each transient and prints no
+figure, with an error line, if a step in those windows is longer than 5.25 or 21 ps. The grid and
+the run times are given in section 11.
 
 The deck uses the KLU solver. At tt on 2026-12-21 it printed the same figures to every digit as the
 default solver on the schematic (charge error 11.83 %, dummy error 9.40 mV) in 5.6 against 6.2 minutes.
 Steps of at most 10 ps in place of 5 ps halved the run and moved the schematic's charge errors by under
 0.1 points, but the ideal stand-in pump of the deck's test then read 4.1 % for an exact pump. Its
 current steps at half of vreg, between time points, so a coarser grid misplaces each step by up to
-half a step. The deck keeps 5 ps.
+half a step. The deck keeps 5 ps at the edges.
 
 4 Measured figures
 ------------------
@@ -483,7 +487,93 @@ and the guard's change moved the bandwidth by only 0.02 MHz.
 11 Run time
 -----------
 
-The deck's time goes to its two transients. The time step is held at 5 ps, so a 145 ns train took
+11.1 Time grid
+..............
+
+The deck's time goes to its two transients, and each time point costs about as much as the three
+pumps in the netlist. Before commit 03930a5 the step was held at 5 ps over the whole 135 ns train,
+about 27000 time points a transient, although only the edges need it (section 11.2). The deck now
+holds the step near 5 ps in fine windows, from 0.1 ns before each input edge to 1 ns after a rising
+edge and 1.5 ns after a pulse's end. Medium windows hold it near 20 ps through the middle of the
+long UP pulses and from 1.5 to 4 ns after each pulse's end. There the sample switch closes at the
+slow corners (2.0 ns after the UP pulse's end at slow_cold), and Cs shares its charge with vctrl.
+Elsewhere ngspice's truncation-error control sets the step, up to 200 ps.
+
+ngspice's tran takes a single maximum step, so a pacer sets the windows. Three 1 fF capacitors on
+their own nodes follow sines 120 degrees apart, of 28.5 GHz in the fine windows and 7 GHz in the
+medium ones, switched by a PWL envelope. Their charge stays under chgtol, so each one's truncation
+error limits the step to a fixed share of its period, and the three phases keep that limit within a
+few percent over a cycle. The deck reads its grid after each transient and withholds every figure,
+with an error line, if a step inside a fully opened window is longer than 5.25 ps (fine) or 21 ps
+(medium). The operating point at the window top at code 0, which no figure read, was removed.
+
+The table gives the grids tried by hand at tt on the extracted pump, with the header and extracted
+netlist of ``signoff sim`` (run folders under ``build/runs/speed/exp``). The changes are from the
+5 ps deck at tt (``build/runs/speed/before_tt``). These runs had their fine pacer at 27.5 GHz, with
+steps of up to 5.19 ps. Their CPU times carry about 30 % of noise from the load of the machine.
+
+=====  ==================================================  ======  =======  =======  =====
+Run    Grid                                                Points  Reset,   UP,      CPU
+                                                           a run   code 0   code 0   (s)
+=====  ==================================================  ======  =======  =======  =====
+A_tt   5 ps to 3 ns after each pulse, 100 ps elsewhere     6956    -0.032   +0.011   57
+E_tt   5 ps to 1 ns after each edge, 100 ps elsewhere      3906    -1.207   +0.769   36
+F_tt   5 ps to 1.5 ns after each pulse, 100 ps elsewhere   5050    -0.144   +0.637   43
+G_tt   as F_tt, 25 ps elsewhere                            8553    -0.052   -0.013   65
+H_tt   as F_tt, trtol=1                                    5288    -0.194   +0.042   43
+I_tt   as F_tt, 20 ps from 1.5 to 4 ns after each pulse    5740    -0.028   +0.014   50
+J_tt   as I_tt, 20 ps inside long UP, 500 ps elsewhere     4472    -0.029   +0.014   37
+K_tt   as J_tt, 200 ps elsewhere                           4769    -0.029   +0.014   57
+=====  ==================================================  ======  =======  =======  =====
+
+The changes are in points of charge error. The charge that a pulse leaves on Cs still moves onto
+vctrl for some nanoseconds after the switch closes, and 100 ps steps there cost 0.1 to 0.6 points,
+while 20 ps steps cost nothing measurable. With 500 ps steps between pulses the power read 0.003 mW
+(0.7 %) high at tt, against 0.001 mW with 200 ps, so the deck keeps 200 ps. The deck as committed
+takes 4904 points a transient at tt (``build/runs/speed/exp/final_tt``).
+
+The table gives the figures at every corner before and after, from ``signoff sim
+signoff/kc_pump.toml pump`` on the extracted pump (2026-12-22, the deck before at commit b8a147d
+and after at commit 03930a5, run folders ``build/runs/speed/before_CORNER`` and ``after_CORNER``).
+Each cell holds the value before and after.
+
+===========================  =================  =================  =================  =================  =================
+Figure                       tt                 slow               fast               slow_cold          fast_hot
+===========================  =================  =================  =================  =================  =================
+charge_error_pct (%)         19.756 / 19.713    11.599 / 11.604    22.417 / 22.375    20.639 / 20.619    15.631 / 15.570
+UP, code 0 (%)               0.228 / 0.244      2.061 / 2.048      1.000 / 1.080      1.282 / 1.273      11.476 / 11.473
+UP, code 31 (%)              3.208 / 3.205      3.102 / 3.109      4.419 / 4.434      2.604 / 2.611      11.255 / 11.254
+reset, code 31 (%)           7.974 / 7.961      2.085 / 2.088      10.653 / 10.598    8.137 / 8.139      4.649 / 4.638
+dummy_error_mv (mV)          8.365 / 8.365      8.914 / 8.914      9.793 / 9.792      4.179 / 4.179      24.923 / 24.923
+source_current_top_pct (%)   97.73 / 97.73      96.84 / 96.84      97.72 / 97.72      97.56 / 97.56      91.45 / 91.45
+cs_excursion_mv (mV)         148.54 / 148.54    136.15 / 136.15    166.02 / 166.02    127.16 / 127.16    176.74 / 176.74
+guard, opening (ps)          129.78 / 129.75    151.79 / 151.77    99.35 / 99.30      217.52 / 217.51    103.66 / 103.65
+guard, closing (ps)          635.81 / 635.80    721.78 / 721.78    507.34 / 507.32    1039.05 / 1039.06  536.47 / 536.45
+power, code 0 (mW)           0.4351 / 0.4362    0.4096 / 0.4106    0.4644 / 0.4656    0.4020 / 0.4029    0.4209 / 0.4219
+power, code 31 (mW)          0.9519 / 0.9530    0.8982 / 0.8991    1.0138 / 1.0149    0.8758 / 0.8768    0.9206 / 0.9216
+reset sweep, 120 ps (%)      69.327 / 69.420    100.120 / 100.122  42.046 / 42.008    101.240 / 101.262  56.505 / 56.606
+reset sweep, 350 ps (%)      6.481 / 6.471      5.707 / 5.705      7.183 / 7.192      9.465 / 9.455      12.929 / 12.931
+wall time (min)              2.78 / 0.99        3.01 / 1.07        4.38 / 0.97        4.12 / 0.96        4.00 / 0.78
+===========================  =================  =================  =================  =================  =================
+
+The row's figure moved by 0.06 points at most, at fast_hot. Of the other percentages the signed
+reset-sweep figures moved most, by up to 0.20 points (reset_sweep_hi_120ps_pct_code0 at fast), which
+is within the 5 ps deck's own error on the sweep's short pulse (section 11.2). Power reads 0.001 mW
+(0.1 to 0.25 %) higher at every corner. The currents, ratios and compliance are unchanged, the
+excursion moved by under 0.01 mV, the dummy error by under 0.001 mV, the guards by under 0.05 ps and
+the measured widths by under 0.02 ps.
+
+The runs before at tt, slow and slow_cold shared the 8 cores with four to six other simulations,
+and those at fast and fast_hot and every run after with one to three, so part of the 3 to 5 times
+shorter wall time is the lighter load. The time points fell 5.5 times, and the CPU time at tt from
+166 to 59 seconds. The bench's minutes are three times 4.5, rounded up to 14. The longest corner
+after took 1.07 minutes (slow), and the whole run of commit 3dda5cd took 4.2 times as long at slow
+(12.6 minutes) as the run before in this table (3.01). No whole run has used these minutes yet.
+
+11.2 Earlier changes
+....................
+
+The time step was held at 5 ps, so a 145 ns train took
 29087 time points with no step rejected (code 0, tt, ``build/runs/decks_speed/prof_pump``), and each
 step costs about as much as the pumps in the netlist. On 2026-12-22 the fourth pump, which served only
 the operating points, was removed and its operating points moved to the middle pump (section 3), and
@@ -533,7 +623,8 @@ in the 20 ns reference cycle by up to 2.4e-17 C, 0.1 to 0.2 points of error. The
 reset error moved from 69.33 to 68.27 % at 10 ps steps, so the sweep's short pulse is the figure most
 sensitive to the step.
 
-The deck stays above the 2.5 minutes a corner alone that the time budget of the whole sign-off run
-aims at, with 4.2 minutes of CPU at tt and 5.6 at slow beside about ten other simulations. The two windows of the
+Before the pacer of section 11.1 the deck stayed above the 2.5 minutes a corner alone that the time
+budget of the whole sign-off run aims at, with 4.2 minutes of CPU at tt and 5.6 at slow beside about
+ten other simulations. The two windows of the
 reset-width sweep take about 30 % of it. On 2026-12-21, by hand at tt on the extracted pump, the deck
 took 5.2 minutes with the sweep and 3.7 minutes without it.
