@@ -69,12 +69,12 @@ Vc_hi    vc_hi   0 {v_hi}
 * Time-step pacer
 * ------------------------------------------------------------------------------
 
-* Three 1 fF capacitors on phased sines hold the step near 5 ps while pace_fine
+* Three 1 fF capacitors on phased sines hold the step near 2.5 ps while pace_fine
 * is high and near 20 ps while pace_med is high, through their truncation error
 * at this deck's reltol and trtol. The fine windows run from each input edge to
 * 1.5 ns after the pulse, the medium ones on to 4 ns through the switch closing
 * and the charge sharing, and elsewhere the step follows the circuit up to 200 ps.
-.param f_fine  = 28.5g
+.param f_fine  = 57g
 .param f_med   = 7g
 .param lead    = 0.1n
 .param ramp    = 50p
@@ -401,7 +401,7 @@ alter rforce = 1e15
 let missing = $missing0 + $missing31
 let step_fine = max($step_fine0, $step_fine31)
 let step_med = max($step_med0, $step_med31)
-let coarse = (step_fine gt 5.25) + (step_med gt 21)
+let coarse = (step_fine gt 2.625) + (step_med gt 21)
 let failed = missing + coarse
 if failed eq 0
   let q_up0  = $icp0*$tup0

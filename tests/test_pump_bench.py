@@ -110,9 +110,9 @@ def test_garbled_pump_fails(tmp_path):
 # rst_extra sinks its current until the stand-in's timer reaches 0.1 V of 1 V,
 # 1 ns·ln(1/0.9) after the reset falls
 EXTRA_TIME = 1e-9 * math.log(1 / 0.9)
-# Irst and the extra current each stop between time points of about 5 ps, and
-# half a step of Irst is up to 5 % of the extra charge
-EXTRA_REL = 0.06
+# Irst and the extra current each stop between time points of about 2.5 ps, and
+# half a step of Irst is up to 2.5 % of the extra charge
+EXTRA_REL = 0.03
 SWEEP = ("120ps", "200ps", "350ps")
 
 
@@ -192,7 +192,7 @@ def test_short_second_run_is_not_read_from_the_first(tmp_path):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("old, new, window", [
-    (".param f_fine  = 28.5g", ".param f_fine  = 14g", "fine"),
+    (".param f_fine  = 57g", ".param f_fine  = 28.5g", "fine"),
     (".param f_med   = 7g", ".param f_med   = 3.5g", "medium"),
 ])
 def test_slow_pacer_withholds_every_figure(tmp_path, old, new, window):
@@ -206,6 +206,6 @@ def test_slow_pacer_withholds_every_figure(tmp_path, old, new, window):
     assert match, log[-2000:]
     fine, medium = float(match.group(1)), float(match.group(2))
     if window == "fine":
-        assert fine == pytest.approx(10, rel=0.1) and medium < 21
+        assert fine == pytest.approx(5, rel=0.1) and medium < 21
     else:
-        assert medium == pytest.approx(40, rel=0.1) and fine < 5.25
+        assert medium == pytest.approx(40, rel=0.1) and fine < 2.625

@@ -493,18 +493,18 @@ and the guard's change moved the bandwidth by only 0.02 MHz.
 The deck's time goes to its two transients, and each time point costs about as much as the three
 pumps in the netlist. Before commit 03930a5 the step was held at 5 ps over the whole 135 ns train,
 about 27000 time points a transient, although only the edges need it (section 11.2). The deck now
-holds the step near 5 ps in fine windows, from 0.1 ns before each input edge to 1 ns after a rising
+holds the step near 2.5 ps in fine windows, from 0.1 ns before each input edge to 1 ns after a rising
 edge and 1.5 ns after a pulse's end. Medium windows hold it near 20 ps through the middle of the
 long UP pulses and from 1.5 to 4 ns after each pulse's end. There the sample switch closes at the
 slow corners (2.0 ns after the UP pulse's end at slow_cold), and Cs shares its charge with vctrl.
 Elsewhere ngspice's truncation-error control sets the step, up to 200 ps.
 
 ngspice's tran takes a single maximum step, so a pacer sets the windows. Three 1 fF capacitors on
-their own nodes follow sines 120 degrees apart, of 28.5 GHz in the fine windows and 7 GHz in the
+their own nodes follow sines 120 degrees apart, of 57 GHz in the fine windows and 7 GHz in the
 medium ones, switched by a PWL envelope. Their charge stays under chgtol, so each one's truncation
 error limits the step to a fixed share of its period, and the three phases keep that limit within a
 few percent over a cycle. The deck reads its grid after each transient and withholds every figure,
-with an error line, if a step inside a fully opened window is longer than 5.25 ps (fine) or 21 ps
+with an error line, if a step inside a fully opened window is longer than 2.625 ps (fine) or 21 ps
 (medium). The operating point at the window top at code 0, which no figure read, was removed.
 
 The table gives the grids tried by hand at tt on the extracted pump, with the header and extracted
@@ -566,9 +566,19 @@ the measured widths by under 0.02 ps.
 The runs before at tt, slow and slow_cold shared the 8 cores with four to six other simulations,
 and those at fast and fast_hot and every run after with one to three, so part of the 3 to 5 times
 shorter wall time is the lighter load. The time points fell 5.5 times, and the CPU time at tt from
-166 to 59 seconds. The bench's minutes are three times 4.5, rounded up to 14. The longest corner
+166 to 59 seconds. The bench's minutes were first set to three times 4.5, rounded up to 14. The longest corner
 after took 1.07 minutes (slow), and the whole run of commit 3dda5cd took 4.2 times as long at slow
 (12.6 minutes) as the run before in this table (3.01). No whole run has used these minutes yet.
+
+With the fine pacer at 28.5 GHz the bench's stand-in test of a fixed extra reset charge missed its
+3 % tolerance at 120 ps (14.84 % against 15.40 %), because the stand-in's ideal currents stop between
+time points about 5 ps apart and half a step of the reset current is up to 5 % of that charge. The
+fine pacer is therefore 57 GHz, which holds the step near 2.5 ps in the fine windows, and the deck
+withholds its figures above 2.625 ps there. At tt and slow (``signoff sim``, run folders
+``build/runs/speed/fine57_tt`` and ``fine57_slow``) the row reads 19.710 and 11.647 % against 19.756
+and 11.599 % on the 5 ps deck, and the bench took 1.5 and 1.7 minutes against 1.0 and 1.1 with
+the 28.5 GHz pacer, beside three other simulations. The medium windows are unchanged. At the whole
+run's 4.2 times slower pace 1.7 minutes is 7.1, so the bench's minutes are 22.
 
 11.2 Earlier changes
 ....................
