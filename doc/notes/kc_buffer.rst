@@ -210,3 +210,45 @@ within 0.1 % of its settled period only about 6 ns after its kick, kc_ring desig
 A first cut of the changed deck never ended its search. ngspice read ``let hit = abs(...) < 0.005``
 as an input redirection from a file named 0.005, so hit never existed and the loop never met its
 exit test. The comparison is written with ``lt``, and the loop is also bounded by its run count.
+
+The deck's time per simulated nanosecond is nearly fixed. The table gives each transient of the deck
+at tt, run by hand alone from the header and cells of one ``signoff sim`` run on the cells of commit
+b8a147d (``build/runs/prof/base_tt``). The two band-line runs take 28 % of the time, the two duty runs
+48 %, and the operating points about 0.25 s each.
+
+============================ ============ =========== =========== =========
+Transient                    Span (ns)    Time points Iterations  Time (s)
+============================ ============ =========== =========== =========
+Band line, band 2            14           1175        4155        2.21
+Band line, band 14           24           1235        4472        2.00
+Short run, 600 MHz           15           484         2010        1.04
+Duty run, 600 MHz            40           2431        8914        3.79
+Short runs, 800 MHz (two)    11 each      481, 483    1939, 1944  1.04, 1.00
+Duty run, 800 MHz            30           2408        8672        3.69
+Whole deck                                8697        32106       15.4 wall
+============================ ============ =========== =========== =========
+
+Three ways to a shorter run were tried on 2026-12-22, and none was taken.
+
+1. Duty runs at 50 steps a cycle kept 2482 time points in place of 4822, but the solver then took
+   about twice the iterations a point, and the deck ran in 15.0 against 15.5 s. The rise time at
+   600 MHz read 78.6 against 73.6 ps (``build/runs/prof/wave50_tt``). Looser tolerances (reltol 3e-3,
+   trtol 14, abstol 1e-10 with chgtol 1e-15) changed the iterations by -6 to +1 % and moved the band
+   line. A .nodeset on the prescaler's nodes did not spare the operating point its gmin stepping.
+2. The band line's own period at the chosen band, in place of the short run at vmid, read within
+   0.05 % of that run at tt and printed every duty within 0.01 points of the present deck at all five
+   corners (``signoff sim``, ``build/runs/after/buffer_corners``). Its larger error at other corners
+   led to more duty runs, however, and the deck took 13.5, 17.8, 14.5, 19.8 and 20.8 s at tt, slow,
+   fast, slow_cold and fast_hot, against 16.5, 17.2, 18.7, 19.5 and 17.3 s (hand runs alone,
+   ``build/runs/prof/ab_*``), 3 % less in all.
+3. A duty window of 8 cycles after the same 6 cycles of settling would take about 28 % of the
+   iterations off a run. Read cycle by cycle at tt (``build/runs/prof/wave_tt``), the schematic's
+   duty over cycles 6 to 13 lies 0.004 points above the 16-cycle figure at 600 MHz and 0.009 above
+   it at 800 MHz. The deck's test with a comparator offset then reads 43.17 % against 43.59 % at
+   800 MHz. The stand-in's comparator switches within about 1 ps, so its edges fall on the solver's
+   grid of 12.5 ps, and that error drifts with the ring's phase to the grid over about 30 cycles.
+   A 2 or 10 ps RC after the comparator did not remove it. The window stays at 16 cycles until the
+   stand-in's edges are placed by the solver rather than by its grid.
+
+A run thus still takes about 15 s alone at tt, and 0.3 to 0.5 minutes beside the other benches of
+the whole run.

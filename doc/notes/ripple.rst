@@ -201,6 +201,31 @@ bench's time. Scaling the development runs' 7 minutes alone before the change by
 an estimate of about 5.5 minutes a corner alone; the bench alone was not timed. A shorter window or a larger step would need the
 figures' noise removed first (sections 4.3 and 4.4).
 
+2.4 Where the time goes
+.......................
+
+The table splits one ``signoff sim signoff/kohlinkclock.toml ripple`` at tt and at slow_cold on the
+cells of commit b8a147d with the extracted pump, from the times of the files each step wrote (run
+folders ``build/runs/base/ripple_tt`` and ``build/runs/base/ripple_slow_cold``). The machine ran
+other work beside it, at a load average of 5 to 7. Both runs printed the figures of the after columns
+of section 2.3 to every printed digit.
+
+==============================  ==========  ==========
+Step                            tt          slow_cold
+==============================  ==========  ==========
+Model's block runs (s)          29          29
+Ring run (s)                    38          36
+Ring run, time points           9859        9862
+Detector run (s)                222         218
+Detector run, time points       18336       18360
+Whole bench (minutes)           4.81        4.70
+==============================  ==========  ==========
+
+The detector run holds 77 % of the bench. Of its steps 88 % sit at the 25 ps cap, spread evenly over
+the reference cycle, so neither the rings' edges nor the detector's switching set their number. Each
+point costs about 12 ms because each twin carries every block. The cap cannot rise (section 4.3), and
+a shorter window or another tone moves the figures (section 4.4). No run of the bench was cut.
+
 3 Left out
 ----------
 
