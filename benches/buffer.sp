@@ -132,7 +132,7 @@ foreach target 600e6 800e6
 * each held inside vmid +- 0.25 V. The first run at vmid is a short one, and so is
 * the second where the first reads over 2 % off, because the fixed gain's step
 * may then miss. Every other run is a whole duty run, whose ring frequency over
-* its 16 cycles is the search's reading, so the run that meets the target gives
+* its 8 cycles is the search's reading, so the run that meets the target gives
 * the figures and no further run repeats it. A short run that meets the target is
 * followed by one duty run at its vctrl, and after four readings that miss, a
 * duty run at the last step gives the figures.
@@ -164,11 +164,11 @@ foreach target 600e6 800e6
       let fnow = 2/(tb - ta)
     else
 
-* Duty over 16 whole output cycles after 6 cycles of settling, crossings at
-* half of vdd, each crossing checked; two cycles spare for the ring's count
+* Duty over 8 whole output cycles after 6 cycles of settling, crossings at
+* half of vdd, each crossing checked; three cycles spare for the ring's count
       let x = 1/(100*$target)
       set step = "$&x"
-      let x = 24/$target
+      let x = 17/$target
       set stop = "$&x"
       let x = 6/$target
       set settle = "$&x"
@@ -177,10 +177,10 @@ foreach target 600e6 800e6
       let ta = -1
       let tb = -1
       meas tran ta when vdiff=0 rise=1 td=$settle
-      meas tran tb when vdiff=0 rise=17 td=$settle
+      meas tran tb when vdiff=0 rise=9 td=$settle
       let fnow = 0
       if ta > 0 and tb > ta
-        let fnow = 16/(tb - ta)
+        let fnow = 8/(tb - ta)
       end
     end
     let hit = abs(fnow/$target - 1) lt 0.005
@@ -223,13 +223,13 @@ foreach target 600e6 800e6
     let r1 = $settle
   end
   let rise_last = -1
-  meas tran rise_last when v(clk_out)=half rise=17 td=$settle
+  meas tran rise_last when v(clk_out)=half rise=9 td=$settle
   if rise_last < 0
     let missing = missing + 1
   end
   let high = 0
   let k = 1
-  while k <= 16
+  while k <= 8
     let rk = -1
     let fk = -1
     meas tran rk when v(clk_out)=half rise=$&k td=$settle
@@ -267,7 +267,7 @@ foreach target 600e6 800e6
   else
     let duty_pct = 100*high/(rise_last - r1)
     let duty_{$tag}_pct = duty_pct
-    let ring_{$tag}_mhz = 16/(tb - ta)/1e6
+    let ring_{$tag}_mhz = 8/(tb - ta)/1e6
     let band_{$tag} = $band
     let vctrl_{$tag}_v = $vnow
     let rise_{$tag}_ps = 1e12*tr

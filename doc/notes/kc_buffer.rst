@@ -52,13 +52,13 @@ its own control section, from the ring it is simulating.
    ring frequency there. vctrl then moves, first by a gain of 0.8 of the target per volt and then
    by secant steps, until the ring lies within 0.5 % of the target. vctrl stays inside vmid ±
    0.25 V.
-4. Every later run is a whole duty run, 24 output cycles at 100 steps a cycle, except a second
-   short run where the first reads over 2 % off. A duty run's ring frequency over its 16 measured
+4. Every later run is a whole duty run, 17 output cycles at 100 steps a cycle, except a second
+   short run where the first reads over 2 % off. A duty run's ring frequency over its 8 measured
    cycles is the search's reading, so the run that lands within 0.5 % gives the figures. A short
    run that lands is followed by one duty run at its vctrl, and after four readings that miss, a
    duty run at the last step gives the figures. After six cycles of settling, the deck times the
-   first 17 rising crossings of out through half of vdd and the first falling crossing after each
-   of the first 16 rising ones. The duty is the sum of the 16 high times over the span of the 16
+   first 9 rising crossings of out through half of vdd and the first falling crossing after each
+   of the first 8 rising ones. The duty is the sum of the 8 high times over the span of the 8
    whole cycles.
 
 Each measure is first set to -1, and the deck checks that every one has found its crossing. A
@@ -74,7 +74,7 @@ Figure                Meaning
 duty_pct              output duty at 600 MHz, then at 800 MHz (rows duty, duty_mismatch)
 duty_600_pct          output duty at 600 MHz
 duty_800_pct          output duty at 800 MHz
-ring_600_mhz          ring frequency in the duty run, over the same 16 cycles
+ring_600_mhz          ring frequency in the duty run, over the same 8 cycles  
 band_600, vctrl_600_v band and control voltage that the search found
 rise_600_ps           20 to 80 % rise of out
 fall_600_ps           80 to 20 % fall of out
@@ -88,16 +88,15 @@ The duty run at the landing step is the same run in both, so the figures agree t
 digit where both searches land at the same step (section 5).
 
 The deck uses the KLU solver. At tt on 2026-12-21 (schematic) it printed the same figures to every
-digit and ran in 54 against 63 s alone. Two shorter duty runs were tried on 2026-12-21. At 8 cycles
-and 50 steps a cycle the deck took a third fewer time steps and moved the schematic's duty by 0.02
-points at tt, but the deck's test read 49.84 % against 50 % for an even buffer at 600 MHz. At 8
-cycles and 100 steps its test with a comparator offset read 43.17 % against 43.59 % at 800 MHz,
-since the stand-in has not fully settled after six cycles and a shorter window averages less of it
-away. The deck keeps 16 cycles at 100 steps a cycle.
+digit and ran in 54 against 63 s alone. The duty window was 16 cycles until 2026-12-22, and its
+shortening to 8 cycles is described in section 5. A window of 8 cycles at 50 steps a cycle moved
+the schematic's duty by 0.02 points at tt, but the deck's test read 49.84 % against 50 % for an even
+buffer at 600 MHz, and the deck keeps 100 steps a cycle.
 
 ``tests/test_buffer_bench.py`` runs the deck around ideal cells (``tests/cases/buffer_standin.sp``)
 whose duty is known from the buffer's comparator offset and from unequal rising and falling
-delays, and checks that a stopped output or a still ring fails, that a ring landing at vmid keeps
+delays. The stand-in's comparator turns over across 0.15 V of its input, several time steps, so
+that the solver places its edges (section 5). The test also checks that a stopped output or a still ring fails, that a ring landing at vmid keeps
 vmid, and that a search that cannot reach its target ends at the window's edge within five runs
 a frequency.
 
@@ -105,8 +104,9 @@ a frequency.
 ------------------
 
 All figures are schematic, from ``signoff sim`` of bench buffer on 2026-12-21, with the cell as
-changed in section 4. The table gives each corner at 600 and 800 MHz against the specification's
-duty and the architecture's edge and power budgets.
+changed in section 4. They come from the deck's duty window of 16 cycles, and the window of 8
+cycles moves each duty by +0.001 to +0.031 points (section 5). The table gives each corner at 600
+and 800 MHz against the specification's duty and the architecture's edge and power budgets.
 
 ========================== ============= ============= ============= ============= ============= =========
 Figure                     tt            slow          fast          slow_cold     fast_hot      Budget
@@ -212,9 +212,9 @@ as an input redirection from a file named 0.005, so hit never existed and the lo
 exit test. The comparison is written with ``lt``, and the loop is also bounded by its run count.
 
 The deck's time per simulated nanosecond is nearly fixed. The table gives each transient of the deck
-at tt, run by hand alone from the header and cells of one ``signoff sim`` run on the cells of commit
-b8a147d (``build/runs/prof/base_tt``). The two band-line runs take 28 % of the time, the two duty runs
-48 %, and the operating points about 0.25 s each.
+with its window of 16 cycles at tt, run by hand alone from the header and cells of one ``signoff sim``
+run on the cells of commit b8a147d (``build/runs/prof/base_tt``). The two band-line runs took 28 % of
+the time, the two duty runs 48 %, and the operating points about 0.25 s each.
 
 ============================ ============ =========== =========== =========
 Transient                    Span (ns)    Time points Iterations  Time (s)
@@ -228,7 +228,47 @@ Duty run, 800 MHz            30           2408        8672        3.69
 Whole deck                                8697        32106       15.4 wall
 ============================ ============ =========== =========== =========
 
-Three ways to a shorter run were tried on 2026-12-22, and none was taken.
+Read cycle by cycle at tt (``build/runs/prof/wave_tt``), the schematic's duty settles within 0.02
+points by the fourth cycle after the kick and then drifts by under 0.03 points over 16 cycles. The duty
+window was therefore cut from 16 to 8 cycles after the same six cycles of settling, which shortens each
+duty run from 24 to 17 cycles. The transients up to the end of the shorter run are the same, so the
+band, vctrl, rise and fall figures agree to every printed digit. The table gives the transient
+iterations, the duty at 800 MHz, where it moved most, and the largest change of the other figures,
+from hand runs of both decks alone on the headers and cells of the ``signoff sim`` runs in
+``build/runs/after/buffer8_corners`` and ``buffer8_samples`` (cells of commit b8a147d, schematic).
+
+============== ============ ============ ============ ============ ===========================
+Run            Iterations,  Iterations,  Duty 800,    Duty 800,    Other figures
+               16 cycles    8 cycles     16 cycles    8 cycles
+============== ============ ============ ============ ============ ===========================
+tt             32106        26973        49.714       49.722       duty 600 +0.004
+slow           29513        24810        51.535       51.539       duty 600 +0.001
+fast           31997        26707        48.426       48.438       duty 600 +0.007
+slow_cold      31180        26207        47.355       47.387       duty 600 +0.021
+fast_hot       28046        23361        49.627       49.633       duty 600 +0.002
+slow, sample 1 29497        24865        50.426       50.434       duty 600 +0.002
+slow, sample 2 29613        24899        50.720       50.726       duty 600 +0.003
+slow, sample 3 27663        22960        53.179       53.181       duty 600 +0.001
+fast, sample 1 31933        26679        47.349       47.359       duty 600 +0.005
+fast, sample 2 31976        26710        48.246       48.257       duty 600 +0.006
+fast, sample 3 31771        26555        49.244       49.253       duty 600 +0.005
+============== ============ ============ ============ ============ ===========================
+
+Every duty moved by +0.001 to +0.031 points, the ring frequency by under 0.03 %, and the power by
+-0.3 to -0.9 %, since the shorter window ends before the slow drift of the rail. At tt the nominal run and all
+30 mismatch samples of ``signoff sim`` (``build/runs/after/buffer8_tt_mm`` against
+``build/runs/base/buffer_tt``, same seeds) moved each duty by +0.002 to +0.011 points, with every
+band and vctrl the same. Those 31 runs took 6.8 minutes one after another, 13.2 s a run with
+signoff's own work, beside other work on the machine. A run took about 15 %
+less time, 11.3 to 14.3 s against 13.4 to 16.6 s alone. At 8 cycles the deck's earlier stand-in read
+43.17 % against 43.59 % with a comparator offset at 800 MHz. Its comparator turned over within about
+1 ps, so each edge fell on a point of the solver's grid of 12.5 ps, and the error drifted with the
+ring's phase to the grid over about 30 cycles (0.42 points over the window). An RC of 2 or 10 ps
+after it did not help, since its input still stepped at a grid point. With the comparator turning
+over across 0.15 V the stand-in's duty is flat from cycle to cycle within 0.01 points, and it reads
+43.54 % against 43.59 %.
+
+Two other ways to a shorter run were tried on 2026-12-22 and were not taken.
 
 1. Duty runs at 50 steps a cycle kept 2482 time points in place of 4822, but the solver then took
    about twice the iterations a point, and the deck ran in 15.0 against 15.5 s. The rise time at
@@ -236,19 +276,11 @@ Three ways to a shorter run were tried on 2026-12-22, and none was taken.
    trtol 14, abstol 1e-10 with chgtol 1e-15) changed the iterations by -6 to +1 % and moved the band
    line. A .nodeset on the prescaler's nodes did not spare the operating point its gmin stepping.
 2. The band line's own period at the chosen band, in place of the short run at vmid, read within
-   0.05 % of that run at tt and printed every duty within 0.01 points of the present deck at all five
-   corners (``signoff sim``, ``build/runs/after/buffer_corners``). Its larger error at other corners
-   led to more duty runs, however, and the deck took 13.5, 17.8, 14.5, 19.8 and 20.8 s at tt, slow,
-   fast, slow_cold and fast_hot, against 16.5, 17.2, 18.7, 19.5 and 17.3 s (hand runs alone,
+   0.05 % of that run at tt and printed every duty within 0.01 points of the deck with 16 cycles at
+   all five corners (``signoff sim``, ``build/runs/after/buffer_corners``). Its larger error at other
+   corners led to more duty runs, however, and the deck took 13.5, 17.8, 14.5, 19.8 and 20.8 s at tt,
+   slow, fast, slow_cold and fast_hot, against 16.5, 17.2, 18.7, 19.5 and 17.3 s (hand runs alone,
    ``build/runs/prof/ab_*``), 3 % less in all.
-3. A duty window of 8 cycles after the same 6 cycles of settling would take about 28 % of the
-   iterations off a run. Read cycle by cycle at tt (``build/runs/prof/wave_tt``), the schematic's
-   duty over cycles 6 to 13 lies 0.004 points above the 16-cycle figure at 600 MHz and 0.009 above
-   it at 800 MHz. The deck's test with a comparator offset then reads 43.17 % against 43.59 % at
-   800 MHz. The stand-in's comparator switches within about 1 ps, so its edges fall on the solver's
-   grid of 12.5 ps, and that error drifts with the ring's phase to the grid over about 30 cycles.
-   A 2 or 10 ps RC after the comparator did not remove it. The window stays at 16 cycles until the
-   stand-in's edges are placed by the solver rather than by its grid.
 
-A run thus still takes about 15 s alone at tt, and 0.3 to 0.5 minutes beside the other benches of
-the whole run.
+A run thus still takes 11 to 14 s alone. The band line, about a third of it now, and the six cycles
+of settling in each run after its kick set the rest.

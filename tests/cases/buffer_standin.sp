@@ -5,9 +5,9 @@
 * The ring's period is p0 + pb*band at vm, and its frequency rises by kv of
 * itself per volt of vctrl above vm. The buffer compares inp - inn with offset
 * and drives out through conductance gr while rising and gf while falling, so
-* into the bench's 200 fF the crossings at vdd/2 come ln(2)*200f/g late.
+* into the bench's 200 fF the crossings at vdd/2 come about ln(2)*200f/g late.
 * Setting gr or gf to 0 stops the output.
-.param p0=0.94n pb=0.072n kv=0.8 vm=0.78 offset=0 gr=4m gf=4m swing=0.5
+.param p0=0.94n pb=0.072n kv=0.8 vm=0.78 offset=0 gr=4m gf=4m swing=0.5 width=0.15
 
 * ------------------------------------------------------------------------------
 * Bias, rail and prescaler
@@ -59,7 +59,9 @@ Rib    ib_ring vss 100k
 * ------------------------------------------------------------------------------
 
 .subckt kc_buffer vreg vdd vss ib_buf inp inn out
-Bcmp   cmp vss V = v(vdd)*(0.5 + 0.5*tanh((v(inp) - v(inn) - offset)/5m))
+* The comparator's transition spans several time steps, because one faster
+* than the solver's grid switches at a grid point, not at its crossing
+Bcmp   cmp vss V = v(vdd)*(0.5 + 0.5*tanh((v(inp) - v(inn) - offset)/width))
 Bout   vss out I = (v(cmp) - v(out))*(v(cmp) > v(out) ? gr : gf)
 Rib    ib_buf vss 60k
 Rreg   vreg vss 10k
