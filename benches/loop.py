@@ -55,6 +55,13 @@ PRESET_STOP = 70e-9
 PRESET_SPAN_V = 0.01
 SETTLED_AFTER = 25e-9
 
+# A preset run halts once the first divider edge after one whole period past
+# SETTLED_AFTER has stayed high for PRESET_HOLD. That edge is the first one compared
+# after release, so nothing later is simulated
+PRESET_HALT_AFTER = SETTLED_AFTER + T_REF
+PRESET_HALT_LEVEL = 0.6
+PRESET_HOLD = 2.5e-9
+
 # Charge windows open a quarter period before each reference edge, where the sample
 # switch has long been closed
 WINDOW_LEAD = T_REF / 4
@@ -72,13 +79,19 @@ PLACEMENT_START = 45e-9
 # Sign-off counts a command bench as one core, so its runs go one at a time
 PROCESSES = 1
 SOURCE_OHM = 200
-NUMERICS = ".option method=trap trtol=1 reltol=1e-4 klu"
-WHOLE_NUMERICS = ".option method=trap klu trtol=1 reltol=1e-4"
 
-# The ten cycles' error control sets a mean step of about 7 ps. A 10 ps cap in place of 1/50
-# of the ring's period rejected a quarter fewer time points and saved 5 % of the iterations.
-# The preset runs keep the ten cycles' numerics. The ring's frequency moves by tens of ppm
-# with the numerics, and the model takes the start frequency error as it is read
+# Nearly every charge in the loop lies below chgtol, so chgtol sets most of the steps.
+# 3e-14 C in place of the default 1e-14 C took a quarter fewer Newton iterations in the
+# error run and moved the figures by under 1 %. The placement run keeps the default, as
+# its zero-charge offset places every reference edge of the ten cycles
+NUMERICS           = ".option method=trap trtol=1 reltol=1e-4 chgtol=3e-14 klu"
+PLACEMENT_NUMERICS = ".option method=trap trtol=1 reltol=1e-4 klu"
+WHOLE_NUMERICS     = ".option method=trap klu trtol=1 reltol=1e-4"
+
+# Caps of 7 to 20 ps took within 5 % of the 10 ps cap's Newton iterations, because the error
+# control sets most steps. The preset runs keep the ten cycles' numerics. The ring's
+# frequency moves by tens of ppm with the numerics, and the model takes the start frequency
+# error as it is read
 TEN_CYCLE_MAX_STEP = 10e-12
 
 # Probes: instance, port index, net the port is tied to, probe name. A vdd pin takes a
@@ -267,10 +280,27 @@ PRESET_WAVES = ["ref", "div", "up", "rst", "vctrl", "vreg", "clk_out", "isupply"
 TEN_WAVES = PRESET_WAVES + [name for _, _, _, name in PROBES]
 
 
+def halt_lines(stop):
+    """Control lines that end a run PRESET_HOLD after the divider's first edge past
+    PRESET_HALT_AFTER, or at stop."""
+    return [
+        f"stop when v(xloop.div) > {PRESET_HALT_LEVEL:g} when time > {PRESET_HALT_AFTER:.6e}",
+        f"tran {{step}} {stop:.6g} 0 {{step}}",
+        "let edge_time = time[length(time) - 1]",
+        f"if edge_time < {stop:.6e}",
+        f"  let hold_time = edge_time + {PRESET_HOLD:.6e}",
+        "  delete all",
+        "  stop when time > $&hold_time",
+        "  resume",
+        "end",
+    ]
+
+
 def ten_cycle_deck(header, cells, loop_text, vdd, n, band, trim, vstart, edges, stop, step,
-                   release=None, numerics=NUMERICS):
-    """The whole loop held with its detector cleared, released at release if given. The
-    probes' currents are saved where loop_text holds them."""
+                   release=None, numerics=NUMERICS, halt=False):
+    """The whole loop held with its detector cleared, released at release if given, or
+    halted after the first compared divider edge with halt. The probes' currents are saved
+    where loop_text holds them."""
     if release is None:
         preset = f"Vpreset preset_src 0 {vdd}"
     else:
@@ -308,7 +338,8 @@ def ten_cycle_deck(header, cells, loop_text, vdd, n, band, trim, vstart, edges, 
         numerics,
         f".save {nodes} {probes}".rstrip(),
         ".control",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        *([line.format(step=f"{step:.4g}") for line in halt_lines(stop)] if halt
+          else [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"]),
         f"wrdata loop.txt {nodes} {probes}".rstrip(),
         ".endc",
         ".end",
@@ -348,7 +379,7 @@ def placement_deck(header, cells, vdd, trim, vctrl, offsets, first, load_ohm):
         "Vcharge vctrl vctrl_filter 0",
         "Xfilter vctrl_filter 0 kc_filter",
         f".ic v(vctrl)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f}",
-        NUMERICS,
+        PLACEMENT_NUMERICS,
         ".control",
         f"tran 5p {stop:.6e} 0 25p",
         "wrdata placement.txt v(ref) v(div) v(vctrl) i(vcharge) v(vreg)",
@@ -418,11 +449,11 @@ def preset_edges(setup, n, band, trim, vctrl, rundir, name):
     """Divider edges with the detector held cleared and vctrl held at a value."""
     edges = reference_edges(5e-9, PRESET_STOP)
     text = ten_cycle_deck(setup.header, setup.cells, held_loop(loop_netlist()), setup.vdd, n, band, trim, vctrl,
-                          edges, PRESET_STOP, ten_cycle_step(n * F_REF, setup.steps))
+                          edges, PRESET_STOP, ten_cycle_step(n * F_REF, setup.steps), halt=True)
     simulate(setup, text, rundir, name)
     wave = spice.read_wrdata(Path(rundir) / "loop.txt", PRESET_WAVES)
     vreg = float(np.median(wave["vreg"][wave["time"] > SETTLED_AFTER]))
-    return measure.wide_pulse_starts(wave["time"], wave["div"], vreg / 2, DIVIDER_HIGH_MIN)
+    return measure.wide_pulse_starts(wave["time"], wave["div"], vreg / 2, DIVIDER_HIGH_MIN, open_end=True)
 
 
 @dataclass

@@ -86,7 +86,8 @@ def deck(loop_text, numerics=loop.NUMERICS, step=25e-12):
 
 def test_ten_cycle_deck_saves_every_probe_with_klu():
     text = deck(loop.probed_loop(loop.loop_netlist(), 1.8))
-    assert ".option method=trap trtol=1 reltol=1e-4 klu" in text
+    assert loop.NUMERICS in text
+    assert "trtol=1 reltol=1e-4" in loop.NUMERICS and "klu" in loop.NUMERICS
     wrdata = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()
     assert wrdata[2:] == ["v(ref)", "v(xloop.div)", "v(xloop.up)", "v(xloop.rst)", "v(xloop.vctrl)",
                           "v(xloop.vreg)", "v(clk_out)", "i(vsupply)"] + [f"i(v.xloop.vp_{name})"
@@ -97,10 +98,34 @@ def test_ten_cycle_deck_saves_every_probe_with_klu():
 
 def test_preset_deck_is_unprobed():
     text = deck(loop.held_loop(loop.loop_netlist()))
-    assert ".option method=trap trtol=1 reltol=1e-4 klu" in text
+    assert loop.NUMERICS in text
     assert "vp_" not in text.lower()
     wrdata = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()
     assert len(wrdata) - 2 == len(loop.PRESET_WAVES)
+
+
+def test_preset_deck_halts_after_the_compared_edge():
+    edges = loop.reference_edges(5e-9, loop.PRESET_STOP)
+    text = loop.ten_cycle_deck("header.spice", "cells.spice", loop.held_loop(loop.loop_netlist()), 1.8, 16, 4, 16,
+                               0.75, edges, loop.PRESET_STOP, 10e-12, halt=True)
+    control = text[text.index(".control"):].splitlines()
+    assert control[1] == "stop when v(xloop.div) > 0.6 when time > 4.500000e-08"
+    assert control[2] == "tran 1e-11 7e-08 0 1e-11"
+    assert "if edge_time < 7.000000e-08" in control
+    assert "  let hold_time = edge_time + 2.500000e-09" in control
+    assert control.index("  delete all") < control.index("  stop when time > $&hold_time") < control.index("  resume")
+    assert control[-3].startswith("wrdata loop.txt")
+    # the compared edge needs a whole divider period after SETTLED_AFTER before it
+    assert loop.PRESET_HALT_AFTER - PERIOD >= loop.SETTLED_AFTER
+    assert loop.PRESET_HOLD > loop.DIVIDER_HIGH_MIN
+    assert "stop when" not in deck(loop.probed_loop(loop.loop_netlist(), 1.8))
+
+
+def test_placement_keeps_its_own_numerics():
+    text, refs, stop = loop.placement_deck("header.spice", "cells.spice", 1.8, 16, 0.75,
+                                           [1.9e-9, 1.3e-9], loop.PLACEMENT_START, 1e3)
+    assert loop.PLACEMENT_NUMERICS in text and loop.NUMERICS not in text
+    assert refs.size == 3 and stop == pytest.approx(refs[-1] + 1e-9)
 
 
 def test_ten_cycle_step_is_capped_at_ten_picoseconds():
