@@ -57,10 +57,11 @@ SETTLED_AFTER = 25e-9
 
 # A preset run halts once the first divider edge after one whole period past
 # SETTLED_AFTER has stayed high for PRESET_HOLD. That edge is the first one compared
-# after release, so nothing later is simulated
+# after release, so nothing later is simulated. The reference's edges couple up to 0.7 V
+# onto the divider's output at slow, so the halt level sits above that
 PRESET_HALT_AFTER = SETTLED_AFTER + T_REF
-PRESET_HALT_LEVEL = 0.6
-PRESET_HOLD = 2.5e-9
+PRESET_HALT_LEVEL = 1.0
+PRESET_HOLD       = 2.5e-9
 
 # Charge windows open a quarter period before each reference edge, where the sample
 # switch has long been closed
@@ -88,8 +89,8 @@ NUMERICS           = ".option method=trap trtol=1 reltol=1e-4 chgtol=3e-14 klu"
 PLACEMENT_NUMERICS = ".option method=trap trtol=1 reltol=1e-4 klu"
 WHOLE_NUMERICS     = ".option method=trap klu trtol=1 reltol=1e-4"
 
-# Caps of 7 to 20 ps took within 5 % of the 10 ps cap's Newton iterations, because the error
-# control sets most steps. The preset runs keep the ten cycles' numerics. The ring's
+# At the default chgtol, caps of 7 to 20 ps took within 5 % of the 10 ps cap's Newton
+# iterations. The preset runs keep the ten cycles' numerics. The ring's
 # frequency moves by tens of ppm with the numerics, and the model takes the start frequency
 # error as it is read
 TEN_CYCLE_MAX_STEP = 10e-12
@@ -282,16 +283,28 @@ TEN_WAVES = PRESET_WAVES + [name for _, _, _, name in PROBES]
 
 def halt_lines(stop):
     """Control lines that end a run PRESET_HOLD after the divider's first edge past
-    PRESET_HALT_AFTER, or at stop."""
+    PRESET_HALT_AFTER, or at stop. A crossing that is low again after PRESET_HOLD was a
+    glitch, and the run goes on to the next one."""
+    arm = f"stop when v(xloop.div) > {PRESET_HALT_LEVEL:g} when time > {{after}}"
     return [
-        f"stop when v(xloop.div) > {PRESET_HALT_LEVEL:g} when time > {PRESET_HALT_AFTER:.6e}",
+        arm.format(after=f"{PRESET_HALT_AFTER:.6e}"),
         f"tran {{step}} {stop:.6g} 0 {{step}}",
         "let edge_time = time[length(time) - 1]",
-        f"if edge_time < {stop:.6e}",
+        f"while edge_time < {stop:.6e}",
         f"  let hold_time = edge_time + {PRESET_HOLD:.6e}",
         "  delete all",
         "  stop when time > $&hold_time",
         "  resume",
+        "  let edge_time = time[length(time) - 1]",
+        f"  if v(xloop.div)[length(time) - 1] > {PRESET_HALT_LEVEL:g}",
+        "    break",
+        "  end",
+        f"  if edge_time < {stop:.6e}",
+        "    delete all",
+        "    " + arm.format(after="$&edge_time"),
+        "    resume",
+        "    let edge_time = time[length(time) - 1]",
+        "  end",
         "end",
     ]
 

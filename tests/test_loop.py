@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kohlinkclock import measure, model
+from kohlinkclock import measure, model, spice
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
@@ -109,16 +109,39 @@ def test_preset_deck_halts_after_the_compared_edge():
     text = loop.ten_cycle_deck("header.spice", "cells.spice", loop.held_loop(loop.loop_netlist()), 1.8, 16, 4, 16,
                                0.75, edges, loop.PRESET_STOP, 10e-12, halt=True)
     control = text[text.index(".control"):].splitlines()
-    assert control[1] == "stop when v(xloop.div) > 0.6 when time > 4.500000e-08"
+    assert control[1] == "stop when v(xloop.div) > 1 when time > 4.500000e-08"
     assert control[2] == "tran 1e-11 7e-08 0 1e-11"
-    assert "if edge_time < 7.000000e-08" in control
+    assert "while edge_time < 7.000000e-08" in control
     assert "  let hold_time = edge_time + 2.500000e-09" in control
     assert control.index("  delete all") < control.index("  stop when time > $&hold_time") < control.index("  resume")
+    assert "  if v(xloop.div)[length(time) - 1] > 1" in control
+    assert "    stop when v(xloop.div) > 1 when time > $&edge_time" in control
     assert control[-3].startswith("wrdata loop.txt")
     # the compared edge needs a whole divider period after SETTLED_AFTER before it
     assert loop.PRESET_HALT_AFTER - PERIOD >= loop.SETTLED_AFTER
     assert loop.PRESET_HOLD > loop.DIVIDER_HIGH_MIN
     assert "stop when" not in deck(loop.probed_loop(loop.loop_netlist(), 1.8))
+
+
+def halted(tmp_path, divider):
+    control = "\n".join(line.format(step="1e-11") for line in loop.halt_lines(loop.PRESET_STOP))
+    text = (f"* halt\nVdiv xloop.div 0 pwl({divider})\nRdiv xloop.div 0 1k\n.control\n{control}\n"
+            "wrdata halt.txt v(xloop.div)\n.endc\n.end\n")
+    spice.run(text, tmp_path, "halt")
+    return spice.read_wrdata(tmp_path / "halt.txt", ["div"])
+
+
+def test_preset_halt_passes_glitches_and_holds_the_edge(tmp_path):
+    glitches = "0 0 45.2n 0 45.25n 0.7 45.3n 0 46n 0 46.1n 1.5 46.2n 1.5 46.3n 0"
+    wave = halted(tmp_path, glitches + " 52n 0 52.1n 1.5 62n 1.5 62.1n 0")
+    assert wave["time"][-1] == pytest.approx(52.0e-9 + 0.1e-9 / 1.5 + loop.PRESET_HOLD, abs=30e-12)
+    starts = measure.wide_pulse_starts(wave["time"], wave["div"], 0.75, loop.DIVIDER_HIGH_MIN, open_end=True)
+    assert starts[-1] == pytest.approx(52.05e-9, abs=2e-12)
+
+
+def test_preset_halt_runs_to_the_end_without_an_edge(tmp_path):
+    wave = halted(tmp_path, "0 0 40n 0 40.1n 1.5 44n 1.5 44.1n 0")
+    assert wave["time"][-1] == pytest.approx(loop.PRESET_STOP)
 
 
 def test_placement_keeps_its_own_numerics():
