@@ -36,7 +36,7 @@ placement             kc_bias, kc_regulator, kc_pfd, kc_pump and kc_filter    th
                       turn
 preset, low and high  every transistor, detector held cleared, vctrl held     divider edges and the
                       at the model's lock voltage less and plus 10 mV,        ring frequency at each
-                      70 ns                                                   voltage
+                      halted 2.5 ns after the first divider edge past 45 ns   voltage
 error                 every transistor, released in lock with the             the response
                       reference late by 0.35 ns for five cycles and early
                       by 0.35 ns for six
@@ -56,7 +56,11 @@ buffer and the filter's input take zero-volt probes in series (section 2.4). The
 no probes.
 
 The start voltage is the one at which the line through the two preset runs' frequencies reaches N
-times 50 MHz, each frequency taken over the divider's last whole period before 70 ns. The divider
+times 50 MHz, each frequency taken over the divider's period that ends at its first edge past
+45 ns. A preset run halts 2.5 ns after that edge (ngspice's stop and resume), so it simulates
+nothing beyond the first compared edge, and it ends at 70 ns if no edge comes. That edge is the
+one that the earlier 70 ns runs took as their last whole pulse wherever they could run, because
+the divider's pulse is high for 10 ns and the period before it must start after 25 ns. The divider
 edges of the error and hold runs are interpolated between those of the two preset runs, which
 follow the same start-up. The hold run's first compared reference edge is placed at the predicted
 divider edge less the lock offset, and release comes a quarter period before it, while the
@@ -127,19 +131,23 @@ lock_offset_ps              placement run's zero-charge offset, beside model_loc
 2.5 Numerics
 ~~~~~~~~~~~~
 
-Every transient uses trap integration with trtol=1 and reltol=1e-4, and KLU. The largest step of
-the preset, error and hold runs is 10 ps, or 1/50 of the ring's period where that is shorter
-(``--steps``), and the placement run's is 25 ps. The solver's own error control sets the steps at
-the pulses, with a mean step of about 7 ps over a run. In the hold run at tt on the earlier numerics
-(default solver, 25 ps cap, section 3) each 252 ps reset pulse held 46 or 47 time points, the
-longest step inside it 7.5 to 9.3 ps. After the first reset the hold run's reset width moved by at
-most 0.11 ps from one cycle to the next at tt and fast, 0.15 ps at fast_hot, 0.27 ps at slow and
-0.83 ps at slow_cold, where the hold run's offset moves by up to 277 ps and the width follows it.
-The present numerics' figures are in section 3.1.
+Every transient uses trap integration with trtol=1 and reltol=1e-4, and KLU. The preset, error and
+hold runs set chgtol to 3e-14 C, and the placement run keeps ngspice's 1e-14 C. Nearly every charge
+in the loop lies below chgtol, so chgtol rather than reltol sets the error control's steps (section
+3.3). The settling run uses 3e-15 C, which its reset width needs over a hundred cycles. The largest
+step of the preset, error and hold runs is 10 ps, or 1/50 of the ring's period where that is shorter
+(``--steps``), and the placement run's is 25 ps. The cap sets 58 % of the error run's steps at tt,
+with a mean step of 8.4 ps, against 29 % and 6.9 ps at the default chgtol. In the hold run at tt on
+the earlier numerics (default solver, 25 ps cap, section 3) each 252 ps reset pulse held 46 or 47
+time points, the longest step inside it 7.5 to 9.3 ps. After the first reset the hold run's reset
+width moved by at most 0.11 ps from one cycle to the next at tt and fast, 0.15 ps at fast_hot, 0.27
+ps at slow and 0.83 ps at slow_cold, where the hold run's offset moves by up to 277 ps and the width
+follows it. At chgtol 3e-14 it moved by at most 0.37 ps at tt. The present numerics' figures are in
+sections 3.1 and 3.3.
 
 The preset runs keep the ten cycles' numerics although they only place the start. The ring's
-frequency moves by tens of ppm with the step cap, and the model takes the start frequency error as
-it is read, so preset runs on other numerics moved the figures (section 6.13).
+frequency moves by tens of ppm with the step cap and the tolerances, and the model takes the start
+frequency error as it is read, so preset runs on other numerics moved the figures (section 6.13).
 
 2.6 Corners with every N
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -343,35 +351,127 @@ its length.
 At 13 minutes of CPU a corner and N beside other runs, the bench stays above the 6 minutes aimed at,
 and the ten cycles of the error and hold runs alone took about 7.6 of them at tt.
 
+3.3 Halted preset runs and chgtol
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench of commit b63c6ba halts each preset run 2.5 ns after the first compared divider edge
+(section 2.1) and runs the preset, error and hold runs at chgtol 3e-14 C (section 2.5). The table
+sets its figures beside those of the bench of commit b8a147d, on the same cells with the extracted
+pump. tt ran through ``signoff sim signoff/kohlinkclock.toml loop``, in build/runs/loop_base/tt
+before and build/runs/loop_new/tt after (commit a1c181d, whose halt takes the same edge at tt).
+slow ran at N = 16 alone as ``benches/loop.py --corner slow --n 16 --pump-netlist
+build/extracted/kc_pump.spice``, in build/runs/loop_base/slow16 and build/runs/loop_new/slow16.
+
+=========  ==  ======  =====  ===============  =======  =======  =====  =====  =====
+Corner     N   Bench   count  ratio            step     power    start  drift  hold
+                              (first, second)  error    (mW)     (ppm)  (ps)   drift
+                                                                               (ps)
+=========  ==  ======  =====  ===============  =======  =======  =====  =====  =====
+tt         16  before  0      0.9184, 0.8581   22.77 %  3.8609   -53    10.6   -78.7
+tt         16  after   0      0.9157, 0.8573   22.58 %  3.8609   -58    11.5   -74.3
+slow       16  before  0      0.8513, 0.7251   29.50 %  3.3542   -46    9.2    -152.3
+slow       16  after   0      0.8509, 0.7240   29.53 %  3.3542   -46    9.2    -153.0
+=========  ==  ======  =====  ===============  =======  =======  =====  =====  =====
+
+The figures move by under 1 %: correction_ratio by -0.09 % at tt and -0.14 % at slow,
+step_error_pct by -0.82 % at tt and +0.09 % at slow, power_mw by under 0.01 %. The count stays 0,
+and the start frequency error moves by 5 ppm at tt and under 1 ppm at slow. Each preset run took
+the same divider edge as before (50.20 ns at tt, 50.28 ns at slow at the lower voltage). The hold
+run's reset width moved by at most 0.37 ps from one cycle to the next at tt and 0.29 ps at slow,
+against 0.16 and 0.31 ps at the default chgtol.
+
+The paired runs below were made by hand one after the other on the decks of the bench at tt,
+the error run's cut to 90 ns, 47 ns after release, where marked (build/runs/loop_fast). Newton iterations
+count the work, because the machine's speed moved by about a third over the hour of these runs
+(the same placement deck took 29 s at 19:49 and 38 s at 21:02). The table lists what was tried.
+
+===============================================  ======  ===================================  ====
+Change                                           Length  Result                               Kept
+===============================================  ======  ===================================  ====
+none, error run (full/base)                      253 ns  165,146 iterations, 200 s
+chgtol 3e-14, error run (full/new)               253 ns  127,033 iterations, 153 s            yes
+chgtol 3e-15, the settling run's (q3)            90 ns   76,061 iterations against 57,875     no
+chgtol 3e-14 (q30)                               90 ns   44,674 iterations, reset widths      yes
+                                                         within 0.21 ps of q3's
+chgtol 1e-13 (q100)                              90 ns   38,844 iterations, reset widths      no
+                                                         0.4 to 0.75 ps short of q3's
+caps of 7, 15 and 20 ps (e7, e15, e20)           90 ns   58,383, 58,769 and 60,877            no
+                                                         iterations; divider edge at 50 ns
+                                                         moved by -1.8, +2.7 and +2.5 ps
+preset run halted after the compared edge        53 ns   edges identical to the 70 ns run     yes
+(preset/fine0)
+preset run at default tolerances (coarse0)       53 ns   17,697 iterations against 32,813;    no
+                                                         ring period +44 ppm
+preset run at trtol 7, at reltol 1e-3, at        53 ns   ring period +36, +40 and +19 ppm     no
+trtol 3 (a, b, c)
+placement at default tolerances (coarse8)        206 ns  24,824 iterations against 39,445;    no
+                                                         zero-charge offset +15.3 ps
+placement of six cycles at default tolerances    166 ns  zero-charge offset +12.5 ps          no
+(coarse6)
+snapshot of the start before release             5 ns    snload brought the deck back on      no
+(snap)                                                   ngspice's own solver, not KLU
+===============================================  ======  ===================================  ====
+
+The preset runs stay on the ten cycles' numerics, because every coarser setting moved the ring's
+period by 19 to 44 ppm, which moves the start frequency error by as much and step_error_pct by
+about 0.017 points a ppm (section 6.13). The placement run sets the reference edges of both
+ten-cycle runs, so it keeps its numerics and its eight cycles. The saving therefore comes from
+fewer Newton iterations in every run on the whole loop and from about 18 ns less of each preset
+run. The ten cycles of the error and hold runs, 210 ns each after release, remain.
+
+The paired runs give the saving. At tt the preset run at the lower voltage took 25,629 Newton
+iterations and 33 s against 43,540 and 60 s before, and the error run 127,033 and 153 s against
+165,146 and 200 s (build/runs/loop_fast/full). With the block runs and the placement run at about
+half a minute each, one N at tt then takes about 7.2 minutes alone against 9.7 before, a quarter
+less, which is still above the 6 minutes aimed at. The error and hold runs alone take 5.1 of
+them. The bench's own wall times are given below, one run at a time beside other runs (load
+average 2 to 13). They include the machine's drift, so they understate the saving at tt.
+
+=============  ===============  ===============  ===============  ===============
+Run            tt, before       tt, after        slow, before     slow, after
+=============  ===============  ===============  ===============  ===============
+block runs     0.5 min          0.7 min          0.5 min          0.5 min
+placement      29 s             38 s             28 s             33 s
+preset, low    49 s             36 s             45 s             31 s
+preset, high   48 s             40 s             44 s             35 s
+error          184 s            178 s            153 s            130 s
+hold           191 s            179 s            156 s            126 s
+bench          8.9 min          8.6 min          7.6 min          6.4 min
+=============  ===============  ===============  ===============  ===============
+
+The preset runs now cover 52.7 and 52.0 ns at tt and 52.8 and 52.1 ns at slow, against 70 ns.
+
 4 Half-step record
 ------------------
 
-The error control sets nearly every step, so a finer cap alone adds few time points. The recorded
-half-step run therefore halves the mean step: ``--steps 350`` caps the preset, error and hold runs
-at 3.57 ps against the mean of about 7 ps that the error control gives under the 10 ps cap, and
-nearly doubles the time points (71,367 against 36,706 in the error run). Both runs use the present
-numerics otherwise and were run at tt, N = 16, with the extracted pump on the cells of commit
-54fe830: ``signoff sim`` in build/runs/loop_speed/tt_e, and ``benches/loop.py --steps 350`` with
-the same header and netlist in build/runs/loop_speed/tt_half. The table sets their figures side by
-side.
+The recorded half-step run halves the mean step: ``--steps 350`` caps the preset, error and hold
+runs at 3.57 ps against the mean of 8.4 ps that the error control and the 10 ps cap give at chgtol
+3e-14, and takes 2.4 times the time points (70,873 against 30,071 in the error run). Both runs use
+the present numerics otherwise and were run at tt, N = 16, with the extracted pump on the cells of
+commit b8a147d: ``signoff sim`` in build/runs/loop_new/tt, and ``benches/loop.py --steps 350 --n 16
+--pump-netlist build/extracted/kc_pump.spice`` in build/runs/loop_new/tt_half, both with the bench
+of commit a1c181d. The table sets their figures side by side.
 
 ============================  ===============================  ===============================
-Figure                        10 ps cap (tt_e)                 3.57 ps cap (tt_half)
+Figure                        10 ps cap (tt)                   3.57 ps cap (tt_half)
 ============================  ===============================  ===============================
-correction_ratio              0.8581                           0.8590 (+0.10 %)
-step_error_pct                22.77                            22.68 (-0.39 %)
-correction_ratio_first        0.9184                           0.9180
-start_frequency_error_ppm     -53.1                            -55.1
-hold_drift_ps                 -78.7                            -79.2
-reset_width_ps                251.96                           251.95
-reset_width_step_ps           0.156                            0.066
-bench, beside about 10 others 13.9 min                         17.6 min
+correction_ratio              0.8573                           0.8590 (+0.19 %)
+step_error_pct                22.58                            22.67 (+0.38 %)
+correction_ratio_first        0.9157                           0.9179
+start_frequency_error_ppm     -57.6                            -55.8
+hold_drift_ps                 -74.3                            -79.1
+reset_width_ps                252.16                           251.95
+reset_width_step_ps           0.367                            0.069
+bench                         8.6 min                          12.5 min
 ============================  ===============================  ===============================
 
-Both figures move by under 0.4 %, against the 2 % allowed. The earlier record, on the earlier
-numerics (default solver, 1/50 of the ring's period as the cap), moved correction_ratio from 0.8570
-to 0.8590 and step_error_pct from 22.73 to 22.67 % at 350 steps (build/runs/loop/final/tt and
-tt_half_avg), and 100 steps read 0.8575 and 22.69 % (tt_half).
+Both figures move by under 0.4 %, against the 2 % allowed. The half-step run reads within 0.06 %
+of the earlier half-step run at the default chgtol (0.8590 and 22.68 %, build/runs/loop_speed/tt_half),
+because the 3.57 ps cap sets its steps under either chgtol. The earlier record, at the default
+chgtol with the 10 ps cap, moved correction_ratio from 0.8581 to 0.8590 and step_error_pct from
+22.77 to 22.68 % (build/runs/loop_speed/tt_e and tt_half). On the numerics before that (default
+solver, 1/50 of the ring's period as the cap) 350 steps moved them from 0.8570 to 0.8590 and from
+22.73 to 22.67 % (build/runs/loop/final/tt and tt_half_avg).
 
 5 Whole loop from preset
 ------------------------
