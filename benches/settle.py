@@ -11,6 +11,7 @@ import sys
 import time as clock
 import traceback
 from concurrent import futures
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -38,19 +39,40 @@ ZERO_TIME_CONSTANTS = 5
 WINDOW_CYCLES = 10
 SETTLED_WITHIN = 20e-12
 
-# Numerics. At the default chgtol of 1e-14 C the charges of the detector's and pump's small
-# devices fall below it and set their own time steps loosely: at slow_cold the reset width then
-# scattered by 0.4 ps from cycle to cycle and sat 0.6 ps short. 3e-15 C keeps the scatter within
-# 0.07 ps on about 0.7 of the time points of 1e-15 C
-MAX_STEP             = 400e-12
-CHARGE_TOLERANCE     = 3e-15
-TRUNCATION_TOLERANCE = 1
-DIVIDER_HIGH_MIN     = 2e-9
+
+@dataclass(frozen=True)
+class Numerics:
+    trtol:    float
+    reltol:   float
+    chgtol:   float
+    max_step: float
+
+
+# Numerics of the window run. At the default chgtol of 1e-14 C the charges of the detector's
+# and pump's small devices fall below it and set their own time steps loosely: at slow_cold the
+# reset width then scattered by 0.4 ps from cycle to cycle and sat 0.6 ps short. 3e-15 C keeps
+# the scatter within 0.07 ps on about 0.7 of the time points of 1e-15 C
+FULL = Numerics(trtol=1, reltol=1e-4, chgtol=3e-15, max_step=400e-12)
 
 # The half-step run halves the maximum step and cuts trtol to a quarter, because the error
-# control sets most steps and trap's truncation error grows as the step cubed. At slow_cold it
-# took 1.6 times the time points of the full step
-HALF_STEP_TRUNCATION = 0.25
+# control sets most steps and trap's truncation error grows as the step cubed
+HALF_STEP = Numerics(trtol=0.25, reltol=1e-4, chgtol=3e-15, max_step=200e-12)
+
+# The approach to lock runs at reltol=1e-3 and the default chgtol, on 0.3 of the time points.
+# Its offset then scatters by up to 15 ps from cycle to cycle, and the default trtol of 7 steps
+# over whole reset pulses. The window run restarts from its every node voltage
+# WINDOW_RUN_ZERO_CONSTANTS time constants of the filter's zero before the window, by which time
+# that error has died out
+APPROACH = Numerics(trtol=1, reltol=1e-3, chgtol=1e-14, max_step=400e-12)
+WINDOW_RUN_ZERO_CONSTANTS = 2
+
+# Seam, a quiet time after the falling edges of ref and div
+SEAM_BEFORE_EDGE = 4e-9
+SEAM_VCTRL_V     = 50e-6
+SEAM_LEAD_NS     = 1e-5
+
+DIVIDER_HIGH_MIN = 2e-9
+OSCILLATOR_NODES = ["xosc.lead", "xosc.div_src"]
 
 # Divider fit: the ring, prescaler and counter on transistors, the detector as the counter's load
 FIT_STOP = 85e-9
@@ -212,7 +234,7 @@ def start_state(loop, tuning, edges, sign, preset_v):
     return edges[0] + lock, target_lead_ns - rate * target_time
 
 
-def oscillator_lines(loop, fit, tuning, divider_grid, held):
+def oscillator_lines(loop, fit, tuning, divider_grid, held, start=0.0):
     """The behavioural oscillator's instance, or with held its loads alone and the clock low."""
     loads = [f"+ cinput={fit['input_f']:.6e} iload={fit['load_a']:.6e} islope={fit['load_slope']:.6e} "
              f"vload={fit['vctrl_v']:.6f} rsource={params.SOURCE_OHM}"]
@@ -224,35 +246,74 @@ def oscillator_lines(loop, fit, tuning, divider_grid, held):
         "Xosc vreg 0 vctrl div settle_oscillator",
         f"+ fref={F_REF:.10g} modulus={loop.n} vcentre={centre:.7f} foffset={value - loop.n * F_REF:.6e}",
         f"+ fslope={slope:.6e} fcurve={curvature:.6e}",
-        f"+ origin={divider_grid - fit['delay_s']:.12e} delay={fit['delay_s']:.6e}",
+        f"+ origin={divider_grid - fit['delay_s'] - start:.12e} delay={fit['delay_s']:.6e}",
         f"+ chigh={high:.9f} gain={gain:.6f}",
         *loads,
     ]
 
 
-def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step, preset_v=None,
-                trtol=TRUNCATION_TOLERANCE):
-    """The settling run's deck; without a preset voltage, the operating point before release alone."""
+def pwl(points, start=0.0):
+    """PWL of corner points on a time axis that begins at start."""
+    times = [time for time, _ in points]
+    values = [value for _, value in points]
+    body = [(0.0, float(np.interp(start, times, values)))] + [(time - start, value) for time, value in points
+                                                              if time > start]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in body) + ")"
+
+
+def reference_source(edges, vdd, start):
+    """The reference's PWL from start, which must fall where the reference is low."""
+    before = edges[edges <= start]
+    if before.size and start < before[-1] + T_REF / 2 + REFERENCE_EDGE:
+        raise BenchError(f"a run cannot start at {start:.6e} s, inside a high reference half")
+    return supply.edge_source("ref", edges[edges > start] - start, vdd, REFERENCE_EDGE)
+
+
+def state_lines(state, per_line=4):
+    names = sorted(state)
+    return [".ic " + " ".join(f"v({name})={state[name]!r}" for name in names[k:k + per_line])
+            for k in range(0, len(names), per_line)]
+
+
+def save_lines(nodes, per_line=8):
+    names = [f"v({node})" for node in nodes]
+    return [".save " + " ".join(names[:per_line])] + ["+ " + " ".join(names[k:k + per_line])
+                                                       for k in range(per_line, len(names), per_line)]
+
+
+def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, numerics=FULL, preset_v=None,
+                start=0.0, state=None, name="settle", state_nodes=()):
+    """A settling run's deck from start to stop on the bench's time axis, which begins at time zero of
+    its own; without a preset voltage, the operating point before release alone, which leaves its
+    nodes in preset.raw.
+
+    A run from zero starts from the preset operating point. A later run starts from the node
+    voltages of state, with every source and the oscillator's origin moved by start. The nodes
+    of state_nodes are saved too and left in a rawfile for the next run's start.
+    """
     release = edges[PRESET_CYCLES] + RELEASE_DELAY
     held = preset_v is None
+    if (start > 0) != (state is not None) or start >= stop:
+        raise BenchError(f"a run from {start:.6e} s to {stop:.6e} s needs a state exactly when it starts late")
     logic = {"en": 1, "ss0": 1, "ss1": 1, "psel0": 0, "psel1": 0}
     for k, bit in enumerate(bits(loop.trim)):
         logic[f"trim{k}"] = bit
     divider_grid, lead = (0.0, 0.0) if held else start_state(loop, tuning, edges, sign, preset_v)
     lines = ["* settling run", f".include {header}", f".include {cells}", f".include {OSCILLATOR}", ""]
     lines += ["* Supply and static logic", f"Vsupply vdd 0 {vdd}"]
-    for name, bit in logic.items():
-        lines += [f"V{name} {name}_src 0 {bit * vdd}", f"R{name} {name}_src {name} 1k"]
+    for logic_name, bit in logic.items():
+        lines += [f"V{logic_name} {logic_name}_src 0 {bit * vdd}", f"R{logic_name} {logic_name}_src {logic_name} 1k"]
+    release_ramp = release + 100e-12
     lines += [
         "",
         "* Preset, released just after a rising reference edge",
-        f"Vpreset preset_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)",
+        f"Vpreset preset_src 0 {pwl([(0.0, vdd), (release, vdd), (release_ramp, 0.0)], start)}",
         "Rpreset preset_src preset 1k",
-        f"Vpump_en pump_en_src 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})",
+        f"Vpump_en pump_en_src 0 {pwl([(0.0, 0.0), (release, 0.0), (release_ramp, vdd)], start)}",
         "Rpump_en pump_en_src pump_en 1k",
         "",
         "* Reference through its source impedance",
-        supply.edge_source("ref", edges, vdd, REFERENCE_EDGE),
+        reference_source(edges, vdd, start),
         f"Rref ref_src ref {params.SOURCE_OHM}",
         "",
         "* Bias, regulator, detector, pump and filter as kc_loop wires them",
@@ -260,21 +321,28 @@ def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_st
         *BIAS_LOADS,
         "",
         "* Oscillator and dividers, fitted at the corner",
-        *oscillator_lines(loop, fit, tuning, divider_grid, held),
+        *oscillator_lines(loop, fit, tuning, divider_grid, held, start),
         "",
     ]
     if held:
-        lines += [".control", "op", "let preset_vctrl = v(vctrl)", "print preset_vctrl", ".endc", ".end"]
+        lines += [".control", "op", "let preset_vctrl = v(vctrl)", "print preset_vctrl", "write preset.raw", ".endc",
+                  ".end"]
         return "\n".join(lines) + "\n", release
-    lines += [
+    if state is None:
         # The preset voltages are the operating point's, as the sequencer's long preset leaves them
-        f".ic v(xosc.lead)={lead:.9f}",
+        lines += [f".ic v(xosc.lead)={lead:.9f}"]
+    else:
+        lines += ["* Every node voltage at the start", *state_lines(state)]
+    waves = [*WAVES[:-1], "xosc.lead"]
+    listed = " ".join(f"v({wave})" for wave in waves)
+    lines += [
         # KLU solves this matrix faster than the default; the run has no .noise
-        f".option method=trap trtol={trtol:g} reltol=1e-4 chgtol={CHARGE_TOLERANCE:g} klu",
-        ".save v(ref) v(div) v(up) v(rst) v(vctrl) v(vreg) v(xosc.lead)",
+        f".option method=trap trtol={numerics.trtol:g} reltol={numerics.reltol:g} chgtol={numerics.chgtol:g} klu",
+        *save_lines(waves + [node for node in state_nodes if node not in waves]),
         ".control",
-        f"tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
-        "wrdata settle.txt v(ref) v(div) v(up) v(rst) v(vctrl) v(vreg) v(xosc.lead)",
+        f"tran {numerics.max_step:.4e} {stop - start:.6e} 0 {numerics.max_step:.4e}",
+        f"wrdata {name}.txt {listed}",
+        *([f"write {name}.raw"] if state_nodes else []),
         ".endc",
         ".end",
     ]
@@ -285,8 +353,9 @@ def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_st
 # Figures of one N
 # ------------------------------------------------------------------------------
 
-def settle_figures(wave, vdd, loop, edges, release, window_first):
-    """Lock figures over the window of the last reference cycles, the divider's edge, and the edge record."""
+def settle_figures(wave, vdd, loop, edges, release, window_first, seam):
+    """Lock figures over the window of the last reference cycles, the divider's edge after the seam, and the
+    edge record."""
     time = wave["time"]
     vreg = float(np.median(wave["vreg"][time > release]))
     schedule = settling.Schedule(edges, release, PRESET_CYCLES, window_first)
@@ -295,7 +364,8 @@ def settle_figures(wave, vdd, loop, edges, release, window_first):
                                            SETTLED_WITHIN)
     if schedule.window_cycles != WINDOW_CYCLES:
         raise BenchError(f"the window has {schedule.window_cycles} cycles, not {WINDOW_CYCLES}")
-    rises = settling.rise_times(time, wave["div"], 0.1 * vreg, 0.9 * vreg)
+    late = time >= seam
+    rises = settling.rise_times(time[late], wave["div"][late], 0.1 * vreg, 0.9 * vreg)
     values["div_rise_ps"] = float(np.median(rises)) * 1e12
     return values, record
 
@@ -304,12 +374,13 @@ def settle_figures(wave, vdd, loop, edges, release, window_first):
 # One N: fit, then the settling run
 # ------------------------------------------------------------------------------
 
-def run_n(loop, extras, header, cells, vdd, rundir, max_step, trtol, say):
+def run_n(loop, extras, header, cells, vdd, rundir, numerics, say):
     started = clock.time()
     rundir = Path(rundir)
     sign, model_cycles = model.later_settling_sign(loop, PHASE_ERROR)
-    zero_cycles = int(math.ceil(ZERO_TIME_CONSTANTS * loop.r_ohm * loop.c2_f / T_REF))
-    settle_cycles = model_cycles + zero_cycles
+    zero_cycles = loop.r_ohm * loop.c2_f / T_REF
+    settle_cycles = model_cycles + int(math.ceil(ZERO_TIME_CONSTANTS * zero_cycles))
+    window_run_cycles = int(math.ceil(WINDOW_RUN_ZERO_CONSTANTS * zero_cycles))
 
     volts, hertz = extras["tuning"].curves[loop.band]
     tuning = settling.tuning_quadratic(volts, hertz)
@@ -324,16 +395,44 @@ def run_n(loop, extras, header, cells, vdd, rundir, max_step, trtol, say):
     window_first = PRESET_CYCLES + 1 + settle_cycles
     edges = reference_edges(window_first + WINDOW_CYCLES)
     stop = edges[-1] + T_REF / 2
-    text, _ = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step)
+    seam = float(edges[max(window_first - window_run_cycles, PRESET_CYCLES + 2)] - SEAM_BEFORE_EDGE)
+    text, _ = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop)
     log = spice.run(text, rundir / "preset", "preset")
     preset_v = params._printed(log, ["preset_vctrl"])["preset_vctrl"]
-    text, release = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, max_step, preset_v,
-                                trtol)
+    # The held oscillator has no nodes of its own, so the running one adds its two
+    nodes = sorted(settling.node_state(settling.read_last_point(rundir / "preset" / "preset.raw")))
+    nodes += OSCILLATOR_NODES
+
+    # Approach to lock
     started_run = clock.time()
-    spice.run(text, rundir, "settle")
-    run_minutes = (clock.time() - started_run) / 60
-    wave = spice.read_wrdata(rundir / "settle.txt", WAVES)
-    values, record = settle_figures(wave, vdd, loop, edges, release, window_first)
+    text, release = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, seam, APPROACH, preset_v,
+                                name="approach", state_nodes=nodes)
+    spice.run(text, rundir, "approach")
+    approach = spice.read_wrdata(rundir / "approach.txt", WAVES)
+    variables = settling.read_last_point(rundir / "approach.raw")
+    if abs(variables["time"][1] - seam) > 1e-13:
+        raise BenchError(f"the approach ends at {variables['time'][1]:.6e} s, not at the seam {seam:.6e} s")
+    state = settling.node_state(variables)
+    if sorted(state) != sorted(nodes):
+        raise BenchError(f"the approach saved {len(state)} of {len(nodes)} nodes")
+    (rundir / "approach.raw").unlink()
+    approach_minutes = (clock.time() - started_run) / 60
+
+    # Window run, restarted from the approach's last point
+    started_window = clock.time()
+    text, _ = settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, numerics, preset_v,
+                          start=seam, state=state, name="window")
+    log = spice.run(text, rundir, "window")
+    # ngspice only warns of an .ic on a node that it does not know, and ignores it
+    if "ic on non-existent node" in log.lower():
+        raise BenchError(f"the window run ignored part of the state: {rundir / 'window.log'}")
+    window = spice.read_wrdata(rundir / "window.txt", WAVES)
+    window_minutes = (clock.time() - started_window) / 60
+    wave, jumps = settling.join_at_seam(approach, window, seam)
+    if abs(jumps["vctrl"]) > SEAM_VCTRL_V or abs(jumps["lead"]) > SEAM_LEAD_NS:
+        raise BenchError(f"the window run does not start from the approach's state: vctrl moves "
+                         f"{jumps['vctrl'] * 1e6:.2f} uV and the phase lead {jumps['lead'] * 1e6:.2f} fs at the seam")
+    values, record = settle_figures(wave, vdd, loop, edges, release, window_first, seam)
 
     centre, value, slope, curvature = tuning
     values.update({
@@ -347,12 +446,17 @@ def run_n(loop, extras, header, cells, vdd, rundir, max_step, trtol, say):
         "fit_div_high_ns": fit["high_s"] * 1e9, "fit_ring_input_ff": fit["input_f"] * 1e15,
         "fit_vreg_load_ma": fit["load_a"] * 1e3, "fit_ring_ma": fit["ring_a"] * 1e3,
         "fit_dividers_ma": fit["dividers_a"] * 1e3, "fit_buffer_ma": fit["buffer_a"] * 1e3,
-        "preset_vctrl_v": preset_v, "fit_minutes": fit_minutes, "run_minutes": run_minutes,
-        "time_points": wave["time"].size,
+        "preset_vctrl_v": preset_v, "fit_minutes": fit_minutes,
+        "run_minutes": approach_minutes + window_minutes, "approach_minutes": approach_minutes,
+        "window_minutes": window_minutes, "time_points": approach["time"].size + window["time"].size,
+        "approach_time_points": approach["time"].size, "window_time_points": window["time"].size,
+        "window_run_cycles": len(edges) - int(np.searchsorted(edges, seam)),
+        "seam_vctrl_uv": jumps["vctrl"] * 1e6, "seam_lead_fs": jumps["lead"] * 1e6,
     })
     say(f"N = {loop.n}: band {loop.band}, trim {loop.trim}, start {sign:+d} ns, {settle_cycles} cycles "
-        f"({model_cycles} model, {zero_cycles} zero) and {WINDOW_CYCLES} in the window; "
-        f"fit {fit_minutes:.1f} min, run {run_minutes:.1f} min")
+        f"({model_cycles} model, {settle_cycles - model_cycles} zero) and {WINDOW_CYCLES} in the window, "
+        f"the last {values['window_run_cycles']} restarted at {seam * 1e6:.4f} us; fit {fit_minutes:.1f} min, "
+        f"approach {approach_minutes:.1f} min, window run {window_minutes:.1f} min")
     return values, wave, record
 
 
@@ -428,11 +532,9 @@ def run(corner, rundir, ns=NS, plot_path=None, half_step=False, jobs=1):
     vdd = spice.corner_vdd(corner)
     header = spice.corner_header(rundir, corner)
     cells = spice.cells_netlist(rundir, params.CELLS)
-    max_step = MAX_STEP / 2 if half_step else MAX_STEP
-    trtol = HALF_STEP_TRUNCATION if half_step else TRUNCATION_TOLERANCE
+    numerics = HALF_STEP if half_step else FULL
     with futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(ns)))) as pool:
-        pending = {n: pool.submit(run_n, loops[n], extras, header, cells, vdd, rundir / f"n{n}", max_step,
-                               trtol, say)
+        pending = {n: pool.submit(run_n, loops[n], extras, header, cells, vdd, rundir / f"n{n}", numerics, say)
                    for n in ns}
         futures.wait(pending.values())
 
@@ -450,8 +552,8 @@ def run(corner, rundir, ns=NS, plot_path=None, half_step=False, jobs=1):
     if failures:
         # The worst of the N that ran is not the worst of all, so only their own figures are printed
         values = {name: value for name, value in values.items() if name[-4:] in ("_n12", "_n14", "_n16")}
-    values["max_step_ps"] = max_step * 1e12
-    values["trtol"] = trtol
+    values["max_step_ps"] = numerics.max_step * 1e12
+    values["trtol"] = numerics.trtol
     values["calibration_minutes"] = calibration_minutes
     values["minutes"] = (clock.time() - started) / 60
     # A signoff run passes no options, so it leaves its plot in its own folder
@@ -475,7 +577,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(spice.CORNERS))
     parser.add_argument("--rundir")
     parser.add_argument("--plot", help="PNG of the lock transient at N = 16")
-    parser.add_argument("--half-step", action="store_true", help="half the maximum step and a quarter of trtol")
+    parser.add_argument("--half-step", action="store_true",
+                        help="half the maximum step and a quarter of trtol in the window run")
     parser.add_argument("--n", type=int, choices=NS, help="one N only")
     parser.add_argument("--jobs", type=int, default=1, help="settling runs side by side, one ngspice each")
     parser.add_argument("--pump-netlist", help="kc_pump from this netlist (an extraction) in place of cells/")

@@ -4,6 +4,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -248,6 +249,84 @@ def lock_figures(wave, ref_level, rail, schedule, lock_model, control_low, contr
     }
     after = edge_times > schedule.release
     return values, (edge_times[after], offsets[after])
+
+
+# ------------------------------------------------------------------------------
+# Restart at the seam
+# ------------------------------------------------------------------------------
+
+def read_last_point(path):
+    """Every variable of a binary ngspice rawfile of real data, by name, at its last point."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"no rawfile {path}")
+    with open(path, "rb") as raw:
+        head = b""
+        while b"Binary:\n" not in head:
+            chunk = raw.read(1 << 16)
+            if not chunk:
+                raise measure.MeasurementError(f"{path} is not a binary rawfile")
+            head += chunk
+        header = head[:head.index(b"Binary:\n")].decode(errors="replace").splitlines()
+        data_start = head.index(b"Binary:\n") + len(b"Binary:\n")
+        fields = {}
+        for line in header:
+            key, _, value = line.partition(":")
+            if key in ("Flags", "No. Variables", "No. Points"):
+                fields[key] = value.strip()
+        if len(fields) != 3 or "complex" in fields["Flags"]:
+            raise measure.MeasurementError(f"{path} has no real data header")
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = next((k for k, line in enumerate(header) if line.startswith("Variables:")), None)
+        if start is None:
+            raise measure.MeasurementError(f"{path} lists no variables")
+        variables = [line.split() for line in header[start + 1:start + 1 + count]]
+        if len(variables) != count or any(len(words) < 3 or words[0] != str(k) for k, words in enumerate(variables)):
+            raise measure.MeasurementError(f"{path} has a garbled variable list")
+        size = path.stat().st_size
+        if points < 1 or size != data_start + 8 * count * points:
+            raise measure.MeasurementError(f"{path} holds {size - data_start} bytes of data, expected "
+                                           f"{count} x {points} values")
+        raw.seek(size - 8 * count)
+        last = np.frombuffer(raw.read(8 * count), dtype="<f8")
+    if not np.all(np.isfinite(last)):
+        raise measure.MeasurementError(f"{path} ends on NaN or infinite values")
+    return {words[1]: (words[2], float(value)) for words, value in zip(variables, last)}
+
+
+def node_state(variables):
+    """Node voltages that .ic can set, by node name: no branch currents, device-internal nodes or scale."""
+    state = {}
+    for name, (kind, value) in variables.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind == "voltage" and "#" not in node and node != "time":
+            state[node] = value
+    if not state:
+        raise measure.MeasurementError("no node voltages in the state")
+    return state
+
+
+def join_at_seam(first, second, seam):
+    """One record of a run that ends at seam and of its restart there, and every wave's jump at the seam.
+
+    The restart's time runs from zero at the seam. Its first point, the restart's operating
+    point, is dropped from the record.
+    """
+    if set(first) != set(second) or "time" not in first:
+        raise measure.MeasurementError("the two runs hold different waves")
+    first_time = np.asarray(first["time"], dtype=float)
+    second_time = np.asarray(second["time"], dtype=float)
+    if first_time.size < 2 or second_time.size < 2:
+        raise measure.MeasurementError("a run holds fewer than two points")
+    # wrdata gives nine digits, so the times of the two records meet to within 0.1 ps
+    if abs(first_time[-1] - seam) > 1e-13 or second_time[0] != 0.0:
+        raise measure.MeasurementError(f"the runs do not meet at {seam:.6e} s: the first ends at "
+                                       f"{first_time[-1]:.6e} s and the second starts at {second_time[0]:.6e} s")
+    jumps = {name: float(second[name][0] - first[name][-1]) for name in first if name != "time"}
+    record = {name: np.concatenate([np.asarray(first[name], dtype=float), np.asarray(second[name], dtype=float)[1:]])
+              for name in first if name != "time"}
+    record["time"] = np.concatenate([first_time, second_time[1:] + seam])
+    return record, jumps
 
 
 # ------------------------------------------------------------------------------

@@ -200,6 +200,96 @@ def test_worst_key_rejects_no_values_or_an_unknown_rule():
 
 
 # ------------------------------------------------------------------------------
+# Restart at the seam
+# ------------------------------------------------------------------------------
+
+RAW_VARIABLES = [("time", "time"), ("v(vctrl)", "voltage"), ("xpump.cs", "voltage"), ("i(vsupply)", "current"),
+                 ("v(m.xpump.x3.msky130_fd_pr__pfet_01v8#body)", "voltage")]
+
+
+def write_raw(path, rows, variables=RAW_VARIABLES, flags="real", points=None):
+    rows = np.asarray(rows, dtype="<f8")
+    lines = ["Title: * settling run", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(variables)}", f"No. Points: {rows.shape[0] if points is None else points}",
+             "Variables:"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(variables)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + rows.tobytes())
+    return path
+
+
+def test_read_last_point_takes_every_variable_of_the_last_row(tmp_path):
+    rows = [[0.0, 0.70, 0.60, -1e-3, 1.5], [1e-9, 0.75, 0.65, -2e-3, 1.6], [2e-9, 0.76, 0.66, -3e-3, 1.7]]
+    last = settling.read_last_point(write_raw(tmp_path / "run.raw", rows))
+    assert last["time"] == ("time", 2e-9)
+    assert last["v(vctrl)"] == ("voltage", 0.76)
+    assert last["xpump.cs"] == ("voltage", 0.66)
+    assert last["i(vsupply)"] == ("current", -3e-3)
+
+
+def test_node_state_keeps_nodes_that_ic_can_set(tmp_path):
+    rows = [[2e-9, 0.76, 0.66, -3e-3, 1.7]]
+    state = settling.node_state(settling.read_last_point(write_raw(tmp_path / "run.raw", rows)))
+    assert state == {"vctrl": 0.76, "xpump.cs": 0.66}
+    with pytest.raises(measure.MeasurementError):
+        settling.node_state({"time": ("time", 1e-9), "vsupply#branch": ("current", 1e-3)})
+
+
+def test_read_last_point_fails_on_a_missing_or_garbled_rawfile(tmp_path):
+    rows = [[0.0, 0.70, 0.60, -1e-3, 1.5], [1e-9, 0.75, 0.65, -2e-3, 1.6]]
+    with pytest.raises(measure.MeasurementError):
+        settling.read_last_point(tmp_path / "missing.raw")
+    short = write_raw(tmp_path / "short.raw", rows, points=3)
+    with pytest.raises(measure.MeasurementError):
+        settling.read_last_point(short)
+    text = tmp_path / "text.raw"
+    text.write_text("Title: x\nNo. Variables: 2\nValues:\n 0 0.0 1.0\n")
+    with pytest.raises(measure.MeasurementError):
+        settling.read_last_point(text)
+    with pytest.raises(measure.MeasurementError):
+        settling.read_last_point(write_raw(tmp_path / "complex.raw", rows, flags="complex"))
+    with pytest.raises(measure.MeasurementError):
+        settling.read_last_point(write_raw(tmp_path / "nan.raw", [[0.0, np.nan, 0.6, 0.0, 1.5]]))
+
+
+def split_wave(seam):
+    time = np.arange(1001) * 0.1e-9
+    wave = {"time": time, "vctrl": 0.7 + 1e6 * time, "lead": -0.5 + 1e7 * time}
+    index = int(np.argmin(np.abs(time - seam)))
+    first = {name: values[:index + 1] for name, values in wave.items()}
+    second = {name: values[index:] for name, values in wave.items()}
+    second["time"] = time[index:] - time[index]
+    return wave, first, second
+
+
+def test_join_at_seam_rebuilds_one_record():
+    wave, first, second = split_wave(40e-9)
+    joined, jumps = settling.join_at_seam(first, second, first["time"][-1])
+    for name in wave:
+        assert joined[name] == pytest.approx(wave[name], abs=1e-15)
+    assert jumps == pytest.approx({"vctrl": 0.0, "lead": 0.0}, abs=1e-12)
+
+
+def test_join_at_seam_gives_each_jump_with_its_sign():
+    _, first, second = split_wave(40e-9)
+    second["vctrl"] = second["vctrl"] + 2e-3
+    second["lead"] = second["lead"] - 5e-3
+    _, jumps = settling.join_at_seam(first, second, first["time"][-1])
+    assert jumps["vctrl"] == pytest.approx(2e-3) and jumps["lead"] == pytest.approx(-5e-3)
+
+
+def test_join_at_seam_fails_where_the_runs_do_not_meet():
+    _, first, second = split_wave(40e-9)
+    with pytest.raises(measure.MeasurementError):
+        settling.join_at_seam(first, second, first["time"][-1] + 1e-12)
+    seam = first["time"][-1]
+    late = dict(second, time=second["time"] + 1e-12)
+    with pytest.raises(measure.MeasurementError):
+        settling.join_at_seam(first, late, seam)
+    with pytest.raises(measure.MeasurementError):
+        settling.join_at_seam(first, {name: values for name, values in second.items() if name != "lead"}, seam)
+
+
+# ------------------------------------------------------------------------------
 # Divider fit and lock figures on made-up waveforms
 # ------------------------------------------------------------------------------
 
@@ -334,23 +424,84 @@ def option_words(text):
 def test_settle_deck_keeps_the_numerics_and_the_given_step():
     loop, fit, tuning, edges = bench_inputs()
     text, release = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1,
-                                       edges[-1], 400e-12, 0.7775)
+                                       edges[-1], settle.FULL, 0.7775)
     options = option_words(text)
     assert options["method"] == "trap"
     assert float(options["trtol"]) == 1
     assert float(options["reltol"]) == pytest.approx(1e-4)
-    assert float(options["chgtol"]) == pytest.approx(settle.CHARGE_TOLERANCE)
-    assert 1e-15 <= settle.CHARGE_TOLERANCE < 1e-14
+    assert float(options["chgtol"]) == pytest.approx(settle.FULL.chgtol)
+    assert 1e-15 <= settle.FULL.chgtol < 1e-14
     tran = next(line for line in text.splitlines() if line.startswith("tran ")).split()
     assert float(tran[1]) == pytest.approx(400e-12) and float(tran[4]) == pytest.approx(400e-12)
     assert float(tran[2]) == pytest.approx(edges[-1])
     assert release == pytest.approx(edges[settle.PRESET_CYCLES] + settle.RELEASE_DELAY)
 
 
+def pwl_points(line):
+    words = line[line.index("pwl(") + 4:line.index(")")].split()
+    return [(float(words[k]), float(words[k + 1])) for k in range(0, len(words), 2)]
+
+
+def deck_line(text, start):
+    return next(line for line in text.splitlines() if line.startswith(start))
+
+
+def test_approach_deck_keeps_every_node_at_loose_numerics():
+    loop, fit, tuning, edges = bench_inputs()
+    seam = edges[12] - settle.SEAM_BEFORE_EDGE
+    nodes = ["vctrl", "xpump.cs", *settle.OSCILLATOR_NODES]
+    text, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, seam,
+                                 settle.APPROACH, 0.7775, name="approach", state_nodes=nodes)
+    assert "\nwrite approach.raw\n" in text
+    saved = " ".join(line for line in text.splitlines() if line.startswith((".save", "+ v("))).split()
+    assert sorted(set(saved) - {".save", "+"}) == sorted({f"v({wave})" for wave in settle.WAVES[:-1]}
+                                                         | {f"v({node})" for node in nodes})
+    assert float(option_words(text)["reltol"]) == pytest.approx(1e-3)
+    assert float(deck_line(text, "tran ").split()[2]) == pytest.approx(seam)
+    assert deck_line(text, ".ic ").startswith(".ic v(xosc.lead)=")
+
+
+def test_window_deck_moves_every_source_by_its_start():
+    loop, fit, tuning, edges = bench_inputs()
+    seam = edges[12] - settle.SEAM_BEFORE_EDGE
+    stop = edges[-1] + settle.T_REF / 2
+    whole, release = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, stop,
+                                        settle.FULL, 0.7775)
+    state = {"vctrl": 0.75, "xosc.lead": -0.002, "xpump.cs": 0.7}
+    late, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, stop,
+                                 settle.FULL, 0.7775, start=seam, state=state, name="window")
+    assert float(deck_line(late, "tran ").split()[2]) == pytest.approx(stop - seam)
+    # The reference's edges, the release and the divider grid all move by the seam
+    assert [t for t, v in pwl_points(deck_line(late, "vref ")) if t > 0] == \
+        pytest.approx([t - seam for t, v in pwl_points(deck_line(whole, "vref ")) if t > seam], abs=1e-15)
+    assert pwl_points(deck_line(late, "Vpreset "))[0] == (0.0, 0.0)
+    assert pwl_points(deck_line(late, "Vpump_en "))[0] == (0.0, 1.8)
+    origin = {words.split("=")[0]: float(words.split("=")[1]) for words in deck_line(whole, "+ origin").split()[1:]}
+    moved = {words.split("=")[0]: float(words.split("=")[1]) for words in deck_line(late, "+ origin").split()[1:]}
+    assert moved["origin"] == pytest.approx(origin["origin"] - seam, abs=1e-18)
+    settings = [line for line in late.splitlines() if line.startswith(".ic ")]
+    assert " ".join(settings) == ".ic v(vctrl)=0.75 v(xosc.lead)=-0.002 v(xpump.cs)=0.7"
+    assert release == pytest.approx(edges[settle.PRESET_CYCLES] + settle.RELEASE_DELAY)
+
+
+def test_window_deck_needs_a_state_and_a_quiet_start():
+    loop, fit, tuning, edges = bench_inputs()
+    stop = edges[-1] + settle.T_REF / 2
+    seam = edges[12] - settle.SEAM_BEFORE_EDGE
+    with pytest.raises(settle.BenchError):
+        settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, stop, settle.FULL,
+                           0.7775, start=seam)
+    # Halfway through the reference's high half
+    with pytest.raises(settle.BenchError):
+        settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, stop, settle.FULL,
+                           0.7775, start=edges[12] + settle.T_REF / 4, state={"vctrl": 0.75})
+
+
 def test_preset_deck_is_an_operating_point_alone():
     loop, fit, tuning, edges = bench_inputs()
-    text, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, 1, edges[-1], 400e-12)
+    text, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, 1, edges[-1])
     assert "\nop\n" in text and "tran " not in text and "settle_oscillator_held" in text
+    assert "\nwrite preset.raw\n" in text
 
 
 def test_bench_runs_one_ngspice_at_a_time_by_default():
@@ -378,9 +529,10 @@ def test_cells_with_pump_fails_on_a_missing_or_wrong_netlist(tmp_path):
 def test_half_step_deck_cuts_trtol_only():
     loop, fit, tuning, edges = bench_inputs()
     full, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, edges[-1],
-                                 400e-12, 0.7775)
+                                 settle.FULL, 0.7775)
     half, _ = settle.settle_deck("header.spice", "cells.spice", 1.8, loop, fit, tuning, edges, -1, edges[-1],
-                                 200e-12, 0.7775, settle.HALF_STEP_TRUNCATION)
+                                 settle.HALF_STEP, 0.7775)
     assert float(option_words(half)["trtol"]) == pytest.approx(0.25)
+    assert settle.HALF_STEP.max_step == pytest.approx(settle.FULL.max_step / 2)
     assert {key: value for key, value in option_words(half).items() if key != "trtol"} == \
         {key: value for key, value in option_words(full).items() if key != "trtol"}
