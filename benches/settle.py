@@ -325,7 +325,7 @@ def settle_deck(header, cells, vdd, loop, fit, tuning, edges, sign, stop, numeri
         "",
     ]
     if held:
-        lines += [".control", "op", "let preset_vctrl = v(vctrl)", "print preset_vctrl", "write preset.raw", ".endc",
+        lines += [".control", "op", "write preset.raw", "let preset_vctrl = v(vctrl)", "print preset_vctrl", ".endc",
                   ".end"]
         return "\n".join(lines) + "\n", release
     if state is None:
