@@ -16,6 +16,12 @@ of UP width. A whole-loop run on the ring's grid of 50 steps a cycle scatters th
 a step. Without the ring, the solver's own error control sets the steps, and it places them at the
 detector's and pump's pulses.
 
+The run is made in two parts. The approach to lock runs at looser numerics and stops at a quiet time
+of the reference cycle, two time constants of the filter's zero before the window. The window run
+restarts there from every node voltage of the approach with the full numerics and runs through the
+window. The window's figures come from the window run, and the settling time from the record of both
+parts joined at the seam (section 4.3).
+
 1.1 Blocks
 ~~~~~~~~~~
 
@@ -106,15 +112,34 @@ The run lasts the model's settling cycles to within 5 ps from the same start, th
 constants of the filter's zero (R·C2 of the fitted control node, 346 ns at tt), then a window of ten
 reference cycles. There is no cap on the length.
 
+The window run covers 2·R·C2 before the window, rounded up to whole reference cycles, and the window
+itself (45 cycles at tt and 54 at slow_cold, for N = 16). It starts 4 ns before a rising reference
+edge, after the falling edges of ref and div and the switch's charge sharing, while no pulse is in
+flight. The reference's edges, the preset and pump_en ramps and the oscillator's origin are moved by
+the seam's time. Every node voltage of the approach's last point, the phase lead's and the subcircuits'
+internal nodes included, is set by ``.ic``. The BSIM4 body nodes, which ``.ic`` cannot name, are left to
+the operating point that ngspice solves with every other node held. The bench stops if vctrl moves by
+more than 50 uV or the phase lead by more than 10 fs at the seam, or if ngspice warns of an ``.ic`` on a
+node it does not know, which it otherwise ignores.
+
 4 Numerics
 ----------
 
-The transient uses trap with trtol=1, reltol=1e-4 and chgtol=3e-15, KLU, one thread, and a maximum
-step of 400 ps. The solver's error control takes steps of 2 to 25 ps through the reference edge, the
+The table gives the numerics of the two parts. Both use trap, KLU and one thread.
+
+==============  ======  =======  ===========  ========
+Part            trtol   reltol   chgtol (C)   Max step
+==============  ======  =======  ===========  ========
+Approach        1       1e-3     1e-14        400 ps
+Window run      1       1e-4     3e-15        400 ps
+==============  ======  =======  ===========  ========
+
+In the window run the solver's error control takes steps of 2 to 25 ps through the reference edge, the
 UP and reset pulses, the switch closing and the falling edges of ref and div, and longer steps between
-them. ``--half-step`` halves the maximum step and sets trtol to 0.25, because the error control sets
-most steps and trap's truncation error grows as the cube of the step. At slow_cold it took 1.6 times
-the time points of the full step (section 6).
+them. ``--half-step`` halves the window run's maximum step and sets its trtol to 0.25, because the
+error control sets most steps and trap's truncation error grows as the cube of the step. On the
+continuous run of section 6 it took 1.6 times the time points of the full step. The approach keeps its
+own numerics under ``--half-step``.
 
 The charge tolerance sets the time steps of the detector's and pump's small devices, whose charges fall
 below it. At ngspice's default of 1e-14 C the reset width at slow_cold scattered by 0.36 to 0.39 ps from
@@ -184,18 +209,22 @@ settling decks of ``final_tt`` alone, with chgtol=1e-15 and a 100 ps maximum ste
 after another. Every other run was made by ``signoff sim`` beside eight to thirteen other simulations
 on the 8 cores (load average 9 to 12), so the minutes are longer than alone and follow the load.
 
-==========================================  ==============  ==========  ==================  ===========  ===========
-Run folder                                  Numerics        N at once   Runs of N = 12,     Bench wall   Bench CPU
-                                                                        14, 16 (min)        (min)        (min)
-==========================================  ==============  ==========  ==================  ===========  ===========
-build/runs/settle/final_tt                  1e-15, 100 ps   3           10.8, 10.4, 11.3    12.8         33.3
-build/runs/settle_speed/before_tt           1e-15, 100 ps   1           12.0, 11.4, 12.8
-build/runs/settle_speed/final_tt            3e-15, 400 ps   1           11.7, 9.7, 10.4     34.8         33.0
-build/runs/settle/final_slow_cold           1e-15, 100 ps   2, then 1   16.2, 17.3, 16.3    34.5         52.3
-build/runs/settle_speed/final_slow_cold     3e-15, 400 ps   1           16.2, 16.2, 15.0    50.5         45.1
-build/runs/settle_speed/half_slow_cold_n12  half step       1           22.8                24.5         21.0
-build/runs/settle_speed/half_slow_cold_n14  half step       1           20.8                22.4         22.2
-==========================================  ==============  ==========  ==================  ===========  ===========
+============================================  ==============  ==========  ==================  ===========  ===========
+Run folder                                    Numerics        N at once   Runs of N = 12,     Bench wall   Bench CPU
+                                                                          14, 16 (min)        (min)        (min)
+============================================  ==============  ==========  ==================  ===========  ===========
+build/runs/settle/final_tt                    1e-15, 100 ps   3           10.8, 10.4, 11.3    12.8         33.3
+build/runs/settle_speed/before_tt             1e-15, 100 ps   1           12.0, 11.4, 12.8
+build/runs/settle_speed/final_tt              3e-15, 400 ps   1           11.7, 9.7, 10.4     34.8         33.0
+build/runs/settle/final_slow_cold             1e-15, 100 ps   2, then 1   16.2, 17.3, 16.3    34.5         52.3
+build/runs/settle_speed/final_slow_cold       3e-15, 400 ps   1           16.2, 16.2, 15.0    50.5         45.1
+build/runs/settle_speed/half_slow_cold_n12    half step       1           22.8                24.5         21.0
+build/runs/settle_speed/half_slow_cold_n14    half step       1           20.8                22.4         22.2
+build/runs/settle_restart/base_tt_n16         3e-15, 400 ps   1           N = 16: 7.6         8.9          8.9
+build/runs/settle_restart/base_slow_cold_n16  3e-15, 400 ps   1           N = 16: 9.9         11.1         11.1
+build/runs/settle_restart/restart_tt_n16      restart         1           N = 16: 4.5         6.0          6.0
+build/runs/settle_restart/restart_slow_cold   restart         1           6.3, 6.1, 6.1       20.9         20.9
+============================================  ==============  ==========  ==================  ===========  ===========
 
 With the numerics of section 4 each N took 0.68 to 0.69 of the time points of the earlier numerics
 on the same decks at tt (136,878 to 148,184 against 201,092 to 215,988), and 0.72 of them at
@@ -205,14 +234,104 @@ against 11.4 to 12.8 for the same decks with the earlier numerics beside a simil
 wall time rose from 34.5 to 50.5 minutes because its N no longer run side by side. No run was made on
 idle cores.
 
+The runs of ``build/runs/settle_restart`` were made by ``signoff sim`` beside a lighter load (load
+average 2 to 7). With the approach and window run of section 4.3 one N takes 0.48 of the time points
+of the continuous run (71,441 against 148,184 at tt, 89,328 against 184,550 at slow_cold), of which
+the approach holds about half on two thirds of the cycles. The approach and the window run each took
+2.2 to 3.5 minutes, and a whole N with its fit 5.1 minutes at tt and 6.6 to 6.9 at slow_cold. The
+slow_cold bench took 20.9 minutes of CPU for three N, against 45.1 before.
+
+4.3 Approach and restart
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The approach's numerics were chosen on the settling deck of ``build/runs/settle_restart/base_tt_n16``
+(tt, N = 16, extracted pump, the bench at commit b8a147d), run whole by hand with only its option,
+save and tran lines changed, in ``build/runs/settle_restart/dev/tt``. The figures are the bench's own,
+read over the same window.
+
+The table gives the settings that were run.
+
+=============================  ===========  ===========  ===========  ===========  ===========
+trtol, reltol, chgtol (C)      Time points  Wander (ps)  Offset (ps)  Reset (ps)   Reset p-p
+                                                                                   (ps)
+=============================  ===========  ===========  ===========  ===========  ===========
+1, 1e-4, 3e-15 (window run)    148,184      0.237        1886.30      251.101      0.035
+7, 1e-3, 1e-14 (defaults)      21,329       failed       failed       failed       failed
+1, 1e-3, 1e-14 (approach)      46,253       16.64        1887.46      250.194      1.544
+1, 3e-4, 1e-14                 73,070       1.14         1892.19      251.284      0.030
+1, 1e-3, 3e-15                 67,619       1.46         1889.75      250.984      0.202
+=============================  ===========  ===========  ===========  ===========  ===========
+
+At ngspice's defaults the steps passed over whole reset pulses (7 of the window's 10 were read, some
+peaking at 0.03 V), and the offset wandered by hundreds of picoseconds (section 7.7). reltol=1e-3 with
+trtol=1 and the default chgtol resolves every pulse on 0.31 of the full run's time points. Its offset
+scatters by up to 15 ps from cycle to cycle about a mean 1.2 ps off the full run's, and during the
+approach it runs 4 to 8 ps ahead of it. The two tighter settings cut the scatter but take 0.46 to 0.49
+of the time points and still sit 3.5 to 5.9 ps off, so the cheapest one was kept.
+
+The window run must then start early enough for the state's error to die out. In the full run the
+offset's last settling tail falls by e in about 12.7 reference cycles (254 ns), against an R·C2 of
+346 ns. A hand restart 40 cycles before the window from the kept approach read 1882.0 ps at its first
+divider edge, within 0.3 ps of the full run after ten cycles and within 0.06 ps after twenty. The
+bench restarts 2·R·C2 before the window (35 cycles at tt and 43 at slow_cold, for N = 16), which leaves
+about 20 settled cycles ahead of the window.
+
+The bench was then run at commit 455a961 against full-numerics runs of the bench at commit b8a147d,
+at tt and slow_cold and N = 16, all by ``signoff sim`` with the extracted pump
+(``build/runs/settle_restart/base_tt_n16``, ``base_slow_cold_n16``, ``restart_tt_n16`` and
+``restart_slow_cold``, the last with all three N). The tolerances, set against the rows' 20 ps of
+wander and 8 to 12 of pulse ratio, are 0.5 ps of wander and of lock offset, 0.005 of pulse ratio,
+0.1 mV of vctrl margin and 0.1 us of settling time.
+
+The table gives the figures of both runs at N = 16.
+
+======================  ===========  ===========  ===========  ===========
+Figure                  tt full      tt restart   slow_cold    slow_cold
+                                                  full         restart
+======================  ===========  ===========  ===========  ===========
+phase_wander_ps         0.237        0.107        0.085        0.181
+up_reset_ratio          9.8133       9.8131       8.9686       8.9681
+drift_ps_per_cycle      −0.0157      −0.0092      0.0019       0.0147
+lock_offset_ps          1886.30      1886.24      2390.72      2390.44
+vctrl_margin_mv         220.64       220.64       242.59       242.59
+settle_us               1.261        1.181        1.342        1.342
+reset_ps                251.101      251.101      366.677      366.666
+reset_spread_ps         0.035        0.052        0.078        0.061
+up_ps                   2464.13      2464.08      3288.55      3288.29
+start_error_ps          981.9        965.3        970.1        967.4
+first_cycle_error_ps    531.2        534.7        777.5        762.6
+div_rise_ps             57.94        57.93        80.54        80.54
+time_points             148,184      71,441       184,550      89,328
+run_minutes             7.6          4.5          9.9          6.1
+======================  ===========  ===========  ===========  ===========
+
+The window's figures agree within the tolerances. start_error_ps and first_cycle_error_ps move by 3 to
+17 ps, because the approach places fewer time points on the divider's edge and the interpolated
+crossing moves (the divider's rise read 73.5 ps in the approach of section 4.3's probe, against
+57.9 ps). The divider rise is read over the window run alone. Every seam held vctrl and the phase lead
+to the printed digits.
+
+The settling time does not agree. At tt it reads 80 ns (four reference cycles) early, within the
+tolerance. At slow_cold the approach settles to an offset 8 to 20 ps above the window run's, with a
+scatter of a few picoseconds, against the 20 ps band that settle_us reads. At N = 16 it still
+agrees, but at N = 12 and 14 settle_us read 2.222 and 3.202 us, against 1.662 and 1.762 us in the
+continuous runs of section 5.1. The window's figures of those N agree with section 5.1 (wander 0.030
+and 0.284 ps, pulse ratio 8.9298 and 8.9536, lock offset 2377.07 and 2385.49 ps). The approach of
+this commit therefore does not meet the settling time's tolerance at slow_cold.
+
+APPROACH_D
+
 5 Figures
 ---------
 
 The bench prints each figure for every N with the suffix _n12, _n14 or _n16, and without a suffix the
 worst of the three, with its N under the suffix _n. The worst is the least margin for a figure that has
 a row, and otherwise as the table says. Where any N fails, the bench prints the figures of the others
-with their suffixes, no worst, and exits with an error. It also prints each N's time points, fit and
-run minutes, and the run's maximum step and trtol.
+with their suffixes, no worst, and exits with an error. It also prints each N's time points and
+minutes, in all and for the approach and the window run apart, the cycles of the window run, the jumps
+of vctrl and the phase lead at the seam (seam_vctrl_uv, seam_lead_fs), and the window run's maximum
+step and trtol. The window's figures come from the window run. settle_us is read on the joined record,
+and start_error_ps and first_cycle_error_ps on the approach.
 
 =====================  ==========================================================================  ======================
 Figure                 Definition                                                                  Worst of the N
@@ -319,6 +438,9 @@ run is mostly that run's drift over nine cycles. The half-step runs of section 6
 6 Half-step record
 ------------------
 
+The half-step runs below are continuous runs, made before the restart of section 4.3. The window
+run keeps their numerics, and no half-step run was made with the restart.
+
 The half-step runs were made at slow_cold, where the wander was largest of the two corners run again,
 at N = 12 (the largest with the earlier numerics) and N = 14 (the largest with those of section 4), both by ``signoff sim`` with the
 extracted pump. The half step halves the maximum step to 200 ps and sets trtol to 0.25. The full-step
@@ -408,6 +530,9 @@ loop locks there at every N (section 5).
 7.6 Cost of the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+Until the restart of section 4.3 the run was one transient at the window run's numerics from preset to
+the end.
+
 With chgtol=1e-15 and a 100 ps maximum step the run cost 29 to 52 minutes of CPU a corner, and it ran
 its three N as three ngspice processes where signoff counts one core (``build/runs/settle/final_tt``
 and ``final_slow_cold``). The first 1 us at tt took 158 s alone, seven tenths of it in device
@@ -424,7 +549,25 @@ The fix is the charge tolerance of 3e-15 C, the 400 ps maximum step and one ngsp
 the bench now holds one core. On the shared cores one N took 9.7 to 11.7 minutes at tt and 15.0 to 16.2
 at slow_cold (section 4.2). The 4 minutes a corner and N aimed at (6 at slow_cold) were not
 reached. A larger saving needs fewer time points at the pulses, which trtol=1 and reltol=1e-4 fix, or
-fewer devices, which the extracted pump and the blocks on transistors fix.
+fewer devices, which the extracted pump and the blocks on transistors fix. The restart of section 4.3
+keeps those numerics for the window run alone.
+
+7.7 Approach at ngspice's default tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A whole run of the tt deck of section 4.3 at ngspice's defaults (trtol=7, reltol=1e-3, chgtol=1e-14)
+took 21,329 time points, a seventh of the full run's. Its steps passed over whole reset pulses. In the
+last ten cycles the reset output peaked at only 0.03, 0.50 and 0.64 V on three of them, so the pump
+missed its reset, and the offset over the last twelve cycles ran from 643 to 1761 ps against the full
+run's 1886 ps (``build/runs/settle_restart/dev/tt``). With trtol=1 at the same reltol and chgtol every
+pulse is resolved, and that setting is the approach's.
+
+7.8 State ignored at the restart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first restart took the node names as the rawfile gives them, v(name), and wrote ``.ic
+v(v(name))=...``. ngspice printed a warning for each node and ran from an operating point with no node
+held. The state's names are now stripped of v(), and the bench stops on that warning.
 
 8 Not run
 ---------
@@ -435,4 +578,6 @@ vctrl at once. The divider's delay does not move with frequency or vreg. The run
 wander says that the loop holds its phase and is not random jitter. Soft start and the band search are
 not in the run, which starts from their result. No mismatch sample and no run with passives against
 transistors was made. The half-step runs were made at slow_cold only, and slow, fast and fast_hot
-were not run again with the numerics of section 4.
+were not run again with the numerics of section 4. The restart of section 4.3 was run at tt (N = 16)
+and slow_cold (every N) alone. slow, fast and fast_hot were not run with it, and no half-step run
+was made with it.
