@@ -58,9 +58,9 @@ FULL = Numerics(trtol=1, reltol=1e-4, chgtol=3e-15, max_step=400e-12)
 # control sets most steps and trap's truncation error grows as the step cubed
 HALF_STEP = Numerics(trtol=0.25, reltol=1e-4, chgtol=3e-15, max_step=200e-12)
 
-# The approach to lock runs at reltol=1e-3 on 0.35 to 0.45 of the time points. Its offset then
-# sits up to 10 ps off the window run's, and at the default chgtol of 1e-14 C up to 20 ps, which
-# moved the settling time by 1.4 us at slow_cold. The default trtol of 7 steps over whole reset
+# The approach to lock runs at reltol=1e-3 on about 0.46 of the time points a cycle. Its offset
+# then sits up to 10 ps off the window run's, and at the default chgtol of 1e-14 C up to 20 ps,
+# which moved the settling time by 1.4 us at slow_cold. The default trtol of 7 steps over whole reset
 # pulses. The window run restarts from its every node voltage WINDOW_RUN_ZERO_CONSTANTS time
 # constants of the filter's zero before the window, by which time that error has died out
 APPROACH = Numerics(trtol=1, reltol=1e-3, chgtol=3e-15, max_step=400e-12)

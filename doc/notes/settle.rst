@@ -113,7 +113,7 @@ constants of the filter's zero (R·C2 of the fitted control node, 346 ns at tt),
 reference cycles. There is no cap on the length.
 
 The window run covers 2·R·C2 before the window, rounded up to whole reference cycles, and the window
-itself (45 cycles at tt and 54 at slow_cold, for N = 16). It starts 4 ns before a rising reference
+itself (45 cycles at tt and 53 at slow_cold). It starts 4 ns before a rising reference
 edge, after the falling edges of ref and div and the switch's charge sharing, while no pulse is in
 flight. The reference's edges, the preset and pump_en ramps and the oscillator's origin are moved by
 the seam's time. Every node voltage of the approach's last point, the phase lead's and the subcircuits'
@@ -130,7 +130,7 @@ The table gives the numerics of the two parts. Both use trap, KLU and one thread
 ==============  ======  =======  ===========  ========
 Part            trtol   reltol   chgtol (C)   Max step
 ==============  ======  =======  ===========  ========
-Approach        1       1e-3     1e-14        400 ps
+Approach        1       1e-3     3e-15        400 ps
 Window run      1       1e-4     3e-15        400 ps
 ==============  ======  =======  ===========  ========
 
@@ -209,22 +209,25 @@ settling decks of ``final_tt`` alone, with chgtol=1e-15 and a 100 ps maximum ste
 after another. Every other run was made by ``signoff sim`` beside eight to thirteen other simulations
 on the 8 cores (load average 9 to 12), so the minutes are longer than alone and follow the load.
 
-============================================  ==============  ==========  ==================  ===========  ===========
-Run folder                                    Numerics        N at once   Runs of N = 12,     Bench wall   Bench CPU
-                                                                          14, 16 (min)        (min)        (min)
-============================================  ==============  ==========  ==================  ===========  ===========
-build/runs/settle/final_tt                    1e-15, 100 ps   3           10.8, 10.4, 11.3    12.8         33.3
-build/runs/settle_speed/before_tt             1e-15, 100 ps   1           12.0, 11.4, 12.8
-build/runs/settle_speed/final_tt              3e-15, 400 ps   1           11.7, 9.7, 10.4     34.8         33.0
-build/runs/settle/final_slow_cold             1e-15, 100 ps   2, then 1   16.2, 17.3, 16.3    34.5         52.3
-build/runs/settle_speed/final_slow_cold       3e-15, 400 ps   1           16.2, 16.2, 15.0    50.5         45.1
-build/runs/settle_speed/half_slow_cold_n12    half step       1           22.8                24.5         21.0
-build/runs/settle_speed/half_slow_cold_n14    half step       1           20.8                22.4         22.2
-build/runs/settle_restart/base_tt_n16         3e-15, 400 ps   1           N = 16: 7.6         8.9          8.9
-build/runs/settle_restart/base_slow_cold_n16  3e-15, 400 ps   1           N = 16: 9.9         11.1         11.1
-build/runs/settle_restart/restart_tt_n16      restart         1           N = 16: 4.5         6.0          6.0
-build/runs/settle_restart/restart_slow_cold   restart         1           6.3, 6.1, 6.1       20.9         20.9
-============================================  ==============  ==========  ==================  ===========  ===========
+======================================================  ==============  ==========  ==================  ===========  ===========
+Run folder                                         Numerics        N at once   Runs of N = 12,     Bench wall   Bench CPU
+                                                                               14, 16 (min)        (min)        (min)
+=================================================  ==============  ==========  ==================  ===========  ===========
+build/runs/settle/final_tt                         1e-15, 100 ps   3           10.8, 10.4, 11.3    12.8         33.3
+build/runs/settle_speed/before_tt                  1e-15, 100 ps   1           12.0, 11.4, 12.8
+build/runs/settle_speed/final_tt                   3e-15, 400 ps   1           11.7, 9.7, 10.4     34.8         33.0
+build/runs/settle/final_slow_cold                  1e-15, 100 ps   2, then 1   16.2, 17.3, 16.3    34.5         52.3
+build/runs/settle_speed/final_slow_cold            3e-15, 400 ps   1           16.2, 16.2, 15.0    50.5         45.1
+build/runs/settle_speed/half_slow_cold_n12         half step       1           22.8                24.5         21.0
+build/runs/settle_speed/half_slow_cold_n14         half step       1           20.8                22.4         22.2
+build/runs/settle_restart/base_tt_n16              3e-15, 400 ps   1           N = 16: 7.6         8.9          8.9
+build/runs/settle_restart/base_slow_cold_n16       3e-15, 400 ps   1           N = 16: 9.9         11.1         11.1
+build/runs/settle_restart/restart_tt_n16           restart 1e-14   1           N = 16: 4.5         6.0          6.0
+build/runs/settle_restart/restart_slow_cold        restart 1e-14   1           6.3, 6.1, 6.1       20.9         20.9
+build/runs/settle_restart/restart_d_tt_n16         restart 3e-15   1           N = 16: 5.5         6.8          6.8
+build/runs/settle_restart/restart_d_slow_cold_n14  restart 3e-15   1           N = 14: 8.0         9.3          9.2
+build/runs/settle_restart/restart_d_slow_cold_n16  restart 3e-15   1           N = 16: 7.1         8.4          8.4
+=================================================  ==============  ==========  ==================  ===========  ===========
 
 With the numerics of section 4 each N took 0.68 to 0.69 of the time points of the earlier numerics
 on the same decks at tt (136,878 to 148,184 against 201,092 to 215,988), and 0.72 of them at
@@ -235,16 +238,18 @@ wall time rose from 34.5 to 50.5 minutes because its N no longer run side by sid
 idle cores.
 
 The runs of ``build/runs/settle_restart`` were made by ``signoff sim`` beside a lighter load (load
-average 2 to 7). With the approach and window run of section 4.3 one N takes 0.48 of the time points
-of the continuous run (71,441 against 148,184 at tt, 89,328 against 184,550 at slow_cold), of which
-the approach holds about half on two thirds of the cycles. The approach and the window run each took
-2.2 to 3.5 minutes, and a whole N with its fit 5.1 minutes at tt and 6.6 to 6.9 at slow_cold. The
-slow_cold bench took 20.9 minutes of CPU for three N, against 45.1 before.
+average 2 to 7). With the approach at chgtol=3e-15 one N takes 0.58 to 0.59 of the time points of the
+continuous run (87,590 against 148,184 at tt and N = 16, 118,989 against 203,958 at slow_cold and
+N = 14). The approach took 3.3 to 5.0 minutes and the window run 2.2 to 3.0, and a whole N with its
+fit 6.1 minutes at tt and 7.6 to 8.5 at slow_cold. A corner of three N thus takes about 19 minutes at
+tt and 25 at slow_cold, against 33 and 45 minutes of CPU before, and the 5 minutes a corner and N aimed at
+were not reached. At chgtol=1e-14 the approach took 0.48 of the time points and the slow_cold bench
+20.9 minutes of CPU, but its settling time failed (section 4.3).
 
 4.3 Approach and restart
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The approach's numerics were chosen on the settling deck of ``build/runs/settle_restart/base_tt_n16``
+The approach's numerics were probed on the settling deck of ``build/runs/settle_restart/base_tt_n16``
 (tt, N = 16, extracted pump, the bench at commit b8a147d), run whole by hand with only its option,
 save and tran lines changed, in ``build/runs/settle_restart/dev/tt``. The figures are the bench's own,
 read over the same window.
@@ -257,9 +262,9 @@ trtol, reltol, chgtol (C)      Time points  Wander (ps)  Offset (ps)  Reset (ps)
 =============================  ===========  ===========  ===========  ===========  ===========
 1, 1e-4, 3e-15 (window run)    148,184      0.237        1886.30      251.101      0.035
 7, 1e-3, 1e-14 (defaults)      21,329       failed       failed       failed       failed
-1, 1e-3, 1e-14 (approach)      46,253       16.64        1887.46      250.194      1.544
+1, 1e-3, 1e-14                 46,253       16.64        1887.46      250.194      1.544
 1, 3e-4, 1e-14                 73,070       1.14         1892.19      251.284      0.030
-1, 1e-3, 3e-15                 67,619       1.46         1889.75      250.984      0.202
+1, 1e-3, 3e-15 (approach)      67,619       1.46         1889.75      250.984      0.202
 =============================  ===========  ===========  ===========  ===========  ===========
 
 At ngspice's defaults the steps passed over whole reset pulses (7 of the window's 10 were read, some
@@ -267,27 +272,29 @@ peaking at 0.03 V), and the offset wandered by hundreds of picoseconds (section 
 trtol=1 and the default chgtol resolves every pulse on 0.31 of the full run's time points. Its offset
 scatters by up to 15 ps from cycle to cycle about a mean 1.2 ps off the full run's, and during the
 approach it runs 4 to 8 ps ahead of it. The two tighter settings cut the scatter but take 0.46 to 0.49
-of the time points and still sit 3.5 to 5.9 ps off, so the cheapest one was kept.
+of the time points and still sit 3.5 to 5.9 ps off. The cheapest setting was taken first, and the
+settling time at slow_cold then moved to chgtol=3e-15 (below).
 
 The window run must then start early enough for the state's error to die out. In the full run the
 offset's last settling tail falls by e in about 12.7 reference cycles (254 ns), against an R·C2 of
-346 ns. A hand restart 40 cycles before the window from the kept approach read 1882.0 ps at its first
-divider edge, within 0.3 ps of the full run after ten cycles and within 0.06 ps after twenty. The
-bench restarts 2·R·C2 before the window (35 cycles at tt and 43 at slow_cold, for N = 16), which leaves
-about 20 settled cycles ahead of the window.
+346 ns. A hand restart 40 cycles before the window from the approach at chgtol=1e-14 read 1882.0 ps
+at its first divider edge, within 0.3 ps of the full run after ten cycles and within 0.06 ps after
+twenty. The bench restarts 2·R·C2 before the window (35 cycles at tt and 43 at slow_cold), which
+leaves about 20 settled cycles ahead of the window.
 
-The bench was then run at commit 455a961 against full-numerics runs of the bench at commit b8a147d,
-at tt and slow_cold and N = 16, all by ``signoff sim`` with the extracted pump
-(``build/runs/settle_restart/base_tt_n16``, ``base_slow_cold_n16``, ``restart_tt_n16`` and
-``restart_slow_cold``, the last with all three N). The tolerances, set against the rows' 20 ps of
-wander and 8 to 12 of pulse ratio, are 0.5 ps of wander and of lock offset, 0.005 of pulse ratio,
-0.1 mV of vctrl margin and 0.1 us of settling time.
+The bench was first run with the approach at chgtol=1e-14 (commit 455a961), against full-numerics
+runs of the bench at commit b8a147d at tt and slow_cold and N = 16, all by ``signoff sim`` with the
+extracted pump (``build/runs/settle_restart/base_tt_n16``, ``base_slow_cold_n16``,
+``restart_tt_n16`` and ``restart_slow_cold``, the last with all three N). The tolerances, set against
+the rows' 20 ps of wander and 8 to 12 of pulse ratio, are 0.5 ps of wander and of lock offset, 0.005
+of pulse ratio, 0.1 mV of vctrl margin and 0.1 us of settling time.
 
-The table gives the figures of both runs at N = 16.
+The table gives the figures at N = 16.
 
 ======================  ===========  ===========  ===========  ===========
 Figure                  tt full      tt restart   slow_cold    slow_cold
-                                                  full         restart
+                                     1e-14        full         restart
+                                                               1e-14
 ======================  ===========  ===========  ===========  ===========
 phase_wander_ps         0.237        0.107        0.085        0.181
 up_reset_ratio          9.8133       9.8131       8.9686       8.9681
@@ -307,19 +314,56 @@ run_minutes             7.6          4.5          9.9          6.1
 
 The window's figures agree within the tolerances. start_error_ps and first_cycle_error_ps move by 3 to
 17 ps, because the approach places fewer time points on the divider's edge and the interpolated
-crossing moves (the divider's rise read 73.5 ps in the approach of section 4.3's probe, against
-57.9 ps). The divider rise is read over the window run alone. Every seam held vctrl and the phase lead
-to the printed digits.
+crossing moves (the divider's rise read 73.5 ps in the approach of the probe above, against 57.9 ps).
+The divider rise is read over the window run alone. Every seam held vctrl and the phase lead to the
+printed digits.
 
-The settling time does not agree. At tt it reads 80 ns (four reference cycles) early, within the
-tolerance. At slow_cold the approach settles to an offset 8 to 20 ps above the window run's, with a
-scatter of a few picoseconds, against the 20 ps band that settle_us reads. At N = 16 it still
-agrees, but at N = 12 and 14 settle_us read 2.222 and 3.202 us, against 1.662 and 1.762 us in the
-continuous runs of section 5.1. The window's figures of those N agree with section 5.1 (wander 0.030
-and 0.284 ps, pulse ratio 8.9298 and 8.9536, lock offset 2377.07 and 2385.49 ps). The approach of
-this commit therefore does not meet the settling time's tolerance at slow_cold.
+The settling time did not agree. At tt it read 80 ns (four reference cycles) early, within the
+tolerance. At slow_cold the approach settled to an offset 8 to 20 ps above the window run's, against
+the 20 ps band that settle_us reads. At N = 16 it still agreed, but at N = 12 and 14 settle_us read
+2.222 and 3.202 us, against 1.662 and 1.762 us in the continuous runs of section 5.1. The window's
+figures of those N agreed with section 5.1 (wander 0.030 and 0.284 ps, pulse ratio 8.9298 and 8.9536,
+lock offset 2377.07 and 2385.49 ps).
 
-APPROACH_D
+The approach therefore runs at chgtol=3e-15 (commit 993f90e). It was run at slow_cold and N = 14,
+the worst case above (``build/runs/settle_restart/restart_d_slow_cold_n14``), and at tt and slow_cold
+and N = 16 (``restart_d_tt_n16`` and ``restart_d_slow_cold_n16``).
+
+The table gives those runs beside the full-numerics runs. The full run at slow_cold and N = 14 is the
+continuous run of section 5.1.
+
+======================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                  slow_cold   slow_cold   tt          tt          slow_cold   slow_cold
+                        14 full     14 restart  16 full     16 restart  16 full     16 restart
+======================  ==========  ==========  ==========  ==========  ==========  ==========
+phase_wander_ps         0.386       0.121       0.237       0.120       0.085       0.430
+up_reset_ratio          8.9544      8.9545      9.8133      9.8120      8.9686      8.9697
+drift_ps_per_cycle      −0.0427     −0.0149     −0.0157     0.0112      0.0019      −0.0506
+lock_offset_ps          2385.77     2386.00     1886.30     1886.07     2390.72     2391.38
+vctrl_margin_mv         211.82      211.82      220.64      220.64      242.59      242.59
+settle_us               1.762       1.622       1.261       1.221       1.342       1.662
+reset_ps                366.700     366.723     251.101     251.110     366.677     366.706
+reset_spread_ps         0.071       0.044       0.035       0.073       0.078       0.082
+up_ps                   3283.59     3283.81     2464.13     2463.90     3288.55     3289.24
+start_error_ps          −1013.6     −1013.0     981.9       981.9       970.1       965.7
+first_cycle_error_ps    −430.8      −431.2      531.2       530.9       777.5       777.1
+div_rise_ps             80.04       79.98       57.94       57.96       80.54       80.37
+time_points             203,958     118,989     148,184     87,590      184,550     109,692
+run_minutes             16.2        8.0         7.6         5.5         9.9         7.1
+======================  ==========  ==========  ==========  ==========  ==========  ==========
+
+At chgtol=3e-15 the window's figures agree within the tolerances at tt and at slow_cold and N = 14.
+At slow_cold and N = 16 the wander (0.430 against 0.085 ps) and the pulse ratio agree, but the lock
+offset sits 0.66 ps high and the offset still drifts by 0.05 ps a cycle, so two zero time constants
+leave a trace of the seam's error there. start_error_ps and first_cycle_error_ps agree within 4.4 ps.
+
+The settling time does not agree at slow_cold. It reads 40 ns early at tt, within the tolerance, but
+140 ns early at N = 14 and 320 ns late at N = 16. At N = 14 the approach settles about 9 ps below the
+window run's offset (2374 to 2378 ps against 2385.5 ps), and settle_us reads a 20 ps band, so a bias of
+that size moves its crossing by several cycles either way. The restart therefore meets the
+tolerances for the window's figures but not for the settling time, with either approach setting, and
+it was not taken further. A settling time within 0.1 us needs an approach whose offset sits within a
+few picoseconds of the window run's, which the probes above reach only near the full numerics.
 
 5 Figures
 ---------
@@ -359,7 +403,7 @@ fast_hot    0.186 (N = 16)   10.23 (N = 12)  1265 (N = 12)      1210            
 ==========  ===============  ==============  =================  ===================  ======================================
 
 The tt and slow_cold runs were made by ``signoff sim`` with the numerics of section 4 on the cells of
-commit 54fe830. The slow, fast and fast_hot runs were made on the same cells with the earlier numerics
+commit 54fe830, each as one continuous transient before the restart of section 4.3. The slow, fast and fast_hot runs were made on the same cells with the earlier numerics
 (chgtol=1e-15 and a 100 ps maximum step, the three N side by side) and were not repeated. The lock
 offset is printed for the N farthest from the model, and blank cells were not read from those runs.
 The tt figures of the earlier version of this note (0.109 ps of wander, a pulse ratio of 9.42, from
