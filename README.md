@@ -140,8 +140,11 @@ reset width is resolved to about 0.1 ps. It starts from preset with a 1 ns phase
 settles later, at N = 12, 14 and 16, and runs as long as the model settles plus five time constants
 of the filter's zero. The ten-cycle run (`benches/loop.py`, design note `doc/notes/kc_loop.rst`) has
 every block on transistors, starts in lock with a 0.35 ns error and steps the reference back by twice
-that after five cycles. Both use trap with trtol=1 and reltol=1e-4, and each runs its N one ngspice
-after another, so that signoff's count of one core a bench holds.
+that after five cycles. Both use trap with trtol=1 and reltol=1e-4 where they are judged. The settling
+run reaches lock at reltol=1e-3 and restarts from every node voltage two time constants of the zero
+before its window, so its printed settling time carries the approach's error (settle-time in
+`signoff/pending`). Each bench runs its N one ngspice after another, so that signoff's count of one
+core a bench holds.
 
 The whole `.ci/run` on a fresh clone of commit 3dda5cd (2026-12-22, empty HOME, ../shared beside it,
 alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its unit
