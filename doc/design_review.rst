@@ -252,7 +252,7 @@ items stand in signoff/pending with their figures.
 The loop as it stood once the drawn pump was signed off on its own was reviewed again from its
 netlists, benches, figures and pending list. The findings RV-11 to RV-15 and RV-20 are repaired by the
 two lock runs, the extracted pump in every bench and the detector's clear, and their figures below are
-from the development runs named in each row. RV-16 to RV-19 and RV-21 to RV-26 are not repaired yet
+from the whole CI run of commit 1b41a47 unless a row names another run. RV-16 to RV-19 and RV-21 to RV-26 are not repaired yet
 and stand in signoff/pending under their own keys.
 
 .. list-table::
@@ -273,9 +273,11 @@ and stand in signoff/pending under their own keys.
        oscillator and dividers behavioural and fitted at the corner, trap with trtol=1 and
        reltol=1e-4, the window after the model's settling plus five time constants of the zero.
      - ``benches/settle.py`` (rows lock_typical, lock_every_corner, lock_pulse_ratio) at N = 12, 14
-       and 16. Development runs by signoff sim on the extracted pump: worst wander 0.109 ps (tt),
-       0.156 ps (fast), 0.186 ps (fast_hot), reset width steady within 0.05 ps; pulse ratio 9.42 to
-       10.30. slow and slow_cold in the whole run. Half-step record in the settling run's note.
+       and 16, with the approach at reltol=1e-3 and a window run restarted from every node voltage.
+       Worst wander of the three N 0.246 ps (tt), 0.245 ps (slow), 0.221 ps (fast), 0.430 ps
+       (slow_cold) and 1.204 ps (fast_hot); pulse ratio 8.93 to 10.30. Half-step record and the
+       restart's agreement with continuous runs in the settling run's note. The printed settling time
+       carries the approach's error (settle-time in signoff/pending).
    * - RV-12
      - A converged whole loop did not fit CI: the loop bench took 8 to 37 minutes a corner at 50 steps,
        trtol=1 costs 1.7 times that, and every N three times the runs.
@@ -283,11 +285,14 @@ and stand in signoff/pending under their own keys.
      - Ten reference cycles on every transistor, started in lock with an error of each sign, in place
        of the whole loop; the whole loop from preset as ``make lock-corners`` outside CI; the two
        configurations side by side in ``make test``.
-     - ``benches/loop.py`` (rows lock_count, lock_correction, model_agreement, power). Development
-       runs on the extracted pump: count error 0, correction ratio 0.85 (tt), 0.86 (fast), 0.79
-       (fast_hot), power 3.86 mW at tt, 8 to 10 minutes a corner beside other runs. model_agreement
-       reads 21 to 32 % against 20 and is pending (see RV-16). ``make lock-corners`` was started once
-       and stopped unfinished (lock-corners in signoff/pending). The whole CI time is in the README.
+     - ``benches/loop.py`` (rows lock_count, lock_correction, model_agreement, power): count error 0
+       at every corner and N, correction ratio 0.71 (slow) to 0.87 (slow_cold), power 3.86 mW at tt,
+       7.5 to 22.2 minutes a corner. model_agreement reads 13.9 to 31.2 % against 20 and is pending
+       (see RV-16). ``make lock-corners`` ran at all five
+       corners on the cells of commit 54fe830 (runs of commits f3678c2 and b8a147d): every corner
+       locks with wander 0.15 to 1.31 ps, count error 0, pulse ratio 8.98 to 10.25 and step error
+       7.5 to 15.8 % ("Whole loop from preset at the five corners", section 3). The whole CI time is
+       in the README.
    * - RV-13
      - Every loop figure came from a pump that was not the drawn one.
      - serious
@@ -295,10 +300,10 @@ and stand in signoff/pending under their own keys.
        extraction. The extracted pump lost the detector's reset at fast_hot and closed its switch 1.4
        to 3.0 ns late, so the detector's reset output and the pump's closing chain were sized for the
        drawn wiring (kc_pfd note, section 9; kc_pump note, section 10).
-     - settle, loop, model, spur, ripple and pfd benches at every corner in the whole run. Development
-       runs after the repair: spur -44.8 (tt), -36.5 (slow), -52.3 (fast), -48.8 (slow_cold), -43.1 dBc
-       (fast_hot); loop bandwidth 4.026 MHz at fast and ripple at 100 MHz 33.9 ps at slow_cold are
-       pending.
+     - settle, loop, model, spur and ripple benches at every corner: spur -44.8 (tt), -36.5 (slow),
+       -52.3 (fast), -48.8 (slow_cold), -43.1 dBc (fast_hot); loop bandwidth 4.025 MHz at fast and
+       ripple at 100 MHz 32.4 ps at slow_cold are pending. The pfd bench drives the extracted pump
+       but is not run by CI.
    * - RV-14
      - The pump was judged only with an ideal 200 ps reset, while the detector gives 130 to 322 ps.
      - serious
@@ -343,7 +348,8 @@ and stand in signoff/pending under their own keys.
      - serious
      - The settling run at N = 12, 14 and 16 at every corner; the ten-cycle run at N = 12 and 14 at
        the two corners where the model settles slowest (slow and slow_cold).
-     - settle and loop benches in the whole run.
+     - settle and loop benches: wander at N = 12 and 14 within the figures of RV-11, count error 0
+       at N = 12, 14 and 16 at slow and slow_cold.
    * - RV-22
      - The ripple bench's detector run saw a regulator with almost no load.
      - moderate

@@ -578,7 +578,9 @@ withholds its figures above 2.625 ps there. At tt and slow (``signoff sim``, run
 ``build/runs/speed/fine57_tt`` and ``fine57_slow``) the row reads 19.710 and 11.647 % against 19.756
 and 11.599 % on the 5 ps deck, and the bench took 1.5 and 1.7 minutes against 1.0 and 1.1 with
 the 28.5 GHz pacer, beside three other simulations. The medium windows are unchanged. At the whole
-run's 4.2 times slower pace 1.7 minutes is 7.1, so the bench's minutes are 22.
+run's 4.2 times slower pace 1.7 minutes is 7.1, so the bench's minutes were set to 22. In the whole run
+of commit 1b41a47 the bench took 1.3 to 1.6 minutes a corner and its row read 19.71 (tt), 11.65 (slow),
+22.38 (fast), 20.66 (slow_cold) and 15.57 % (fast_hot), so its minutes are now 5.
 
 11.2 Earlier changes
 ....................

@@ -146,30 +146,29 @@ before its window, so its printed settling time carries the approach's error (se
 `signoff/pending`). Each bench runs its N one ngspice after another, so that signoff's count of one
 core a bench holds.
 
-The whole `.ci/run` on a fresh clone of commit 3dda5cd (2026-12-22, empty HOME, ../shared beside it,
-alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its unit
-tests and ended SIGNOFF OPEN for both configurations, with exit 0, in 76.3 minutes against the 45
-allowed (ci-time in `signoff/pending`); the run of commit 705df91 before it took 72.5. Minutes a corner
-in the run of 3dda5cd, on the extracted pump, against each bench's minutes:
+The whole `.ci/run` on a fresh clone of commit 1b41a47 (2026-12-22, empty HOME, ../shared beside it,
+alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its 341 unit
+tests and ended SIGNOFF OPEN for both configurations, with exit 0, in 51.7 minutes against the 45
+allowed (ci-time in `signoff/pending`); the run of commit 3dda5cd before it took 76.3. The drawn pump's
+configuration finished after 15 minutes. Minutes a corner in the run of 1b41a47, on the extracted pump,
+against each bench's minutes, which are three times its longest corner in that run:
 
 | Bench | tt | slow | fast | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|---|---|
-| settle (three N) | 35.0 | 42.1 | 29.8 | 45.9 | 27.1 | 150 |
-| loop (N = 16; three N at slow and slow_cold) | 16.2 | 32.8 | 17.0 | 30.0 | 10.3 | 110 |
-| ripple | 9.9 | 9.1 | 9.9 | 9.3 | 7.7 | 30 |
-| spur | 4.8 | 4.9 | 5.3 | 4.9 | 4.2 | 16 |
-| ring | 2.5 | 1.7 | 2.1 | 1.9 | 1.9 | 8 |
-| model | 1.7 | 1.5 | 1.9 | 1.9 | 2.0 | 6 |
-| regulator | 0.5 | 0.3 | 0.4 | 0.4 | 0.3 | 3 |
-| buffer (a run; 95 runs, the longest 0.5) | 0.4 | 0.3 | 0.4 | 0.3 | 0.3 | 3 |
-| pump (drawn pump's configuration) | 6.9 | 12.6 | 11.5 | 12.9 | 13.0 | 39 |
+| settle (three N) | 19.2 | 23.0 | 15.8 | 25.5 | 13.9 | 77 |
+| loop (N = 16; three N at slow and slow_cold) | 10.2 | 21.4 | 10.3 | 22.2 | 7.5 | 67 |
+| ripple | 7.5 | 7.8 | 9.0 | 8.1 | 7.7 | 27 |
+| spur | 2.8 | 2.6 | 3.0 | 2.8 | 2.5 | 9 |
+| ring | 1.7 | 1.2 | 1.6 | 1.3 | 1.4 | 6 |
+| model | 1.2 | 1.1 | 1.4 | 1.1 | 1.1 | 5 |
+| regulator | 0.4 | 0.3 | 0.4 | 0.4 | 0.3 | 2 |
+| buffer (a run; 95 runs, the longest 0.41) | 0.2 | 0.2 | 0.2 | 0.3 | 0.2 | 2 |
+| pump (drawn pump's configuration) | 1.3 | 1.5 | 1.3 | 1.5 | 1.6 | 5 |
 
-The logic bench took 0.3 minutes and the flow 6.1 at tt. In that run the spur bench (5.3 minutes at
-fast against 15) and the pump bench (13.0 at fast_hot against 32) took more than a third of their
-minutes, which were then raised to 16 and 39; no whole run has used those minutes yet. The PLL's
-benches add up to about 415 minutes of CPU, so 7 cores need 59 minutes even when always busy; the
-settling and ten-cycle runs hold 286 of them, and their slow corners, which signoff starts after the
-rows before them, end the run.
+The logic bench took 0.2 minutes and the flow 5.9. The PLL's benches add up to about 268 minutes of
+CPU, 38 minutes on 7 cores even when always busy. signoff started the five settling runs at 14
+minutes and the ten-cycle runs of slow_cold at 25, so the latter ended the row checks at 47.3 minutes,
+and the faults took 3.7 more.
 
 ## 4 Drawn pump
 
