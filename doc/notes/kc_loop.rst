@@ -354,11 +354,11 @@ and the ten cycles of the error and hold runs alone took about 7.6 of them at tt
 3.3 Halted preset runs and chgtol
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench of commit b63c6ba halts each preset run 2.5 ns after the first compared divider edge
+The bench of commit fdc7ffa halts each preset run 2.5 ns after the first compared divider edge
 (section 2.1) and runs the preset, error and hold runs at chgtol 3e-14 C (section 2.5). The table
 sets its figures beside those of the bench of commit b8a147d, on the same cells with the extracted
 pump. tt ran through ``signoff sim signoff/kohlinkclock.toml loop``, in build/runs/loop_base/tt
-before and build/runs/loop_new/tt after (commit a1c181d, whose halt takes the same edge at tt).
+before and build/runs/loop_new/tt after (commit 01f58e6, whose halt takes the same edge at tt).
 slow ran at N = 16 alone as ``benches/loop.py --corner slow --n 16 --pump-netlist
 build/extracted/kc_pump.spice``, in build/runs/loop_base/slow16 and build/runs/loop_new/slow16.
 
@@ -450,7 +450,7 @@ runs at 3.57 ps against the mean of 8.4 ps that the error control and the 10 ps 
 the present numerics otherwise and were run at tt, N = 16, with the extracted pump on the cells of
 commit b8a147d: ``signoff sim`` in build/runs/loop_new/tt, and ``benches/loop.py --steps 350 --n 16
 --pump-netlist build/extracted/kc_pump.spice`` in build/runs/loop_new/tt_half, both with the bench
-of commit a1c181d. The table sets their figures side by side.
+of commit 01f58e6. The table sets their figures side by side.
 
 ============================  ===============================  ===============================
 Figure                        10 ps cap (tt)                   3.57 ps cap (tt_half)
@@ -676,6 +676,18 @@ takes the start frequency error as a constant offset of the ring, whereas the ho
 ring's own drift from the transistors' error, so the model's prediction follows the window in which
 that error is read. The divider's last period was kept, and release stays where the preset runs'
 divider edges put it.
+
+6.15 Preset halt on the reference's coupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first halted preset runs (commit 01f58e6) stopped when the divider's output first crossed 0.6 V
+after 45 ns. At slow each reference edge couples a spike of up to 0.7 V onto that output, so a run
+halted on the spike before any whole divider period, and the bench failed with "no whole divider
+period after 25 ns" (hand run at slow, N = 16, extracted pump). The largest spike at tt is 0.56 V,
+so tt was not affected. The halt now arms at 1.0 V and checks the output again 2.5 ns later. A
+crossing that is low again by then is passed over, and the run goes on to the next crossing (commit
+fdc7ffa). The unit tests run a small deck with a 0.7 V bump and a narrow spike ahead of a real edge,
+and one with no edge, which must run to 70 ns.
 
 7 Earlier whole-loop runs
 -------------------------

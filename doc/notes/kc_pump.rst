@@ -491,7 +491,7 @@ and the guard's change moved the bandwidth by only 0.02 MHz.
 ..............
 
 The deck's time goes to its two transients, and each time point costs about as much as the three
-pumps in the netlist. Before commit 03930a5 the step was held at 5 ps over the whole 135 ns train,
+pumps in the netlist. Before commit 3d3c5f5 the step was held at 5 ps over the whole 135 ns train,
 about 27000 time points a transient, although only the edges need it (section 11.2). The deck now
 holds the step near 2.5 ps in fine windows, from 0.1 ns before each input edge to 1 ns after a rising
 edge and 1.5 ns after a pulse's end. Medium windows hold it near 20 ps through the middle of the
@@ -534,7 +534,7 @@ takes 4904 points a transient at tt (``build/runs/speed/exp/final_tt``).
 
 The table gives the figures at every corner before and after, from ``signoff sim
 signoff/kc_pump.toml pump`` on the extracted pump (2026-12-22, the deck before at commit b8a147d
-and after at commit 03930a5, run folders ``build/runs/speed/before_CORNER`` and ``after_CORNER``).
+and after at commit 3d3c5f5, run folders ``build/runs/speed/before_CORNER`` and ``after_CORNER``).
 Each cell holds the value before and after.
 
 ===========================  =================  =================  =================  =================  =================

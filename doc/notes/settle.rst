@@ -282,7 +282,7 @@ at its first divider edge, within 0.3 ps of the full run after ten cycles and wi
 twenty. The bench restarts 2·R·C2 before the window (35 cycles at tt and 43 at slow_cold), which
 leaves about 20 settled cycles ahead of the window.
 
-The bench was first run with the approach at chgtol=1e-14 (commit 455a961), against full-numerics
+The bench was first run with the approach at chgtol=1e-14 (commit fb643e1), against full-numerics
 runs of the bench at commit b8a147d at tt and slow_cold and N = 16, all by ``signoff sim`` with the
 extracted pump (``build/runs/settle_restart/base_tt_n16``, ``base_slow_cold_n16``,
 ``restart_tt_n16`` and ``restart_slow_cold``, the last with all three N). The tolerances, set against
@@ -325,7 +325,7 @@ the 20 ps band that settle_us reads. At N = 16 it still agreed, but at N = 12 an
 figures of those N agreed with section 5.1 (wander 0.030 and 0.284 ps, pulse ratio 8.9298 and 8.9536,
 lock offset 2377.07 and 2385.49 ps).
 
-The approach therefore runs at chgtol=3e-15 (commit 993f90e). It was run at slow_cold and N = 14,
+The approach therefore runs at chgtol=3e-15 (commit a8efe8f). It was run at slow_cold and N = 14,
 the worst case above (``build/runs/settle_restart/restart_d_slow_cold_n14``), and at tt and slow_cold
 and N = 16 (``restart_d_tt_n16`` and ``restart_d_slow_cold_n16``).
 
