@@ -151,12 +151,14 @@ alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on
 tests and ended SIGNOFF OPEN for both configurations, with exit 0, in 51.7 minutes against the 45
 allowed (ci-time in `signoff/pending`); the run of commit 3dda5cd before it took 76.3. The drawn pump's
 configuration finished after 15 minutes. Minutes a corner in the run of 1b41a47, on the extracted pump,
-against each bench's minutes, which are three times its longest corner in that run:
+against each bench's minutes, which are three times its longest corner in that run. The settling and
+ten-cycle runs' minutes are 79, three times their 26.2 minutes at slow_cold in the whole run of commit
+5408b72:
 
 | Bench | tt | slow | fast | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|---|---|
-| settle (three N) | 19.2 | 23.0 | 15.8 | 25.5 | 13.9 | 77 |
-| loop (N = 16; three N at slow and slow_cold) | 10.2 | 21.4 | 10.3 | 22.2 | 7.5 | 67 |
+| settle (three N) | 19.2 | 23.0 | 15.8 | 25.5 | 13.9 | 79 |
+| loop (N = 16; three N at slow and slow_cold) | 10.2 | 21.4 | 10.3 | 22.2 | 7.5 | 79 |
 | ripple | 7.5 | 7.8 | 9.0 | 8.1 | 7.7 | 27 |
 | spur | 2.8 | 2.6 | 3.0 | 2.8 | 2.5 | 9 |
 | ring | 1.7 | 1.2 | 1.6 | 1.3 | 1.4 | 6 |
