@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from kohlinkclock import spice
@@ -44,6 +45,11 @@ def edge_delay(conductance):
     return math.log(2) * LOAD / conductance
 
 
+def offset_duty(offset):
+    # inp - inn is sin(phase), so the output is high while sin(phase) > offset
+    return 100 * (0.5 - math.asin(offset) / math.pi)
+
+
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
@@ -76,9 +82,34 @@ def test_slow_fall_raises_duty(tmp_path):
 
 def test_comparator_offset_sets_duty(tmp_path):
     figures, _ = run_deck(tmp_path, {"offset": 0.2})
-    # inp - inn is sin(phase), so the output is high while sin(phase) > 0.2
-    expected = 100 * (0.5 - math.asin(0.2) / math.pi)
+    expected = offset_duty(0.2)
     assert figures["duty_pct"] == pytest.approx([expected, expected], abs=0.15)
+
+
+def test_rail_starts_where_the_running_ring_holds_it(tmp_path):
+    # 2 mA per GHz through 50 Ohm sags the rail by about 80 mV at 800 MHz, over a
+    # 10 ns time constant that a start from the operating point would still be in
+    rreg, ia, kreg, buffer_ohm = 50, 2e-3, 2, 10e3
+    figures, log = run_deck(tmp_path, {"rreg": rreg, "ia": ia, "kreg": kreg})
+    for tag in ("600", "800"):
+        ghz = figures[f"ring_{tag}_mhz"][0] / 1e3
+        vreg = (1.5 - rreg * ia * ghz) / (1 + rreg / buffer_ohm)
+        assert figures[f"duty_{tag}_pct"][0] == pytest.approx(offset_duty(kreg * (1.5 - vreg)), abs=0.15), log[-3000:]
+        assert figures[f"load_run_{tag}_ua"][0] == pytest.approx(1e6 * ia * ghz, rel=0.01)
+    # the 800 MHz runs start with the load per hertz that the 600 MHz duty run measured
+    assert figures["load_800_ua"][0] == pytest.approx(1e6 * ia * 0.8, rel=0.01)
+
+
+def test_plates_start_near_vss(tmp_path):
+    # a plate following a sine of 0.5 V settles where the mean of exp(-v/Vt) is 1,
+    # at Vt ln I0(0.5/Vt) - 0.5 (-62 mV) at its lowest. The law's 3.2 uA on bit 4's
+    # 160 fF lowers it by up to half of its 25 to 33 mV a cycle. Left at 0 V by the
+    # operating point while p2 sits at 0.5 V, the plate would reach -0.5 V.
+    vt = 8.617e-5 * (27 + 273.15)
+    lowest = 1e3 * (vt * math.log(np.i0(0.5 / vt)) - 0.5)
+    figures, log = run_deck(tmp_path)
+    for tag in ("600", "800"):
+        assert lowest - 20 < figures[f"plate_{tag}_mv"][0] < lowest + 2, log[-3000:]
 
 
 def test_search_follows_another_ring(tmp_path):
@@ -102,7 +133,7 @@ def test_search_that_cannot_reach_takes_its_last_step(tmp_path):
     assert figures["vctrl_800_v"] == [pytest.approx(0.78 - 0.25, abs=1e-6)]
     assert figures["ring_800_mhz"][0] == pytest.approx(1e3 / 1.228 * (1 - 0.0025), rel=2e-3)
     assert figures["duty_800_pct"][0] == pytest.approx(50, abs=0.1)
-    assert log.count("Initial Transient Solution") <= 2 + 2 * 5
+    assert log.count("Initial Transient Solution") <= 3 + 2 * 5
 
 
 # ------------------------------------------------------------------------------
@@ -119,3 +150,10 @@ def test_still_ring_fails(tmp_path):
     figures, log = run_deck(tmp_path, {"swing": 0})
     assert "duty_pct" not in figures
     assert re.search(r"^Error: ring does not oscillate", log, re.MULTILINE)
+
+
+def test_plate_that_does_not_follow_its_node_fails(tmp_path):
+    # plates held at vss, so that none follows p2
+    figures, log = run_deck(tmp_path, {"rplate": 1})
+    assert "duty_pct" not in figures
+    assert re.search(r"^Error: band plate xring\.cp24 does not follow", log, re.MULTILINE)

@@ -34,20 +34,47 @@ out      output    1.8 V clock, in phase with inp, into 200 fF
 2 Bench
 -------
 
-``benches/buffer.sp`` is a plain ngspice deck. kc_bias feeds kc_regulator, ib_ring and ib_buf,
-kc_regulator's vreg supplies the ring, the prescaler and the buffer, and the ring drives
-kc_prescaler and kc_buffer as it does in the loop. The buffer's out carries the link's 200 fF.
-No trim is applied anywhere.
+``benches/buffer.sp`` is a plain ngspice deck that loads the ring as kc_loop does. kc_bias feeds
+kc_regulator, ib_ring, ib_buf and ib_pfd, and kc_regulator's vreg supplies the ring, the prescaler,
+the counter, the detector and the buffer. The ring drives kc_prescaler and kc_buffer, the
+prescaler clocks kc_counter, and the counter's div feeds kc_pfd. The counter divides by N/2 with N
+the target over 50 MHz (12 at 600 MHz, 16 at 800 MHz), and its div_vdd carries 5 fF of logic input.
+The detector is out of preset and takes the 50 MHz reference from off chip through 200 Ohm with
+80 ps edges, as the loop bench drives it. Its up and rst outputs carry the pump's input gates, 19.5
+and 23 um of gate, as 21 and 25 fF (1.1 fF/um from an .ac run at tt). The pump and the filter are
+not in the deck, and vctrl is an ideal source. The buffer's out carries the link's 200 fF. No trim
+is applied anywhere.
 
 The band and control voltage that give 600 and 800 MHz differ from corner to corner, and under
 mismatch from sample to sample, so no fixed pair serves one deck. The deck therefore finds them in
 its own control section, from the ring it is simulating.
 
-1. An operating point gives vmid from kc_bias (psel 00). vctrl is an ideal source set to that
-   value, because vpreset is too weak a node for the ring's gate load.
+Every transient starts from the state in which the oscillating ring holds the rail and the band
+capacitors, because a start from the operating point drifts for microseconds (section 6). Three
+parts of the deck do this.
+
+- Iload draws from vreg in the operating point what the oscillating ring, dividers, detector and
+  buffer draw beyond their operating-point current, and drops to zero 1 ps into the run. The
+  regulator, its compensation node and the rail then start where the oscillating load holds them.
+  Its value is kload times the target, where kload is the rise of the metered vreg load per hertz
+  of ring frequency, measured in the band line's first run and afterwards in every duty run.
+- An open band switch leaves the lower plate of its capacitor on the switch's leakage alone. Until
+  4 ring cycles into each run, a B source on every plate applies a junction law to vss (0.2 uA
+  times 2^k for bit k), which places the plate's lowest point a few thermal voltages below vss, as
+  the switch's own leakage does in steady operation. The band line's runs hold the plates until
+  2 ns before their first reading.
+- The counter's and the detector's dynamic nodes start at a logic level (counter state 0, detector
+  reset), and vmid comes from a transient's initial solution. Left to the operating point, those
+  nodes cost three to five times its iterations.
+
+The search itself is unchanged.
+
+1. A transient's initial solution gives vmid from kc_bias (psel 00). vctrl is an ideal source set
+   to that value, because vpreset is too weak a node for the ring's gate load.
 2. Two short runs at vmid, in bands 2 and 14, give the line of ring period against band code.
    The period is close to linear in the code, so the line places each target within about half
-   a band step.
+   a band step. Both runs start at the operating point's rail load, which lengthens the period by
+   0.04 % against a settled rail (0.005 of a band step, slow_cold).
 3. In the band nearest each target, a short run at vmid (9 cycles at 50 steps a cycle) gives the
    ring frequency there. vctrl then moves, first by a gain of 0.8 of the target per volt and then
    by secant steps, until the ring lies within 0.5 % of the target. vctrl stays inside vmid ±
@@ -60,32 +87,38 @@ its own control section, from the ring it is simulating.
    first 9 rising crossings of out through half of vdd and the first falling crossing after each
    of the first 8 rising ones. The duty is the sum of the 8 high times over the span of the 8
    whole cycles.
+5. In the duty run, the open plate of the highest bit on p2, a ring node that is high at the kick,
+   must swing by at least half of p2's swing. Its lowest point is printed.
 
 Each measure is first set to -1, and the deck checks that every one has found its crossing. A
-missing crossing prints a line beginning ``Error:`` in place of the figures, which voids the
-run. duty_pct is printed once for each frequency, and signoff judges every printed value, so
-the rows see the worse of the two. For the mismatch row signoff runs the deck with the kit's
-mismatch sections (tt_mm, ss_mm, ff_mm) and a fixed seed for each sample, and the deck keeps its
-sample across its alter and tran commands. The printed figures are listed below.
+missing crossing, or a plate that does not follow p2, prints a line beginning ``Error:`` in place
+of the figures, which voids the run. duty_pct is printed once for each frequency, and signoff
+judges every printed value, so the locked rows see the worse of the two. The row
+duty_mismatch_settled of the unlocked configuration judges duty_800_pct alone, under mismatch at
+slow_cold and fast_hot. For the mismatch rows signoff runs the deck with the kit's mismatch
+sections (tt_mm, ss_mm, ff_mm) and a fixed seed for each sample, and the deck keeps its sample
+across its alter and tran commands. The printed figures are listed below.
 
 ===================== ==================================================================
 Figure                Meaning
 ===================== ==================================================================
 duty_pct              output duty at 600 MHz, then at 800 MHz (rows duty, duty_mismatch)
 duty_600_pct          output duty at 600 MHz
-duty_800_pct          output duty at 800 MHz
-ring_600_mhz          ring frequency in the duty run, over the same 8 cycles  
+duty_800_pct          output duty at 800 MHz (row duty_mismatch_settled)
+ring_600_mhz          ring frequency in the duty run, over the same 8 cycles
 band_600, vctrl_600_v band and control voltage that the search found
 rise_600_ps           20 to 80 % rise of out
 fall_600_ps           80 to 20 % fall of out
 power_600_mw          vdd times the buffer's vdd, vreg and ib_buf currents
+load_600_ua           Iload in the duty run
+load_run_600_ua       the vreg load's rise that the duty run measured, at its own frequency
+plate_600_mv          lowest point of the open plate of the highest bit on p2
 ===================== ==================================================================
 
-The 800 MHz figures carry the same names with 800. A run holds one operating point and six to eight
-transients, two for the band line and two or three for each frequency. Until 2026-12-22 every search
-step was a short run and the duty run followed the step that landed, so a run held seven to nine.
-The duty run at the landing step is the same run in both, so the figures agree to every printed
-digit where both searches land at the same step (section 5).
+The 800 MHz figures carry the same names with 800. A run holds the initial solution and six to
+eight transients, two for the band line and two or three for each frequency. The duty run at the
+landing step is the same run whether or not a short run preceded it, so the figures agree to every
+printed digit where both searches land at the same step (section 5).
 
 The deck uses the KLU solver. At tt on 2026-12-21 (schematic) it printed the same figures to every
 digit and ran in 54 against 63 s alone. The duty window was 16 cycles until 2026-12-22, and its
@@ -96,41 +129,50 @@ buffer at 600 MHz, and the deck keeps 100 steps a cycle.
 ``tests/test_buffer_bench.py`` runs the deck around ideal cells (``tests/cases/buffer_standin.sp``)
 whose duty is known from the buffer's comparator offset and from unequal rising and falling
 delays. The stand-in's comparator turns over across 0.15 V of its input, several time steps, so
-that the solver places its edges (section 5). The test also checks that a stopped output or a still ring fails, that a ring landing at vmid keeps
-vmid, and that a search that cannot reach its target ends at the window's edge within five runs
-a frequency.
+that the solver places its edges (section 5). Its rail sits 50 Ohm behind its set point with 200 pF
+on it when a test asks, its ring then draws 2 mA per GHz once running, and the rail's sag adds to
+the comparator's offset, so the duty is known only for a rail that starts settled. Its band plates
+follow their ring nodes through capacitors alone, and the lowest point that the deck prints is
+known from the junction law. The test also checks that a stopped output, a still ring or plates
+that do not follow p2 fail, that a ring landing at vmid keeps vmid, and that a search that cannot
+reach its target ends at the window's edge within five runs a frequency.
 
 3 Measured figures
 ------------------
 
-All figures are schematic, from ``signoff sim`` of bench buffer on 2026-12-21, with the cell as
-changed in section 4. They come from the deck's duty window of 16 cycles, and the window of 8
-cycles moves each duty by +0.001 to +0.031 points (section 5). The table gives each corner at 600
-and 800 MHz against the specification's duty and the architecture's edge and power budgets.
+All figures are schematic, from ``signoff sim`` of bench buffer on 2026-12-23, on the cells of
+commit 67180c3 with the bench of section 2 (uncommitted on that commit) and the locked mismatch
+row at every corner. The runs are in ``build/runs/buffer_settled`` (``nominal`` for the five
+corners, ``mismatch_CORNER`` for each corner's 30 samples). The table gives each corner at 600 and
+800 MHz against the specification's duty and the architecture's edge and power budgets.
 
 ========================== ============= ============= ============= ============= ============= =========
 Figure                     tt            slow          fast          slow_cold     fast_hot      Budget
 ========================== ============= ============= ============= ============= ============= =========
-Duty at 600 MHz (%)        49.89         51.40         48.93         48.12         49.74         45 to 55
-Duty at 800 MHz (%)        49.71         51.54         48.43         47.36         49.63         45 to 55
+Duty at 600 MHz (%)        49.76         51.16         48.89         47.87         49.70         45 to 55
+Duty at 800 MHz (%)        49.46         51.19         48.36         46.94         49.52         45 to 55
 Band, 600 / 800 MHz        10 / 4        5 / 1         18 / 10       5 / 1         15 / 7
-vctrl, 600 / 800 MHz (V)   0.771 / 0.752 0.751 / 0.776 0.797 / 0.805 0.834 / 0.797 0.719 / 0.727
-Ring, 600 / 800 MHz (MHz)  600.5 / 801.5 599.1 / 796.7 598.0 / 800.1 601.9 / 799.7 602.3 / 802.0
-Rise 20-80 %, 800 MHz (ps) 72.8          87.0          61.5          93.2          73.7          150
-Fall 80-20 %, 800 MHz (ps) 60.9          78.9          45.4          65.8          68.9          150
-Power at 800 MHz (mW)      1.11          1.01          1.24          0.93          1.15          2.5
+vctrl, 600 / 800 MHz (V)   0.767 / 0.746 0.751 / 0.769 0.797 / 0.797 0.826 / 0.783 0.718 / 0.725
+Ring, 600 / 800 MHz (MHz)  600.7 / 802.0 601.7 / 798.2 599.0 / 797.4 601.6 / 799.0 602.5 / 802.6
+Rise 20-80 %, 800 MHz (ps) 73.2          87.0          61.7          93.2          74.1          150
+Fall 80-20 %, 800 MHz (ps) 61.4          78.7          45.5          65.5          68.6          150
+Power at 800 MHz (mW)      1.11          1.00          1.23          0.93          1.15          2.5
 ========================== ============= ============= ============= ============= ============= =========
 
-The mismatch row ran 30 samples at each of tt, slow and fast, at both frequencies. The table
-gives the range of the 60 duty values at each corner, the standard deviation of the 30 samples
-at 600 and at 800 MHz, and the worst sample with its number.
+The mismatch rows ran 30 samples at every corner, at both frequencies. The table gives the range of
+the 60 duty values at each corner, the standard deviation of the 30 samples at 600 and at 800 MHz,
+and the worst sample with its number. At slow_cold 8 of the 60 values lie below 45 %, samples 1,
+7, 14, 16, 20 and 29 at 800 MHz (43.16 to 44.86 %) and samples 1 and 14 at 600 MHz (44.75 and
+44.47 %), so the locked row duty_mismatch and the row duty_mismatch_settled are missed there.
 
 ========== ======= ================ ================ ========================
 Corner     Samples Duty range (%)   Std. dev. (%)    Worst sample
 ========== ======= ================ ================ ========================
-tt         30      48.42 to 51.25   0.59 / 0.68      48.42 % (800 MHz, 10)
-slow       30      50.13 to 53.38   0.63 / 0.77      53.38 % (800 MHz, 24)
-fast       30      47.33 to 50.00   0.54 / 0.61      47.33 % (800 MHz, 10)
+tt         30      47.18 to 52.65   1.07 / 1.26      47.18 % (800 MHz, 1)
+slow       30      48.72 to 54.66   1.19 / 1.41      54.66 % (800 MHz, 10)
+fast       30      46.49 to 51.45   0.93 / 1.08      46.49 % (800 MHz, 14)
+slow_cold  30      42.75 to 52.37   1.67 / 2.03      42.75 % (800 MHz, 14)
+fast_hot   30      48.07 to 51.63   0.79 / 0.91      48.07 % (800 MHz, 1)
 ========== ======= ================ ================ ========================
 
 The deck does not measure the delay's sensitivity to vdd or the delay from input to output. The
@@ -282,5 +324,41 @@ Two other ways to a shorter run were tried on 2026-12-22 and were not taken.
    slow, fast, slow_cold and fast_hot, against 16.5, 17.2, 18.7, 19.5 and 17.3 s (hand runs alone,
    ``build/runs/prof/ab_*``), 3 % less in all.
 
-A run thus still takes 11 to 14 s alone. The band line, about a third of it now, and the six cycles
-of settling in each run after its kick set the rest.
+A run of that deck took 11 to 14 s alone. The deck of section 2, with the counter and the detector
+on the rail and the settled start, takes 22 to 28 s alone (tt 27.8, slow 21.8, fast 25.3, slow_cold
+24.4 and fast_hot 23.6 s, and 25.4 to 27.6 s for four slow_cold samples, hand runs of the deck from
+the headers of ``signoff sim`` runs on 2026-12-23), so the bench's limit stays at 2 minutes.
+
+6 Settled start
+---------------
+
+A start from the operating point leaves two slow states behind. The regulator sits at the
+operating point's load, and the ring's start draws about 0.19 mA more from vreg (slow_cold,
+800 MHz), which the regulator takes about a microsecond to follow. An open band switch leaves its
+capacitor's lower plate on the switch's leakage alone. The operating point puts each plate at
+0 V, so the plates on ring nodes that are high at the kick swing down to about -0.46 V, and they
+are still about -0.40 V at their lowest after 1.5 us. Both lengthen the ring's period and move the
+duty, the plates by far the more.
+
+The table compares the deck's duty at 800 MHz with runs of 1.5 us from the same band and vctrl,
+read over 1.3 to 1.5 us. "Plain" starts from the operating point, as the deck did before, and
+"settled" from the deck's start of section 2. The runs are hand runs on the schematic of commit
+67180c3 with the deck of section 2, on 2026-12-23, and their windowed figures are in
+``build/runs/buffer_settled/long/summary.txt``.
+
+============================= ============= ================ ================ =================
+Run                           Deck (%)      0.10 to 0.12 us  1.00 to 1.02 us  1.30 to 1.50 us
+============================= ============= ================ ================ =================
+slow_cold, settled            46.911        46.882           46.900           46.901
+slow_cold, plain              47.408        47.156           47.383           47.376
+slow_cold sample 14, settled  42.727        42.691           42.711           42.711
+fast_hot, settled             49.534        49.542           49.517           49.516
+fast_hot, plain               49.619        49.571           49.602           49.597
+============================= ============= ================ ================ =================
+
+The settled start reads within 0.02 points of its own run at 1.3 to 1.5 us, and its ring frequency
+within 0.03 %. The plain runs end 0.47 points (slow_cold) and 0.08 points (fast_hot) above the
+settled ones, because their plates have not settled after 1.5 us. The plate law's strength was
+varied in three runs at slow_cold (0.7, 1.3 and 1.6 times the law's current), which moved the duty
+read in the deck's window by under 0.01 points.
+
