@@ -361,3 +361,8 @@ and stand in signoff/pending under their own keys.
      - serious, moderate
      - Not repaired yet.
      - Pending (rv-23 to rv-26).
+   * - RV-27
+     - Duty under mismatch fell to 42.7 % at slow_cold, 800 MHz.
+     - moderate
+     - Wider tails, mirror outputs and latch inverters in kc_buffer.
+     - ``benches/buffer.sp`` with a settled start, 30 samples at every corner: 46.65 to 52.34 %.

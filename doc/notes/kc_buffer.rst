@@ -9,8 +9,12 @@ The buffer turns the ring's differential vreg-domain outputs into a 1.8 V clock 
 directly, so each input sees the same two gates. Every edge reaches the latch once through a
 mirror and once directly, and a weak cross-coupled inverter pair between the two latch nodes
 averages the slow and the fast path. Rising and falling output edges therefore share the same
-delay. The pairs are low-threshold devices, which keeps their 120 uA tails in saturation at the
-ring's common mode. The tails mirror ib_buf (20 uA from the bias cell) into a long diode NMOS.
+delay. The pairs are low-threshold devices, but at the ring's common mode of 0.47 V they are
+below threshold at every corner. They switch only once an input has risen well past the ring's
+crossing, and their tails sit in triode. The tails take their gate from a long diode NMOS fed by
+ib_buf (20 uA from the bias cell), and their width sets the pairs' current once an input is high.
+The mirror outputs are twice their diodes and the latch inverters are 3 and 7.5 um wide, which
+keeps the amplifier and latch nodes fast and their offsets small (section 4).
 
 The amplifiers and the latch run from vreg. Only the two driver stages run from vdd, and the
 first of them (Nd2, Pd2) makes the level shift for the 0 to vreg swing. The width of Nd2 sets
@@ -140,45 +144,43 @@ reach its target ends at the window's edge within five runs a frequency.
 3 Measured figures
 ------------------
 
-All figures are schematic, from ``signoff sim`` of bench buffer on 2026-12-23, on the cells of
-commit 67180c3 with the bench of section 2 (uncommitted on that commit) and the locked mismatch
-row at every corner. The runs are in ``build/runs/buffer_settled`` (``nominal`` for the five
-corners, ``mismatch_CORNER`` for each corner's 30 samples). The table gives each corner at 600 and
-800 MHz against the specification's duty and the architecture's edge and power budgets.
+All figures are schematic, from ``signoff sim`` of bench buffer on 2026-12-23, with the deck of
+section 2 and the cell as changed in section 4 (commit 536b6a0 with the cell's change). The runs
+are in ``build/runs/buffer_fix`` (``nominal`` for the five corners, ``mismatch_CORNER`` for each
+corner's 30 samples). The table gives each corner at 600 and 800 MHz against the specification's
+duty and the architecture's edge and power budgets.
 
 ========================== ============= ============= ============= ============= ============= =========
 Figure                     tt            slow          fast          slow_cold     fast_hot      Budget
 ========================== ============= ============= ============= ============= ============= =========
-Duty at 600 MHz (%)        49.76         51.16         48.89         47.87         49.70         45 to 55
-Duty at 800 MHz (%)        49.46         51.19         48.36         46.94         49.52         45 to 55
+Duty at 600 MHz (%)        50.07         50.15         50.06         49.76         49.82         45 to 55
+Duty at 800 MHz (%)        50.04         50.26         50.04         49.60         49.97         45 to 55
 Band, 600 / 800 MHz        10 / 4        5 / 1         18 / 10       5 / 1         15 / 7
-vctrl, 600 / 800 MHz (V)   0.767 / 0.746 0.751 / 0.769 0.797 / 0.797 0.826 / 0.783 0.718 / 0.725
-Ring, 600 / 800 MHz (MHz)  600.7 / 802.0 601.7 / 798.2 599.0 / 797.4 601.6 / 799.0 602.5 / 802.6
-Rise 20-80 %, 800 MHz (ps) 73.2          87.0          61.7          93.2          74.1          150
-Fall 80-20 %, 800 MHz (ps) 61.4          78.7          45.5          65.5          68.6          150
-Power at 800 MHz (mW)      1.11          1.00          1.23          0.93          1.15          2.5
+vctrl, 600 / 800 MHz (V)   0.768 / 0.747 0.751 / 0.770 0.797 / 0.797 0.826 / 0.785 0.719 / 0.725
+Ring, 600 / 800 MHz (MHz)  600.6 / 802.0 601.3 / 798.1 598.7 / 796.7 601.7 / 799.0 602.5 / 802.4
+Rise 20-80 %, 800 MHz (ps) 71.5          83.7          60.0          91.9          71.4          150
+Fall 80-20 %, 800 MHz (ps) 61.0          78.3          45.4          65.2          68.2          150
+Power at 800 MHz (mW)      1.25          1.12          1.41          1.02          1.29          2.5
 ========================== ============= ============= ============= ============= ============= =========
 
 The mismatch rows ran 30 samples at every corner, at both frequencies. The table gives the range of
 the 60 duty values at each corner, the standard deviation of the 30 samples at 600 and at 800 MHz,
-and the worst sample with its number. At slow_cold 8 of the 60 values lie below 45 %, samples 1,
-7, 14, 16, 20 and 29 at 800 MHz (43.16 to 44.86 %) and samples 1 and 14 at 600 MHz (44.75 and
-44.47 %), so the locked row duty_mismatch and the row duty_mismatch_settled are missed there.
+and the lowest and highest samples with their numbers.
 
-========== ======= ================ ================ ========================
-Corner     Samples Duty range (%)   Std. dev. (%)    Worst sample
-========== ======= ================ ================ ========================
-tt         30      47.18 to 52.65   1.07 / 1.26      47.18 % (800 MHz, 1)
-slow       30      48.72 to 54.66   1.19 / 1.41      54.66 % (800 MHz, 10)
-fast       30      46.49 to 51.45   0.93 / 1.08      46.49 % (800 MHz, 14)
-slow_cold  30      42.75 to 52.37   1.67 / 2.03      42.75 % (800 MHz, 14)
-fast_hot   30      48.07 to 51.63   0.79 / 0.91      48.07 % (800 MHz, 1)
-========== ======= ================ ================ ========================
+========== ======= ================ ================ ==============================
+Corner     Samples Duty range (%)   Std. dev. (%)    Lowest, highest sample
+========== ======= ================ ================ ==============================
+tt         30      48.04 to 51.97   0.75 / 0.81      1 and 10, both at 800 MHz
+slow       30      48.06 to 52.19   0.84 / 0.90      1 and 10, both at 800 MHz
+fast       30      48.42 to 51.78   0.64 / 0.69      1 and 10, both at 800 MHz
+slow_cold  30      46.65 to 52.34   0.97 / 1.14      1 and 10, both at 800 MHz
+fast_hot   30      48.45 to 51.32   0.59 / 0.63      1 at 600 MHz, 10 at 800 MHz
+========== ======= ================ ================ ==============================
 
-The deck does not measure the delay's sensitivity to vdd or the delay from input to output. The
-earlier script bench measured them with a stand-in drive on the cell before the change of
-section 4: 0.123 ps/mV at tt and 0.169 ps/mV at slow against a budget of 0.15, and 332 to 349 ps
-at tt. They have not been run on the present cell.
+The deck does not measure the delay's sensitivity to vdd or the delay from input to output. Hand
+decks of section 4 measured the sensitivity on the present cell, -0.022 ps/mV for the rising edge
+and -0.102 ps/mV for the falling edge at tt, and -0.065 and -0.177 ps/mV at slow_cold, against a
+budget of 0.15 ps/mV, which the falling edge misses at slow_cold.
 
 4 Design failures met
 ---------------------
@@ -204,6 +206,123 @@ stage, which delays the output's rise. In hand decks at the band and vctrl that 
 (800 MHz), this lowered the duty by 1.2 to 1.9 points, most at slow, and narrowed the spread
 between slow and slow_cold from 4.8 to 4.2 points. Narrowing Pd3 from 25 to 18 um lowered the duty
 as much but widened that spread to 5.2 points, and was not taken.
+
+Under mismatch at slow_cold the duty at 800 MHz fell below 45 %. The figures below come from hand
+decks built from the header and cells of ``signoff sim`` runs on 2026-12-23 (schematic, run folder
+``build/runs/buffer_design/hd``). The ring drives the buffer as the loop wires them, with kc_bias,
+kc_regulator, kc_prescaler, kc_counter and kc_pfd as the other loads, 200 fF on clk_out, vctrl at
+vmid in the band that the bench finds for each target, and no trim. A run of 1.5 us read the duty
+from 1.4 to 1.5 us, after vreg had settled. The mismatch runs and the offset runs restart from the
+node voltages at 1.0 us of a nominal run and read 12 to 18 cycles after 10 ns. Both ways gave the
+same duty within 0.2 points at slow_cold (seeds 1, 8, 10 and 14, and the nominal cell). The cell
+before the change read 47.31 % at 806.7 MHz at slow_cold, and its 30 seeded mismatch samples read
+43.39 to 51.54 % with a standard deviation of 2.03 points (1.64 at 600 MHz, ``mcall_base``),
+against 0.79 to 1.36 points at the other corners.
+
+The cause is the input pairs. At the ring's common mode of 0.47 V each pair device carries 10 nA
+at slow_cold, against 0.5 uA at tt (threshold 0.68 against 0.55 V), and the tails sit in triode
+below 80 mV. The pairs therefore switch only high on the ring's edge, where it is slow, and each
+following node slews slowly. The delay from the ring's crossing to clk_out was 656 ps at
+slow_cold against 476 ps at tt. A threshold offset moves an edge by about the slew time of its
+node times the device's gm/I, so the same offset moves the duty furthest at slow_cold. One gate at
+a time was offset by one sigma of the kit's threshold mismatch in a copy of the cells, and the
+effects were summed in quadrature (``sens_sc800``). The sum was 1.81 points at slow_cold, against
+1.13 at tt, 1.21 at slow, 0.98 at fast and 0.86 at fast_hot, all at 800 MHz. The table lists the
+contributions at slow_cold in points for one sigma. A linear sum of them over the signoff bench's
+own 30 samples reproduced that bench's duties with a correlation of 0.99.
+
+=============================================== ===================================================
+Devices                                         Points for one sigma at slow_cold, 800 MHz
+=============================================== ===================================================
+Amplifier a, mirror path                        Poa 0.93, Pma 0.60, Nma 0.57
+Latch                                           Nsa 0.52, Nxa 0.52, Psa 0.49, Nsb 0.22
+Amplifier b, mirror path                        Pob 0.50, Nmb 0.35, Pmb 0.31
+Amplifier a, direct path, and drivers           Npa 0.20, Nd2 0.15, Pd2 0.10
+Ring output stages, seen through the buffer     xi3np 0.33, xi3pp 0.33, xi1 0.17 each, xi2 0.15 each
+=============================================== ===================================================
+
+The ring's devices moved the ring's own differential duty by 0.29 points in quadrature. The
+buffer reads their effect on each output's single-ended edge, since it switches high on that edge.
+
+The sizings tried are listed below, with the quadrature sum at slow_cold and 800 MHz and the
+nominal duty at slow_cold and 800 MHz and over all five corners at 600 and 800 MHz. Sizes not
+named are those of the cell before the change, widths are in um, and the latch entry gives Nsa
+and Nsb, then Psa and Psb. Only the last row was taken.
+
+========================================================= ========= =========== ==============
+Sizing                                                    Sum (pts) slow_cold,  All corners
+                                                                    800 MHz (%) (%)
+========================================================= ========= =========== ==============
+Cell before the change                                    1.81      47.31       47.31 to 51.43
+Pma, Poa, Pmb, Pob 4                                      1.81      46.43       46.43 to 50.71
+Nsa, Nsb 2/0.3 um, Nxa, Nxb 0.84/0.3 um                   1.89      43.40       43.40 to 49.06
+Tails 24                                                  1.57      47.32       47.32 to 51.58
+Tails 48                                                  1.48      47.33       47.33 to 51.65
+Tails 24, pair devices 5                                  1.48      47.80       47.80 to 51.88
+Tails 48, Nxa, Nxb 0.84/0.3 um                            1.50      44.67       44.67 to 50.19
+Tails 48, Nsa, Nsb 2/0.3 um                               1.44      45.83       45.83 to 50.14
+Tails 48, Poa, Pob 4                                      1.17      44.62       44.62 to 49.02
+Tails 48, Poa, Pob 4, latch 2 and 5                       1.07      47.46       47.46 to 49.18
+Tails 48, Poa, Pob 6, latch 2 and 5                       1.03      45.01       45.01 to 47.89
+Tails 48, Poa, Pob 4, latch 3 and 7.5                     1.11      48.88       48.88 to 49.44
+Tails 48, Poa, Pob 6, latch 3 and 7.5                     1.07      45.70       45.70 to 47.94
+Tails 48, Poa, Pob 4, Pma, Pmb 3, latch 3 and 7.5         1.19      50.81       50.32 to 51.38
+Tails 48, Poa, Pob 6, Pma, Pmb 3, latch 3 and 7.5         1.12      47.47       47.47 to 48.88
+Tails 96, Poa, Pob 4, latch 3 and 7.5                     1.07      49.27       49.27 to 49.65
+Tails 48, Poa, Pob 4, latch 3 and 7.5, Nd2, Ndd 4         1.11      49.66       49.66 to 50.07
+The same with Nxa, Nxb 1, Pxa, Pxb 2.5                    1.08      48.53       48.53 to 49.69
+The same with pair devices 4                              0.97      50.31       49.90 to 50.63
+Tails 96, Poa, Pob 4, latch 3 and 7.5, Nd2, Ndd 4         1.07      50.04       49.88 to 50.42
+========================================================= ========= =========== ==============
+
+Wider mirror devices, or longer latch NMOS, raised the devices' gm/I or slowed the amplifier nodes
+as much as they cut the offsets. Wider tails let the pairs carry more current once an input is
+high, and a mirror output twice its diode raises the current that lifts the amplifier node. Larger
+latch inverters cut the latch's offsets and let each latch node follow its amplifier sooner, which
+also drew the corners together, since slow_cold lost most of its extra delay. Nd2 then centred the
+duty. Pair devices of 4 um cut the sum to 0.97 points, but their gate load slowed the ring by
+0.6 % at tt, and they were not taken. A mirror output three times its diode moved the duty down by
+2.5 to 3.2 points and cut the sum by 0.04 points.
+
+The change widens the tails from 12 to 96 um, Poa and Pob from 2 to 4 um, Nsa and Nsb from 1 to
+3 um, Psa and Psb from 2.5 to 7.5 um, and Nd2 and Ndd from 3.5 to 4 um. The table gives the 30
+seeded samples at each corner before and after it, as mean, standard deviation and range in
+percent (``mcall_base``, ``mcall_final``). Runs of 1.5 us at slow_cold read 50.04 % for the nominal
+cell and 46.88 and 52.18 % for the lowest and highest samples (``lmc_final``). The bench of
+section 2 read 42.75 to 52.37 % at slow_cold over its 30 samples before the change, with 8 of the
+60 values below 45 % (``build/runs/buffer_settled/mismatch_slow_cold``), and 46.65 to 52.34 % after
+it (section 3).
+
+============== ======================== ========================= ========================
+Corner         Before, 800 MHz          After, 800 MHz            After, 600 MHz
+============== ======================== ========================= ========================
+tt             49.55, 1.24, 47.12-52.15 50.14, 0.83, 48.04-51.78  50.06, 0.76, 48.14-51.57
+slow           51.42, 1.36, 48.77-54.00 50.30, 0.93, 47.99-52.16  50.17, 0.86, 48.04-51.89
+fast           48.38, 1.04, 46.36-50.65 50.04, 0.71, 48.24-51.41  50.01, 0.66, 48.33-51.26
+slow_cold      47.17, 2.03, 43.39-51.54 49.86, 1.15, 46.84-52.17  49.83, 1.00, 47.14-51.85
+fast_hot       49.61, 0.91, 47.92-51.31 49.98, 0.66, 48.34-51.20  49.80, 0.62, 48.25-50.95
+============== ======================== ========================= ========================
+
+After the change the quadrature sum is 1.07 points at slow_cold and 0.78 at tt. The pair devices
+(Nma 0.48, Npa 0.44 points), the mirror of amplifier a (Poa 0.43, Pma 0.33) and the ring's output
+stages (xi3np 0.33, xi3pp 0.32) now set it. In the same decks the rise and fall at 800 MHz were
+92.0 and 65.4 ps at slow_cold and 71.5 and 60.8 ps at tt, within a picosecond of the cell before,
+and the power at tt and 800 MHz rose from 1.13 to 1.27 mW. The input capacitance on inp, as the
+charge drawn over a 0 to 1 V swing at 800 MHz, rose from 7.67 to 8.07 fF at tt and from 6.90 to
+7.24 fF at slow_cold (.ac at the common mode, 6.15 to 6.25 fF at tt). Bench ring at slow_cold
+moved fmax from 1072.3 to 1070.9 MHz and the reach and hold margins by about 1 mV, and all its rows
+held (``build/runs/buffer_design/ring_sc_before`` and ``ring_sc_after``).
+
+The delay's sensitivity to vdd was measured on the buffer alone, driven by recorded ring outputs
+with vreg and ib_buf ideal, from vdd 20 mV below to 20 mV above the corner. The rising edge moved
+from -0.001 to -0.022 ps/mV at tt and from -0.032 to -0.065 ps/mV at slow_cold, and the falling
+edge from -0.115 to -0.102 and from -0.194 to -0.177 ps/mV. The rising edge lost part of a
+cancellation in the first driver stage, whose delay grows with vdd where lat_a rises slowly. Bench
+ripple at slow_cold gave ripple_100mhz 32.43 ps before and 9.20 ps after, and ripple_5mhz 10.92 and
+16.81 ps (``build/runs/buffer_design/ripple_sc_before`` and ``ripple_sc_after``). The buffer's own share went
+from 0.94 to 1.28 ps at 100 MHz and from 1.54 to 1.70 ps at 5 MHz. The rest of both changes is in
+the detector's share (31.36 to 7.76 ps and 6.23 to 11.81 ps), which the change reaches only
+through the load on vreg, so the 100 MHz figure is not credited to the change.
 
 5 Run time
 ----------

@@ -118,8 +118,11 @@ Both rows are met at every corner, the 100 MHz row by 4 ps at slow, where nearly
 detector's path. The run of commit 37bb464, before the fix of section 4, read 46.0 ps there. The ring's
 deviation is 20 to 31 kHz at 5 MHz. Through the ring's rail sensitivity of about 35 MHz/V that equals
 about 0.6 to 0.9 mV peak on its rail, about 20 dB under the 10 mV peak on vdd, although part of it enters
-through the ring's reference current on vdd. The buffer adds under 1 ps at slow_cold and under 0.5 ps
-elsewhere. The minutes are of runs beside the other benches of the whole run.
+through the ring's reference current on vdd. In that run the buffer added under 1 ps at slow_cold and under
+0.5 ps elsewhere. The buffer as changed for its duty under mismatch (kc_buffer note, section 4)
+adds 1.70 ps at 5 MHz and 1.28 ps at 100 MHz at slow_cold, against 1.54 and 0.94 ps before the change
+(``signoff sim`` of bench ripple on 2026-12-23, ``build/runs/buffer_design/ripple_sc_before`` and
+``ripple_sc_after``). The minutes are of runs beside the other benches of the whole run.
 
 2.2 Extracted pump
 ..................

@@ -77,8 +77,9 @@ reference cycles on every transistor for the count, the correction against the m
 | ripple_5mhz | at most 30 ps | 11.0 ps at slow_cold (range 8.5 to 11.0; slow 8.7, fast 9.4, fast_hot 8.8) | extracted pump and model, ripple | met |
 | ripple_100mhz | at most 30 ps | 33.9 ps at slow_cold (fast_hot 13.6; tt, slow and fast 9.1 to 14.8 before the reset repair) | extracted pump and model, ripple | missed (pending) |
 | power | at most 14 mW | 3.86 mW at tt | extracted pump, ten-cycle loop run | met |
-| duty | 45 to 55 % | 47.4 % at slow_cold (range 47.4 to 51.5) | schematic, buffer, run of fc12372 | met |
-| duty_mismatch | 45 to 55 %, 30 samples | 53.4 % at slow sample 24 (range 47.3 to 53.4) | schematic, buffer, run of fc12372 | met |
+| duty | 45 to 55 % | 49.60 % at slow_cold (range 49.60 to 50.26) | schematic, buffer, development runs of 2026-12-23 (kc_buffer note, section 3) | met |
+| duty_mismatch | 45 to 55 %, 30 samples at every corner | 46.65 % at slow_cold sample 1 (range 46.65 to 52.34) | schematic, buffer, development runs of 2026-12-23 | met |
+| duty_mismatch_settled | 45 to 55 %, 30 samples, 800 MHz, slow_cold and fast_hot | 46.65 % at slow_cold sample 1 (fast_hot 48.49 to 51.32) | schematic, buffer, development runs of 2026-12-23 | met |
 | lock_typical | at most 20 ps | 0.109 ps at tt | settling run, extracted pump | met |
 | lock_every_corner | at most 20 ps | 0.186 ps at fast_hot (tt 0.109, slow 0.178, fast 0.156; slow_cold 1.66 on an earlier version of the bench) | settling run, extracted pump | met |
 | lock_pulse_ratio | 8 to 12 | 9.42 at tt (range 9.42 to 10.30) | settling run, extracted pump | met |
