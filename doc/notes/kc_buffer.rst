@@ -444,40 +444,110 @@ Two other ways to a shorter run were tried on 2026-12-22 and were not taken.
    ``build/runs/prof/ab_*``), 3 % less in all.
 
 A run of that deck took 11 to 14 s alone. The deck of section 2, with the counter and the detector
-on the rail and the settled start, takes 22 to 28 s alone (tt 27.8, slow 21.8, fast 25.3, slow_cold
-24.4 and fast_hot 23.6 s, and 25.4 to 27.6 s for four slow_cold samples, hand runs of the deck from
-the headers of ``signoff sim`` runs on 2026-12-23), so the bench's limit stays at 2 minutes.
+on the rail and the settled start, takes 21 to 28 s alone. ``signoff sim`` of one corner alone took
+26.8 (tt), 21.1 (slow), 25.3 (fast), 23.9 (slow_cold) and 23.0 s (fast_hot), and hand runs of the
+five slow_cold samples with the most transients (nine) took 24.8 to 27.7 s (2026-12-23, commit
+536b6a0, ``build/runs/buffer_settled/alone``). Three times the longest is 1.4 minutes, so the
+bench's limit stays at 2 minutes. Beside two other runs of the same bench, 31 runs of a corner took
+4.9 to 6.4 minutes on three cores.
 
 6 Settled start
 ---------------
 
 A start from the operating point leaves two slow states behind. The regulator sits at the
-operating point's load, and the ring's start draws about 0.19 mA more from vreg (slow_cold,
-800 MHz), which the regulator takes about a microsecond to follow. An open band switch leaves its
-capacitor's lower plate on the switch's leakage alone. The operating point puts each plate at
-0 V, so the plates on ring nodes that are high at the kick swing down to about -0.46 V, and they
-are still about -0.40 V at their lowest after 1.5 us. Both lengthen the ring's period and move the
-duty, the plates by far the more.
+operating point's load, and the oscillating ring, dividers, detector and buffer draw about
+0.19 mA more from vreg (slow_cold, 800 MHz). An open band switch leaves its capacitor's lower
+plate on the switch's leakage alone, and the operating point puts every plate at 0 V. The plates
+on ring nodes that are high at the kick then swing about 0.7 V below vss, and the switch's leakage
+lifts them only slowly. Both lengthen the ring's period and move the duty, the plates by far the
+more.
 
-The table compares the deck's duty at 800 MHz with runs of 1.5 us from the same band and vctrl,
-read over 1.3 to 1.5 us. "Plain" starts from the operating point, as the deck did before, and
-"settled" from the deck's start of section 2. The runs are hand runs on the schematic of commit
-67180c3 with the deck of section 2, on 2026-12-23, and their windowed figures are in
-``build/runs/buffer_settled/long/summary.txt``.
+Hand runs of 1.5 us at slow_cold, band 1 and vctrl 0.7965 V, with the counter and the detector on
+the rail and no settled start, showed both (``build/runs/buffer_settled/development/hand``, cells
+of commit 67180c3). vreg fell by 11 mV to 1.4120 V at 68 ns as the oscillating load came on
+(0.954 against 0.763 mA at the operating point) and was back within 1 mV of 1.4237 V by 0.7 us.
+nref, pcas, vref and ib_buf stayed within 1 mV. The duty read 47.36 % in the deck's window and
+47.33 % over 1.3 to 1.5 us, and the ring 799.7 and 802.3 MHz (``long_sc.sp``). With the load step
+placed in the operating point (0.191 mA, ``long_sc_ie.sp``), vreg stayed within 0.2 mV of
+1.4235 V, but the duty still fell from 47.48 to 47.33 % and the ring rose from 800.2 to 802.3 MHz.
+In that run the plates on p2, n1 and outn dipped to -0.73 V at first and still reached -0.42 V
+after 1.5 us, while those on p1, outp and n2 sat at -12 mV from the start (``long_caps.sp``). A
+run of kc_loop itself, with the pump and the filter, preset held, pump off, band 1 and no trim,
+read 47.31 % at 806.2 MHz over 1.3 to 1.5 us from the same kind of start (``loopwire_sc.sp``), so
+the bench's loads match the loop's.
 
-============================= ============= ================ ================ =================
-Run                           Deck (%)      0.10 to 0.12 us  1.00 to 1.02 us  1.30 to 1.50 us
-============================= ============= ================ ================ =================
-slow_cold, settled            46.911        46.882           46.900           46.901
-slow_cold, plain              47.408        47.156           47.383           47.376
-slow_cold sample 14, settled  42.727        42.691           42.711           42.711
-fast_hot, settled             49.534        49.542           49.517           49.516
-fast_hot, plain               49.619        49.571           49.602           49.597
-============================= ============= ================ ================ =================
+The table compares the deck's duty at 800 MHz with runs of 1.5 us at the band, vctrl and rail load
+of the same deck run, read over 1.3 to 1.5 us. "Settled" starts as the deck does, and "plain"
+starts from the operating point with neither Iload nor the plate law, as the deck did before.
+The runs are hand runs on the schematic of commit 536b6a0, whose buffer is the cell before the
+change of section 4, on 2026-12-23. They start from the headers of the ``signoff sim`` runs in
+``build/runs/buffer_settled`` (``nominal``, ``mismatch_slow_cold`` and ``mismatch_fast_hot``), and
+they and their windowed figures are in ``long`` there (``long/summary.txt``).
+
+============================= ============ ============ ============ ============================
+Run                           Deck (%)     Settled (%)  Plain (%)    Plates' lowest, settled and
+                                                                     plain (mV)
+============================= ============ ============ ============ ============================
+slow_cold                     46.945       46.933       47.387       -34 to -47, -398
+slow_cold sample 14           42.754       42.737       43.204       -34 to -47, -403
+slow_cold sample 1            43.157       43.146       not run      -34 to -47
+fast_hot                      49.524       49.526       49.599       -49 to -74, -202
+fast_hot sample 1             48.070       48.074       not run      -49 to -74
+============================= ============ ============ ============ ============================
 
 The settled start reads within 0.02 points of its own run at 1.3 to 1.5 us, and its ring frequency
-within 0.03 %. The plain runs end 0.47 points (slow_cold) and 0.08 points (fast_hot) above the
-settled ones, because their plates have not settled after 1.5 us. The plate law's strength was
-varied in three runs at slow_cold (0.7, 1.3 and 1.6 times the law's current), which moved the duty
-read in the deck's window by under 0.01 points.
+within 0.04 %. The plain runs end 0.44 to 0.45 points (slow_cold) and 0.08 points (fast_hot)
+above the settled ones, because their plates have not settled after 1.5 us. No plain run was long
+enough for the switches' own leakage to settle the plates, which takes far longer than any
+transient here. The plates' steady level is therefore the law's, and the duty depends little on
+it. Shifting the law's level by -30 and +30 mV read 46.947 and 46.941 % against 46.945 % at
+slow_cold, and releasing the plates at 3 or 5 cycles in place of 4 read 46.948 and 46.944 %
+(``long/sc_law_*``, ``long/sc_rel*``).
 
+The law's first version drew 10 uA on every plate. Its reverse current moved the smallest plates
+by up to about 1 V a cycle, so they froze wherever the release found them, down to -0.30 V for
+cp11 at slow_cold. A law in step with each plate's capacitor (0.2 uA times 2^k) left every plate
+at -25 to -65 mV, and moved the duty by 0.011 points. With 0.05, 0.2, 0.5 and 1 uA for the unit
+plate the duty read 46.962, 46.937, 46.932 and 46.927 %, so the weakest law had not settled the
+plates in 4 cycles (``development/clamp2``, runs c, b, d and e, from the headers of the first
+law's runs in ``development/first_law_runs``). Iload need not be exact. It lay 35 % above the
+duty run's own measured load (225 against 167 uA) in an early fast_hot run, and moved the duty
+by 0.016 points against a run at the measured load (``development/long_early/fh_nom_*``). In the
+nominal runs of ``build/runs/buffer_settled`` it lies within 1 % of the measured load at slow_cold
+and 10 % at fast_hot.
+
+On the same cell, the deck of section 2 reads the duty at 800 MHz lower than the deck before it
+by 0.26 (tt), 0.35 (slow), 0.08 (fast), 0.44 (slow_cold) and 0.11 points (fast_hot), against the
+figures of section 5's table. The counter and the detector also move the kit's mismatch draws
+from one sample to another, because the draws follow the order of the devices. The deck before
+this change read 44.95 to 49.90 % at slow_cold and 800 MHz under mismatch on the same seeds, with
+a standard deviation of 1.31 points (``development/oldmm``). The deck of section 2 with a plain
+start, and with 31 and 37 fF on up and rst, read 43.17 to 52.19 % on the present draws, with a
+standard deviation of 2.04 points, and 0.32 to 0.59 points above the settled start sample for
+sample (``development/plainmm``).
+
+The bench's figures for the cell of commit 67180c3, as it stood before the change of section 4,
+are in ``nominal`` and ``mismatch_CORNER`` of ``build/runs/buffer_settled`` (``signoff sim`` on
+2026-12-23, commit 536b6a0, schematic). The table gives the nominal duty at 800 MHz, the range of
+the 60 mismatch values, the standard deviation at 600 and 800 MHz and the worst sample.
+
+========== =============== ================ ================ ==============================
+Corner     Nominal, 800    Duty range (%)   Std. dev. (%)    Worst sample
+           MHz (%)
+========== =============== ================ ================ ==============================
+tt         49.46           47.18 to 52.65   1.07 / 1.26      47.18 % (800 MHz, 1)
+slow       51.19           48.72 to 54.66   1.19 / 1.41      54.66 % (800 MHz, 10)
+fast       48.36           46.49 to 51.45   0.93 / 1.08      46.49 % (800 MHz, 14)
+slow_cold  46.94           42.75 to 52.37   1.67 / 2.03      42.75 % (800 MHz, 14)
+fast_hot   49.52           48.07 to 51.63   0.79 / 0.91      48.07 % (800 MHz, 1)
+========== =============== ================ ================ ==============================
+
+At slow_cold 8 of the 60 values lay below 45 %, samples 1, 7, 14, 16, 20 and 29 at 800 MHz (43.16
+to 44.86 %) and samples 1 and 14 at 600 MHz (44.75 and 44.47 %), so duty_mismatch and
+duty_mismatch_settled missed there. The other corners met duty_mismatch, and fast_hot met
+duty_mismatch_settled.
+
+The settled start costs time. The counter and the detector raise the time of each Newton iteration
+by about 40 % (0.68 against 0.48 ms at slow_cold), and left to the operating point their dynamic
+nodes took 3510 iterations for a plain operating point and 2231 for a transient's, against 719
+with the deck's initial levels. The law's sources cost no measurable time.
