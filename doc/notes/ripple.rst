@@ -334,7 +334,9 @@ when the sample switch closed was 0.7 fC smaller in both twins, and their differ
 the time steps about the closing by tenths of a femtocoulomb, and the 100 MHz tone's alias at 2.5 MHz
 spans the window once beside a quadratic trend, so a single end sample weighs heavily in the fit.
 
-The row ripple_100mhz at slow_cold (33.9 ps against 30 ps) therefore carries several picoseconds of
-numerical noise, and the 4 ps move of the lock offset that KLU brought to the model's detector run
-took it from 33.9 to 32.4 ps (section 2.3). A window of more cycles, or a tone whose alias spans the window
+The figure of the row ripple_100mhz at slow_cold therefore carries several picoseconds of numerical
+noise; the 4 ps move of the lock offset that KLU brought to the model's detector run took it from 33.9
+to 32.4 ps (section 2.3). With the buffer of commit a934a47 the same bench reads 9.20 ps there, its
+detector share 7.76 ps, a change reached only through the load on vreg (kc_buffer note, section 4),
+and the row holds at every corner in the whole run of commit 8d696e5. A window of more cycles, or a tone whose alias spans the window
 more than once, would weigh each cycle less. Neither has been made, because both move the figures.

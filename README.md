@@ -74,8 +74,8 @@ reference cycles on every transistor for the count, the correction against the m
 | jitter | at most 15 ps | 12.13 ps at slow_cold (range 6.80 to 12.13) | model (estimate from device noise), extracted pump | met |
 | jitter_stretch | at most 12 ps | 12.13 ps at slow_cold | model (estimate from device noise), extracted pump | stretch, missed |
 | reference_spur | at most -35 dBc | -36.5 dBc at slow (range -52.3 to -36.5) | extracted pump and model, spur | met |
-| ripple_5mhz | at most 30 ps | 11.0 ps at slow_cold (range 8.5 to 11.0; slow 8.7, fast 9.4, fast_hot 8.8) | extracted pump and model, ripple | met |
-| ripple_100mhz | at most 30 ps | 33.9 ps at slow_cold (fast_hot 13.6; tt, slow and fast 9.1 to 14.8 before the reset repair) | extracted pump and model, ripple | missed (pending) |
+| ripple_5mhz | at most 30 ps | 16.81 ps at slow_cold, development run of commit a934a47 (kc_buffer note, section 4); within the limit at every corner in the whole run of commit 8d696e5 | extracted pump and model, ripple | met |
+| ripple_100mhz | at most 30 ps | 9.20 ps at slow_cold, development run of commit a934a47 (kc_buffer note, section 4); within the limit at every corner in the whole run of commit 8d696e5 | extracted pump and model, ripple | met |
 | power | at most 14 mW | 3.86 mW at tt | extracted pump, ten-cycle loop run | met |
 | duty | 45 to 55 % | 49.60 % at slow_cold (range 49.60 to 50.26) | schematic, buffer, development runs of 2026-12-23 (kc_buffer note, section 3) | met |
 | duty_mismatch | 45 to 55 %, 30 samples at every corner | 46.65 % at slow_cold sample 1 (range 46.65 to 52.34) | schematic, buffer, development runs of 2026-12-23 | met |
