@@ -133,8 +133,10 @@ Address  Name     Access  Bits    Field
 
 Clearing enable returns the sequencer to idle with every analog control low, and clears STATUS
 bits 0 to 3. With auto calibration off, or with both overrides set, the sequencer goes from
-soft-start straight to the settling step and closes the loop on the codes in BAND and TRIM. A band
-override alone skips the band search, and a trim override alone skips the gain measurement.
+soft-start straight to the settling step. With auto calibration off, the loop closes on each code
+whose override bit is set, and otherwise on the last calibration's code (0 after reset), so both
+override bits are set for manual codes. A band override alone skips the band search, and a trim
+override alone skips the gain measurement.
 
 5 Power-up and calibration
 --------------------------
@@ -167,10 +169,9 @@ cycles (20.5 us) after the loop closes.
 
 The band search holds vctrl at vmid through the preset switch with the pump off. It tries five
 bands by binary search from band 16, counting divider edges over 64 reference cycles, and keeps a
-trial whose count reaches the target of 64. The band chosen is the one after the last kept trial,
-which is the fastest band whose count at vmid is below the target, so the ring starts slow of its
-target when the preset is released. A check window then counts the chosen band, unless the last
-trial was that band. If no trial reaches the target, band 0 is counted, and band 1 is chosen when
+trial whose count reaches the target of 64. The band chosen is the nearer to the target of the two
+bands whose counts straddle it, so the ring can start up to half a band step fast or slow. A check
+window then counts the chosen band, unless the last trial was that band. If no trial reaches the target, band 0 is counted, and band 1 is chosen when
 band 0 reaches it.
 
 The ring's gain is measured as the difference of the divider counts over 256 cycles at
@@ -179,7 +180,7 @@ voltage over matched resistors, the trim code taken from N and that count sets t
 within one trim step. The rule is written once, in counts, in ``kohlinkclock/calibration.py``, and
 the logic, the model and the loop bench follow it.
 
-Calibration fails when the chosen band's count lies outside 60 to 63, or when the gain count lies
+Calibration fails when the chosen band's count lies outside 60 to 68, or when the gain count lies
 outside the trim table. STATUS then shows calibration done and calibration failed, the band and
 trim are kept, the preset stays on and the pump stays off until enable is cleared.
 
@@ -245,6 +246,10 @@ section 6.3.
 .. include:: datasheet_electrical.rst
    :start-after: .. electrical table begins
    :end-before: .. electrical table ends
+
+The rows loop_bandwidth, loop_crossover and phase_margin come from the model's static tuning
+curve. The model leaves out the ring's control lag (loop note, section 6.10), so the phase margin is
+lower and the bandwidth higher than given.
 
 6.3 Sign-off run
 ~~~~~~~~~~~~~~~~
