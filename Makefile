@@ -11,7 +11,7 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS     = $(VENV)/.deps
 
 .PHONY: all deps tables lock lock-corners test unit signoff pending plots \
-        ring bias regulator pfd pump model settle loop spur ripple divider buffer logic flow datasheet \
+        ring bias regulator pfd pump model settle loop spur ripple divider buffer startup logic flow datasheet \
         layout layout-plot loop-dev clean
 
 all: lock
@@ -73,7 +73,7 @@ lock-corners: $(DEPS) layout
 ring regulator: $(DEPS)
 	$(RUN) benches/$@.py --corner $(CORNER)
 
-pfd model settle loop spur ripple bias divider buffer: $(DEPS) layout
+pfd model settle loop spur ripple bias divider buffer startup: $(DEPS) layout
 	signoff sim signoff/kohlinkclock.toml $@ --corner $(CORNER) --samples 0
 
 pump: $(DEPS) layout

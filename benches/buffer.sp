@@ -36,7 +36,7 @@ Vband1   band1    0 0
 Vband2   band2    0 0
 Vband3   band3    0 0
 Vband4   band4    0 0
-Xring    vreg_load 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring
+Xring    vreg_load 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring 0 kc_ring
 Xpre     vreg_load 0 outp outn prescaled kc_prescaler
 Vnsel0   nsel0    0 0
 Vnsel1   nsel1    0 0

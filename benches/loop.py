@@ -114,6 +114,7 @@ PROBES = (
     ("Xfilter", 0, "vctrl", "filter"),
 )
 PUMP_PRESET_PORT = 12
+RING_PRESET_PORT = 11
 
 # ------------------------------------------------------------------------------
 # Whole loop from preset
@@ -150,6 +151,9 @@ def bits(value, width):
 def loop_netlist(behavioural=()):
     """kc_loop text, with the named blocks swapped for behavioural stand-ins."""
     text = (ROOT / "cells" / "kc_loop.sp").read_text()
+    # Every run here is the closed loop after calibration, so the ring's bias filters stay
+    # in circuit while the run's preset is high
+    text = rewire(text, "Xring", RING_PRESET_PORT, "preset", "vss")
     for block in behavioural:
         if block not in BLOCKS:
             raise ValueError(f"unknown block {block!r}")

@@ -122,7 +122,7 @@ def fit_deck(header, cells, vdd, loop, vctrl):
         "",
         "* Every vreg load that the run replaces, each on its own meter",
         "vmring vreg vreg_ring 0",
-        "Xring vreg_ring 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring",
+        "Xring vreg_ring 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring 0 kc_ring",
         "vmdividers vreg vreg_dividers 0",
         "Xprescaler vreg_dividers 0 outp outn prescaled kc_prescaler",
         "Xcounter vreg_dividers vdd 0 prescaled nsel0 nsel1 div div_vdd kc_counter",

@@ -25,8 +25,8 @@
 * Sequence
 * ------------------------------------------------------------------------------
 
-* en rises at ten; ss steps at 128, 256 and 384 cycles; the gain low count
-* (psel0) starts at 1292 cycles and the gain high count (psel1) at 1614
+* en and preset rise at ten, ss steps at 128, 256 and 384 cycles, and the gain
+* counts start at 1292 (psel0) and 1614 cycles (psel1)
 .param ten=20n
 .param tss1={ten+2.56u} tss2={ten+5.12u} tss3={ten+7.68u}
 .param tlow={ten+25.84u} thigh={ten+32.28u} tend={ten+38.72u}
@@ -36,6 +36,7 @@ Vss0     ss0      0 pwl(0 0 {tss1} 0 {tss1+80p} {vdd} {tss2} {vdd} {tss2+80p} 0 
 Vss1     ss1      0 pwl(0 0 {tss2} 0 {tss2+80p} {vdd})
 Vpsel0   psel0    0 pwl(0 0 {tlow} 0 {tlow+80p} {vdd} {thigh} {vdd} {thigh+80p} 0)
 Vpsel1   psel1    0 pwl(0 0 {thigh} 0 {thigh+80p} {vdd})
+Vpreset  preset   0 pwl(0 0 {ten} 0 {ten+80p} {vdd})
 
 * ------------------------------------------------------------------------------
 * Bias and rail
@@ -62,7 +63,7 @@ Vband1   band1    0 0
 Vband2   band2    0 0
 Vband3   band3    0 0
 Vband4   band4    0 0
-Xring    vreg_ring 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring
+Xring    vreg_ring 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring preset kc_ring
 Rpsup    vreg_ring vreg_pre 1e12
 Xpre     vreg_pre 0 outp outn prescaled kc_prescaler
 Cpre     prescaled 0 25f
@@ -161,6 +162,7 @@ alter rtie4 = 1e12
 alter rtie5 = 1e12
 alter rpsup = 1e-3
 alter @ven[pwl] = [ 0 $vddv 1 $vddv ]
+alter @vpreset[pwl] = [ 0 $vddv 1 $vddv ]
 alter @vss0[pwl] = [ 0 $vddv 1 $vddv ]
 alter @vss1[pwl] = [ 0 $vddv 1 $vddv ]
 alter @vpsel0[pwl] = [ 0 0 1 0 ]
@@ -290,6 +292,7 @@ alter rfvring = 1
 let t0 = ten
 let t1 = ten + 80e-12
 alter @ven[pwl] = [ 0 0 $&t0 0 $&t1 $vddv ]
+alter @vpreset[pwl] = [ 0 0 $&t0 0 $&t1 $vddv ]
 let ta = ten + 2.56e-6
 let tb = ten + 5.12e-6
 let tc = ten + 7.68e-6
@@ -352,6 +355,7 @@ alter rtie5 = 1e12
 alter rpsup = 1e-3
 alter rfvring = 1e12
 alter @ven[pwl] = [ 0 $vddv 1 $vddv ]
+alter @vpreset[pwl] = [ 0 $vddv 1 $vddv ]
 alter @vss0[pwl] = [ 0 $vddv 1 $vddv ]
 alter @vss1[pwl] = [ 0 $vddv 1 $vddv ]
 alter @vhold[pwl] = [ 0 1 1e-12 1 2e-12 0 ]

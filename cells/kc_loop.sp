@@ -25,7 +25,7 @@ Xfilter    vctrl vss kc_filter
 * Oscillator, dividers and output
 * ------------------------------------------------------------------------------
 
-Xring      vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring
+Xring      vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring preset kc_ring
 Xprescaler vreg vss outp outn prescaled kc_prescaler
 Xcounter   vreg vdd vss prescaled nsel0 nsel1 div div_vdd kc_counter
 Xbuffer    vreg vdd vss ib_buf outp outn clk_out kc_buffer

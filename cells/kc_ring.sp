@@ -7,7 +7,11 @@
 * reference inside the cell on vreg made the frequency follow the rail and gave it
 * the beta multiplier's temperature slope.
 
-.subckt kc_ring vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring
+* Port preset is appended after ib_ring. While the loop's preset is high it shorts
+* the two bias filters, because through 0.8 MOhm nref and pcas settle only about
+* 25 us after enable, after the calibration has counted the ring.
+
+.subckt kc_ring vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring preset
 
 * ------------------------------------------------------------------------------
 * Fixed share and cascode bias
@@ -21,6 +25,10 @@ xcbn      pcasd  nref   vss    vss   sky130_fd_pr__nfet_01v8     w=2     l=4    
 xcbp      pcasd  pcasd  vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=1.2   l=1     ad=0.348 as=0.348 pd=2.98 ps=2.98                $ narrow, puts 0.11 to 0.17 V across xmout
 xrc       pcasd  pcas   vss   sky130_fd_pr__res_high_po w=0.35 l=800                                   $ about 0.8 MOhm, 6 pF on pcas, corner near 35 kHz
 xcbc      vreg   pcas   vreg   vreg  sky130_fd_pr__pfet_01v8_lvt w=10    l=10    ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ MOS capacitor, holds pcas to vreg
+
+* Filter bypass while preset
+xsf       ib_ring preset nref  vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ minimum, a few kOhm against the diode's 30 kOhm
+xsc       pcasd  preset pcas   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42              $ minimum, lvt for the gate drive above pcasd
 
 * ------------------------------------------------------------------------------
 * Voltage-controlled resistor and mirror
@@ -210,5 +218,6 @@ Cw_pcasd      pcasd  vss  1f   $ wire estimate
 Cw_svcr       svcr   vss  2f   $ wire estimate
 Cw_nref       nref   vss  3f   $ wire estimate
 Cw_ib_ring    ib_ring vss 10f   $ wire estimate, route from kc_bias
+Cw_preset     preset vss 10f    $ wire estimate, route from the pump's preset input
 
 .ends kc_ring

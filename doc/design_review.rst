@@ -366,3 +366,9 @@ and stand in signoff/pending under their own keys.
      - moderate
      - Wider tails, mirror outputs and latch inverters in kc_buffer.
      - ``benches/buffer.sp`` with a settled start, 30 samples at every corner: 46.65 to 52.34 %.
+   * - RV-28
+     - Calibration from power-up counted a ring at 41.6 % of its frequency (tt), its bias filters
+       still settling.
+     - moderate
+     - Preset-gated switches short the ring's two bias filters.
+     - ``benches/startup.sp`` at every corner: within 0.091 % of the settled ring.

@@ -47,7 +47,8 @@ def ring_lines():
     ]
     lines += [f"vband{k}    band{k}  0      0" for k in range(5)]
     lines += [
-        "Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring",
+        "* Bias filters in circuit, as in closed loop",
+        "Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring 0 kc_ring",
         "Xpre      vreg 0 outp outn prescaled kc_prescaler",
         "Cpre      prescaled 0 25f",
         "Xbuf      vreg vdd 0 ib_buf outp outn clk_out kc_buffer",

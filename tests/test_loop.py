@@ -35,6 +35,7 @@ def test_probes_sit_on_the_named_pins():
     assert pump[1:3] == ["vdd_pump", "vreg_pump_vreg"]
     assert pump[1 + loop.PUMP_PRESET_PORT] == "vss"
     assert pump[15] == "vctrl"
+    assert instance(text, "Xring")[1 + loop.RING_PRESET_PORT:] == ["vss", "kc_ring"]
     assert instance(text, "Xcounter")[2] == "vdd_counter"
     assert instance(text, "Xbuffer")[1:3] == ["vreg_buffer_vreg", "vdd_buffer"]
     assert instance(text, "Xfilter")[1:3] == ["vctrl_filter", "vss"]

@@ -55,6 +55,14 @@ def test_oscillation_fails_while_the_period_moves(tmp_path):
         ringsim.oscillation(tmp_path / "wave.txt")
 
 
+def test_ring_runs_hold_the_bias_filters_in_circuit():
+    ring = next(line.split() for line in ringsim.ring_lines() if line.startswith("Xring"))
+    cell = (spice.ROOT / "cells" / "kc_ring.sp").read_text()
+    ports = next(line.split()[2:] for line in cell.splitlines() if line.startswith(".subckt kc_ring"))
+    assert len(ring) - 2 == len(ports)
+    assert ports[-1] == "preset" and ring[-2:] == ["0", "kc_ring"]
+
+
 def test_time_step_follows_the_guess():
     step, stop = (float(x) for x in ringsim.tran_line(4, 1000.0).split()[1:3])
     assert step == pytest.approx(1 / (50 * 1.15e9), rel=1e-3)

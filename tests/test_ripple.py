@@ -198,7 +198,7 @@ def test_detector_deck_loads_each_twin_rail_with_ring_and_counter():
     edges = 5e-9 + 20e-9 * np.arange(3)
     deck = supply.detector_deck("header.spice", "cells.spice", 1.8, 19, 5, 16, 0.78, [5e6], edges, 1.8e-9, 60e-9)
     body = deck.split(".ends ripple_detector")[0]
-    assert "Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring kc_ring" in body
+    assert "Xring     vring_supply 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring 0 kc_ring" in body
     assert "Xcounter vreg vdd 0 prescaled nsel0 nsel1 div_load div_vdd_load kc_counter" in body
     # band 5 is bits 0 and 2; N = 16 selects nsel1 alone
     for k, level in enumerate((1.8, 0, 1.8, 0, 0)):

@@ -27,6 +27,13 @@ frequency against current of the ring, and a strongly degenerated VCR gave 6 to 
 (section 7). kc_bias holds one VCR unit over seven of the same resistors at the unit's current at vmid,
 so vmid tracks the VCR over PVT.
 
+While preset is high, through the soft start and the calibration, two minimum lvt NMOS switches (xsf,
+xsc) short xrf and xrc, so nref and pcas follow their diodes within some tens of nanoseconds. Both
+filters start from zero at enable, and through 0.8 MOhm they would settle only about 25 us later,
+after the band search has counted the ring (section 11). No DC current flows in either resistor, so
+the switches open without a step when the loop closes. The charge of their channels and overlaps
+moves nref and pcas by under 0.1 mV (an estimate from the sizes, not a run).
+
 ib_ring and the replica current are one mix of references: two units of the pump reference (vdd/6 over
 res_high_po) and about a sixth as much from the beta multiplier. The mix sets the temperature slope of the
 ring current, which must make up for the ring itself running about 12 % slower when hot at a fixed
@@ -40,8 +47,8 @@ capacitor bottom plate and 10 fF on the ib_ring route.
 2 Ports
 -------
 
-The ports are listed below. ib_ring is appended after the ports of the Kohlinkclock architecture,
-section 3.
+The ports are listed below. ib_ring and preset are appended after the ports of the Kohlinkclock
+architecture, section 3.
 
 ============= ========= ==========================================================================
 Port          Direction Level or load
@@ -51,6 +58,8 @@ vctrl         in        vmid ± 0.25 V, gates of seven lvt NMOS 1.4/1, about 60 
 band4..band0  in        1.8 V logic, band0 the LSB, a higher code lowers the frequency
 outp, outn    out       vss to vring (0.95 to 1.01 V at vmid over the corners), common mode 0.47 to 0.49 V
 ib_ring       in        2.9 to 4.4 uA sourced by kc_bias, into an NMOS diode of 2/4
+preset        in        1.8 V logic, high through soft start and calibration, gates of two lvt NMOS
+                        0.42/0.15
 ============= ========= ==========================================================================
 
 The mirror's gate node carries about 6.7 pF and the input diode's transconductance is about 1.4 mS at
@@ -206,6 +215,14 @@ than four periods and the point failed as not oscillating. The window is now fiv
 frequency that the band can reach over the corners, or 4.5 periods of a guess from earlier points.
 
 The kit's MIM model takes its value from w and l only, so the bank is sized by geometry, not by mult.
+
+Calibration from power-up counted a ring whose bias was still settling. nref and pcas start from zero
+at enable with the rest of the bias and reach their levels only through the 0.8 MOhm of xrf and xrc,
+and pcas also rises with vreg through xcbc and the cascode's gate. In the first band trial the ring
+ran at 41.6 % of its settled frequency at tt and 10.1 % at slow_cold, and in the check count at 94.7
+and 91.3 % (start-up bench, section 11, on the cell without the switches). The band search and gain
+count then saw a ring still speeding up. The fix is the pair of preset-gated switches of section 1,
+which leave the filters in place for the closed loop.
 
 8 Rail sensitivity attempts
 ---------------------------
@@ -365,3 +382,48 @@ same frequencies to 1e-6 with the previous code and with the nodesets, in 29.4 s
 24.7 s with the nodesets and KLU (22.5 s with the nodesets alone, so KLU gained nothing measurable on
 this loaded machine; ``build/runs/decks_speed/ring_check``). The edges batch of 64 points now takes
 about 1 s a point, of which the operating point is about 0.05 s.
+
+11 Start-up
+-----------
+
+The start-up bench (``benches/startup.sp``, bench startup) follows the power-up of the datasheet,
+section 5.1: en and preset rise together with psel 00, ss steps every 128 reference cycles, and the
+calibration counts in five band trials, the check count and the two gain counts. The band is the one
+nearest 800 MHz at vmid, found with the bias settled, and it stays fixed. The loads are those of the
+ring bench, and vctrl follows vpreset.
+
+A transient over all 38.7 us of ring cycles would take hours a corner, so the bench runs in two
+parts. A trajectory run from enable holds the ring at its balance point, every stage's input tied to
+its output and each pair to its twin through 1 Ohm, so that nothing switches while the mirror current
+flows. vring is held at the running ring's mean level in proportion to vreg, and the prescaler is
+off. The means of nref, pcas, vreg and vpreset over each count window then set a short oscillating
+run, which starts nref and pcas at those means. Their filters hold them for the 40 ns of the run.
+The tied ring loads the rail less than the running one, so the rail and pcas lose the trajectory
+run's offset at its end. The settled reference is the same short run from the operating point, at
+the window's psel. A band trial or the check count resolves one count in 64 and a gain count one in
+256, which give the limits of 1.5 and 0.39 %.
+
+The table gives the largest departure from the settled frequency after the change, from runs of
+``signoff sim`` on the schematic (2026-12-23, ``build/runs/ringfix/startup_*``).
+
+=========== ====== ================ ================ ========================
+Corner      Band   Settled (MHz)    Band counts (%)  Gain counts (%)
+=========== ====== ================ ================ ========================
+tt          5      781.5            0.011            0.0017
+slow        1      793.5            0.078            0.0060
+fast        10     800.6            0.0031           0.00026
+slow_cold   2      800.6            0.091            0.0077
+fast_hot    7      809.6            0.0052           0.0026
+=========== ====== ================ ================ ========================
+
+Without the switches the same bench gave 58.4 % at tt and 89.9 % at slow_cold in the first band
+trial, 5.3 and 8.7 % in the check count, and 2.2 and 3.8 % in the gain counts (development runs
+``build/dev/startup/v2_unmended_tt`` and ``v2_unmended_slow_cold``). A first version of the bench
+held nref and pcas at the window means through 1 Ohm for the whole short run. That removed their
+coupling to vreg and the ring at the ring's frequency, and with the switches in place it read 12.6
+to 12.9 % slow in every window at slow_cold, where nref and pcas sat within 8 mV of their settled
+levels. The short runs now only start from those levels.
+
+The deck's known-answer tests (``tests/test_startup_bench.py``) run it around behavioural cells whose
+window errors follow in closed form. They do not reach the rail offset, because the stand-in rail is
+ideal, nor a swap of psel between the two gain windows, which the stand-in's vctrl offset cancels.

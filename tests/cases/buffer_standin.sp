@@ -71,7 +71,7 @@ Rdiode d s 60k
 * Ring
 * ------------------------------------------------------------------------------
 
-.subckt kc_ring vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring
+.subckt kc_ring vreg vss vctrl band0 band1 band2 band3 band4 outp outn ib_ring preset
 Bcode  code vss V = u(v(band0)-0.9) + 2*u(v(band1)-0.9) + 4*u(v(band2)-0.9) + 8*u(v(band3)-0.9) + 16*u(v(band4)-0.9)
 Bghz   ghz  vss V = 1e-9/(p0 + pb*v(code))*(1 + kv*(v(vctrl) - vm))
 * phase in cycles, held at 0 in the operating point
