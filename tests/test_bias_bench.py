@@ -3,14 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import re
 import shutil
-import subprocess
 
 import pytest
 
 from kohlinkclock import spice
+from tests import standin
 
 DECK = spice.ROOT / "benches" / "bias.sp"
 STANDIN = spice.ROOT / "tests" / "cases" / "bias_standin.sp"
@@ -20,23 +18,9 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def run_deck(tmp_path, overrides=None):
     """Bias deck around the stand-in cell; returns the printed figures and the log."""
-    standin = STANDIN.read_text()
-    for name, value in (overrides or {}).items():
-        standin, count = re.subn(rf"(\.param .*\b{name}=)\S+", rf"\g<1>{value}", standin, count=1)
-        assert count == 1, name
-    deck = DECK.read_text().split("\n", 1)[1]
-    text = "* bias deck around a stand-in\n.param vdd=1.8\n" + standin + "\n" + deck
-    (tmp_path / "deck.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, log
+    standin_text = standin.set_params(STANDIN.read_text(), overrides)
+    log = standin.run(tmp_path, DECK.read_text(), standin_text, "bias deck around a stand-in")
+    return standin.last_printed(log), log
 
 
 def settle_after_ramp(tau, ramp=2e-6, final=0.9, band=5e-3):

@@ -3,14 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from kohlinkclock import spice
+from tests import standin as standins
 
 DECK = spice.ROOT / "benches" / "pump.sp"
 STANDIN = spice.ROOT / "tests" / "cases" / "pump_standin.sp"
@@ -22,22 +21,11 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def run_deck(tmp_path, overrides=None, standin=None, deck=None):
     """Pump deck around the stand-in pump; returns the printed figures."""
-    standin = STANDIN.read_text() if standin is None else standin
+    text = STANDIN.read_text() if standin is None else standin
     for name, value in (overrides or {}).items():
-        standin = re.sub(rf"\b{name}=\S+", f"{name}={value}", standin, count=1)
-    deck = (DECK.read_text() if deck is None else deck).split("\n", 1)[1]
-    text = "* pump deck around a stand-in\n.param vdd=1.8\n" + standin + "\n" + deck
-    (tmp_path / "deck.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, log
+        text = re.sub(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+    log = standins.run(tmp_path, DECK.read_text() if deck is None else deck, text, "pump deck around a stand-in")
+    return standins.last_printed(log), log
 
 
 # ------------------------------------------------------------------------------
