@@ -424,6 +424,29 @@ coupling to vreg and the ring at the ring's frequency, and with the switches in 
 to 12.9 % slow in every window at slow_cold, where nref and pcas sat within 8 mV of their settled
 levels. The short runs now only start from those levels.
 
+The two parts were checked against a transient of the whole power-up on every ring cycle, on the cell
+without the switches, in band 4 at tt and band 1 at slow_cold (``build/dev/startup/full_before_*``,
+about two hours each, and ``val_tt_b4``, ``val_slow_cold_b1`` for the bench in the same bands). The
+table gives the ring's mean frequency in each window in MHz.
+
+================== ========== ========== ========== ==========
+Window             tt, whole  tt, bench  slow_cold, slow_cold,
+                                         whole      bench
+================== ========== ========== ========== ==========
+First band trial        332.8      344.9       66.8       89.8
+Second band trial       519.4      524.7      286.0      300.2
+Third band trial        638.9      642.7      494.9      513.4
+Fourth band trial       710.5      713.9      623.8      664.0
+Fifth band trial        753.1      757.1      697.8      753.8
+Check count             778.7      783.4      741.1      804.2
+================== ========== ========== ========== ==========
+
+The bench follows the whole run within 3.6 % at tt. At slow_cold it reads 34 % high in the first
+trial, where the ring runs at a tenth of its speed, and 4 to 9 % high after it. Its short runs start the band plates and the rail from
+the operating point, so their frequencies are not those of a ring that has run for microseconds, and
+the band it picks can differ from calibration's by one. Each row compares two short runs that share
+that start.
+
 The deck's known-answer tests (``tests/test_startup_bench.py``) run it around behavioural cells whose
 window errors follow in closed form. They do not reach the rail offset, because the stand-in rail is
 ideal, nor a swap of psel between the two gain windows, which the stand-in's vctrl offset cancels.
