@@ -162,7 +162,8 @@ Closed loop                                                pump_en high, preset 
 
 The pump is therefore enabled 1872 to 2033 cycles (37.4 to 40.7 us) after en. Lock is declared
 after four windows in a row whose divider count is within one of 256, so at the earliest 1024
-cycles (20.5 us) after the loop closes.
+cycles (20.5 us) after the loop closes. While preset is high the ring's bias filters are shorted, so
+the band trials and gain counts see the ring on settled bias from the first trial.
 
 5.2 Band search and trim
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -28,7 +28,8 @@ frequency against current of the ring, and a strongly degenerated VCR gave 6 to 
 so vmid tracks the VCR over PVT.
 
 While preset is high, through the soft start and the calibration, two minimum lvt NMOS switches (xsf,
-xsc) short xrf and xrc, so nref and pcas follow their diodes within some tens of nanoseconds. Both
+xsc) short xrf and xrc, so nref and pcas follow their diodes within some tens of nanoseconds (an
+estimate from the switch sizes and the filters' capacitance). Both
 filters start from zero at enable, and through 0.8 MOhm they would settle only about 25 us later,
 after the band search has counted the ring (section 11). No DC current flows in either resistor, so
 the switches open without a step when the loop closes. The charge of their channels and overlaps
