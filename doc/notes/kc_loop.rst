@@ -48,7 +48,10 @@ In every run on the whole loop the detector's clear, which kc_loop takes from pr
 until release, so the detector gives no pulse. The pump is enabled from the start, so its mirrors
 have settled when the first pulse comes, and it delivers nothing while the detector is held. Its
 preset switch is held open (its preset pin tied to vss in the bench's copy of kc_loop), because it
-would pull vctrl to vpreset. vctrl and the filter's inner node start at the start voltage by .ic,
+would pull vctrl to vpreset. The ring's preset pin is tied to vss as well, so its bias filters stay
+in circuit as in the closed loop, and the runs start with nref and pcas at their operating point. The
+switches' opening at the loop's closing is therefore not simulated here. vctrl and the filter's inner
+node start at the start voltage by .ic,
 and the ring starts from a kick on its first stage, as in the ring runs. The reference enters through
 200 Ohm with 80 ps edges, and clk_out drives 200 fF. In the error and hold runs each vdd pin of
 kc_loop takes its own source at the supply's voltage, and the vreg pins of the detector, pump and
