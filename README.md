@@ -68,7 +68,7 @@ reference cycles on every transistor for the count, the correction against the m
 | ring_overlap | at least 5 MHz | 69.6 MHz at slow (range 69.6 to 147) | schematic, ring, run of fc12372 | met |
 | ring_reach | at least 50 mV | 205 mV at slow (range 205 to 229) | schematic, ring, run of fc12372 | met |
 | band_hold | at least 50 mV | 161 mV at fast (range 161 to 205) | schematic, ring, run of fc12372 | met |
-| loop_bandwidth | 2 to 4 MHz | 4.026 MHz at fast (range 3.46 to 4.026) | model, extracted pump, five development runs | missed (pending) |
+| loop_bandwidth | 2 to 4 MHz | 4.019 MHz at fast (range 3.46 to 4.026 over earlier runs) | model, extracted pump, whole run of commit 8d696e5 | missed (pending) |
 | loop_crossover | 2 to 4 MHz | 2.009 MHz at slow_cold (range 2.009 to 2.488) | model, extracted pump | met |
 | phase_margin | at least 50 deg | 59.2 deg at slow_cold (range 59.2 to 61.6) | model, extracted pump | met |
 | relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model, extracted pump | met |
@@ -89,7 +89,7 @@ reference cycles on every transistor for the count, the correction against the m
 | lock_count | at most 0 | 0 at every corner (N = 12, 14 and 16 at slow and slow_cold) | ten-cycle run, extracted pump | met |
 | lock_correction | 0.5 to 2 | 0.71 at slow (range 0.71 to 0.87) | ten-cycle run and model, extracted pump | met |
 | lock_correction_goal | 0.9 to 1.1 | 0.71 at slow | ten-cycle run and model | stretch, missed |
-| model_agreement | at most 20 % | 31.7 % at fast_hot (tt 23.0, slow 31.2, fast 21.4, slow_cold 14.1) | ten-cycle run and model, extracted pump | missed (pending) |
+| model_agreement | at most 20 % | 31.6 % at fast_hot (range 14.2 to 31.6) in the whole run of commit 8d696e5 (tt 23.0, slow 31.2, fast 21.4, slow_cold 14.1 in earlier runs) | ten-cycle run and model, extracted pump | missed (pending) |
 | logic_failures | at most 0 | 0 | RTL in Icarus, logic, run of fc12372 | met |
 | logic_unknowns | at most 0 | 0 | RTL in Icarus, logic, run of fc12372 | met |
 | logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic, run of fc12372 | met |
