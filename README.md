@@ -168,7 +168,7 @@ ten-cycle runs' minutes are 79, three times their 26.2 minutes at slow_cold in t
 | ring | 1.7 | 1.2 | 1.6 | 1.3 | 1.4 | 6 |
 | model | 1.2 | 1.1 | 1.4 | 1.1 | 1.1 | 5 |
 | regulator | 0.4 | 0.3 | 0.4 | 0.4 | 0.3 | 2 |
-| buffer (a run; 95 runs, the longest 0.41) | 0.2 | 0.2 | 0.2 | 0.3 | 0.2 | 2 |
+| buffer (a run; 95 runs, the longest 0.41; 215 runs since commit 536b6a0, the longest 1.8 in the run of commit 7790e23) | 0.2 | 0.2 | 0.2 | 0.3 | 0.2 | 6 |
 | pump (drawn pump's configuration) | 1.3 | 1.5 | 1.3 | 1.5 | 1.6 | 5 |
 
 The logic bench took 0.2 minutes and the flow 5.9. The PLL's benches add up to about 268 minutes of
