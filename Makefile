@@ -10,7 +10,7 @@ RUN      = PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS     = $(VENV)/.deps
 
-.PHONY: all deps tables lock lock-corners test unit signoff pending plots \
+.PHONY: all deps tables lock lock-sweep lock-corners test unit signoff pending plots \
         ring bias regulator pfd pump model settle loop spur ripple divider buffer startup logic flow datasheet \
         layout layout-plot loop-dev clean
 
@@ -39,8 +39,24 @@ PUMP_NETLIST = build/extracted/kc_pump.spice
 
 lock: $(DEPS) layout
 	signoff extract signoff/kohlinkclock.toml kc_pump
-	$(RUN) benches/settle.py --corner tt --pump-netlist $(PUMP_NETLIST) --plot doc/plots/lock_transient_tt.png
+	$(RUN) benches/settle.py --corner tt --every-n --pump-netlist $(PUMP_NETLIST) --plot doc/plots/lock_transient_tt.png
 	$(RUN) benches/loop.py --corner tt --pump-netlist $(PUMP_NETLIST) --step-plot doc/plots/step_response_tt.png
+
+# ------------------------------------------------------------------------------
+# Both lock runs at N = 12, 14 and 16 at one corner, extracted pump, outside CI
+# ------------------------------------------------------------------------------
+
+SWEEP_RUNS = build/runs/lock-sweep
+
+lock-sweep: $(DEPS) layout
+	signoff extract signoff/kohlinkclock.toml kc_pump
+	@status=0; out=$(SWEEP_RUNS)/$(CORNER); rm -rf $$out; mkdir -p $$out; \
+	for bench in settle loop; do \
+	  $(RUN) benches/$$bench.py --corner $(CORNER) --every-n --pump-netlist $(PUMP_NETLIST) \
+	    --rundir $$out/$$bench > $$out/$$bench.txt 2>&1 || status=1; \
+	  echo "# $$bench, $(CORNER)"; cat $$out/$$bench.txt; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Whole transistor loop from preset at the five corners, N = 16, outside CI

@@ -147,7 +147,7 @@ alter vband2 dc=0
 alter vband3 dc=0
 alter vband4 dc=0
 alter @vsettle[pwl] = [ 0 1 4e-9 1 4.1e-9 0 ]
-tran 12p 14n 0 12p
+tran 24p 14n 0 24p
 let vdiff = v(outp) - v(outn)
 let ta = -1
 let tb = -1
@@ -169,7 +169,7 @@ destroy all
 alter vband2 dc=$vddv
 alter vband3 dc=$vddv
 alter @vsettle[pwl] = [ 0 1 8e-9 1 8.1e-9 0 ]
-tran 20p 24n 0 20p
+tran 40p 24n 0 40p
 let vdiff = v(outp) - v(outn)
 let ta = -1
 let tb = -1
@@ -216,17 +216,20 @@ foreach target 600e6 800e6
   let x = (modulus eq 8)*$vddv
   alter vnsel1 dc=$&x
 
-* Control voltage: one step on a gain of 0.8 of f per volt, then secant steps,
-* each held inside vmid +- 0.25 V. The first run at vmid is a short one, and so is
-* the second where the first reads over 2 % off, because the fixed gain's step
-* may then miss. Every other run is a whole duty run, whose ring frequency over
-* its 8 cycles is the search's reading, so the run that meets the target gives
-* the figures and no further run repeats it. A short run that meets the target is
-* followed by one duty run at its vctrl, and after four readings that miss, a
-* duty run at the last step gives the figures. Every run starts with kload times
-* the target on Iload and holds the plates for its first 4 cycles. Each duty run
-* measures kload afresh over its last 11 cycles, and the short runs, whose 3.5
-* cycles hold too little of the counter's and detector's cycle, leave it.
+* Control voltage: steps on a gain of 0.8 of f per volt from the first two
+* readings, then secant steps between measured readings, each held inside vmid +-
+* 0.25 V. The first reading is no run but the band line's period at vmid for the
+* chosen band, which sits within about 1 % of a run there. Where it is over 2 %
+* off, the next run is a short one, because the fixed gain's step may then miss,
+* and where it is within the target, the first duty run is at vmid. Every other
+* run is a whole duty run, whose ring frequency over its 8 cycles is the search's
+* reading, so the run that meets the target gives the figures and no further run
+* repeats it. A short run within the target is followed by one duty run at its
+* vctrl, and after four readings that miss, a duty run at the last step gives the
+* figures. Every run starts with kload times the target on Iload and holds the
+* plates for its first 4 cycles. Each duty run measures kload afresh over its last
+* 11 cycles, and the short runs, whose 3.5 cycles hold too little of the counter's
+* and detector's cycle, leave it.
   set vnow = $vmid
   set vlast = 0
   set flast = 0
@@ -242,42 +245,48 @@ foreach target 600e6 800e6
     let x = 4/$target
     let y = 4.1/$target
     alter @vsettle[pwl] = [ 0 1 $&x 1 $&y 0 ]
-    if long_run eq 0
-      let x = 1/(50*$target)
-      set step = "$&x"
-      let x = 9/$target
-      set stop = "$&x"
-      let x = 5.5/$target
-      set settle = "$&x"
-      tran $step $stop 0 $step
-      let vdiff = v(outp) - v(outn)
+    if pass eq 0
       let ta = -1
       let tb = -1
-      meas tran ta when vdiff=0 rise=1 td=$settle
-      meas tran tb when vdiff=0 rise=3 td=$settle
-      if ta < 0 or tb < 0
-        echo "Error: ring does not oscillate in band $band"
-      end
-      let fnow = 2/(tb - ta)
+      let fnow = 1/($period_low + ($band - 2)*($period_high - $period_low)/12)
     else
+      if long_run eq 0
+        let x = 1/(50*$target)
+        set step = "$&x"
+        let x = 9/$target
+        set stop = "$&x"
+        let x = 5.5/$target
+        set settle = "$&x"
+        tran $step $stop 0 $step
+        let vdiff = v(outp) - v(outn)
+        let ta = -1
+        let tb = -1
+        meas tran ta when vdiff=0 rise=1 td=$settle
+        meas tran tb when vdiff=0 rise=3 td=$settle
+        if ta < 0 or tb < 0
+          echo "Error: ring does not oscillate in band $band"
+        end
+        let fnow = 2/(tb - ta)
+      else
 
 * Duty over 8 whole output cycles after 6 cycles of settling, crossings at
 * half of vdd, each crossing checked; three cycles spare for the ring's count
-      let x = 1/(100*$target)
-      set step = "$&x"
-      let x = 17/$target
-      set stop = "$&x"
-      let x = 6/$target
-      set settle = "$&x"
-      tran $step $stop 0 $step
-      let vdiff = v(outp) - v(outn)
-      let ta = -1
-      let tb = -1
-      meas tran ta when vdiff=0 rise=1 td=$settle
-      meas tran tb when vdiff=0 rise=9 td=$settle
-      let fnow = 0
-      if ta > 0 and tb > ta
-        let fnow = 8/(tb - ta)
+        let x = 1/(100*$target)
+        set step = "$&x"
+        let x = 17/$target
+        set stop = "$&x"
+        let x = 6/$target
+        set settle = "$&x"
+        tran $step $stop 0 $step
+        let vdiff = v(outp) - v(outn)
+        let ta = -1
+        let tb = -1
+        meas tran ta when vdiff=0 rise=1 td=$settle
+        meas tran tb when vdiff=0 rise=9 td=$settle
+        let fnow = 0
+        if ta > 0 and tb > ta
+          let fnow = 8/(tb - ta)
+        end
       end
     end
     if long_run and ta > 0 and tb > ta
@@ -291,15 +300,17 @@ foreach target 600e6 800e6
       let done = 1
     else
       let long_run = 1
-      if hit
+      if hit and pass gt 0
         let take_next = 1
       else
-        if pass eq 0
-          if abs(fnow/$target - 1) gt 0.02
-            let long_run = 0
-          end
+        if pass eq 0 and abs(fnow/$target - 1) gt 0.02
+          let long_run = 0
+        end
+        let x = $vnow
+        if hit eq 0 and pass le 1
           let x = $vnow + ($target - fnow)/(0.8*$target)
-        else
+        end
+        if hit eq 0 and pass gt 1
           let x = $vnow + ($target - fnow)*($vnow - $vlast)/(fnow - $flast)
         end
         let x = max($vmid - 0.25, min($vmid + 0.25, x))

@@ -30,10 +30,6 @@ MODULUS_CODES = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 # Ten-cycle run
 # ------------------------------------------------------------------------------
 
-# The model's settling from vmid at N = 12 and 14 is slowest at these two corners (slow
-# 78 and 123 cycles, slow_cold 108 and 113, the others 72 at most), so they run every N
-ALL_N_CORNERS = ("slow", "slow_cold")
-ALL_N = (12, 14, 16)
 MAIN_N = 16
 
 # The first half starts with the reference late, so the divider nears it, and the second
@@ -738,7 +734,8 @@ def run_ten_cycles(corner, rundir, ns=None, steps=STEPS_PER_RING_CYCLE, plot_pat
     say = say or (lambda text: None)
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    ns = ns or (ALL_N if corner in ALL_N_CORNERS else (MAIN_N,))
+    from kohlinkclock import params
+    ns = ns or (params.corner_n(corner),)
     cells = spice.cells_netlist(rundir)
     setup = Corner(corner=corner, rundir=rundir, header=spice.corner_header(rundir, corner), cells=cells,
                    vdd=spice.corner_vdd(corner), pump=pump_source(cells), steps=steps,
@@ -1058,6 +1055,7 @@ def main():
     parser.add_argument("--rundir")
     parser.add_argument("--n", type=int, action="append", choices=sorted(calibration.MODULI),
                         help="run these N in place of the corner's own")
+    parser.add_argument("--every-n", action="store_true", help="N = 12, 14 and 16 in place of the corner's own")
     parser.add_argument("--steps", type=int, default=STEPS_PER_RING_CYCLE,
                         help="largest time step as a fraction of the ring cycle, and 10 ps at most in the ten-cycle "
                              "runs (the sign-off run uses the default)")
@@ -1084,7 +1082,8 @@ def main():
             values = run_loop(args.corner, rundir, n=(args.n or [MAIN_N])[-1], plot_path=args.plot,
                               step_plot_path=args.step_plot, steps=args.steps)
         else:
-            values = run_ten_cycles(args.corner, rundir, ns=tuple(args.n) if args.n else None, steps=args.steps,
+            ns = tuple(sorted(calibration.MODULI)) if args.every_n else tuple(args.n or ())
+            values = run_ten_cycles(args.corner, rundir, ns=ns or None, steps=args.steps,
                                     plot_path=args.step_plot, say=say, processes=args.processes)
     except (spice.SimulationError, measure.MeasurementError, calibration.CalibrationError, ValueError) as error:
         print(f"# failed: {error}", file=sys.stderr)

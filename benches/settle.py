@@ -579,17 +579,19 @@ def main():
     parser.add_argument("--plot", help="PNG of the lock transient at N = 16")
     parser.add_argument("--half-step", action="store_true",
                         help="half the maximum step and a quarter of trtol in the window run")
-    parser.add_argument("--n", type=int, choices=NS, help="one N only")
+    parser.add_argument("--n", type=int, choices=NS, help="one N in place of the corner's own")
+    parser.add_argument("--every-n", action="store_true", help="N = 12, 14 and 16 in place of the corner's own")
     parser.add_argument("--jobs", type=int, default=1, help="settling runs side by side, one ngspice each")
     parser.add_argument("--pump-netlist", help="kc_pump from this netlist (an extraction) in place of cells/")
     # signoff passes no options to a command bench, so hand runs under signoff sim give them here
     args = parser.parse_args(sys.argv[1:] + shlex.split(os.environ.get("SETTLE_OPTIONS", "")))
     rundir = Path(args.rundir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "settle" / args.corner)
+    ns = NS if args.every_n else (args.n or params.corner_n(args.corner),)
     try:
         if args.pump_netlist:
             # Every deck of the run, the calibration's block runs too, reads the cells from here
             os.environ["SIGNOFF_NETLIST"] = str(cells_with_pump(rundir, args.pump_netlist))
-        values, failures = run(args.corner, rundir, (args.n,) if args.n else NS, args.plot, args.half_step,
+        values, failures = run(args.corner, rundir, ns, args.plot, args.half_step,
                                args.jobs)
     except FAILURES as error:
         traceback.print_exc()

@@ -21,6 +21,15 @@ CELLS = ["kc_bias", "kc_regulator", "kc_pfd", "kc_pump", "kc_filter", "kc_ring",
          "kc_counter", "kc_buffer"]
 NS = (12, 14, 16)
 
+# Sign-off runs the settling and ten-cycle runs at one N a corner: 16 at tt, where power
+# is stated at 800 MHz, and elsewhere the N whose figures lay nearest their limits when
+# every N ran at every corner, so that each N runs at one corner at least
+CORNER_N = {"tt": 16, "slow": 14, "fast": 16, "slow_cold": 12, "fast_hot": 16}
+
+
+def corner_n(corner):
+    return CORNER_N.get(corner, max(NS))
+
 # Ring points about vmid for the chosen bands, and the rail step
 CURVE_OFFSETS_V = (-0.15, 0.15)
 RAIL_STEP_V = 0.02
