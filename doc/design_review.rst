@@ -272,9 +272,9 @@ and stand in signoff/pending under their own keys.
      - The settling run: bias, regulator, detector, extracted pump and filter on transistors, the
        oscillator and dividers behavioural and fitted at the corner, trap with trtol=1 and
        reltol=1e-4, the window after the model's settling plus five time constants of the zero.
-     - ``benches/settle.py`` (rows lock_typical, lock_every_corner, lock_pulse_ratio) at N = 12, 14
-       and 16, with the approach at reltol=1e-3 and a window run restarted from every node voltage.
-       Worst wander of the three N 0.246 ps (tt), 0.245 ps (slow), 0.221 ps (fast), 0.430 ps
+     - ``benches/settle.py`` (rows lock_typical, lock_every_corner, lock_pulse_ratio) at the corner's
+       own N, and every N by ``make lock-sweep``, with the approach at reltol=1e-3 and a window run
+       restarted from every node voltage. Worst wander of the three N 0.246 ps (tt), 0.245 ps (slow), 0.221 ps (fast), 0.430 ps
        (slow_cold) and 1.204 ps (fast_hot); pulse ratio 8.93 to 10.30. Half-step record and the
        restart's agreement with continuous runs in the settling run's note. The printed settling time
        carries the approach's error (settle-time in signoff/pending).
@@ -346,10 +346,10 @@ and stand in signoff/pending under their own keys.
      - N = 12 and 14 were never run on transistors, and their held-out runs read up to five times the
        lock limit on the 50-step grid.
      - serious
-     - The settling run at N = 12, 14 and 16 at every corner; the ten-cycle run at N = 12 and 14 at
-       the two corners where the model settles slowest (slow and slow_cold).
-     - settle and loop benches: wander at N = 12 and 14 within the figures of RV-11, count error 0
-       at N = 12, 14 and 16 at slow and slow_cold.
+     - Both lock runs take one N a corner in sign-off, N = 14 at slow and 12 at slow_cold, and
+       ``make lock-sweep`` runs every N at a corner.
+     - settle and loop benches at N = 14 (slow) and 12 (slow_cold); every N at every corner in the
+       settling run of commit 7790e23 (settling run's note, section 7.9).
    * - RV-22
      - The ripple bench's detector run saw a regulator with almost no load.
      - moderate

@@ -99,7 +99,9 @@ missing crossing, or a plate that does not follow p2, prints a line beginning ``
 of the figures, which voids the run. duty_pct is printed once for each frequency, and signoff
 judges every printed value, so the locked rows see the worse of the two. The row
 duty_mismatch_settled of the unlocked configuration judges duty_800_pct alone, under mismatch at
-slow_cold and fast_hot. For the mismatch rows signoff runs the deck with the kit's mismatch
+slow_cold and fast_hot. signoff runs a row with samples and no corners at the typical corner alone,
+so in CI duty_mismatch has its 30 samples at tt, and slow and fast under mismatch come from the
+development runs of section 3. For the mismatch rows signoff runs the deck with the kit's mismatch
 sections (tt_mm, ss_mm, ff_mm) and a fixed seed for each sample, and the deck keeps its sample
 across its alter and tran commands. The printed figures are listed below.
 

@@ -152,14 +152,18 @@ The preset runs keep the ten cycles' numerics although they only place the start
 frequency moves by tens of ppm with the step cap and the tolerances, and the model takes the start
 frequency error as it is read, so preset runs on other numerics moved the figures (section 6.13).
 
-2.6 Corners with every N
-~~~~~~~~~~~~~~~~~~~~~~~~
+2.6 N at each corner
+~~~~~~~~~~~~~~~~~~~~
 
-N = 12 and 14 run at the two corners where the model settles slowest from vmid at those N
-(``ALL_N_CORNERS`` in the bench). The table gives the model's settling cycles within 5 ps after a
-release at vmid with a 1 ns error of the sign that settles later
-(``kohlinkclock.model.later_settling_sign``), from the model's block runs with the extracted pump
-(2026-12-21, run folders build/runs/loop/settling/CORNER). The other sign's cycles are in brackets.
+Sign-off runs one N a corner, the one the settling run takes (``kohlinkclock.params.CORNER_N``): 16 at
+tt, where power is stated at 800 MHz, 14 at slow, 16 at fast, 12 at slow_cold and 16 at fast_hot.
+``--every-n`` runs N = 12, 14 and 16, as ``make lock-sweep`` does outside CI. The bench ran every N at
+slow and slow_cold until the whole CI passed its two hours (settling run's note, section 7.9). Those
+two corners were chosen because the model settles slowest there from vmid at N = 12 and 14. The table
+gives the model's settling cycles within 5 ps after a release at vmid with a 1 ns error of the sign
+that settles later (``kohlinkclock.model.later_settling_sign``), from the model's block runs with the
+extracted pump (2026-12-21, run folders build/runs/loop/settling/CORNER). The other sign's cycles are
+in brackets.
 
 ==========  =========  =========  =========
 Corner      N = 12     N = 14     N = 16
@@ -171,8 +175,17 @@ slow_cold   108 (104)  113 (110)  90 (74)
 fast_hot    59 (48)    58 (48)    58 (44)
 ==========  =========  =========  =========
 
-At N = 12 and 14 the slow and slow_cold corners settle slowest (78 to 123 cycles against 72 at
-most elsewhere), so they run every N.
+In the whole run of commit 7790e23 (extracted pump) the three N at slow gave the same count (0) and
+power within 0.36 mW, and the correction ratio and step error below. N = 14, which sign-off keeps
+there, gave the worst of both.
+
+=====  ================  ===============  ==========
+N      Correction ratio  Step error (%)   Power (mW)
+=====  ================  ===============  ==========
+12     0.738             29.8             3.13
+14     0.714             31.1             3.35
+16     0.733             30.8             3.49
+=====  ================  ===============  ==========
 
 3 Figures
 ---------

@@ -4,7 +4,8 @@ settle: settling run
 1 Design
 --------
 
-The settling run shows lock from preset at every corner and at N = 12, 14 and 16, with the reset width
+The settling run shows lock from preset at every corner, at the corner's own N in sign-off and at
+N = 12, 14 and 16 in ``make lock`` (tt) and ``make lock-sweep`` (any corner), with the reset width
 resolved to about 0.1 ps. It is the first of the two runs that the specification allows in place of a
 converged whole-loop run. The oscillator and the dividers are behavioural and fitted to their
 transistor runs at the corner, and every other block is on transistors. The bench is
@@ -159,8 +160,9 @@ printed as reset_spread_ps.
 
 The calibration, and then for each N in turn its divider fit, its preset operating point and its
 settling run, run one after another, so the bench holds one ngspice process at a time, which is how
-signoff counts a command bench. ``--jobs`` runs that many N side by side in a hand run. ``--pump-netlist``
-takes kc_pump from another netlist (``build/extracted/kc_pump.spice`` from ``signoff extract``) in place
+signoff counts a command bench. Sign-off runs one N a corner, ``kohlinkclock.params.CORNER_N`` (section
+7.9), and ``--every-n`` or ``--n`` chooses others. ``--jobs`` runs that many N side by side in a hand
+run. ``--pump-netlist`` takes kc_pump from another netlist (``build/extracted/kc_pump.spice`` from ``signoff extract``) in place
 of the schematic, for every deck of the run, the calibration's too. signoff passes no options to a
 command bench, so a hand run under ``signoff sim`` takes them from ``SETTLE_OPTIONS`` (for example
 ``SETTLE_OPTIONS="--n 12 --half-step"``). A signoff run leaves the lock transient of N = 16 in its run
@@ -612,6 +614,41 @@ pulse is resolved, and that setting is the approach's.
 The first restart took the node names as the rawfile gives them, v(name), and wrote ``.ic
 v(v(name))=...``. ngspice printed a warning for each node and ran from an operating point with no node
 held. The state's names are now stripped of v(), and the bench stops on that warning.
+
+7.9 Three N at every corner in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ran N = 12, 14 and 16 at every corner. In the whole run of commit 7790e23 a corner took 42
+to 78 minutes beside the other benches, and with the ten-cycle run's three N at slow and slow_cold the
+CI passed its two hours. Sign-off now runs the corner's own N: 16 at tt, 14 at slow, 16 at fast, 12 at
+slow_cold and 16 at fast_hot. Away from tt these are the N whose pulse ratio or wander lay nearest
+its limit in that run, and each N runs at one corner at least. ``make lock-sweep CORNER=...`` runs
+every N at a corner, outside CI. The table gives that run's figures at every N (extracted pump), the
+last run of all three at every corner.
+
+==========  ==  ===========  ===========  ============  ==========
+Corner      N   Wander (ps)  Pulse ratio  vctrl margin  Settling
+                                          (mV)          (us)
+==========  ==  ===========  ===========  ============  ==========
+tt          12  0.154        9.73         243           0.92
+tt          14  0.076        9.68         240           1.22
+tt          16  0.053        9.81         222           1.20
+slow        12  0.171        9.66         248           1.32
+slow        14  0.444        9.56         203           1.92
+slow        16  0.067        9.60         218           1.80
+fast        12  0.152        10.20        244           0.82
+fast        14  0.028        10.29        233           0.78
+fast        16  0.170        10.19        240           0.84
+slow_cold   12  0.031        8.93         221           1.52
+slow_cold   14  0.370        8.95         211           1.66
+slow_cold   16  0.157        8.97         244           1.52
+fast_hot    12  0.277        10.23        227           0.84
+fast_hot    14  0.750        10.07        231           0.98
+fast_hot    16  0.938        10.19        238           0.76
+==========  ==  ===========  ===========  ============  ==========
+
+Every figure holds its row at every N with a wide margin, and the N changes the pulse ratio by at
+most 0.16 at a corner.
 
 8 Not run
 ---------

@@ -79,7 +79,7 @@ reference cycles on every transistor for the count, the correction against the m
 | ripple_100mhz | at most 30 ps | 18.58 ps at slow_cold, development run of 2026-12-23 on the ring with its preset switches (kc_ring note, section 11); within the limit at every corner in the whole run of commit 8d696e5 | extracted pump and model, ripple | met |
 | power | at most 14 mW | 3.86 mW at tt | extracted pump, ten-cycle loop run | met |
 | duty | 45 to 55 % | 49.60 % at slow_cold (range 49.60 to 50.26) | schematic, buffer, development runs of 2026-12-23 (kc_buffer note, section 3) | met |
-| duty_mismatch | 45 to 55 %, 30 samples at every corner | 46.65 % at slow_cold sample 1 (range 46.65 to 52.34) | schematic, buffer, development runs of 2026-12-23 | met |
+| duty_mismatch | 45 to 55 %, 30 samples (signoff runs them at tt, as the row names no corners) | 46.65 % at slow_cold sample 1 (range 46.65 to 52.34 over the five corners) | schematic, buffer, development runs of 2026-12-23 | met |
 | duty_mismatch_settled | 45 to 55 %, 30 samples, 800 MHz, slow_cold and fast_hot | 46.65 % at slow_cold sample 1 (fast_hot 48.49 to 51.32) | schematic, buffer, development runs of 2026-12-23 | met |
 | startup_band_count | at most 1.5 % | 0.091 % at slow_cold (range 0.003 to 0.091) | schematic, startup, development runs of 2026-12-23 | met |
 | startup_gain_count | at most 0.39 % | 0.0077 % at slow_cold (range 0.0003 to 0.0077) | schematic, startup, development runs of 2026-12-23 | met |
@@ -120,6 +120,7 @@ Makefile and of signoff's command benches goes through that environment.
 | Command | What it does |
 |---|---|
 | `make lock` | The main job. Runs the two lock runs at the typical corner with the extracted pump: the settling run at N = 12, 14 and 16, which writes `doc/plots/lock_transient_tt.png`, and the ten-cycle run on every transistor, which writes `doc/plots/step_response_tt.png`. Each plot's title names its run. |
+| `make lock-sweep` | Both lock runs at N = 12, 14 and 16 at `CORNER` with the extracted pump, outside CI, into `build/runs/lock-sweep/`. |
 | `make lock-corners` | The whole transistor loop from preset with the extracted pump, trtol=1 and reltol=1e-4, at the five corners and N = 16, side by side, outside CI. Its figures go to `build/runs/lock-corners/` and are recorded in `doc/notes/lock_corners.rst`. |
 | `make test` | Unit tests, then `signoff run` on both configurations in `signoff/` side by side (`signoff/kohlinkclock.toml` on 7 cores and `signoff/kc_pump.toml` on 1, each with its log in `build/logs/`), then prints `signoff/pending`. |
 | `make flow` | Takes kc_control through the stock OpenROAD flow at slow and fast with 5 % derates (about 15 minutes on one thread). |
@@ -141,14 +142,16 @@ minutes a corner. The settling run (`benches/settle.py`, design note `doc/notes/
 bias, regulator, detector, extracted pump and filter on transistors and makes the oscillator and
 dividers one behavioural phase integrator fitted to ring and divider runs at the corner, so that the
 reset width is resolved to about 0.1 ps. It starts from preset with a 1 ns phase error of the sign that
-settles later, at N = 12, 14 and 16, and runs as long as the model settles plus five time constants
-of the filter's zero. The ten-cycle run (`benches/loop.py`, design note `doc/notes/kc_loop.rst`) has
+settles later, and runs as long as the model settles plus five time constants of the filter's zero. The ten-cycle run (`benches/loop.py`, design note `doc/notes/kc_loop.rst`) has
 every block on transistors, starts in lock with a 0.35 ns error and steps the reference back by twice
 that after five cycles. Both use trap with trtol=1 and reltol=1e-4 where they are judged. The settling
 run reaches lock at reltol=1e-3 and restarts from every node voltage two time constants of the zero
 before its window, so its printed settling time carries the approach's error (settle-time in
-`signoff/pending`). Each bench runs its N one ngspice after another, so that signoff's count of one
-core a bench holds.
+`signoff/pending`). In sign-off both runs take one N a corner (`kohlinkclock.params.CORNER_N`): 16 at
+tt, 14 at slow, 16 at fast, 12 at slow_cold and 16 at fast_hot, so each N runs at one corner at least.
+`make lock` runs the settling run at N = 12, 14 and 16 at tt, and `make lock-sweep CORNER=...` both runs
+at every N at a corner (settling run's note, section 7.9, with the last figures of every N at every
+corner). Each bench runs one ngspice at a time, so that signoff's count of one core a bench holds.
 
 The whole `.ci/run` on a fresh clone of commit 1b41a47 (2026-12-22, empty HOME, ../shared beside it,
 alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its 341 unit
