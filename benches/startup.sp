@@ -58,11 +58,14 @@ Vrail    vreg     vreg_ring 0
 * vctrl follows vpreset as the preset switch holds it, plus Voff
 Evctrl   vctrl    voff vpreset 0 1
 Voff     voff     0 0
-Vband0   band0    0 0
-Vband1   band1    0 0
-Vband2   band2    0 0
-Vband3   band3    0 0
-Vband4   band4    0 0
+
+* Band code on bandcode, decoded into its five bit lines
+Vband    bandcode 0 0
+Bband0   band0    0 V = {vdd}*(floor(v(bandcode)) - 2*floor(v(bandcode)/2))
+Bband1   band1    0 V = {vdd}*(floor(v(bandcode)/2) - 2*floor(v(bandcode)/4))
+Bband2   band2    0 V = {vdd}*(floor(v(bandcode)/4) - 2*floor(v(bandcode)/8))
+Bband3   band3    0 V = {vdd}*(floor(v(bandcode)/8) - 2*floor(v(bandcode)/16))
+Bband4   band4    0 V = {vdd}*floor(v(bandcode)/16)
 Xring    vreg_ring 0 vctrl band0 band1 band2 band3 band4 outp outn ib_ring preset kc_ring
 Rpsup    vreg_ring vreg_pre 1e12
 Xpre     vreg_pre 0 outp outn prescaled kc_prescaler
@@ -173,12 +176,7 @@ save outp outn v(xring.nref) v(xring.pcas) v(vpreset) v(vreg) v(xring.vring)
 * linear in the band code
 let j = 0
 foreach code 2 14
-  let x = (floor($code/2) - 2*floor($code/4))*$vddv
-  alter vband1 dc=$&x
-  let x = (floor($code/4) - 2*floor($code/8))*$vddv
-  alter vband2 dc=$&x
-  let x = (floor($code/8) - 2*floor($code/16))*$vddv
-  alter vband3 dc=$&x
+  alter vband dc=$code
   tran 25p 20n 0 25p
   let vdiff = v(outp) - v(outn)
   let ta = -1
@@ -201,16 +199,8 @@ let bpick[0] = (band gt 0)*band - (band gt 31)*(band - 31)
 * in its neighbour toward 800 MHz give the nearer, as calibration keeps it.
 let p = 0
 while p < 2
-  let x = (bpick[p] - 2*floor(bpick[p]/2))*$vddv
-  alter vband0 dc=$&x
-  let x = (floor(bpick[p]/2) - 2*floor(bpick[p]/4))*$vddv
-  alter vband1 dc=$&x
-  let x = (floor(bpick[p]/4) - 2*floor(bpick[p]/8))*$vddv
-  alter vband2 dc=$&x
-  let x = (floor(bpick[p]/8) - 2*floor(bpick[p]/16))*$vddv
-  alter vband3 dc=$&x
-  let x = floor(bpick[p]/16)*$vddv
-  alter vband4 dc=$&x
+  let x = bpick[p]
+  alter vband dc=$&x
   tran 25p 40n 0 25p
   let vdiff = v(outp) - v(outn)
   let t1 = -1
@@ -234,16 +224,7 @@ let band = bpick[0]
 if abs(fpick[1] - 800e6) < abs(fpick[0] - 800e6)
   let band = bpick[1]
 end
-let x = (band - 2*floor(band/2))*$vddv
-alter vband0 dc=$&x
-let x = (floor(band/2) - 2*floor(band/4))*$vddv
-alter vband1 dc=$&x
-let x = (floor(band/4) - 2*floor(band/8))*$vddv
-alter vband2 dc=$&x
-let x = (floor(band/8) - 2*floor(band/16))*$vddv
-alter vband3 dc=$&x
-let x = floor(band/16)*$vddv
-alter vband4 dc=$&x
+alter vband dc=$&band
 
 * Settled at psel 00, psel0 and psel1: frequency over 8 cycles after 20 ns,
 * the operating point's bias levels, and the mean of vring over the 8 cycles
