@@ -285,9 +285,10 @@ and stand in signoff/pending under their own keys.
      - Ten reference cycles on every transistor, started in lock with an error of each sign, in place
        of the whole loop; the whole loop from preset as ``make lock-corners`` outside CI; the two
        configurations side by side in ``make test``.
-     - ``benches/loop.py`` (rows lock_count, lock_correction, model_agreement, power): count error 0
-       at every corner and N, correction ratio 0.71 (slow) to 0.87 (slow_cold), power 3.86 mW at tt,
-       7.5 to 22.2 minutes a corner. model_agreement reads 13.9 to 31.2 % against 20 and is pending
+     - ``benches/loop.py`` (rows lock_count, lock_correction, model_agreement, power) at the corner's
+       own N: count error 0 at every corner, correction ratio 0.71 (slow) to 0.88 (slow_cold), power
+       3.98 mW at tt, 22.7 to 30.3 minutes a corner (whole run of commit 763d9ef). model_agreement
+       reads 12.9 to 31.7 % against 20 and is pending
        (see RV-16). ``make lock-corners`` ran at all five
        corners on the cells of commit 54fe830 (runs of commits f3678c2 and b8a147d): every corner
        locks with wander 0.15 to 1.31 ps, count error 0, pulse ratio 8.98 to 10.25 and step error

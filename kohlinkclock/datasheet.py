@@ -24,6 +24,9 @@ TAGS = {
     "transistors and model": ("transistors", "model"),
 }
 
+# Rows of the settling run, whose oscillator and dividers are behavioural, name the run first
+SETTLING_RUN = "settling run"
+
 # Rows with no such words, by the bench that measures them
 UNTAGGED = {
     "logic": "RTL in Icarus",
@@ -256,8 +259,8 @@ def transistor_source(configuration, row, values):
     netlists = {value.netlist for value in values}
     if netlists == {"layout"}:
         return "extracted layout"
-    if netlists == {"schematic"}:
-        return "schematic"
+    # A configuration of kind models labels every value schematic, while a drawn cell that a bench
+    # lists is still simulated from its extraction
     drawn = [cell for cell in configuration.benches.get(row.bench, []) if configuration.extracted(cell)]
     if not drawn:
         return "schematic"
@@ -270,6 +273,8 @@ def source_of(configuration, row, values):
     if row.quantity in SIZES:
         return "layout"
     tag = re.search(r"\(([^()]*)\)\s*$", row.about)
+    if tag and tag[1].startswith(SETTLING_RUN):
+        return f"{SETTLING_RUN}, {transistor_source(configuration, row, values)}"
     if tag and tag[1] in TAGS:
         words = ["model" if word == "model" else transistor_source(configuration, row, values) for word in TAGS[tag[1]]]
         return " and ".join(words)
@@ -350,7 +355,8 @@ def limit_text(row):
 
 def about_text(row):
     tag = re.search(r"\s*\(([^()]*)\)\s*$", row.about)
-    return row.about[:tag.start()] if tag and tag[1] in TAGS else row.about or row.name
+    known = tag and (tag[1] in TAGS or tag[1].startswith(SETTLING_RUN))
+    return row.about[:tag.start()] if known else row.about or row.name
 
 
 def corner_text(judged, corner):

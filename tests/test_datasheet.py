@@ -48,6 +48,20 @@ def edit_report(root, name, change):
 # Rows and corners
 # ------------------------------------------------------------------------------
 
+def test_settling_run_rows_name_the_run():
+    configuration = datasheet.Configuration(name="pll", corners=["tt"], rows=[],
+                                            benches={"settle": ["kc_ring", "kc_pump"]},
+                                            cells={"kc_pump": {"layout": "pump.gds"}})
+    values = [datasheet.Value(where="tt", number=1.0, netlist="")]
+    for about in ("Lock held (settling run)", "Ratio in lock (settling run; detector and pump on transistors)"):
+        row = datasheet.Row(name="lock", figure="settle.phase_wander_ps", about=about)
+        assert datasheet.source_of(configuration, row, values) == "settling run, schematic, kc_pump extracted"
+        assert datasheet.about_text(row) in ("Lock held", "Ratio in lock")
+    row = datasheet.Row(name="lock", figure="settle.phase_wander_ps", about="Lock held (a settled run)")
+    with pytest.raises(datasheet.DatasheetError, match="names no source"):
+        datasheet.source_of(configuration, row, values)
+
+
 def test_rows_and_corners(case):
     main, _, pump = tables(render(case))[:3]
     assert list(main) == ["ring_fmin", "ring_fmax", "loop_crossover", "jitter_stretch", "reference_spur",
