@@ -75,19 +75,20 @@ The search itself is unchanged.
 
 1. A transient's initial solution gives vmid from kc_bias (psel 00). vctrl is an ideal source set
    to that value, because vpreset is too weak a node for the ring's gate load.
-2. Two short runs at vmid, in bands 2 and 14, give the line of ring period against band code.
-   The period is close to linear in the code, so the line places each target within about half
-   a band step. Both runs start at the operating point's rail load, which lengthens the period by
-   0.04 % against a settled rail (0.005 of a band step, slow_cold).
-3. In the band nearest each target, a short run at vmid (9 cycles at 50 steps a cycle) gives the
-   ring frequency there. vctrl then moves, first by a gain of 0.8 of the target per volt and then
-   by secant steps, until the ring lies within 0.5 % of the target. vctrl stays inside vmid ±
-   0.25 V.
-4. Every later run is a whole duty run, 17 output cycles at 100 steps a cycle, except a second
-   short run where the first reads over 2 % off. A duty run's ring frequency over its 8 measured
-   cycles is the search's reading, so the run that lands within 0.5 % gives the figures. A short
-   run that lands is followed by one duty run at its vctrl, and after four readings that miss, a
-   duty run at the last step gives the figures. After six cycles of settling, the deck times the
+2. Two short runs at vmid, in bands 2 and 14, at steps of 24 and 40 ps, give the line of ring
+   period against band code. The period is close to linear in the code, so the line places each
+   target within about half a band step. Both runs start at the operating point's rail load, which
+   lengthens the period by 0.04 % against a settled rail (0.005 of a band step, slow_cold).
+3. In the band nearest each target, the line's period at vmid is the first reading, with no run.
+   It lies within 0.1 % of a short run there at tt and slow_cold and within 0.6 % at fast_hot.
+   vctrl then moves, by a gain of 0.8 of the target per volt from the first two readings and then
+   by secant steps between measured readings, until the ring lies within 0.5 % of the target.
+   vctrl stays inside vmid ± 0.25 V, and a first reading within the target leaves it at vmid.
+4. Every run is a whole duty run, 17 output cycles at 100 steps a cycle, except a short run (9
+   cycles at 50 steps a cycle) where the first reading is over 2 % off. A duty run's ring frequency
+   over its 8 measured cycles is the search's reading, so the run that lands within 0.5 % gives the
+   figures. A short run that lands is followed by one duty run at its vctrl, and after four readings
+   that miss, a duty run at the last step gives the figures. After six cycles of settling, the deck times the
    first 9 rising crossings of out through half of vdd and the first falling crossing after each
    of the first 8 rising ones. The duty is the sum of the 8 high times over the span of the 8
    whole cycles.
@@ -362,7 +363,7 @@ sample 1 it needed two duty runs at 800 MHz and ended at another step of the sea
 799.85 MHz, duty 50.4269 against 50.4265 %), and it cost as much as before there. The 2 % threshold
 came from that run.
 
-The band line's two runs, about a quarter of a run, were left as they are. With steps of 18 and
+The band line's two runs, about a quarter of a run, were at first left as they are. With steps of 18 and
 32 ps in place of 12 and 20 ps (about 50 a cycle at fast) they would take about 10 % off a run, but
 they lengthened both periods by 0.03 % at tt and at slow (1080.15 to 1080.52 ps and 1945.37 to
 1945.98 ps at tt, ``band_fine_tt`` and ``band_coarse_tt`` in ``ab_buffer``). That moves each target's
@@ -431,7 +432,8 @@ after it did not help, since its input still stepped at a grid point. With the c
 over across 0.15 V the stand-in's duty is flat from cycle to cycle within 0.01 points, and it reads
 43.54 % against 43.59 %.
 
-Two other ways to a shorter run were tried on 2026-12-22 and were not taken.
+Two other ways to a shorter run were tried on 2026-12-22. The first was not taken, and the second
+was taken later, as below.
 
 1. Duty runs at 50 steps a cycle kept 2482 time points in place of 4822, but the solver then took
    about twice the iterations a point, and the deck ran in 15.0 against 15.5 s. The rise time at
@@ -444,6 +446,16 @@ Two other ways to a shorter run were tried on 2026-12-22 and were not taken.
    corners led to more duty runs, however, and the deck took 13.5, 17.8, 14.5, 19.8 and 20.8 s at tt,
    slow, fast, slow_cold and fast_hot, against 16.5, 17.2, 18.7, 19.5 and 17.3 s (hand runs alone,
    ``build/runs/prof/ab_*``), 3 % less in all.
+
+The band line at 24 and 40 ps and its period as the first reading (item 2) were taken on 2026-12-24
+(commit afbde78), when the whole CI passed its two hours. Hand runs of the deck before and after at
+tt, fast and fast_hot, six at once beside the whole CI, took 91, 83 and 80 s of CPU before and 74, 75
+and 94 s after (``build/runs/cost/ab_*``), about 4 % less in all. At fast_hot the first reading was
+0.6 % off, and each frequency took two duty runs. Every duty moved by at most 0.011 points at tt,
+fast, slow_cold and fast_hot (``build/runs/cost/bufnew_*`` against ``bufold_*`` and ``buffer_sc``);
+slow was not run before the change. The saving
+is small, and a band choice at the line's edge can differ from the finer line's, as above. The
+time of the CI is set by the settling and ten-cycle runs (README, section 3).
 
 A run of that deck took 11 to 14 s alone. The deck of section 2, with the counter and the detector
 on the rail and the settled start, takes 21 to 28 s alone. ``signoff sim`` of one corner alone took
