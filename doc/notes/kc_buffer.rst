@@ -461,8 +461,9 @@ A run of that deck took 11 to 14 s alone. The deck of section 2, with the counte
 on the rail and the settled start, takes 21 to 28 s alone. ``signoff sim`` of one corner alone took
 26.8 (tt), 21.1 (slow), 25.3 (fast), 23.9 (slow_cold) and 23.0 s (fast_hot), and hand runs of the
 five slow_cold samples with the most transients (nine) took 24.8 to 27.7 s (2026-12-23, commit
-536b6a0, ``build/runs/buffer_settled/alone``). Three times the longest is 1.4 minutes, so the
-bench's limit stays at 2 minutes. Beside two other runs of the same bench, 31 runs of a corner took
+536b6a0, ``build/runs/buffer_settled/alone``). In the whole run of commit 763d9ef a run took
+1.17 minutes on average and 2.26 at the longest beside the other benches, so the bench's limit is
+7 minutes. Beside two other runs of the same bench, 31 runs of a corner took
 4.9 to 6.4 minutes on three cores.
 
 6 Settled start
