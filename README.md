@@ -153,14 +153,15 @@ The whole `.ci/run` on a fresh clone of commit 763d9ef (2026-12-24, empty HOME, 
 alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its 353 unit
 tests and ended SIGNOFF OPEN for both configurations, with exit 0, in 91.2 minutes against the 45
 allowed (ci-time in `signoff/pending`). The drawn pump's configuration finished after 26 minutes. The
-table gives the minutes of each bench at each corner in that run, on the extracted pump, and each
-bench's minutes, three times its longest corner there (the ripple, spur, buffer, settle and loop
-minutes were raised to that after the run):
+run of commit b0ff134, with the startup deck's band decoding changed and documents, passed in the same
+way in 89.4 minutes. The table gives the minutes of each bench at each corner in the run of 763d9ef,
+on the extracted pump, and each bench's minutes, three times its longest corner in either run (the
+ten-cycle run took 30.7 minutes at fast and the flow 14.1 in the run of b0ff134):
 
 | Bench | tt | slow | fast | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|---|---|
 | settle (N = 16, 14, 16, 12, 16) | 23.0 | 27.1 | 19.7 | 29.5 | 17.8 | 90 |
-| loop (N = 16, 14, 16, 12, 16) | 29.1 | 23.7 | 30.3 | 22.7 | 24.4 | 92 |
+| loop (N = 16, 14, 16, 12, 16) | 29.1 | 23.7 | 30.3 | 22.7 | 24.4 | 93 |
 | ripple | 18.4 | 17.6 | 19.8 | 16.8 | 17.3 | 60 |
 | spur | 11.9 | 10.3 | 12.5 | 11.1 | 10.2 | 38 |
 | ring | 4.8 | 4.0 | 5.4 | 3.9 | 4.1 | 18 |
@@ -170,7 +171,7 @@ minutes were raised to that after the run):
 | buffer (a run; 95 runs, mean 1.17, longest 2.26) | | | | | | 7 |
 | pump (drawn pump's configuration, a corner) | | | | | | 15 |
 
-The logic bench took 0.4 minutes and the flow 11.6. The PLL's benches add up to about 570 minutes
+The logic bench took 0.4 minutes and the flow 11.6 (flow minutes 43). The PLL's benches add up to about 570 minutes
 of CPU, 81 minutes on 7 cores even when always busy. signoff queues the runs in the order of the
 locked rows, so the ten-cycle run at tt started at 19 minutes, the five settling runs at 37 and the
 last ten-cycle run at 57, and the row checks ended at 82 minutes. The faults took 7.7 more. The
