@@ -269,13 +269,19 @@ def transistor_source(configuration, row, values):
     return "schematic, " + ", ".join(drawn) + " extracted"
 
 
+def source_tag(row):
+    """The closing bracket of a row's about text where it names a source, else None."""
+    tag = re.search(r"\s*\(([^()]*)\)\s*$", row.about)
+    return tag if tag and (tag[1] in TAGS or tag[1].startswith(SETTLING_RUN)) else None
+
+
 def source_of(configuration, row, values):
     if row.quantity in SIZES:
         return "layout"
-    tag = re.search(r"\(([^()]*)\)\s*$", row.about)
+    tag = source_tag(row)
     if tag and tag[1].startswith(SETTLING_RUN):
         return f"{SETTLING_RUN}, {transistor_source(configuration, row, values)}"
-    if tag and tag[1] in TAGS:
+    if tag:
         words = ["model" if word == "model" else transistor_source(configuration, row, values) for word in TAGS[tag[1]]]
         return " and ".join(words)
     if row.bench in UNTAGGED:
@@ -354,9 +360,8 @@ def limit_text(row):
 
 
 def about_text(row):
-    tag = re.search(r"\s*\(([^()]*)\)\s*$", row.about)
-    known = tag and (tag[1] in TAGS or tag[1].startswith(SETTLING_RUN))
-    return row.about[:tag.start()] if known else row.about or row.name
+    tag = source_tag(row)
+    return row.about[:tag.start()] if tag else row.about or row.name
 
 
 def corner_text(judged, corner):
