@@ -450,7 +450,7 @@ was taken later, as below.
 The band line at 24 and 40 ps and its period as the first reading (item 2) were taken on 2026-12-24
 (commit afbde78), when the whole CI passed its two hours. Hand runs of the deck before and after at
 tt, fast and fast_hot, six at once beside the whole CI, took 91, 83 and 80 s of CPU before and 74, 75
-and 94 s after (``build/runs/cost/ab_*``), about 4 % less in all. At fast_hot the first reading was
+and 94 s after (schematic, ``build/runs/cost/ab_*``), about 4 % less in all. At fast_hot the first reading was
 0.6 % off, and each frequency took two duty runs. Every duty moved by at most 0.011 points at tt,
 fast, slow_cold and fast_hot (``build/runs/cost/bufnew_*`` against ``bufold_*`` and ``buffer_sc``);
 slow was not run before the change. The saving

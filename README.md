@@ -121,7 +121,7 @@ Makefile and of signoff's command benches goes through that environment.
 | `make test` | Unit tests, then `signoff run` on both configurations in `signoff/` side by side (`signoff/kohlinkclock.toml` on 7 cores and `signoff/kc_pump.toml` on 1, each with its log in `build/logs/`), then prints `signoff/pending`. |
 | `make flow` | Takes kc_control through the stock OpenROAD flow at slow and fast with 5 % derates (about 15 minutes on one thread). |
 | `make layout` | Draws kc_pump into `build/gds/kc_pump.gds`; `make layout-plot` renders `doc/plots/kc_pump_layout.png` with KLayout's Python module. |
-| `make datasheet` | Writes the datasheet's generated tables, `doc/datasheet_electrical.rst`, from the reports of the last whole sign-off run, with COMMIT and DATE of that run. |
+| `make datasheet` | Writes the datasheet's generated tables, `doc/datasheet_electrical.rst`, from the reports of the last whole sign-off run, with COMMIT and DATE of that run (design note `doc/notes/datasheet_tables.rst`). |
 
 `signoff` is a tool the project needs. It is installed on the machine, not in this repository, and it
 judges every figure against the locked limits in `signoff/kohlinkclock.limits.toml`. Only a last line of
