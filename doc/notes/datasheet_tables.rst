@@ -21,8 +21,8 @@ tests are in ``tests/test_datasheet.py``.
 The rows lock_typical, lock_every_corner and lock_pulse_ratio came into the locked limits with about
 texts that end in the settling run's own words, such as "(settling run)". The generator knew only
 "(model)" and "(transistors)" and their pairs, so ``make datasheet`` stopped on the first of them,
-and the table stayed that of commit fc12372 until commit b0ff134. The settling run's bracket is now a source
-of its own.
+and the table stayed that of commit fc12372 until commit b0ff134. The settling run's bracket is now
+a source of its own.
 
 2.2 Extracted pump labelled schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
