@@ -302,8 +302,8 @@ and stand in signoff/pending under their own keys.
        to 3.0 ns late, so the detector's reset output and the pump's closing chain were sized for the
        drawn wiring (kc_pfd note, section 9; kc_pump note, section 10).
      - settle, loop, model, spur and ripple benches at every corner: spur -44.8 (tt), -36.5 (slow),
-       -52.3 (fast), -48.8 (slow_cold), -43.1 dBc (fast_hot); loop bandwidth 4.025 MHz at fast and
-       ripple at 100 MHz 32.4 ps at slow_cold are pending. The pfd bench drives the extracted pump
+       -52.3 (fast), -48.8 (slow_cold), -43.1 dBc (fast_hot); loop bandwidth 4.025 MHz at fast is
+       pending. The pfd bench drives the extracted pump
        but is not run by CI.
    * - RV-14
      - The pump was judged only with an ideal 200 ps reset, while the detector gives 130 to 322 ps.
@@ -355,8 +355,8 @@ and stand in signoff/pending under their own keys.
      - The ripple bench's detector run saw a regulator with almost no load.
      - moderate
      - The detector run loads vreg with the ring, the prescaler, the counter and the buffer.
-     - ``benches/ripple.py``: 11.0 and 33.9 ps at slow_cold (100 MHz pending), 8.8 and 13.6 ps at
-       fast_hot, development runs on the extracted pump.
+     - ``benches/ripple.py`` at every corner on the extracted pump: 14.9 and 18.4 ps at slow_cold
+       (ripple note, section 2.1).
    * - RV-23 to RV-26
      - The logic's lock detection, restart and count checks.
      - serious, moderate
@@ -373,3 +373,9 @@ and stand in signoff/pending under their own keys.
      - moderate
      - Preset-gated switches short the ring's two bias filters.
      - ``benches/startup.sp`` at every corner: within 0.091 % of the settled ring.
+   * - RV-29
+     - The ripple bench's 100 MHz figure at slow_cold moved 23 ps with no change on its path.
+     - serious
+     - The detector's running charge is fitted over 40 cycles, so current at the tone no longer
+       folds onto the alias.
+     - Row ripple_100mhz_repeat: 0.16 ps on a 20 ps step.

@@ -25,6 +25,10 @@ RING_STEPS_PER_CYCLE = 50
 PUMP_STEP_S = 25e-12
 TREND_ORDER = 2
 
+# The detector's running charge: a cubic trend is a quadratic drift of the charge a cycle
+CHARGE_TREND_ORDER = 3
+CHARGE_GRID_S = 0.1e-9
+
 # The quiet twin's charge a cycle may wander by this share of one reset pulse's, and sit
 # this far from zero
 STEADY_SHARE = 0.25
@@ -77,6 +81,50 @@ def edge_deviation(edges):
     index = np.arange(edges.size)
     slope, intercept = np.polyfit(index, edges, 1)
     return edges - (intercept + slope * index)
+
+
+def charge_tones(time, current, edges, freqs, trend=CHARGE_TREND_ORDER, grid_s=CHARGE_GRID_S):
+    """Charge a cycle that a slow current at each frequency carries, peak coulombs, over edges.
+
+    The running charge is fitted with a sine at each frequency and a polynomial trend on a
+    fine grid. Cutting the current into reference cycles instead would fold a current at the
+    tone itself, which the filter sees as a fast ripple, onto the tone's alias.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise RippleError("time and current must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise RippleError("samples hold NaN or infinite values")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise RippleError("charges need at least two rising edge times")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise RippleError("edges fall outside the waveform")
+    if freqs.size == 0 or not np.all(freqs > 0) or np.unique(freqs).size != freqs.size:
+        raise RippleError(f"tone frequencies must be positive and distinct, not {freqs}")
+    span = edges[-1] - edges[0]
+    if span * freqs.min() < 0.999:
+        raise RippleError(f"a window of {span * 1e9:.0f} ns holds under one period of {freqs.min() / 1e6:.3g} MHz")
+
+    running = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    grid = np.arange(edges[0], edges[-1], grid_s)
+    charge = np.interp(grid, time, running)
+    scaled = (grid - 0.5 * (grid[0] + grid[-1])) / span
+    columns = [scaled ** k for k in range(trend + 1)]
+    for freq in freqs:
+        columns += [np.cos(2 * math.pi * freq * grid), np.sin(2 * math.pi * freq * grid)]
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis, charge, rcond=None)
+    if rank < basis.shape[1]:
+        raise RippleError("the tones and the trend cannot be told apart in this window")
+    pairs = solution[trend + 1:].reshape(-1, 2)
+
+    # Running charge to current, then to the charge of one cycle of that current
+    period = float(np.median(np.diff(edges)))
+    current_peak = 2 * math.pi * freqs * np.hypot(pairs[:, 0], pairs[:, 1])
+    return current_peak * period * np.sinc(freqs * period)
 
 
 def cycle_charges(time, current, edges):
@@ -300,7 +348,7 @@ def rail_loads(band, n, vdd):
     ]
 
 
-def detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, offset_s, stop):
+def detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, offset_s, stop, step=PUMP_STEP_S):
     trims, trim_nodes = params._trim_sources(trim, vdd)
     body = params._supply(vdd, drop=("Xdicp", "Xdpfd")) + trims + [
         f"vpump_en pump_en 0 {vdd}", "vpreset preset 0 0",
@@ -324,7 +372,7 @@ def detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, of
         nodes += [f"v(x{twin}.xfilter.zero)={vctrl:.5f}", f"v(x{twin}.xpump.cs)={vctrl:.5f}",
                   f"v(x{twin}.xpump.dummy)={vctrl:.5f}", f"v(x{twin}.xring.p1)=0", f"v(x{twin}.xring.n1)=1"]
     lines += [".ic " + " ".join(nodes), params.TRAN_OPTIONS,
-              ".control", f"tran {PUMP_STEP_S / 2:.4e} {stop:.4e} 0 {PUMP_STEP_S:.4e}",
+              ".control", f"tran {step / 2:.4e} {stop:.4e} 0 {step:.4e}",
               "wrdata detector.txt v(ref_src) " + " ".join(f"i(vhold_{twin})" for twin in TWINS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -343,12 +391,13 @@ def detector_stop(ref_edges, cycles):
     return float(window[cycles]) + REF_PERIOD_S / 2
 
 
-def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s, freqs, cycles, *, band, n):
+def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s, freqs, cycles, *, band, n,
+                    step=PUMP_STEP_S):
     """Peak modulation of the detector's offset, in seconds at the reference, at each ripple frequency.
 
     vctrl is held at its lock value by a source that takes the pump's charge, and the charge
     of each reference cycle over Icp is that cycle's offset change. Above half the reference
-    the samples hold the tone's alias, and the fit is made there.
+    the cycles' charges hold the tone's alias, and the fit is made there.
     """
     rundir = Path(rundir)
     vdd = spice.corner_vdd(corner)
@@ -358,7 +407,7 @@ def detector_ripple(corner, rundir, trim, icp_a, reset_charge_c, vctrl, offset_s
     count = int(math.ceil((SETTLE_S - first) / REF_PERIOD_S)) + cycles + 2
     ref_edges = first + REF_PERIOD_S * np.arange(count)
     stop = detector_stop(ref_edges, cycles)
-    deck = detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, offset_s, stop)
+    deck = detector_deck(header, cells, vdd, trim, band, n, vctrl, freqs, ref_edges, offset_s, stop, step)
     spice.run(deck, rundir, "detector")
     wave = spice.read_wrdata(rundir / "detector.txt", ["ref", "rippled", "quiet"])
     return detector_figures(wave, vdd, icp_a, reset_charge_c, freqs, cycles)
@@ -374,7 +423,6 @@ def detector_figures(wave, vdd, icp_a, reset_charge_c, freqs, cycles):
     if edges.size < cycles + 1:
         raise RippleError(f"detector run gave {edges.size} reference edges after settling, {cycles + 1} wanted")
     edges = edges[:cycles + 1]
-    rippled = cycle_charges(time, wave["rippled"], edges)
     quiet = cycle_charges(time, wave["quiet"], edges)
     if np.ptp(quiet) > STEADY_SHARE * reset_charge_c:
         raise RippleError(f"the quiet pump's charge a cycle moves by {np.ptp(quiet) * 1e15:.1f} fC over the "
@@ -383,5 +431,6 @@ def detector_figures(wave, vdd, icp_a, reset_charge_c, freqs, cycles):
         raise RippleError(f"the quiet pump delivers {np.mean(quiet) * 1e15:.1f} fC a cycle at this offset, over "
                           f"{STEADY_SHARE:.0%} of a reset pulse's {reset_charge_c * 1e15:.1f} fC, so it is not near lock")
     seen = [aliased(freq) for freq in freqs]
-    return {"detector_s": tone_fit(edges[:-1], rippled - quiet, seen) / icp_a,
+    charges = charge_tones(time, wave["rippled"] - wave["quiet"], edges, seen)
+    return {"detector_s": charges / icp_a,
             "charge_mean_c": float(np.mean(quiet)), "alias_hz": seen, "cycles": int(quiet.size)}

@@ -152,20 +152,72 @@ def test_ring_figures_need_a_running_buffer():
         supply.ring_figures(wave, 20e-9, [5e6], 1.8)
 
 
+def packets(time, edges, charges, width=0.5e-9):
+    """A current that carries each charge as a square pulse just after its edge."""
+    current = np.zeros(time.size)
+    for edge, charge in zip(edges, charges):
+        current[(time >= edge + 1e-9) & (time < edge + 1e-9 + width)] += charge / width
+    return current
+
+
+def test_charge_tones_read_a_charge_a_cycle_in_both_orders():
+    period = 1 / REF
+    time = np.arange(0, 860e-9, 10e-12)
+    edges = 10e-9 + period * np.arange(43)
+    pulses = 3e-15 + 0.4e-15 * np.sin(2 * math.pi * 2.5e6 * edges) + 0.1e-15 * np.cos(2 * math.pi * 5e6 * edges)
+    current = packets(time, edges, pulses)
+    window = edges[:41]
+    assert supply.charge_tones(time, current, window, [2.5e6, 5e6]) == pytest.approx([0.4e-15, 0.1e-15], rel=0.05)
+    assert supply.charge_tones(time, current, window, [5e6, 2.5e6]) == pytest.approx([0.1e-15, 0.4e-15], rel=0.05)
+
+
+def test_charge_tones_leave_a_current_at_the_tone_itself_out_of_its_alias():
+    # Cut into cycles, 0.2 fC peak of running charge at 102.5 MHz reads as 2 sin(pi / 20) times
+    # that, 0.063 fC a cycle, at the 2.5 MHz alias
+    period = 1 / REF
+    time = np.arange(0, 860e-9, 10e-12)
+    edges = 10e-9 + period * np.arange(41)
+    fast = 2 * math.pi * 102.5e6 * 0.2e-15 * np.cos(2 * math.pi * 102.5e6 * time)
+    binned = supply.tone_fit(edges[:-1], supply.cycle_charges(time, fast, edges), [2.5e6])[0]
+    assert binned == pytest.approx(0.4e-15 * math.sin(math.pi / 20), rel=0.05)
+    assert supply.charge_tones(time, fast, edges, [2.5e6])[0] < 0.05 * binned
+
+
+def test_charge_tones_reject_garbled_input():
+    period = 1 / REF
+    time = np.arange(0, 860e-9, 10e-12)
+    edges = 10e-9 + period * np.arange(41)
+    current = np.sin(2 * math.pi * 2.5e6 * time) * 1e-6
+    with pytest.raises(supply.RippleError):
+        supply.charge_tones(time, np.where(time > 400e-9, np.nan, current), edges, [2.5e6])
+    with pytest.raises(supply.RippleError):
+        supply.charge_tones(time, current[:-1], edges, [2.5e6])
+    with pytest.raises(supply.RippleError):
+        supply.charge_tones(time, current, edges[:5], [2.5e6])
+    with pytest.raises(supply.RippleError):
+        supply.charge_tones(time, current, edges + 100e-9, [2.5e6])
+    with pytest.raises(supply.RippleError):
+        supply.charge_tones(time, current, edges, [2.5e6, 2.5e6])
+
+
 def test_detector_figures_turn_charge_into_offset():
     period = 1 / REF
-    time = np.arange(0, 460e-9, 50e-12)
+    time = np.arange(0, 860e-9, 50e-12)
     ref = np.where((time % period) < period / 2, 1.8, 0.0)
     icp = 20e-6
     settling = 5e-15 / period * np.exp(-time / 300e-9)
     offset = 1e-12 * np.sin(2 * math.pi * 5e6 * time) + 0.5e-12 * np.cos(2 * math.pi * 2.5e6 * time)
     wave = {"time": time, "ref": ref, "rippled": settling + icp * offset / period, "quiet": settling}
-    figures = supply.detector_figures(wave, 1.8, icp, 40e-15, [5e6, 102.5e6], 20)
+    figures = supply.detector_figures(wave, 1.8, icp, 40e-15, [5e6, 102.5e6], 40)
     assert figures["detector_s"] == pytest.approx([1e-12, 0.5e-12], rel=0.05)
+    # the rippled and quiet twins swapped give the same size
+    swapped = dict(wave, rippled=wave["quiet"], quiet=wave["rippled"])
+    assert supply.detector_figures(swapped, 1.8, icp, 40e-15, [5e6, 102.5e6], 40)["detector_s"] == pytest.approx(
+        figures["detector_s"], rel=1e-6)
     with pytest.raises(supply.RippleError):
-        supply.detector_figures(wave, 1.8, icp, 40e-15, [5e6], 40)
+        supply.detector_figures(wave, 1.8, icp, 40e-15, [5e6], 60)
     with pytest.raises(supply.RippleError):
-        supply.detector_figures(wave, 1.8, 0.0, 40e-15, [5e6], 20)
+        supply.detector_figures(wave, 1.8, 0.0, 40e-15, [5e6], 40)
 
 
 def test_detector_figures_refuse_a_pump_that_jumps():

@@ -26,7 +26,7 @@ Ring                    kc_bias, kc_regulator, kc_ring with kc_prescaler and kc_
 Detector                kc_bias, kc_regulator, kc_pfd, kc_pump at the calibrated trim and
                         kc_filter, reference through 200 Ω at a fixed 1.8 V swing, divider edges
                         at the lock offset on the rail of the counter, vctrl held at the lock
-                        voltage, 20 reference cycles after 20 ns, 25 ps largest step, trap, the
+                        voltage, 40 reference cycles after 20 ns, 25 ps largest step, trap, the
                         run stopped half a period after the window's last reference edge; vreg
                         loaded by kc_ring at the calibrated band with kc_prescaler, kc_buffer
                         (200 fF) and kc_counter at N, the ring on the held vctrl
@@ -42,16 +42,23 @@ that the blocks respond linearly to 10 mV.
 The ring's modulation is the rippled ring's edge times less the quiet ring's, fitted with a sine at
 each tone and a quadratic trend. The buffer's modulation is the same fit on the difference of the two
 buffers' delays, from the ring's differential crossing to clk_out crossing half of its own vdd, where
-the link's clock driver switches. The detector's modulation is the difference of the twins' charge
-into the holding source over each reference cycle, divided by Icp, which is the reference edge shift
-that gives the same charge. The bench fails when the quiet twin's charge a cycle moves by more than a
-quarter of one reset pulse's charge over the window, because a pump that changes state during the
-run gives no steady response to read.
+the link's clock driver switches. The detector's modulation is the charge a reference cycle that the
+twins' difference current into the holding source carries at each tone, divided by Icp, which is the
+reference edge shift that gives the same charge. The bench fails when the quiet twin's charge a cycle
+moves by more than a quarter of one reset pulse's charge over the window, because a pump that changes
+state during the run gives no steady response to read.
 
 The detector samples once a reference cycle, so a tone near 100 MHz reaches the loop at its alias.
 Exactly at 100 MHz the alias sits at DC and each cycle sees one phase of the tone. The detector run
-therefore moves the upper tone to 102.5 MHz, so that its 20 cycles sample 20 phases, and fits the
-samples at the 2.5 MHz alias. The ring run uses 100 MHz itself.
+therefore moves the upper tone to 102.5 MHz, so that its 40 cycles hold two periods of the 2.5 MHz
+alias. The ring run uses 100 MHz itself.
+
+The difference current also holds a part at the tone itself, which flows straight into the filter
+as a fast ripple. Summed over each reference cycle, that part would fold onto the alias as well, so
+the bench does not cut the current into cycles. It fits the running charge on a 0.1 ns grid with a
+sine at each alias and a cubic trend, and turns each sine into the charge a cycle that a slow current
+of that size gives. At slow_cold the bench repeats the detector run on a 20 ps step and prints the
+move of the 100 MHz share, which the row ripple_100mhz_repeat holds under 2 ps.
 
 The ring and the dividers in the detector run are there for their current on vreg, which sets the
 regulator's operating point and so its rejection. Without them the regulator carries only the
@@ -82,12 +89,45 @@ No.   Equation                                                        Source
 
 The bench prints ``jitter_pp_5mhz_ps`` and ``jitter_pp_100mhz_ps`` with the shares ``ring_pp_*``,
 ``detector_pp_*`` and ``buffer_pp_*``, the open-loop figures ``ring_open_pp_*`` and ``offset_pp_*``,
-and the peaking of H in dB.
+and the peaking of H in dB. At slow_cold it adds ``detector_finer_pp_*`` from the repeat and
+``detector_shift_*``, the move of each detector share.
 
 2 Measured figures
 ------------------
 
-2.1 Schematic pump
+2.1 Present bench
+.................
+
+The table gives the ripple bench's figures for N = 16 at the five corners, each from one
+``signoff sim signoff/kohlinkclock.toml ripple`` on 2026-12-24 with the bench as described in section 1
+(extracted pump, every other block from its schematic, H from the model), in the run folders
+``build/runs/r27/new_<corner>`` (``new_sc`` at slow_cold). The open-loop offset modulation is given in
+brackets.
+
+==============================  ============  ============  ============  ============  ============
+Figure                          tt            slow          fast          slow_cold     fast_hot
+==============================  ============  ============  ============  ============  ============
+jitter_pp_5mhz_ps               8.80          10.19         7.32          14.88         8.04
+ring_pp_5mhz_ps                 2.05          2.76          2.23          3.29          2.85
+detector_pp_5mhz_ps             6.19 (12.45)  6.88 (14.73)  4.60 (8.01)   9.92 (23.51)  4.91 (9.28)
+buffer_pp_5mhz_ps               0.56          0.55          0.48          1.67          0.27
+jitter_pp_100mhz_ps             6.83          15.92         8.57          18.38         9.91
+ring_pp_100mhz_ps               0.12          0.11          0.14          0.15          0.12
+detector_pp_100mhz_ps           6.30 (5.38)   15.44 (13.54) 8.10 (6.76)   16.96 (14.56) 9.63 (8.06)
+buffer_pp_100mhz_ps             0.41          0.37          0.33          1.27          0.15
+detector_shift_100mhz_ps                                                  0.16
+h_peak_db                       1.38          1.14          1.57          1.32          1.55
+charge_mean_fc                  0.78          1.66          -0.69         6.00          -1.14
+minutes                         15.4          14.0          16.8          27.2          14.6
+==============================  ============  ============  ============  ============  ============
+
+Both rows are met at every corner, the 100 MHz row by 11.6 ps at slow_cold. The repeat on a 20 ps step
+moved the 100 MHz detector share at slow_cold by 0.16 ps and the 5 MHz share by 0.91 ps. The minutes
+are those the bench prints, with the five corners and other work on the machine's 8 cores at once. The
+tables that follow were read with the detector's current cut into cycles over 20 cycles (section 4.5)
+and are kept as the records of their runs.
+
+2.2 Schematic pump
 ..................
 
 The table gives the ripple bench's figures for N = 16 at the five corners, from the whole sign-off run
@@ -124,7 +164,7 @@ adds 1.70 ps at 5 MHz and 1.28 ps at 100 MHz at slow_cold, against 1.54 and 0.94
 (``signoff sim`` of bench ripple on 2026-12-23, ``build/runs/buffer_design/ripple_sc_before`` and
 ``ripple_sc_after``). The minutes are of runs beside the other benches of the whole run.
 
-2.2 Extracted pump
+2.3 Extracted pump
 ..................
 
 The table gives the ripple bench's figures for N = 16 with kc_pump simulated from its extracted layout
@@ -158,7 +198,7 @@ simulations of other work on the machine's 8 cores. The detector run with the ri
 the bench's time at about 7 minutes a corner, against about 3 without it, because the rings' edges
 set its time steps.
 
-2.3 Run time
+2.4 Run time
 ............
 
 The bench's two transistor runs went side by side until they were put one after the other, because
@@ -204,14 +244,14 @@ bench's time. Scaling the development runs' 7 minutes alone before the change by
 an estimate of about 5.5 minutes a corner alone; the bench alone was not timed. A shorter window or a larger step would need the
 figures' noise removed first (sections 4.3 and 4.4).
 
-2.4 Where the time goes
+2.5 Where the time goes
 .......................
 
 The table splits one ``signoff sim signoff/kohlinkclock.toml ripple`` at tt and at slow_cold on the
 cells of commit b8a147d with the extracted pump, from the times of the files each step wrote (run
 folders ``build/runs/base/ripple_tt`` and ``build/runs/base/ripple_slow_cold``). The machine ran
 other work beside it, at a load average of 5 to 7. Both runs printed the figures of the after columns
-of section 2.3 to every printed digit.
+of section 2.4 to every printed digit.
 
 ==============================  ==========  ==========
 Step                            tt          slow_cold
@@ -226,8 +266,9 @@ Whole bench (minutes)           4.81        4.70
 
 The detector run holds 77 % of the bench. Of its steps 88 % sit at the 25 ps cap, spread evenly over
 the reference cycle, so neither the rings' edges nor the detector's switching set their number. Each
-point costs about 12 ms because each twin carries every block. The cap cannot rise (section 4.3), and
-a shorter window or another tone moves the figures (section 4.4). No run of the bench was cut.
+point costs about 12 ms because each twin carries every block. The cap cannot rise (section 4.3). The
+bench's window of 40 cycles since then about doubles the detector run (13.8 CPU minutes at slow_cold,
+section 4.5), and the repeat on a 20 ps step adds 17.5 minutes there.
 
 3 Left out
 ----------
@@ -263,12 +304,11 @@ The pump's reset chain thus needs the detector's reset to peak above about 1.1 V
 1.42 V, on the extracted layout at slow_cold. The pump and detector notes hold the reset path's
 design.
 
-The figure that the loaded run gives at slow_cold, 35.9 ps at 100 MHz, misses the row. The open-loop
-offset modulation is 29.7 ps there, against 11.1 ps on the schematic at slow_cold in the whole run of
-commit f7fadf7. Its path has not been traced. The regulator's rejection at 100 MHz (35.8 to 37.2 dB in
-the regulator bench) leaves about 0.16 mV on vreg, which through the reset width's slope at slow_cold
-(0.49 ps/mV in the pfd bench) and the tenfold current ratio gives under 2 ps, so the reset width alone
-does not explain it.
+The figure that the loaded run gave at slow_cold, 35.9 ps at 100 MHz, missed the row. The open-loop
+offset modulation read 29.7 ps there, against 11.1 ps on the schematic at slow_cold in the whole run of
+commit f7fadf7. Both were read with the current cut into cycles, which section 4.5 shows to add a
+share of the tone itself. Read from the running charge, the same path gives 14.6 ps of open-loop
+modulation and 18.4 ps at the output (section 2.1), and its trace is in the attempts note, section 6.
 
 At fast_hot the bench stops with "the quiet pump delivers 36.4 fC a cycle at this offset, over 25%
 of a reset pulse's 35.9 fC, so it is not near lock". The detector's 128 ps reset does not take charge
@@ -334,12 +374,48 @@ when the sample switch closed was 0.7 fC smaller in both twins, and their differ
 the time steps about the closing by tenths of a femtocoulomb, and the 100 MHz tone's alias at 2.5 MHz
 spans the window once beside a quadratic trend, so a single end sample weighs heavily in the fit.
 
-The figure of the row ripple_100mhz at slow_cold therefore carries several picoseconds of numerical
-noise; the 4 ps move of the lock offset that KLU brought to the model's detector run took it from 33.9
-to 32.4 ps (section 2.3). With the buffer of commit a934a47 the same bench reads 9.20 ps there, its
-detector share 7.76 ps, a change reached only through the load on vreg (kc_buffer note, section 4),
-and the row holds at every corner in the whole run of commit 8d696e5. With the ring's preset switches
-it reads 18.58 ps, the detector share 17.16 ps, and 15.99 ps at 5 MHz (``build/runs/ringfix/ripple_sc``).
-The only change on the detector run's path is the two switches, held off there, so the move is put
-down to the numerical noise above. It has not been traced further. A window of more cycles, or a tone whose alias spans the window
-more than once, would weigh each cycle less. Neither has been made, because both move the figures.
+The bench then cut the twins' difference current into reference cycles and fitted one alias period
+over 20 cycles with a quadratic trend. Its 100 MHz figure at slow_cold read 32.4, 9.20 and 18.58 ps on
+cells whose detector path had not changed (the last in the whole run of commit 763d9ef), so it did not
+show the row met.
+
+4.5 Reading the detector run
+............................
+
+The detector deck at slow_cold (extracted pump, N = 16, band 1, trim 11) was run with longer windows,
+another tone, a 20 ps step cap and gear, and at exactly 100 MHz with the tone started at four phases,
+where every cycle sees one phase and the twins' difference settles within a cycle. The run folders are
+in ``build/runs/r27/conv`` (2026-12-24, cells of commit 479adf0). The table gives the open-loop offset
+modulation at the upper tone, read by cutting the current into cycles and by fitting the running charge
+as the bench does now.
+
+==============================  ==============  ===========  ============  ============
+Run                             Step            Cut into     Running       CPU
+                                                cycles (ps)  charge (ps)   (minutes)
+==============================  ==============  ===========  ============  ============
+20 cycles, 102.5 MHz            trap, 25 ps     14.74        15.33         about 7
+20 cycles, 102.5 MHz            trap, 20 ps     15.53        14.50         9.3
+40 cycles, 102.5 MHz            trap, 25 ps     23.10        14.56         13.8
+40 cycles, 102.5 MHz            trap, 20 ps     22.47        14.70         17.5
+40 cycles, 102.5 MHz            gear, 25 ps     22.10        14.12         20.5
+80 cycles, 102.5 MHz            trap, 25 ps     21.41        13.61         28.8
+20 cycles, 107.5 MHz            trap, 25 ps     39.09        15.59         7.4
+100 MHz, four phases            trap, 25 ps                  13.92         18.1
+==============================  ==============  ===========  ============  ============
+
+Cut into cycles, the figure followed the window and the tone, although each window agreed with its
+own repeat on a finer step. The difference current holds about 0.21 fC of charge swing at the tone
+itself, which reaches the filter as a fast ripple (0.83 mV peak-to-peak on vctrl at the tone in the
+closed loop below). Summed over 20 ns cycles, that swing folds onto the alias and adds up to 9 ps. The running-charge fit leaves it at the
+tone and agrees with the four phases at exactly 100 MHz within 0.7 ps. Over 20 cycles it still moved
+from 13.5 to 71.4 ps with the trend's order, and over 40 cycles by 1.3 ps. The bench therefore takes 40
+cycles and the running charge, and repeats the run on a 20 ps step at slow_cold. The 5 MHz share,
+which does not alias, read 11.03 ps over 20 cycles and 9.92 ps over 40.
+
+A closed loop at slow_cold checked the open-loop reading (``build/runs/r27/closed``, 2026-12-24). It
+restarted the settling run at N = 16 from its approach to lock, with the oscillator and dividers
+fitted at the corner, once with 20 mV peak-to-peak in series with the supply and once without, and
+read the difference of the divider-to-reference edge error. It gave 8.5 ps peak-to-peak at 102.5 MHz
+(8.6 ps on a 20 ps step) and 13.1 ps at 100.25 MHz, against the 16.3 to 17.1 ps that the open-loop
+offset gives through the peak of H. The closed loop locks 390 ps earlier than the model's offset at
+which the detector run holds its divider edges, which was not tested as a cause of the gap.

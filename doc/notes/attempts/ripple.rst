@@ -250,7 +250,33 @@ with no ring, does not hold.
 
 With kc_pump simulated from its extracted layout and the detector run's vreg loaded by the ring and
 dividers, the row reads 35.9 ps at slow_cold, from 29.7 ps of open-loop offset modulation, and 9.1 to
-14.8 ps at tt, slow and fast (ripple note, section 2.2, runs of 2026-12-21 on the cells of commit
+14.8 ps at tt, slow and fast (ripple note, section 2.3, runs of 2026-12-21 on the cells of commit
 e6d9956). The same deck with a 0.66 mA sink in place of the ring gives 27.3 ps of open-loop
-modulation, so the regulator's loaded operating point sets it. The path at slow_cold has not been
-traced and no attempt has been made on it.
+modulation, so the regulator's loaded operating point sets it. Those figures were read with the
+detector's current cut into cycles, which folds a share of the tone itself onto the alias (ripple
+note, section 4.5). Read from the running charge over 40 cycles, the row is 18.4 ps at slow_cold and
+met at every corner (ripple note, section 2.1).
+
+The path at slow_cold was traced on 2026-12-24 in the bench's detector deck at its lock point, with
+the tone at exactly 100 MHz started at four phases and the twins' steady charge difference read over
+the last four cycles (``build/runs/r27/trace``). The table gives the open-loop offset modulation with
+the tone on each part of the supply. The parts add to 13.45 ps against 13.52 ps with the tone on all
+of vdd.
+
+=====================================  ===============  ==================
+Tone on                                Offset (ps pp)   vreg tone (mV peak)
+=====================================  ===============  ==================
+vdd of every block                     13.52            0.0525
+the same, kc_buffer before the         13.65            0.0508
+change of its duty under mismatch
+vdd of kc_pump alone                   11.92            0.0001
+vdd of kc_bias and kc_regulator        5.56             0.0527
+vdd of kc_bias alone                   5.86             0.0003
+vdd of kc_buffer and kc_counter        0.02             0.0003
+=====================================  ===============  ==================
+
+The pump's own vdd still carries most of it, through the displacement path of section 2, and the
+bias's share through the reset width enters at another phase and cancels a part. The buffer's change
+raised the load on vreg by 52 uA and moved the figure by 0.13 ps. Since the row is met, no attempt
+was made. The screening deck gave 3.7 ps with an ideal 200 ohm and 50 pF filter on the pump's vdd,
+which would cost 47 mV of the UP source's headroom and was not run in any bench.
