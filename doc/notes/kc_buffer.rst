@@ -98,11 +98,8 @@ The search itself is unchanged.
 Each measure is first set to -1, and the deck checks that every one has found its crossing. A
 missing crossing, or a plate that does not follow p2, prints a line beginning ``Error:`` in place
 of the figures, which voids the run. duty_pct is printed once for each frequency, and signoff
-judges every printed value, so the locked rows see the worse of the two. The row
-duty_mismatch_settled of the unlocked configuration judges duty_800_pct alone, under mismatch at
-slow_cold and fast_hot. signoff runs a row with samples and no corners at the typical corner alone,
-so in CI duty_mismatch has its 30 samples at tt, and slow and fast under mismatch come from the
-development runs of section 3. For the mismatch rows signoff runs the deck with the kit's mismatch
+judges every printed value, so the locked rows see the worse of the two. duty_mismatch runs its
+30 samples at each of the five corners. For that row signoff runs the deck with the kit's mismatch
 sections (tt_mm, ss_mm, ff_mm) and a fixed seed for each sample, and the deck keeps its sample
 across its alter and tran commands. The printed figures are listed below.
 
@@ -111,7 +108,7 @@ Figure                Meaning
 ===================== ==================================================================
 duty_pct              output duty at 600 MHz, then at 800 MHz (rows duty, duty_mismatch)
 duty_600_pct          output duty at 600 MHz
-duty_800_pct          output duty at 800 MHz (row duty_mismatch_settled)
+duty_800_pct          output duty at 800 MHz
 ring_600_mhz          ring frequency in the duty run, over the same 8 cycles
 band_600, vctrl_600_v band and control voltage that the search found
 rise_600_ps           20 to 80 % rise of out
