@@ -96,35 +96,19 @@ def charge_tones(time, current, edges, freqs, trend=CHARGE_TREND_ORDER, grid_s=C
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
     if time.ndim != 1 or time.shape != current.shape or time.size < 2:
         raise RippleError("time and current must be 1-D arrays of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+    if not np.all(np.isfinite(current)):
         raise RippleError("samples hold NaN or infinite values")
     if edges.size < 2 or np.any(np.diff(edges) <= 0):
         raise RippleError("charges need at least two rising edge times")
     if edges[0] < time[0] or edges[-1] > time[-1]:
         raise RippleError("edges fall outside the waveform")
-    if freqs.size == 0 or not np.all(freqs > 0) or np.unique(freqs).size != freqs.size:
-        raise RippleError(f"tone frequencies must be positive and distinct, not {freqs}")
-    span = edges[-1] - edges[0]
-    if span * freqs.min() < 0.999:
-        raise RippleError(f"a window of {span * 1e9:.0f} ns holds under one period of {freqs.min() / 1e6:.3g} MHz")
-
     running = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
     grid = np.arange(edges[0], edges[-1], grid_s)
-    charge = np.interp(grid, time, running)
-    scaled = (grid - 0.5 * (grid[0] + grid[-1])) / span
-    columns = [scaled ** k for k in range(trend + 1)]
-    for freq in freqs:
-        columns += [np.cos(2 * math.pi * freq * grid), np.sin(2 * math.pi * freq * grid)]
-    basis = np.column_stack(columns)
-    solution, _, rank, _ = np.linalg.lstsq(basis, charge, rcond=None)
-    if rank < basis.shape[1]:
-        raise RippleError("the tones and the trend cannot be told apart in this window")
-    pairs = solution[trend + 1:].reshape(-1, 2)
+    amplitude = tone_fit(grid, np.interp(grid, time, running), freqs, trend)
 
     # Running charge to current, then to the charge of one cycle of that current
     period = float(np.median(np.diff(edges)))
-    current_peak = 2 * math.pi * freqs * np.hypot(pairs[:, 0], pairs[:, 1])
-    return current_peak * period * np.sinc(freqs * period)
+    return 2 * math.pi * freqs * amplitude * period * np.sinc(freqs * period)
 
 
 def cycle_charges(time, current, edges):
