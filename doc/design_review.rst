@@ -366,7 +366,8 @@ and stand in signoff/pending under their own keys.
      - Duty under mismatch fell to 42.7 % at slow_cold, 800 MHz.
      - moderate
      - Wider tails, mirror outputs and latch inverters in kc_buffer.
-     - ``benches/buffer.sp`` with a settled start, 30 samples at every corner: 46.65 to 52.34 %.
+     - ``benches/buffer.sp`` with a settled start, row duty_mismatch with 30 samples at every corner:
+       47.32 to 51.69 % (whole run of commit b5cef90).
    * - RV-28
      - Calibration from power-up counted a ring at 41.6 % of its frequency (tt), its bias filters
        still settling.

@@ -99,7 +99,9 @@ Each measure is first set to -1, and the deck checks that every one has found it
 missing crossing, or a plate that does not follow p2, prints a line beginning ``Error:`` in place
 of the figures, which voids the run. duty_pct is printed once for each frequency, and signoff
 judges every printed value, so the locked rows see the worse of the two. duty_mismatch runs its
-30 samples at each of the five corners. For that row signoff runs the deck with the kit's mismatch
+30 samples at each of the five corners. In the whole run of commit b5cef90 their lowest duty was
+48.43 (tt), 48.02 (slow), 48.68 (fast), 47.32 (slow_cold, sample 10) and 48.75 % (fast_hot), and
+their highest 51.69 % (slow_cold, sample 28). For that row signoff runs the deck with the kit's mismatch
 sections (tt_mm, ss_mm, ff_mm) and a fixed seed for each sample, and the deck keeps its sample
 across its alter and tran commands. The printed figures are listed below.
 
@@ -555,9 +557,8 @@ fast_hot   49.52           48.07 to 51.63   0.79 / 0.91      48.07 % (800 MHz, 1
 ========== =============== ================ ================ ==============================
 
 At slow_cold 8 of the 60 values lay below 45 %, samples 1, 7, 14, 16, 20 and 29 at 800 MHz (43.16
-to 44.86 %) and samples 1 and 14 at 600 MHz (44.75 and 44.47 %), so duty_mismatch and
-duty_mismatch_settled missed there. The other corners met duty_mismatch, and fast_hot met
-duty_mismatch_settled.
+to 44.86 %) and samples 1 and 14 at 600 MHz (44.75 and 44.47 %), so duty_mismatch missed there.
+The other corners met it.
 
 The settled start costs time. The counter and the detector raise the time of each Newton iteration
 by about 40 % (0.68 against 0.48 ms at slow_cold), and left to the operating point their dynamic

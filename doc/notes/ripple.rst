@@ -121,7 +121,9 @@ charge_mean_fc                  0.78          1.66          -0.69         6.00  
 minutes                         15.4          14.0          16.8          27.2          14.6
 ==============================  ============  ============  ============  ============  ============
 
-Both rows are met at every corner, the 100 MHz row by 11.6 ps at slow_cold. The repeat on a 20 ps step
+The whole run of commit b5cef90 gave the same figures to the digits printed, in 11.5 to 14.1 minutes
+a corner and 24.1 minutes at slow_cold with the repeat. Both rows are met at every corner, the 100 MHz
+row by 11.6 ps at slow_cold. The repeat on a 20 ps step
 moved the 100 MHz detector share at slow_cold by 0.16 ps and the 5 MHz share by 0.91 ps. The minutes
 are those the bench prints, with the five corners and other work on the machine's 8 cores at once. The
 tables that follow were read with the detector's current cut into cycles over 20 cycles (section 4.5)

@@ -52,57 +52,57 @@ as schematics with estimated wire loads, "schematic" figures from benches withou
 Rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 The pump is simulated from its extraction since commit e6d9956, and its drawing is described in
-section 4. Every figure below is from the whole `.ci/run` of commit 763d9ef on a fresh clone
+section 4. Every figure below is from the whole `.ci/run` of commit b5cef90 on a fresh clone
 (2026-12-24), except where the row says otherwise. Lock is shown by the specification's two runs
 (section 3): the settling run for the wander and pulse ratio, and ten reference cycles on every
 transistor for the count, the correction against the model and the power. Both run at one N a corner.
 
 | Row | Limit | Figure (worst corner) | Source, bench | Status |
 |---|---|---|---|---|
-| ring_fmin | at most 570 MHz | 356 MHz at fast (range 172 to 356) | schematic, ring, whole run of 763d9ef | met |
-| ring_fmax | at least 840 MHz | 977 MHz at slow (range 977 to 1552) | schematic, ring, whole run of 763d9ef | met |
-| ring_overlap | at least 5 MHz | 69.5 MHz at slow (range 69.5 to 147) | schematic, ring, whole run of 763d9ef | met |
-| ring_reach | at least 50 mV | 204 mV at slow (range 204 to 230) | schematic, ring, whole run of 763d9ef | met |
-| band_hold | at least 50 mV | 160 mV at fast (range 160 to 204) | schematic, ring, whole run of 763d9ef | met |
-| loop_bandwidth | 2 to 4 MHz | 4.019 MHz at fast (range 3.536 to 4.019) | model, extracted pump, whole run of 763d9ef | missed (pending) |
-| loop_crossover | 2 to 4 MHz | 2.007 MHz at slow_cold (range 2.007 to 2.485) | model, extracted pump, whole run of 763d9ef | met |
-| phase_margin | at least 50 deg | 59.2 deg at slow_cold (range 59.2 to 61.6) | model, extracted pump, whole run of 763d9ef | met |
-| relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model, extracted pump, whole run of 763d9ef | met |
-| jitter | at most 15 ps | 12.13 ps at slow_cold (range 6.79 to 12.13) | model (estimate from device noise), extracted pump, whole run of 763d9ef | met |
-| jitter_stretch | at most 12 ps | 12.13 ps at slow_cold | model (estimate from device noise), extracted pump, whole run of 763d9ef | stretch, missed |
-| reference_spur | at most -35 dBc | -36.6 dBc at slow (range -52.3 to -36.6) | extracted pump and model, spur, whole run of 763d9ef | met |
-| ripple_5mhz | at most 30 ps | 15.99 ps at slow_cold (range 8.95 to 15.99) | extracted pump and model, ripple, whole run of 763d9ef | met |
-| ripple_100mhz | at most 30 ps | 18.58 ps at slow_cold (range 4.91 to 18.58) | extracted pump and model, ripple, whole run of 763d9ef | met |
-| power | at most 14 mW | 3.98 mW at tt | extracted pump, ten-cycle loop run, whole run of 763d9ef | met |
-| duty | 45 to 55 % | 49.59 % at slow_cold (range 49.59 to 50.25) | schematic, buffer, whole run of 763d9ef | met |
-| duty_mismatch | 45 to 55 %, 30 samples (signoff runs them at tt, as the row names no corners) | 48.43 % at tt sample 10 (range 48.43 to 51.28); 46.65 % at slow_cold sample 1 over the five corners in development runs of 2026-12-23 | schematic, buffer, whole run of 763d9ef | met |
-| duty_mismatch_settled | 45 to 55 %, 30 samples, 800 MHz, slow_cold and fast_hot | 47.32 % at slow_cold sample 10 (range 47.32 to 51.69) | schematic, buffer, whole run of 763d9ef | met |
-| startup_band_count | at most 1.5 % | 0.091 % at slow_cold (range 0.003 to 0.091) | schematic, startup, whole run of 763d9ef | met |
-| startup_gain_count | at most 0.39 % | 0.0077 % at slow_cold (range 0.0003 to 0.0077) | schematic, startup, whole run of 763d9ef | met |
-| lock_typical | at most 20 ps | 0.053 ps at tt (N = 16) | settling run, extracted pump, whole run of 763d9ef | met |
-| lock_every_corner | at most 20 ps | 0.938 ps at fast_hot (range 0.031 to 0.938) | settling run, extracted pump, whole run of 763d9ef | met |
-| lock_pulse_ratio | 8 to 12 | 8.93 at slow_cold (range 8.93 to 10.19) | settling run, extracted pump, whole run of 763d9ef | met |
-| lock_count | at most 0 | 0 at every corner | ten-cycle run, extracted pump, whole run of 763d9ef | met |
-| lock_correction | 0.5 to 2 | 0.714 at slow (range 0.714 to 0.876) | ten-cycle run and model, extracted pump, whole run of 763d9ef | met |
-| lock_correction_goal | 0.9 to 1.1 | 0.714 at slow | ten-cycle run and model, whole run of 763d9ef | stretch, missed |
-| model_agreement | at most 20 % | 31.7 % at fast_hot (tt 21.6, slow 31.1, fast 21.5, slow_cold 12.9) | ten-cycle run and model, extracted pump, whole run of 763d9ef | missed (pending) |
-| logic_failures | at most 0 | 0 | RTL in Icarus, logic, whole run of 763d9ef | met |
-| logic_unknowns | at most 0 | 0 | RTL in Icarus, logic, whole run of 763d9ef | met |
-| logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic, whole run of 763d9ef | met |
-| flow_violations | at most 0 | 0 (routing, antenna and DRC after the flow) | routed layout, flow, whole run of 763d9ef | met |
-| flow_setup_slack | at least 0 ns | 1.40 ns at slow, with 5 % derate | routed layout, flow, whole run of 763d9ef | met |
-| flow_hold_slack | at least 0 ns | 0.115 ns at fast, with 5 % derate | routed layout, flow, whole run of 763d9ef | met |
-| regulator_psrr_5mhz | printed | 21.2 to 24.8 dB | schematic, regulator, whole run of 763d9ef | printed |
-| regulator_psrr_100mhz | printed | 35.8 to 37.2 dB | schematic, regulator, whole run of 763d9ef | printed |
-| regulator_load_step | printed | 206 to 292 mV | schematic, regulator, whole run of 763d9ef | printed |
-| pump_area | printed | 44608 um2 (154.8 x 288.2 um) | drawn layout, whole run of 763d9ef | printed |
+| ring_fmin | at most 570 MHz | 356 MHz at fast (range 172 to 356) | schematic, ring, whole run of b5cef90 | met |
+| ring_fmax | at least 840 MHz | 977 MHz at slow (range 977 to 1552) | schematic, ring, whole run of b5cef90 | met |
+| ring_overlap | at least 5 MHz | 69.5 MHz at slow (range 69.5 to 147) | schematic, ring, whole run of b5cef90 | met |
+| ring_reach | at least 50 mV | 204 mV at slow (range 204 to 230) | schematic, ring, whole run of b5cef90 | met |
+| band_hold | at least 50 mV | 160 mV at fast (range 160 to 204) | schematic, ring, whole run of b5cef90 | met |
+| loop_bandwidth | 2 to 4 MHz | 4.019 MHz at fast (range 3.536 to 4.019) | model, extracted pump, whole run of b5cef90 | missed (pending) |
+| loop_crossover | 2 to 4 MHz | 2.007 MHz at slow_cold (range 2.007 to 2.485) | model, extracted pump, whole run of b5cef90 | met |
+| phase_margin | at least 50 deg | 59.2 deg at slow_cold (range 59.2 to 61.6) | model, extracted pump, whole run of b5cef90 | met |
+| relock_time | at most 5 us | 1.52 us at slow (range 0.768 to 1.52) | model, extracted pump, whole run of b5cef90 | met |
+| jitter | at most 15 ps | 12.13 ps at slow_cold (range 6.79 to 12.13) | model (estimate from device noise), extracted pump, whole run of b5cef90 | met |
+| jitter_stretch | at most 12 ps | 12.13 ps at slow_cold | model (estimate from device noise), extracted pump, whole run of b5cef90 | stretch, missed |
+| reference_spur | at most -35 dBc | -36.6 dBc at slow (range -52.3 to -36.6) | extracted pump and model, spur, whole run of b5cef90 | met |
+| ripple_5mhz | at most 30 ps | 14.88 ps at slow_cold (range 7.32 to 14.88) | extracted pump and model, ripple, whole run of b5cef90 | met |
+| ripple_100mhz | at most 30 ps | 18.38 ps at slow_cold (range 6.83 to 18.38) | extracted pump and model, ripple, whole run of b5cef90 | met |
+| ripple_100mhz_repeat | at most 2 ps, slow_cold | 0.163 ps (detector share 16.96 ps, 17.12 ps on a 20 ps step) | extracted pump and model, ripple, whole run of b5cef90 | met |
+| power | at most 14 mW | 3.98 mW at tt | extracted pump, ten-cycle loop run, whole run of b5cef90 | met |
+| duty | 45 to 55 % | 49.59 % at slow_cold (range 49.59 to 50.25) | schematic, buffer, whole run of b5cef90 | met |
+| duty_mismatch | 45 to 55 %, 30 samples at each corner | 47.32 % at slow_cold sample 10 (range 47.32 to 51.69; lowest 48.43 tt, 48.02 slow, 48.68 fast, 48.75 fast_hot) | schematic, buffer, whole run of b5cef90 | met |
+| startup_band_count | at most 1.5 % | 0.091 % at slow_cold (range 0.003 to 0.091) | schematic, startup, whole run of b5cef90 | met |
+| startup_gain_count | at most 0.39 % | 0.0077 % at slow_cold (range 0.0003 to 0.0077) | schematic, startup, whole run of b5cef90 | met |
+| lock_typical | at most 20 ps | 0.053 ps at tt (N = 16) | settling run, extracted pump, whole run of b5cef90 | met |
+| lock_every_corner | at most 20 ps | 0.938 ps at fast_hot (range 0.031 to 0.938) | settling run, extracted pump, whole run of b5cef90 | met |
+| lock_pulse_ratio | 8 to 12 | 8.93 at slow_cold (range 8.93 to 10.19) | settling run, extracted pump, whole run of b5cef90 | met |
+| lock_count | at most 0 | 0 at every corner | ten-cycle run, extracted pump, whole run of b5cef90 | met |
+| lock_correction | 0.5 to 2 | 0.714 at slow (range 0.714 to 0.876) | ten-cycle run and model, extracted pump, whole run of b5cef90 | met |
+| lock_correction_goal | 0.9 to 1.1 | 0.714 at slow | ten-cycle run and model, whole run of b5cef90 | stretch, missed |
+| model_agreement | at most 20 % | 31.7 % at fast_hot (tt 21.6, slow 31.1, fast 21.5, slow_cold 12.9) | ten-cycle run and model, extracted pump, whole run of b5cef90 | missed (pending) |
+| logic_failures | at most 0 | 0 | RTL in Icarus, logic, whole run of b5cef90 | met |
+| logic_unknowns | at most 0 | 0 | RTL in Icarus, logic, whole run of b5cef90 | met |
+| logic_calibration_failure | at least 1 | 2 | RTL in Icarus, logic, whole run of b5cef90 | met |
+| flow_violations | at most 0 | 0 (routing, antenna and DRC after the flow) | routed layout, flow, whole run of b5cef90 | met |
+| flow_setup_slack | at least 0 ns | 1.40 ns at slow, with 5 % derate | routed layout, flow, whole run of b5cef90 | met |
+| flow_hold_slack | at least 0 ns | 0.115 ns at fast, with 5 % derate | routed layout, flow, whole run of b5cef90 | met |
+| regulator_psrr_5mhz | printed | 21.2 to 24.8 dB | schematic, regulator, whole run of b5cef90 | printed |
+| regulator_psrr_100mhz | printed | 35.8 to 37.2 dB | schematic, regulator, whole run of b5cef90 | printed |
+| regulator_load_step | printed | 206 to 292 mV | schematic, regulator, whole run of b5cef90 | printed |
+| pump_area | printed | 44608 um2 (154.8 x 288.2 um) | drawn layout, whole run of b5cef90 | printed |
 
 The settling run's wander comes from a noiseless run, so it shows that the loop holds its phase and is
 not random jitter. The jitter row is an estimate from device noise through the model, as the model
 note says. The model's crossover at slow_cold and bandwidth at fast now share a window under 1 %
 wide, which the pending list names (rv-18).
 
-The logic's flow figures are from the flow bench in the whole run of commit 763d9ef. In a development run of
+The logic's flow figures are from the flow bench in the whole run of commit b5cef90. In a development run of
 the same flow (doc/notes/flow.rst) kc_control took 1139 cells and 11661 um2, and OpenSTA estimated
 0.85 mW at slow and 1.24 mW at fast with both clocks at 50 MHz and its default activity.
 
@@ -149,33 +149,35 @@ tt, 14 at slow, 16 at fast, 12 at slow_cold and 16 at fast_hot, so each N runs a
 at every N at a corner (settling run's note, section 7.9, with the last figures of every N at every
 corner). Each bench runs one ngspice at a time, so that signoff's count of one core a bench holds.
 
-The whole `.ci/run` on a fresh clone of commit 763d9ef (2026-12-24, empty HOME, ../shared beside it,
-alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its 353 unit
-tests and ended SIGNOFF OPEN for both configurations, with exit 0, in 91.2 minutes against the 45
-allowed (ci-time in `signoff/pending`). The drawn pump's configuration finished after 26 minutes. The
-run of commit b0ff134, with the startup deck's band decoding changed and documents, passed in the same
-way in 89.4 minutes. The table gives the minutes of each bench at each corner in the run of 763d9ef,
-on the extracted pump, and each bench's minutes, three times its longest corner in either run (the
-ten-cycle run took 30.7 minutes at fast and the flow 14.1 in the run of b0ff134):
+The whole `.ci/run` on a fresh clone of commit b5cef90 (2026-12-24, empty HOME, ../shared beside it,
+alone on the 8 cores, the PLL configuration on 7 of them and the drawn pump's on 1) passed its 357 unit
+tests and ended SIGNOFF OPEN for both configurations, with exit 0, in 46.5 minutes against the 45
+allowed (ci-time in `signoff/pending`). The row checks took 40.5 minutes and the faults 4.7. The table
+gives the minutes of each bench at each corner in that run, on the extracted pump, and each bench's
+minutes. The earlier whole runs of commits 763d9ef (91.2 minutes) and b0ff134 (89.4 minutes) ran where
+the settling, ten-cycle and spur runs took 2.6 to 3.7 times as long, 3.2 on average, corner by corner.
+The minutes were set to three times each bench's longest corner in those runs, and the ripple bench's
+to three times its slow_cold time here scaled by 3.2, because its detector run has since doubled and
+gained a repeat at slow_cold.
 
 | Bench | tt | slow | fast | slow_cold | fast_hot | minutes |
 |---|---|---|---|---|---|---|
-| settle (N = 16, 14, 16, 12, 16) | 23.0 | 27.1 | 19.7 | 29.5 | 17.8 | 90 |
-| loop (N = 16, 14, 16, 12, 16) | 29.1 | 23.7 | 30.3 | 22.7 | 24.4 | 93 |
-| ripple | 18.4 | 17.6 | 19.8 | 16.8 | 17.3 | 60 |
-| spur | 11.9 | 10.3 | 12.5 | 11.1 | 10.2 | 38 |
-| ring | 4.8 | 4.0 | 5.4 | 3.9 | 4.1 | 18 |
-| model | 3.5 | 2.8 | 5.1 | 3.8 | 4.1 | 14 |
-| startup | 1.8 | 1.4 | 1.9 | 1.6 | 1.4 | 11 |
-| regulator | 1.0 | 0.5 | 1.0 | 0.6 | 0.6 | 4 |
-| buffer (a run; 95 runs, mean 1.17, longest 2.26) | | | | | | 7 |
-| pump (drawn pump's configuration, a corner) | | | | | | 15 |
+| settle (N = 16, 14, 16, 12, 16) | 7.3 | 9.1 | 6.2 | 9.8 | 5.2 | 90 |
+| loop (N = 16, 14, 16, 12, 16) | 9.2 | 7.5 | 11.3 | 8.7 | 8.8 | 93 |
+| ripple (with the repeat at slow_cold) | 11.5 | 11.8 | 14.1 | 24.1 | 11.7 | 230 |
+| spur | 3.2 | 3.2 | 3.6 | 3.2 | 2.8 | 38 |
+| ring | 2.3 | 1.7 | 2.1 | 1.7 | 1.9 | 18 |
+| model | 1.6 | 1.4 | 1.7 | 1.5 | 1.4 | 14 |
+| startup | 1.1 | 1.0 | 1.2 | 1.1 | 0.9 | 11 |
+| regulator | 0.4 | 0.3 | 0.4 | 0.4 | 0.4 | 4 |
+| buffer (a run; 155 runs, mean 0.43, longest 0.84) | | | | | | 7 |
+| pump (drawn pump's configuration, a corner) | 2.1 | 3.8 | 3.1 | 2.8 | 3.3 | 15 |
 
-The logic bench took 0.4 minutes and the flow 11.6 (flow minutes 43). The PLL's benches add up to about 570 minutes
-of CPU, 81 minutes on 7 cores even when always busy. signoff queues the runs in the order of the
-locked rows, so the ten-cycle run at tt started at 19 minutes, the five settling runs at 37 and the
-last ten-cycle run at 57, and the row checks ended at 82 minutes. The faults took 7.7 more. The
-drawn pump's five runs took 4.9 minutes each.
+The logic bench took 0.3 minutes and the flow 6.7 (flow minutes 43). The PLL's benches add up to about
+270 minutes of CPU (ripple 73, buffer 66, loop 45, settle 38), 39 minutes on 7 cores even when always
+busy. signoff queues the runs in the order of the locked rows, so the ten-cycle run at tt started at 7
+minutes, the five settling runs at 27 and the last ten-cycle run at 33, and the row checks ended at 40.5
+minutes.
 
 ## 4 Drawn pump
 
@@ -198,7 +200,7 @@ removes from Cs. The table gives the pump's figures on the extracted layout.
 
 | Figure | Limit | Extracted | Runs |
 |---|---|---|---|
-| pump_charge_error | at most 10 % | 22.4 % at fast (19.7, 11.6, 22.4, 20.7, 15.6 % at tt, slow, fast, slow_cold, fast_hot) | whole run of commit 763d9ef |
+| pump_charge_error | at most 10 % | 22.4 % at fast (19.7, 11.6, 22.4, 20.7, 15.6 % at tt, slow, fast, slow_cold, fast_hot) | whole run of commit b5cef90 |
 | reset sweep, worst | printed | 37 to 103 % at 120 ps, 6 to 13 % at 350 ps | pump bench, development runs before commit 54fe830 |
 | reset charge from the detector's pulse | printed | +6.5 % (tt), +10.6 % (fast_hot), -3.8 % (slow_cold) against Irst times the width | pfd bench, development runs |
 | pump_area | printed | 44608 um2 (154.8 x 288.2 um) | drawn checks, commit 54fe830 |
