@@ -324,7 +324,10 @@ ripple at slow_cold gave ripple_100mhz 32.43 ps before and 9.20 ps after, and ri
 16.81 ps (``build/runs/buffer_design/ripple_sc_before`` and ``ripple_sc_after``). The buffer's own share went
 from 0.94 to 1.28 ps at 100 MHz and from 1.54 to 1.70 ps at 5 MHz. The rest of both changes is in
 the detector's share (31.36 to 7.76 ps and 6.23 to 11.81 ps), which the change reaches only
-through the load on vreg, so the 100 MHz figure is not credited to the change.
+through the load on vreg, so the 100 MHz figure is not credited to the change. Both detector figures
+were read with the current cut into cycles, whose error the ripple note, section 4.5, describes. A
+trace at slow_cold with the tone at exactly 100 MHz gave 13.65 ps of open-loop offset modulation with
+the buffer before the change and 13.52 ps after it (ripple attempts note, section 6).
 
 5 Run time
 ----------
